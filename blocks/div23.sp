@@ -1,0 +1,90 @@
+* 2/3 divider cell
+.subckt div23 ck_p ck_n mod_in mod_out p o_p o_n en ibias vcc vss mult=1 cc=6u ws=12u nx=1
+
+* Bias the switch gates from the tail diode
+* ibias sits 0.3 V above the diode: V_GS of a short switch plus V_DSsat of the tail,
+* so the bias follows the threshold cold
+xrx ibias g vss rppd w=0.5u l=11.3u
+xmdio g g dsrc vss sg13_lv_nmos w=1.8u l=0.26u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+* the diode's own enable switch runs at the tail switch's current density, and the
+* bleeder keeps it biased while en is low, so the diode and the tail sources fall
+* together when en returns and the tail gates take no kick
+xmdsw dsrc en vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xrbl dsrc vss vss rppd w=0.5u l=11.3u
+
+* Couple the clock into the switch gates
+xcp ck_p gp cap_cmim w={cc} l={cc}
+xcn ck_n gn cap_cmim w={cc} l={cc}
+* 10 kohm with the coupling cap holds the bias through the longest clock phase
+xrgp ibias gp vss rppd w=0.5u l=19u
+xrgn ibias gn vss rppd w=0.5u l=19u
+cw_gp gp vss 3f
+cw_gn gn vss 3f
+
+* Switch every tail off with en
+* a short low pulse on en clears all four latches to zero
+xmen ns en vss vss sg13_lv_nmos w={40u*mult} l=0.13u as={40u*mult*0.34u} ad={40u*mult*0.34u} ps={2*(40u*mult+0.34u)} pd={2*(40u*mult+0.34u)}
+
+* Set the reference level half a swing below vcc
+* vcc / 10 is 0.15 V, half the 0.3 V swing that the bias holds constant
+xrref1 vcc vref vss rppd w=0.5u l=14u
+xrref2 vref vss vss rppd w=0.5u l=130u
+xcref vref vcc cap_cmim w=6u l=6u
+
+* Convert p to a CML level, pl low while p is high
+xrpc vcc pl vss rppd w=0.5u l=4.4u
+xqpc pl p epc vss npn13G2 Nx=1
+xrpe epc ns vss rppd w=0.5u l=4.4u
+
+* Latch P1, transparent while ck_p is high: o = not (p2 or e2)
+* taking o from this master latch, half a clock ahead of P2, gives the mod loop time
+* loads of 1.2 kohm / mult give a 0.3 V swing at 250 uA * mult
+xrp1 vcc o_p vss rppd w={1u*mult} l=4.4u
+xrp1b vcc o_n vss rppd w={1u*mult} l=4.4u
+xqp1a o_p p2 ep1d vss npn13G2 Nx={nx}
+xqp1b o_p e2 ep1d vss npn13G2 Nx={nx}
+xqp1r o_n vref ep1d vss npn13G2 Nx={nx}
+xqp1h o_p o_n ep1h vss npn13G2 Nx={nx}
+xqp1hb o_n o_p ep1h vss npn13G2 Nx={nx}
+* switches at 21 uA/um steer 90 % of the tail on a 0.15 V clock
+xmp1d ep1d gp tp1 vss sg13_lv_nmos w={ws*mult} l=0.13u as={ws*mult*0.34u} ad={ws*mult*0.34u} ps={2*(ws*mult+0.34u)} pd={2*(ws*mult+0.34u)}
+xmp1h ep1h gn tp1 vss sg13_lv_nmos w={ws*mult} l=0.13u as={ws*mult*0.34u} ad={ws*mult*0.34u} ps={2*(ws*mult+0.34u)} pd={2*(ws*mult+0.34u)}
+* tail, five times the 50 uA diode per unit of mult
+xmp1t tp1 g ns vss sg13_lv_nmos w={8u*mult} l=0.26u as={8u*mult*0.34u} ad={8u*mult*0.34u} ps={2*(8u*mult+0.34u)} pd={2*(8u*mult+0.34u)}
+
+* Latch P2, transparent while ck_n is high: p2 = o
+xrp2 vcc p2 vss rppd w={1u*mult} l=4.4u
+xrp2b vcc p2b vss rppd w={1u*mult} l=4.4u
+xqp2a p2b o_p ep2d vss npn13G2 Nx={nx}
+xqp2b p2 o_n ep2d vss npn13G2 Nx={nx}
+xqp2h p2 p2b ep2h vss npn13G2 Nx={nx}
+xqp2hb p2b p2 ep2h vss npn13G2 Nx={nx}
+xmp2d ep2d gn tp2 vss sg13_lv_nmos w={ws*mult} l=0.13u as={ws*mult*0.34u} ad={ws*mult*0.34u} ps={2*(ws*mult+0.34u)} pd={2*(ws*mult+0.34u)}
+xmp2h ep2h gp tp2 vss sg13_lv_nmos w={ws*mult} l=0.13u as={ws*mult*0.34u} ad={ws*mult*0.34u} ps={2*(ws*mult+0.34u)} pd={2*(ws*mult+0.34u)}
+xmp2t tp2 g ns vss sg13_lv_nmos w={8u*mult} l=0.26u as={8u*mult*0.34u} ad={8u*mult*0.34u} ps={2*(8u*mult+0.34u)} pd={2*(8u*mult+0.34u)}
+
+* Latch E1, transparent while ck_p is high: e1 = p2 and mod
+* mod_in and mod_out are active low
+xre1 vcc e1 vss rppd w={1u*mult} l=4.4u
+xre1b vcc mod_out vss rppd w={1u*mult} l=4.4u
+xqe1a e1 mod_in ee1d vss npn13G2 Nx={nx}
+xqe1b e1 p2b ee1d vss npn13G2 Nx={nx}
+xqe1r mod_out vref ee1d vss npn13G2 Nx={nx}
+xqe1h e1 mod_out ee1h vss npn13G2 Nx={nx}
+xqe1hb mod_out e1 ee1h vss npn13G2 Nx={nx}
+xme1d ee1d gp te1 vss sg13_lv_nmos w={ws*mult} l=0.13u as={ws*mult*0.34u} ad={ws*mult*0.34u} ps={2*(ws*mult+0.34u)} pd={2*(ws*mult+0.34u)}
+xme1h ee1h gn te1 vss sg13_lv_nmos w={ws*mult} l=0.13u as={ws*mult*0.34u} ad={ws*mult*0.34u} ps={2*(ws*mult+0.34u)} pd={2*(ws*mult+0.34u)}
+xme1t te1 g ns vss sg13_lv_nmos w={8u*mult} l=0.26u as={8u*mult*0.34u} ad={8u*mult*0.34u} ps={2*(8u*mult+0.34u)} pd={2*(8u*mult+0.34u)}
+
+* Latch E2, transparent while ck_n is high: e2 = e1 and p
+xre2 vcc e2 vss rppd w={1u*mult} l=4.4u
+xre2b vcc e2b vss rppd w={1u*mult} l=4.4u
+xqe2a e2 mod_out ee2d vss npn13G2 Nx={nx}
+xqe2b e2 pl ee2d vss npn13G2 Nx={nx}
+xqe2r e2b vref ee2d vss npn13G2 Nx={nx}
+xqe2h e2 e2b ee2h vss npn13G2 Nx={nx}
+xqe2hb e2b e2 ee2h vss npn13G2 Nx={nx}
+xme2d ee2d gn te2 vss sg13_lv_nmos w={ws*mult} l=0.13u as={ws*mult*0.34u} ad={ws*mult*0.34u} ps={2*(ws*mult+0.34u)} pd={2*(ws*mult+0.34u)}
+xme2h ee2h gp te2 vss sg13_lv_nmos w={ws*mult} l=0.13u as={ws*mult*0.34u} ad={ws*mult*0.34u} ps={2*(ws*mult+0.34u)} pd={2*(ws*mult+0.34u)}
+xme2t te2 g ns vss sg13_lv_nmos w={8u*mult} l=0.26u as={8u*mult*0.34u} ad={8u*mult*0.34u} ps={2*(8u*mult+0.34u)} pd={2*(8u*mult+0.34u)}
+.ends div23

@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Closed loop on transistors"""
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from scripts import loop_measure  # noqa: E402
+from scripts.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
+
+FREF = 720e6
+KVCO_GUESS = 1.45e9
+OPEN_STOP = 16e-9
+
+PRESETS = ROOT / "benches" / "loop_presets.json"
+
+# Band, trim and first vctrl guess for each channel at each corner
+GUESSES = {
+    ("tt", 27): {"band": 6, "trim": 2, "vctrl": 0.6},
+    ("tt", 28): {"band": 10, "trim": 2, "vctrl": 0.6},
+    ("slow", 27): {"band": 8, "trim": 2, "vctrl": 0.57},
+    ("slow", 28): {"band": 12, "trim": 2, "vctrl": 0.57},
+    ("fast", 27): {"band": 4, "trim": 2, "vctrl": 0.63},
+    ("fast", 28): {"band": 8, "trim": 2, "vctrl": 0.63},
+}
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def write_deck(path, run, settings, vdd):
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    fields = {
+        "HEADER": os.environ["SIGNOFF_HEADER"],
+        "NETLIST": os.environ["SIGNOFF_NETLIST"],
+        "ROOT": str(ROOT),
+        "REF_DELAY": f"{settings['ref_delay']:.4e}",
+        "VCTRL": f"{settings['vctrl']:.5f}",
+        "SS_HOLD": f"{vdd if settings['open'] else 0}",
+        "TSTOP": f"{settings['stop']:.4e}",
+        "STEP": f"{settings['step']:.4e}",
+        "DATA": f"{run}.txt",
+    }
+    for name, level in zip(("BAND0", "BAND1", "BAND2", "BAND3"), bits(settings["band"], 4)):
+        fields[name] = f"{level * vdd}"
+    for name, level in zip(("P0", "P1", "P2", "P3"), bits(settings["nratio"] - 16, 4)):
+        fields[name] = f"{level * vdd}"
+    for name, level in zip(("TRIM0", "TRIM1"), bits(settings["trim"], 2)):
+        fields[name] = f"{level * vdd}"
+    for name, value in fields.items():
+        text = text.replace(f"@{name}@", value)
+    if "@" in text:
+        raise RuntimeError("the loop deck template has an unfilled field")
+    path.write_text(text)
+
+
+def simulate(workdir, run, settings, vdd):
+    deck = workdir / f"{run}.sp"
+    write_deck(deck, run, settings, vdd)
+    print(f"running {run}: vctrl {settings['vctrl']:.4f} V, "
+          f"{settings['stop'] * 1e9:.0f} ns", flush=True)
+    started = time.time()
+    with open(workdir / f"{run}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=log,
+                                stderr=subprocess.STDOUT)
+    seconds = time.time() - started
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed in {run}; see {workdir / (run + '.log')}")
+    data = read_wrdata(workdir / f"{run}.txt")
+    if data["time"][-1] < 0.999 * settings["stop"]:
+        raise RuntimeError(f"{run} stopped at {data['time'][-1] * 1e9:.3f} ns")
+    renamed = {name.replace("xdut.", ""): vector for name, vector in data.items()}
+    return renamed, seconds
+
+
+def open_loop_phase(data, vdd, start):
+    """Frequency, and oscillator edge delay after each sampling instant."""
+    time_axis = data["time"]
+    tank = data["v(tank_p)"] - data["v(tank_n)"]
+    swing = np.ptp(tank[time_axis > start])
+    if swing < 0.2:
+        raise WaveformError(f"the oscillator did not start ({swing * 1e3:.1f} mV peak to peak)")
+    osc = crossings(time_axis, tank, 0.0, "rise")
+    osc = osc[osc > start]
+    frequency = (osc.size - 1) / (osc[-1] - osc[0])
+    sample = crossings(time_axis, data["v(samp)"], vdd / 2, "fall")
+    sample = sample[sample > start]
+    if sample.size < 2:
+        raise WaveformError("no sampling edges after start-up")
+    delay = np.array([osc[osc >= edge][0] - edge for edge in sample if np.any(osc >= edge)])
+    return frequency, delay
+
+
+def calibrate(workdir, corner, nratio, step, start_error, vdd):
+    """Find vctrl for the channel with the loop open, and place the reference."""
+    guess = GUESSES[(corner, nratio)]
+    settings = {"band": guess["band"], "trim": guess["trim"], "nratio": nratio,
+                "vctrl": guess["vctrl"], "ref_delay": 0.0, "open": True, "stop": OPEN_STOP,
+                "step": step}
+    target = nratio * FREF
+    for attempt in range(4):
+        data, _ = simulate(workdir, f"open{attempt}", settings, vdd)
+        frequency, delay = open_loop_phase(data, vdd, OPEN_STOP - 4e-9)
+        print(f"  free-running {frequency / 1e9:.5f} GHz", flush=True)
+        if abs(frequency - target) < 1e6:
+            break
+        settings["vctrl"] += (target - frequency) / KVCO_GUESS
+        if not 0.2 < settings["vctrl"] < vdd - 0.2:
+            raise RuntimeError(f"vctrl {settings['vctrl']:.3f} V leaves the window; wrong band")
+    else:
+        raise RuntimeError("the free-running frequency did not converge on the channel")
+    settings["ref_delay"] = float((np.median(delay) - start_error) % (1 / frequency))
+    return {key: settings[key] for key in ("band", "trim", "vctrl", "ref_delay")}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--nratio", type=int, default=27)
+    parser.add_argument("--stop", type=float, default=250e-9, help="closed-loop run length in s")
+    parser.add_argument("--step", type=float, default=2e-12, help="largest time step in s")
+    parser.add_argument("--start-error", type=float, default=22.5e-12,
+                        help="aimed phase error at loop start, in s")
+    parser.add_argument("--calibrate", action="store_true",
+                        help="find vctrl and the reference delay with the loop open and "
+                             "write them to benches/loop_presets.json")
+    args = parser.parse_args(argv)
+
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vcc = float(os.environ["SIGNOFF_VCC"])
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    key = f"{corner} {args.nratio}"
+    presets = json.loads(PRESETS.read_text()) if PRESETS.exists() else {}
+
+    # Calibrate presets with the loop open
+    if args.calibrate:
+        presets[key] = calibrate(workdir, corner, args.nratio, args.step, args.start_error, vdd)
+        presets["generated_by"] = "scripts/loop_bench.py --calibrate, one run per corner and channel"
+        PRESETS.write_text(json.dumps(presets, indent=2, sort_keys=True) + "\n")
+        print(f"wrote {key} to {PRESETS}")
+        return 0
+    if key not in presets:
+        raise RuntimeError(f"{PRESETS.name} holds no presets for {key}; run --calibrate")
+
+    # Close the loop from the presets
+    settings = dict(presets[key], nratio=args.nratio, open=False, stop=args.stop, step=args.step)
+    started = time.time()
+    data, _ = simulate(workdir, "closed", settings, vdd)
+    figures = loop_measure.lock_figures(data, args.nratio, vdd, vcc)
+    ref_edges = crossings(data["time"], data["v(ref_in)"], vdd / 2, "rise")
+    osc_edges = crossings(data["time"], data["v(tank_p)"] - data["v(tank_n)"], 0.0, "rise")
+    period = 1 / (args.nratio * FREF)
+    first = np.searchsorted(ref_edges, OPEN_STOP - 4e-9)
+    errors = loop_measure.phase_errors(ref_edges, osc_edges, args.nratio,
+                                       cycles=ref_edges.size - 1 - first)
+    start_error = (errors[0] - errors[-1] + period / 2) % period - period / 2
+
+    print(f"count_error = {figures['count_error']}")
+    print(f"wander_ps = {figures['wander_ps']:.4f}")
+    print(f"power_mw = {figures['power_mw']:.3f}")
+    print(f"start_error_ps = {abs(start_error) * 1e12:.2f}")
+    print(f"runtime_min = {(time.time() - started) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
