@@ -33,7 +33,8 @@ vstep_dir step_dir 0 0
 vosc_en osc_en 0 pwl(0 0 1n {vdd})
 vdiv_en div_en 0 pwl(0 0 1n {vdd})
 vdiv_rst div_rst 0 0
-vss_hold ss_hold 0 pwl(0 0 1n @SS_HOLD@)
+* sspump held through start-up, released once at the end of the open-loop warm-up
+vss_hold ss_hold 0 pwl(0 0 1n {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
 vff_hold ff_hold 0 pwl(0 0 1n {vdd})
 vpreset0 preset0 0 0
 vpreset1 preset1 0 0

@@ -1,5 +1,5 @@
 * 2/3 divider cell
-.subckt div23 ck_p ck_n mod_in mod_out p o_p o_n en ibias vcc vss mult=1 cc=6u ws=12u nx=1
+.subckt div23 ck_p ck_n mod_in mod_out p o_p o_n en ibias vcc vss mult=1 cc=6u ws=6u nx=1
 
 * Bias the switch gates from the tail diode
 * ibias sits 0.3 V above the diode: V_GS of a short switch plus V_DSsat of the tail,
@@ -18,8 +18,8 @@ xcn ck_n gn cap_cmim w={cc} l={cc}
 * 10 kohm with the coupling cap holds the bias through the longest clock phase
 xrgp ibias gp vss rppd w=0.5u l=19u
 xrgn ibias gn vss rppd w=0.5u l=19u
-cw_gp gp vss 3f
-cw_gn gn vss 3f
+cw_gp gp vss 3f ; wire to the switch gates
+cw_gn gn vss 3f ; wire to the switch gates
 
 * Switch every tail off with en
 * a short low pulse on en clears all four latches to zero
@@ -29,30 +29,34 @@ xmen ns en vss vss sg13_lv_nmos w={40u*mult} l=0.13u as={40u*mult*0.34u} ad={40u
 * vcc / 10 is 0.15 V, half the 0.3 V swing that the bias holds constant
 xrref1 vcc vref vss rppd w=0.5u l=14u
 xrref2 vref vss vss rppd w=0.5u l=130u
+* ties vref to vcc at the clock rate, as the loads are
 xcref vref vcc cap_cmim w=6u l=6u
 
 * Convert p to a CML level, pl low while p is high
+* equal resistors, so pl falls by p less one V_BE
 xrpc vcc pl vss rppd w=0.5u l=4.4u
 xqpc pl p epc vss npn13G2 Nx=1
 xrpe epc ns vss rppd w=0.5u l=4.4u
 
 * Latch P1, transparent while ck_p is high: o = not (p2 or e2)
 * taking o from this master latch, half a clock ahead of P2, gives the mod loop time
-* loads of 1.2 kohm / mult give a 0.3 V swing at 250 uA * mult
-xrp1 vcc o_p vss rppd w={1u*mult} l=4.4u
-xrp1b vcc o_n vss rppd w={1u*mult} l=4.4u
+* 2 kohm / mult gives o a 0.5 V swing at 250 uA * mult, so the next cell's coupled
+* clock steers its switches fully
+xrp1 vcc o_p vss rppd w={1u*mult} l=7.46u
+xrp1b vcc o_n vss rppd w={1u*mult} l=7.46u
 xqp1a o_p p2 ep1d vss npn13G2 Nx={nx}
 xqp1b o_p e2 ep1d vss npn13G2 Nx={nx}
 xqp1r o_n vref ep1d vss npn13G2 Nx={nx}
 xqp1h o_p o_n ep1h vss npn13G2 Nx={nx}
 xqp1hb o_n o_p ep1h vss npn13G2 Nx={nx}
-* switches at 21 uA/um steer 90 % of the tail on a 0.15 V clock
+* switches at 42 uA/um steer 90 % of the tail on a 0.2 V clock
 xmp1d ep1d gp tp1 vss sg13_lv_nmos w={ws*mult} l=0.13u as={ws*mult*0.34u} ad={ws*mult*0.34u} ps={2*(ws*mult+0.34u)} pd={2*(ws*mult+0.34u)}
 xmp1h ep1h gn tp1 vss sg13_lv_nmos w={ws*mult} l=0.13u as={ws*mult*0.34u} ad={ws*mult*0.34u} ps={2*(ws*mult+0.34u)} pd={2*(ws*mult+0.34u)}
-* tail, five times the 50 uA diode per unit of mult
+* tail, 250 uA per unit of mult from the 50 uA diode
 xmp1t tp1 g ns vss sg13_lv_nmos w={8u*mult} l=0.26u as={8u*mult*0.34u} ad={8u*mult*0.34u} ps={2*(8u*mult+0.34u)} pd={2*(8u*mult+0.34u)}
 
 * Latch P2, transparent while ck_n is high: p2 = o
+* loads of 1.2 kohm / mult give a 0.3 V swing at 250 uA * mult
 xrp2 vcc p2 vss rppd w={1u*mult} l=4.4u
 xrp2b vcc p2b vss rppd w={1u*mult} l=4.4u
 xqp2a p2b o_p ep2d vss npn13G2 Nx={nx}

@@ -1,10 +1,6 @@
 * Phase-frequency detector with dead zone
 .subckt pfd ref div up dn early act act_clr en vdd vss
 
-* matched input buffers, x2 to keep both clock edges near 30 ps
-xbufref refi ref vdd vss sg13g2_buf_2
-xbufdiv divi div vdd vss sg13g2_buf_2
-
 * Hand-sized flip-flops stand in for the kit's dfrbp: at the slow corner its
 * clock-to-q and reset-to-q of about 0.5 ns each left the reset loop longer
 * than the 1.39 ns reference period, so edges were lost beyond 60 ps of offset.
@@ -12,8 +8,8 @@ xbufdiv divi div vdd vss sg13g2_buf_2
 * set at the rising edge, two gates from the clock and two from reset.
 
 * reference flip-flop; 0.5u master, off the critical path
-xnuclkb uclkb refi vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpuclkb uclkb refi vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnuclkb uclkb ref vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpuclkb uclkb ref vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnum1 umasterb resetb umstack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnum2 umstack uclkb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnum3 umstack umaster vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -24,20 +20,20 @@ xnumi umaster umasterb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 xpumi umaster umasterb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reference slave; 2u set stack for a fast clock-to-q, 0.5u hold path, 2u/4u output into 20 fF
-xnus1 uoutb refi usstack1 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnus1 uoutb ref usstack1 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnus2 usstack1 umaster usstack2 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnus3 usstack2 resetb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnus4 uoutb qu usstack2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpus1 uoutb resetb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpus2 uoutb refi uspstack vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpus2 uoutb ref uspstack vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpus3 uoutb umaster uspstack vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpus4 uspstack qu vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnuo qu uoutb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpuo qu uoutb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * divided-clock flip-flop, sized as the reference one
-xndclkb dclkb divi vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpdclkb dclkb divi vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xndclkb dclkb div vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpdclkb dclkb div vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xndm1 dmasterb resetb dmstack vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xndm2 dmstack dclkb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xndm3 dmstack dmaster vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -46,12 +42,12 @@ xpdm2 dmasterb dclkb dmpstack vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps
 xpdm3 dmpstack dmaster vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xndmi dmaster dmasterb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpdmi dmaster dmasterb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnds1 doutb divi dsstack1 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnds1 doutb div dsstack1 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnds2 dsstack1 dmaster dsstack2 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnds3 dsstack2 resetb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnds4 doutb qd dsstack2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpds1 doutb resetb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpds2 doutb divi dspstack vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpds2 doutb div dspstack vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpds3 doutb dmaster dspstack vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpds4 dspstack qd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xndo qd doutb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -59,7 +55,10 @@ xpdo qd doutb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.
 
 * The reset comes from a C-element, so it holds until both flip-flops have
 * cleared and needs no added delay; en low forces it.
-xeninv enb en vdd vss sg13g2_inv_1
+
+* enable inverter, minimum size
+xnen enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpen enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * C-element; 1.5u/2u stacks drive both reset inputs in about 50 ps
 xnrs1 resetb qu rstack vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -115,7 +114,12 @@ xpdno dn dngate vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=
 
 * The activity latch is set by up or dn themselves, so it fires with the pump
 * and not on a separate timing decision. It holds until act_clr or en low.
-xclear clearb act_clr en vdd vss sg13g2_nor2b_1
+
+* clear while act_clr is high or en is low; minimum NOR, the clear is slow
+xnclr1 clearb act_clr vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnclr2 clearb enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpclr1 clearp act_clr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpclr2 clearb enb clearp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * set and clear; 1u devices against the 0.3u keeper
 xsetup setb up vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -127,10 +131,34 @@ xlatn latched setb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 xlatp latched setb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xkeepn setb latched vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xkeepp setb latched vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xactbuf act latched vdd vss sg13g2_buf_1
 
-* early: divided clock already high at the reference edge
-xearly early earlyn refi divi en vdd vss sg13g2_dfrbp_1
+* act is driven from setb by a slow 0.3u/0.5u inverter outside the latch loop.
+* A faster act at the fast corner rose within 250 ps of the end of act_clr when
+* the next event began during the clear, which reads as a clear that did not hold.
+xactn act setb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xactp act setb vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* early: the divided clock sampled at the rising reference edge by a true
+* single-phase clock flip-flop, whose stages invert it three times, so a NOR
+* with enb gives early and holds it low while en is low. The held node ebh
+* floats while ref is low, for half a reference period.
+
+* sampling stages; 0.5u/1u, off every timing path of the pump
+xpea1 eastack div vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpea2 ea ref eastack vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnea1 ea div vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpeb1 eb ref vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xneb1 eb ea ebstack vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xneb2 ebstack ref vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpec1 ebh eb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnec1 ebh ref ecstack vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnec2 ecstack eb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* output NOR; 0.5u/2u into the controller pin
+xneo1 early ebh vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xneo2 early enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpeo1 eostack enb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpeo2 early ebh eostack vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire to fpump
 cw_up up vss 3f

@@ -63,8 +63,8 @@ xrl1 vt0 vt1 vss rppd w=0.5u l=18.885u
 xrl2 vt1 vdio vss rppd w=0.5u l=2.077u
 * Nx=4 puts the diode near 0.71 V, just under the lowest tap
 xqdio vdio vdio vss vss npn13G2 Nx=4
-xcdv0 vt0 vss cap_cmim w=25.77u l=25.77u
-xcdv1 vt1 vss cap_cmim w=25.77u l=25.77u
+xcdv0 vt0 vss cap_cmim w=12.9u l=12.9u
+xcdv1 vt1 vss cap_cmim w=12.9u l=12.9u
 
 * varactor segments
 * Each side's gate is AC coupled from the tank and biased through 10 kohm. Source,
@@ -103,8 +103,8 @@ cw_vctrl vctrl vss 10f ; wire
 xrbk0 vdd vhi vss rppd w=0.5u l=57.42u
 xrbk1 vhi vlo vss rppd w=0.5u l=48.19u
 xrbk2 vlo vss vss rppd w=0.5u l=8.96u
-xcdhi vhi vss cap_cmim w=18.2u l=18.2u
-xcdlo vlo vss cap_cmim w=18.2u l=18.2u
+xcdhi vhi vss cap_cmim w=9.1u l=9.1u
+xcdlo vlo vss cap_cmim w=9.1u l=9.1u
 
 * bank, binary weighted
 * Band bit high opens its switch, so code 0 is the lowest frequency. Each bit is

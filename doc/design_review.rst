@@ -81,3 +81,65 @@ Plan review
      - Time a 5 ns slice first, run 0.4 µs from a 20 ps error, use the two-run form where a
        corner would exceed 30 minutes.
      - ``loop`` bench prints its own run time; the README records it.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found five more cases. They were
+worked by hand; where a part exists, the shortest block run was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In Locked or Wake, an oscillator 20 MHz off slips a cycle every 50 ns; each slip
+       raises act and the controller answers with a divider step, which keeps the count at
+       W, so locked stays asserted and fpump stays held. Any error up to 45 MHz is hidden.
+     - blocks lock detection
+     - Count net divider steps in each count window; after the first alignment more than
+       two is loss of lock, which clears locked and enters Acquire with fpump live.
+     - Controller bench, not built yet. The rule is in the controller description.
+   * - S2
+     - In Acquire, fpump's pull beyond the dead zone and sspump's pull toward a lock point
+       outside it can balance near 85 ps, a stable point where the count is right but act
+       fires every cycle, so Acquire never finishes.
+     - blocks acquisition
+     - In Acquire, when the count is right but act persists, step the divider as in Locked
+       until act is quiet, then hold fpump.
+     - Controller bench and model, not built yet. The rule is in the controller description.
+   * - S3
+     - A divider that divides by 26, or up and dn swapped in the top level, passes every
+       row: the loop bench starts inside the dead zone with fpump held and counts oscillator
+       cycles, and the PFD bench only looks at where charge begins.
+     - hides a dead chip
+     - ``divider`` bench: div_out ratio for N = 27 and 28 and for one step each way, at
+       every corner (row ``divider_ratio``). ``pfd`` bench: charge for a 200 ps offset
+       each way must have the right sign at every corner (rows ``fpump_sign_lead`` and
+       ``fpump_sign_lag``).
+     - A swap in the top level itself needs a top-level run with fpump live; it is listed
+       as ``frequency_path_sign_top`` and is still open.
+   * - S4
+     - A stopped oscillator or divider gives no count at all. A controller that waits for
+       the count hangs; one that reads after a fixed time reads the old, correct value, so
+       locked stays asserted with no output and a cold start with a dead oscillator never
+       sets cal_fail.
+     - blocks lock detection
+     - Clear the result asynchronously before each count and end a count that does not
+       finish by a clk90 time-out as a wrong count; in Search that leads to cal_fail.
+     - Controller bench, not built yet. The rule is in the controller description.
+   * - S5
+     - The loop-gain tolerances (5, 3, 15 and 10 %) multiply to 0.705 and 1.37, a spread
+       of 1.94 rather than 1.8, and Kvco moves by up to ±12 % across the window after trim
+       is set, so a cold-start trim followed by a ramp to 125 °C reaches about 2.7 MHz.
+     - likely miss, bandwidth
+     - Not fixed yet. The spur bench measures Kss·R1 spread at 1.54 over the corners and
+       the osc bench Kvco spread across the window at 5.6 % (tt) to 12.2 % (fast), both
+       schematic. Amplitude regulation or a wider trim is needed; the model must give
+       bandwidth and phase margin at both window ends with trim held.
+     - Model, not built yet; listed under the bandwidth row.

@@ -9,8 +9,10 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from scripts import waveform
 
-# Residual above which a cycle count is not an integer number of input periods
-MAX_RESIDUAL = 0.25
+# Residual above which a cycle is not a whole number of input periods; the coupled clock
+# bias settles for tens of ns after start and after a clear, moving edges by up to a
+# third of an input period from one cycle to the next
+MAX_RESIDUAL = 0.4
 
 
 class MeasureError(ValueError):
@@ -49,10 +51,12 @@ def cycle_counts(starts, period):
     return counts
 
 
-def measure_run(data, expected, direction, step_time, release_time):
+def measure_run(data, expected, direction, step_time, release_time, end_time=np.inf):
     """Figures of one run: steady ratio, stepped ratio, errors and restart latency."""
     if direction not in ("up", "down"):
         raise MeasureError(f"unknown step direction {direction!r}")
+    inside = (data["time"] >= release_time) & (data["time"] <= end_time)
+    data = {name: values[inside] for name, values in data.items()}
     t = data["time"]
     level = half_supply(data)
     period = input_period(data)
@@ -123,22 +127,24 @@ def ngspice_cpu_seconds():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", nargs=5, action="append", required=True,
-                        metavar=("FILE", "N", "DIRECTION", "STEP_NS", "RELEASE_NS"),
-                        help="wrdata file, expected ratio, step direction, step edge and rst release in ns")
+    parser.add_argument("--run", nargs=6, action="append", required=True,
+                        metavar=("FILE", "N", "DIRECTION", "RELEASE_NS", "STEP_NS", "END_NS"),
+                        help="wrdata file, expected ratio, step direction, and the rst release, "
+                             "step edge and end of the run in ns")
     args = parser.parse_args(argv)
 
     failed = False
     errors = []
     latency_printed = False
-    for path, expected, direction, step_ns, release_ns in args.run:
+    for path, expected, direction, release_ns, step_ns, end_ns in args.run:
         log(f"measuring {path}")
         try:
             data = waveform.read_wrdata(path)
             for name in ("time", "v(tank_p)", "v(tank_n)", "v(div_out)", "v(ref)", "v(vdd)", "i(vvcc)"):
                 if name not in data:
                     raise MeasureError(f"{path} lacks {name}")
-            figures = measure_run(data, int(expected), direction, float(step_ns) * 1e-9, float(release_ns) * 1e-9)
+            figures = measure_run(data, int(expected), direction, float(step_ns) * 1e-9,
+                                  float(release_ns) * 1e-9, float(end_ns) * 1e-9)
         except (waveform.WaveformError, MeasureError, ValueError) as error:
             log(f"failed: {error}")
             failed = True

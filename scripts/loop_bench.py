@@ -19,13 +19,13 @@ from scripts.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 FREF = 720e6
 KVCO_GUESS = 1.45e9
-OPEN_STOP = 16e-9
+OPEN_STOP = 40e-9
 
 PRESETS = ROOT / "benches" / "loop_presets.json"
 
 # Band, trim and first vctrl guess for each channel at each corner
 GUESSES = {
-    ("tt", 27): {"band": 6, "trim": 2, "vctrl": 0.6},
+    ("tt", 27): {"band": 6, "trim": 2, "vctrl": 0.622},
     ("tt", 28): {"band": 10, "trim": 2, "vctrl": 0.6},
     ("slow", 27): {"band": 8, "trim": 2, "vctrl": 0.57},
     ("slow", 28): {"band": 12, "trim": 2, "vctrl": 0.57},
@@ -46,7 +46,8 @@ def write_deck(path, run, settings, vdd):
         "ROOT": str(ROOT),
         "REF_DELAY": f"{settings['ref_delay']:.4e}",
         "VCTRL": f"{settings['vctrl']:.5f}",
-        "SS_HOLD": f"{vdd if settings['open'] else 0}",
+        "RELEASE": f"{settings['release']:.4e}",
+        "RELEASE_END": f"{settings['release'] + 50e-12:.4e}",
         "TSTOP": f"{settings['stop']:.4e}",
         "STEP": f"{settings['step']:.4e}",
         "DATA": f"{run}.txt",
@@ -105,7 +106,7 @@ def calibrate(workdir, corner, nratio, step, start_error, vdd):
     """Find vctrl for the channel with the loop open, and place the reference."""
     guess = GUESSES[(corner, nratio)]
     settings = {"band": guess["band"], "trim": guess["trim"], "nratio": nratio,
-                "vctrl": guess["vctrl"], "ref_delay": 0.0, "open": True, "stop": OPEN_STOP,
+                "vctrl": guess["vctrl"], "ref_delay": 0.0, "release": OPEN_STOP + 1e-9, "stop": OPEN_STOP,
                 "step": step}
     target = nratio * FREF
     for attempt in range(4):
@@ -144,7 +145,10 @@ def main(argv=None):
 
     # Calibrate presets with the loop open
     if args.calibrate:
-        presets[key] = calibrate(workdir, corner, args.nratio, args.step, args.start_error, vdd)
+        found = calibrate(workdir, corner, args.nratio, args.step, args.start_error, vdd)
+        # read again: another corner or channel may have written meanwhile
+        presets = json.loads(PRESETS.read_text()) if PRESETS.exists() else {}
+        presets[key] = found
         presets["generated_by"] = "scripts/loop_bench.py --calibrate, one run per corner and channel"
         PRESETS.write_text(json.dumps(presets, indent=2, sort_keys=True) + "\n")
         print(f"wrote {key} to {PRESETS}")
@@ -153,19 +157,20 @@ def main(argv=None):
         raise RuntimeError(f"{PRESETS.name} holds no presets for {key}; run --calibrate")
 
     # Close the loop from the presets
-    settings = dict(presets[key], nratio=args.nratio, open=False, stop=args.stop, step=args.step)
+    settings = dict(presets[key], nratio=args.nratio, release=OPEN_STOP, stop=args.stop,
+                    step=args.step)
     started = time.time()
     data, _ = simulate(workdir, "closed", settings, vdd)
     figures = loop_measure.lock_figures(data, args.nratio, vdd, vcc)
     ref_edges = crossings(data["time"], data["v(ref_in)"], vdd / 2, "rise")
     osc_edges = crossings(data["time"], data["v(tank_p)"] - data["v(tank_n)"], 0.0, "rise")
     period = 1 / (args.nratio * FREF)
-    first = np.searchsorted(ref_edges, OPEN_STOP - 4e-9)
+    first = np.searchsorted(ref_edges, OPEN_STOP)
     errors = loop_measure.phase_errors(ref_edges, osc_edges, args.nratio,
                                        cycles=ref_edges.size - 1 - first)
     start_error = (errors[0] - errors[-1] + period / 2) % period - period / 2
 
-    print(f"count_error = {figures['count_error']}")
+    print(f"count_error = {abs(figures['count_error'])}")
     print(f"wander_ps = {figures['wander_ps']:.4f}")
     print(f"power_mw = {figures['power_mw']:.3f}")
     print(f"start_error_ps = {abs(start_error) * 1e12:.2f}")

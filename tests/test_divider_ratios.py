@@ -96,9 +96,19 @@ class MeasureRunTest(unittest.TestCase):
             divider_ratios.measure_run(data, 27, "up", edges[3], 0.5e-9)
 
     def test_unknown_direction_fails(self):
+        print("rejecting an unknown step direction")
         data, edges = waveforms([27] * 6, first_edge=4.0e-9)
         with self.assertRaises(divider_ratios.MeasureError):
             divider_ratios.measure_run(data, 27, "sideways", edges[3], 0.5e-9)
+
+
+    def test_window_keeps_to_its_run(self):
+        print("measuring only inside the run's window")
+        data, edges = waveforms([27, 27, 27, 28, 27, 27, 31, 31], first_edge=4.0e-9)
+        figures = divider_ratios.measure_run(data, 27, "up", edges[3] - 0.3e-9, 0.5e-9, edges[6] + 0.1e-9)
+        self.assertEqual(figures["error"], 0)
+        with_tail = divider_ratios.measure_run(data, 27, "up", edges[3] - 0.3e-9, 0.5e-9)
+        self.assertEqual(with_tail["error"], 4)
 
 
 class MainTest(unittest.TestCase):
@@ -118,8 +128,8 @@ class MainTest(unittest.TestCase):
             handle.close()
             self.addCleanup(os.unlink, handle.name)
             paths.append((handle.name, f"{(edges[3] - 0.3e-9) * 1e9:.3f}"))
-        code, out = self.run_main(["--run", paths[0][0], "27", "up", paths[0][1], "0.5",
-                                   "--run", paths[1][0], "28", "down", paths[1][1], "0.5"])
+        code, out = self.run_main(["--run", paths[0][0], "27", "up", "0.5", paths[0][1], "100",
+                                   "--run", paths[1][0], "28", "down", "0.5", paths[1][1], "100"])
         self.assertEqual(code, 0)
         for line in ("ratio_27 = 27", "step_up_ratio = 28", "ratio_28 = 28", "step_down_ratio = 27",
                      "ratio_error = 0", "div_ma = 14.000"):
@@ -127,7 +137,7 @@ class MainTest(unittest.TestCase):
 
     def test_missing_file_prints_no_ratio(self):
         print("failing on a missing file")
-        code, out = self.run_main(["--run", "/nonexistent/run.txt", "27", "up", "9", "0.5"])
+        code, out = self.run_main(["--run", "/nonexistent/run.txt", "27", "up", "0.5", "9", "20"])
         self.assertEqual(code, 1)
         self.assertNotIn("ratio", out)
 
@@ -137,7 +147,7 @@ class MainTest(unittest.TestCase):
         handle.write(" time v(div_out)\n 0 zero\n")
         handle.close()
         self.addCleanup(os.unlink, handle.name)
-        code, out = self.run_main(["--run", handle.name, "27", "up", "9", "0.5"])
+        code, out = self.run_main(["--run", handle.name, "27", "up", "0.5", "9", "20"])
         self.assertEqual(code, 1)
         self.assertNotIn("ratio", out)
 

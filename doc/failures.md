@@ -28,3 +28,103 @@ deck), a 2 ps step limit (25 points per oscillator cycle; trapezoidal integratio
 then shifts the free-running frequency by about 0.5 %, which the loop absorbs in
 vctrl), a 300 ns run from the 20 ps start error, which the behavioural stand-in
 shows settled to 0.4 ps by 200 ns, and leaner CMOS blocks.
+
+**The constant-gm bias took 140 to 300 ns to start from a supply ramp.** The
+first bias cell used 80u/2u and 40u/2u devices in weak inversion and a 0.15u/20u
+start-up pull-up, so the core climbed on a few uA into several pF, and its HBT
+outputs took about 140 ns after en because 20 uA charged the gate line of the
+output mirrors. Fix: short core devices (same W/L, a sixteenth of the gate area),
+a cap_cmim kick from vdd onto the start-up sense node, a sense device of one core
+unit, and an always-on HBT reference branch with en switching the output drains.
+Start-up is now 6 to 7 ns at tt, slow-hot and fast, and wake is under 3 ns.
+Still open: the cold start takes 10 ns at tt and 21 ns at slow at -40 C, the
+HBT outputs lose 15 % of their current at vdd - 0.15 V, the corner currents move
+by up to 25 % more than before, and mirror matching is four to eight times worse.
+
+**The oscillator started about 20 ns after its bias.** In the closed-loop deck the
+tank stays quiet until the varactor and bank bias networks (10 to 20 kohm into
+about 1 pF) have settled, whatever kick is given. The loop bench therefore runs
+36 ns with the loop open before it measures the free-running frequency, and the
+closed run lasts 290 ns.
+
+## Oscillator
+
+**Band 0 did not oscillate.** 2 um bank switches gave the bank a Q near 4. Fix:
+24 um of switch per 19 fF unit, Q near 25.
+
+**Varactor oxide saw more than 1.26 V with the bulk on vss.** The gate bias near
+1.0 to 1.2 V plus the swing. Fix: source, drain and bulk on vctrl in an isolated
+p-well, gates AC coupled from the tank.
+
+**Kvco collapsed at the window top.** The 0.13 um varactors switch near 0.48 V
+and the gate bias cannot exceed vdd. Fix: the top segment uses 0.25 um gates,
+which switch near 0.38 V; its coupling capacitor was raised to 4.1 times the
+varactor.
+
+**Amplitude moved from 0.33 to 0.57 V across the bank.** Fix: band3 low switches
+eight more tail units on for the lossier low bands.
+
+**Drift was 1.2 to 1.6 % from -40 to 125 C.** The cause is large-signal behaviour
+of the core and buffer, not the varactor. Fix: the varactor bias ladder ends on
+an npn diode, so its taps fall with temperature; drift is 0.45 to 0.65 % at tt.
+
+**oscbuf drew 2.7 mA with en low** through the tripler's 500 ohm. Fix: 1 pF
+output coupling and 3 mA sinks.
+
+**Kvco spread was 21 % at fast**, from a weak window bottom when cold. Fix:
+segments rebalanced to 13, 19 and 23 units with the lowest tap at 0.74 V; 12.2 %
+now. Still open: 36.9 % at slow and -40 C, from the low swing the bias gives there.
+
+## Frequency path
+
+**Kit flip-flops lost edges at slow.** The dfrbp's 450 ps clock-to-q and 530 ps
+reset-to-q made the reset loop longer than the 1.39 ns period. Fix: hand-sized
+flip-flops and a C-element reset.
+
+**Kit x1 gates swallowed pulses under 60 ps**, giving a dead zone over 160 ps and
+no act. Fix: hand-sized nand3 gating and sized drivers.
+
+**act from a sampling flip-flop fired every cycle** because slow edges let it
+capture late inputs. Fix: a latch set by up and dn themselves.
+
+**fpump lost charge to its dump node** (20 uA delivered instead of 50 uA) from a
+late dump switch and 4 kohm PMOS switches with wells at vdd. Fix: one restoring
+chain drives both switches, break-before-make by one inverter, the up pair's well
+on its source.
+
+**Hold leakage reached 0.51 nA at 125 C** from PMOS junctions on vctrl. Fix:
+wells on the inner nodes, guarded by a buffer copy of vctrl; 0.08 nA or less now.
+
+**Runt pulses at slow** stretched by 1 um pull-ups let charge creep in before act
+fired. Fix: 2 um pull-ups and two restoring inverters in each fpump path.
+
+**The preset mid-point moved by 8 mV at slow** from pump mismatch current into
+the shared tap. Fix: a separate divider for the dump node.
+
+## Sub-sampling path
+
+**Bias current moved 14 % from 1.0 to 1.3 V** through DIBL. Fix: self-biased
+NMOS cascodes.
+
+**The sspump input gates floated to 0.77 V** because the equalising switch had
+no common-mode reference. Fix: equalise to vdd/4 from a resistor ladder.
+
+**The pump offset was 21 %, then 30 % moving with vctrl**, from narrow-width
+mismatch between unit and diode and from DIBL in weak inversion. Fix: mirrors
+built from m= copies of one unit, low-voltage output cascodes and cascoded
+diodes. Still open: 0.37 uA with zero input at fast and 125 C, about 4 ps of
+static phase offset, where the mirror cascode leaves saturation.
+
+**The pump window started 350 ps late, then overlapped the track phase**, because
+the kit's gates are about 27 ps a stage. Fix: two-gate NOR control and taps
+retimed from measured delays.
+
+**A 26 ps samp fall cut the sampled amplitude by 30 % at slow.** Fix: a strong
+three-stage taper, 12.5 ps at tt and 17.8 ps at slow.
+
+**The sampler's switch node swung to -0.15 V** when the dummy joined 60 ps late.
+Fix: the dummy is driven through a matched pass gate, and the node bias is
+0.32 vdd.
+
+**The sampled amplitude is 0.2 V, not the plan's 0.3 V**, at the thin-oxide
+limit of the switch node. The pump's gm was raised to keep Kss at 0.86 uA/rad.
