@@ -4,7 +4,7 @@ CONFIG := signoff/jersamp.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all loop test unit signoff osc pfd divider spur presets standin budget plots clean
+.PHONY: all loop test unit signoff osc pfd divider spur fpath presets standin budget plots clean
 
 all: loop
 
@@ -22,7 +22,7 @@ signoff:
 	signoff run $(CONFIG)
 
 # block benches, one corner
-osc pfd divider spur:
+osc pfd divider spur fpath:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # open-loop presets for the loop bench (rewrites benches/loop_presets.json)

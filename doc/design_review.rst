@@ -122,8 +122,11 @@ worked by hand; where a part exists, the shortest block run was made.
        every corner (row ``divider_ratio``). ``pfd`` bench: charge for a 200 ps offset
        each way must have the right sign at every corner (rows ``fpump_sign_lead`` and
        ``fpump_sign_lag``).
-     - A swap in the top level itself needs a top-level run with fpump live; it is listed
-       as ``frequency_path_sign_top`` and is still open.
+     - ``fpath`` bench: the whole top on transistors with sspump held and fpump live, the
+       reference moved 200 ps each side of div_out; vctrl must split the right way (row
+       ``fpath_sign_top``) and every divided cycle must be N (row ``fpath_count_top``).
+       It found the divider counting 24 or 25 after the supply ramp at tt and slow, so
+       both rows are still open in the pending list.
    * - S4
      - A stopped oscillator or divider gives no count at all. A controller that waits for
        the count hangs; one that reads after a fixed time reads the old, correct value, so

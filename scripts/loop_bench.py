@@ -20,17 +20,25 @@ from scripts.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 FREF = 720e6
 KVCO_GUESS = 1.45e9
 OPEN_STOP = 40e-9
+CAL_STOP = 70e-9
+BAND_STEP = 200e6
+WINDOW = 0.3
 
 PRESETS = ROOT / "benches" / "loop_presets.json"
 
+# Delay from a ref_in fall to the tank's rising zero crossing at lock, from the spur bench
+# The loop starts with the oscillator early of this point: on the late side the unstable
+# crossing lies only about 20 ps away, because the sampler and pump are not symmetric.
+LOCK_DELAY = {"tt": 436.13e-12, "slow": 607.0e-12, "fast": 318.75e-12}
+
 # Band, trim and first vctrl guess for each channel at each corner
 GUESSES = {
-    ("tt", 27): {"band": 6, "trim": 2, "vctrl": 0.622},
-    ("tt", 28): {"band": 10, "trim": 2, "vctrl": 0.6},
-    ("slow", 27): {"band": 8, "trim": 2, "vctrl": 0.57},
-    ("slow", 28): {"band": 12, "trim": 2, "vctrl": 0.57},
-    ("fast", 27): {"band": 4, "trim": 2, "vctrl": 0.63},
-    ("fast", 28): {"band": 8, "trim": 2, "vctrl": 0.63},
+    ("tt", 27): {"band": 6, "trim": 2, "vctrl": 0.6267},
+    ("tt", 28): {"band": 10, "trim": 2, "vctrl": 0.579},
+    ("slow", 27): {"band": 12, "trim": 2, "vctrl": 0.424},
+    ("slow", 28): {"band": 15, "trim": 2, "vctrl": 0.57},
+    ("fast", 27): {"band": 1, "trim": 2, "vctrl": 0.524},
+    ("fast", 28): {"band": 5, "trim": 2, "vctrl": 0.63},
 }
 
 
@@ -84,43 +92,49 @@ def simulate(workdir, run, settings, vdd):
     return renamed, seconds
 
 
-def open_loop_phase(data, vdd, start):
-    """Frequency, and oscillator edge delay after each sampling instant."""
+def open_loop_figures(data, vdd, nratio, lock_delay, start_error):
+    """Settled frequency, and the reference delay that puts the oscillator start_error
+    ahead of its lock point at the release."""
     time_axis = data["time"]
     tank = data["v(tank_p)"] - data["v(tank_n)"]
-    swing = np.ptp(tank[time_axis > start])
+    swing = np.ptp(tank[time_axis > OPEN_STOP - 4e-9])
     if swing < 0.2:
         raise WaveformError(f"the oscillator did not start ({swing * 1e3:.1f} mV peak to peak)")
     osc = crossings(time_axis, tank, 0.0, "rise")
-    osc = osc[osc > start]
-    frequency = (osc.size - 1) / (osc[-1] - osc[0])
-    sample = crossings(time_axis, data["v(samp)"], vdd / 2, "fall")
-    sample = sample[sample > start]
-    if sample.size < 2:
-        raise WaveformError("no sampling edges after start-up")
-    delay = np.array([osc[osc >= edge][0] - edge for edge in sample if np.any(osc >= edge)])
-    return frequency, delay
+    frequency = loop_measure.window_frequency(osc, CAL_STOP - 8e-9, CAL_STOP)
+    period = 1 / (nratio * FREF)
+    ref_falls = crossings(time_axis, data["v(ref_in)"], vdd / 2, "fall")
+    delay = loop_measure.edge_delay(ref_falls, osc, period, OPEN_STOP - 4e-9, OPEN_STOP)
+    return frequency, (delay - lock_delay + start_error) % period
 
 
 def calibrate(workdir, corner, nratio, step, start_error, vdd):
     """Find vctrl for the channel with the loop open, and place the reference."""
     guess = GUESSES[(corner, nratio)]
+    if corner not in LOCK_DELAY:
+        raise RuntimeError(f"no lock delay from the spur bench for {corner}")
     settings = {"band": guess["band"], "trim": guess["trim"], "nratio": nratio,
-                "vctrl": guess["vctrl"], "ref_delay": 0.0, "release": OPEN_STOP + 1e-9, "stop": OPEN_STOP,
-                "step": step}
+                "vctrl": guess["vctrl"], "ref_delay": 0.0, "release": CAL_STOP + 1e-9,
+                "stop": CAL_STOP, "step": step}
     target = nratio * FREF
-    for attempt in range(4):
+    for attempt in range(5):
         data, _ = simulate(workdir, f"open{attempt}", settings, vdd)
-        frequency, delay = open_loop_phase(data, vdd, OPEN_STOP - 4e-9)
+        frequency, ref_delay = open_loop_figures(data, vdd, nratio, LOCK_DELAY[corner],
+                                                 start_error)
         print(f"  free-running {frequency / 1e9:.5f} GHz", flush=True)
         if abs(frequency - target) < 1e6:
             break
         settings["vctrl"] += (target - frequency) / KVCO_GUESS
-        if not 0.2 < settings["vctrl"] < vdd - 0.2:
-            raise RuntimeError(f"vctrl {settings['vctrl']:.3f} V leaves the window; wrong band")
+
+        # step the band when the channel lies outside the control window
+        if not WINDOW < settings["vctrl"] < vdd - WINDOW:
+            bands = round((target - frequency) / BAND_STEP)
+            settings["band"] = min(max(settings["band"] + bands, 0), 15)
+            settings["vctrl"] = guess["vctrl"] + (target - frequency - bands * BAND_STEP) / KVCO_GUESS
+            print(f"  band {settings['band']}", flush=True)
     else:
         raise RuntimeError("the free-running frequency did not converge on the channel")
-    settings["ref_delay"] = float((np.median(delay) - start_error) % (1 / frequency))
+    settings["ref_delay"] = float(ref_delay)
     return {key: settings[key] for key in ("band", "trim", "vctrl", "ref_delay")}
 
 
@@ -129,7 +143,7 @@ def main(argv=None):
     parser.add_argument("--nratio", type=int, default=27)
     parser.add_argument("--stop", type=float, default=250e-9, help="closed-loop run length in s")
     parser.add_argument("--step", type=float, default=2e-12, help="largest time step in s")
-    parser.add_argument("--start-error", type=float, default=22.5e-12,
+    parser.add_argument("--start-error", type=float, default=21.5e-12,
                         help="aimed phase error at loop start, in s")
     parser.add_argument("--calibrate", action="store_true",
                         help="find vctrl and the reference delay with the loop open and "

@@ -85,3 +85,27 @@ def lock_figures(data, nratio, vdd, vcc, cycles=20):
         "power_mw": mean_power(time, [data["i(vvdd)"], data["i(vvcc)"]], [vdd, vcc],
                                edges[0], edges[-1]) * 1e3,
     }
+
+
+def window_frequency(osc_edges, start, stop):
+    """Mean frequency from the oscillator edges between start and stop."""
+    osc_edges = np.asarray(osc_edges, dtype=float)
+    inside = osc_edges[(osc_edges >= start) & (osc_edges <= stop)]
+    if inside.size < 3:
+        raise WaveformError(f"{inside.size} oscillator edges between "
+                            f"{start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return float((inside.size - 1) / (inside[-1] - inside[0]))
+
+
+def edge_delay(ref_edges, osc_edges, period, start, stop):
+    """Median delay from each reference edge between start and stop to the next
+    oscillator edge, modulo the oscillator period."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    osc_edges = np.asarray(osc_edges, dtype=float)
+    delays = [(osc_edges[osc_edges >= edge][0] - edge) % period
+              for edge in ref_edges[(ref_edges >= start) & (ref_edges <= stop)]
+              if np.any(osc_edges >= edge)]
+    if not delays:
+        raise WaveformError(f"no reference edge with a later oscillator edge between "
+                            f"{start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return float(np.median(delays))

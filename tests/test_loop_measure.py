@@ -103,3 +103,45 @@ class FiguresTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CalibrationTest(unittest.TestCase):
+    def test_window_frequency_of_a_known_clock(self):
+        print("measuring a clock 3 MHz above the channel")
+        osc = edges(NRATIO * FREF + 3e6, 80e-9)
+        found = loop_measure.window_frequency(osc, 60e-9, 70e-9)
+        self.assertAlmostEqual(found / 1e6, (NRATIO * FREF + 3e6) / 1e6, delta=0.05)
+
+    def test_window_frequency_uses_only_its_window(self):
+        slow = edges(NRATIO * FREF - 20e6, 30e-9)
+        fast = edges(NRATIO * FREF + 20e6, 60e-9, start=30e-9 + 1e-12)
+        osc = np.concatenate([slow, fast])
+        self.assertGreater(loop_measure.window_frequency(osc, 40e-9, 60e-9), NRATIO * FREF + 19e6)
+        self.assertLess(loop_measure.window_frequency(osc, 0.0, 29e-9), NRATIO * FREF - 19e6)
+
+    def test_window_frequency_without_edges_fails(self):
+        with self.assertRaises(WaveformError):
+            loop_measure.window_frequency(edges(NRATIO * FREF, 30e-9), 40e-9, 60e-9)
+
+    def test_edge_delay_of_a_known_offset(self):
+        print("measuring a 12 ps oscillator delay after the reference")
+        period = 1 / (NRATIO * FREF)
+        ref = edges(FREF, 60e-9, offset=100e-12)
+        osc = edges(NRATIO * FREF, 61e-9, offset=112e-12)
+        delay = loop_measure.edge_delay(ref, osc, period, 30e-9, 40e-9)
+        self.assertAlmostEqual(delay * 1e12, 12.0, delta=0.01)
+
+    def test_edge_delay_is_not_its_complement(self):
+        period = 1 / (NRATIO * FREF)
+        ref = edges(FREF, 60e-9)
+        early = edges(NRATIO * FREF, 61e-9, offset=period - 10e-12)
+        late = edges(NRATIO * FREF, 61e-9, offset=10e-12)
+        self.assertAlmostEqual(loop_measure.edge_delay(ref, late, period, 30e-9, 40e-9) * 1e12,
+                               10.0, delta=0.01)
+        self.assertAlmostEqual(loop_measure.edge_delay(ref, early, period, 30e-9, 40e-9) * 1e12,
+                               period * 1e12 - 10.0, delta=0.01)
+
+    def test_edge_delay_without_reference_edges_fails(self):
+        period = 1 / (NRATIO * FREF)
+        with self.assertRaises(WaveformError):
+            loop_measure.edge_delay([], edges(NRATIO * FREF, 61e-9), period, 30e-9, 40e-9)

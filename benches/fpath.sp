@@ -1,0 +1,182 @@
+Jersamp frequency path sign on transistors
+.include $ROOT/blocks/divider.sp
+.include $ROOT/blocks/jersamp.sp
+
+.param tref = {1/720e6}
+.param nratio = 27
+* Channel 27 sits in band 6 at typical, 11 at slow and 1 at fast. The coil spread tells
+* the corners apart.
+.param band = {lcoil > 1.015 ? 11 : (lcoil < 0.985 ? 1 : 6)}
+.param code = {nratio - 16}
+.param vctrl_start = 0.61
+.options method=trap klu
+
+* supplies ramped over 1 ns, because the operating point of the whole IP does not converge
+vvdd vdd 0 pwl(0 0 1n {vdd})
+vvcc vcc 0 pwl(0 0 1n {vcc})
+
+* reference through 50 ohm with 50 ps edges, its phase moved by the control section
+vref ref_src 0 pulse(0 {vdd} 0.3013n 50p 50p {tref/2-50p} {tref})
+rref ref_src ref_in 50
+
+* band, ratio and trim 2, ramped with vdd
+vband0 band0 0 pwl(0 0 1n {vdd*(band-2*floor(band/2))})
+vband1 band1 0 pwl(0 0 1n {vdd*(floor(band/2)-2*floor(band/4))})
+vband2 band2 0 pwl(0 0 1n {vdd*(floor(band/4)-2*floor(band/8))})
+vband3 band3 0 pwl(0 0 1n {vdd*floor(band/8)})
+vp0 p0 0 pwl(0 0 1n {vdd*(code-2*floor(code/2))})
+vp1 p1 0 pwl(0 0 1n {vdd*(floor(code/2)-2*floor(code/4))})
+vp2 p2 0 pwl(0 0 1n {vdd*(floor(code/4)-2*floor(code/8))})
+vp3 p3 0 pwl(0 0 1n {vdd*floor(code/8)})
+vtrim0 trim0 0 0
+vtrim1 trim1 0 pwl(0 0 1n {vdd})
+
+* other controller levels
+vstep step 0 0
+vstep_dir step_dir 0 0
+vdiv_rst div_rst 0 0
+vosc_en osc_en 0 pwl(0 0 1n {vdd})
+vdiv_en div_en 0 pwl(0 0 1n {vdd})
+vss_hold ss_hold 0 pwl(0 0 1n {vdd})
+vff_hold ff_hold 0 pwl(0 0 1n {vdd})
+vpreset0 preset0 0 0
+vpreset1 preset1 0 0
+vact_clr act_clr 0 0
+
+* design under test
+xdut ref_in out_p out_n band0 band1 band2 band3 p0 p1 p2 p3 trim0 trim1
++ step step_dir osc_en div_en div_rst ss_hold ff_hold preset0 preset1 act_clr
++ act early clk90 div_out vcc vdd 0 jersamp
+
+* tripler input, each side
+xrload_p out_p 0 0 rppd w=2u l=3.5u
+xrload_n out_n 0 0 rppd w=2u l=3.5u
+xcload_p out_p 0 cap_cmim w=8.2u l=8.2u
+xcload_n out_n 0 cap_cmim w=8.2u l=8.2u
+
+* controller inputs
+xload_act act_load act vdd 0 sg13g2_inv_1
+xload_early early_load early vdd 0 sg13g2_inv_1
+xload_clk90 clk90_load clk90 vdd 0 sg13g2_inv_1
+xload_div div_load div_out vdd 0 sg13g2_inv_1
+
+* start the filter at the preset and kick the tank
+.ic v(xdut.vctrl)={vctrl_start} v(xdut.xfilter.nz)={vctrl_start} v(xdut.tank_p)=0.003
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ref_src) v(xdut.ref_out) v(div_out) v(xdut.tank_p) v(xdut.tank_n) v(xdut.vctrl) v(xdut.up) v(xdut.dn) v(ff_hold) v(vdd)
+
+* A 2 ps step gives 26 points a carrier cycle, which is enough because this bench
+* times edges 200 ps apart and reads vctrl, not the carrier's phase.
+let tref = 1/720e6
+let offset = 200p
+let cycles = 4
+
+* The oscillator starts near 25 ns at the slow corner, and div_out needs a few cycles
+* after that to run regularly.
+let probe = 31n
+
+* Run div_out late, then early, from the same start
+foreach sign 1 -1
+  let side = $sign
+  if side > 0
+    set file = fpath_late.txt
+  else
+    set file = fpath_early.txt
+  end
+  reset
+  delete all
+
+  * Warm up with both pumps held
+  stop when time > $&probe
+  tran 2p 50n 0 2p
+
+  * Time the reference source, the detector's reference and div_out
+  * A failed meas keeps the value it had, so every edge starts out negative.
+  let supply = v(vdd)[length(time)-1]
+  let half = supply/2
+  let source_edge = -1
+  let ref_edge = -1
+  let div_edge = -1
+  let div_start = -1
+  meas tran source_edge when v(ref_src)=$&half rise=last
+  meas tran ref_edge when v(xdut.ref_out)=$&half rise=last
+  meas tran div_edge when v(div_out)=$&half rise=last
+  let since = div_edge - 1.2*tref
+  meas tran div_start when v(div_out)=$&half rise=1 td=$&since
+  let div_period = div_edge - div_start
+  let valid = 1
+  if div_period < 0.8*tref
+    let valid = 0
+  end
+  if source_edge < 0
+    let valid = 0
+  end
+  if ref_edge < 0
+    let valid = 0
+  end
+  if div_start < 0
+    let valid = 0
+  end
+
+  * Stop here, keeping the warm-up, if div_out does not run at about the reference rate
+  if valid < 1
+    echo $file: no div_out period near the reference period before $&probe s
+    wrdata fpath_warmup.txt v(ref_src) v(xdut.ref_out) v(div_out) v(xdut.tank_p) v(xdut.tank_n) v(xdut.vctrl) v(xdut.up) v(xdut.dn) v(ff_hold) v(vdd)
+    quit 1
+  end
+  let lag = ref_edge - source_edge
+  if lag < 0
+    let lag = lag + tref
+  end
+
+  * End the reference after its current pulse
+  let first = source_edge - 25p
+  let last_ref = source_edge + lag
+
+  * The second div_out edge in the gap leaves the detector waiting in its dn state
+  let div_next = div_edge + div_period*(floor((last_ref - div_edge)/div_period) + 2)
+
+  * Pair ref after div_out for the early run. For the late run a short pulse
+  * first ends the dn state, then the train resumes ahead of div_out.
+  let width = tref/2 - 50p
+  if side > 0
+    let restart = div_next + 400p - lag - 25p
+    let restart_width = 300p
+    let train = div_next + div_period - offset - lag - 25p
+  else
+    let restart = div_next + offset - lag - 25p
+    let restart_width = width
+    let train = restart
+  end
+  let wake = restart - 100p
+  let resume_train = train - 100p
+  let release = div_next + div_period + 700p
+  let release_end = release + 50p
+  let finish = release + cycles*tref
+  echo $file: div_out period $&div_period s, edge $&div_next s before the new reference, release at $&release s
+  alter @vref[pulse] = [ 0 $&supply $&first 50p 50p $&width $&tref 1 ]
+  alter @vff_hold[pwl] = [ 0 0 1n $&supply $&release $&supply $&release_end 0 ]
+  delete all
+  stop when time > $&wake
+  resume
+
+  * Restart the reference at its new phase
+  alter @vref[pulse] = [ 0 $&supply $&restart 50p 50p $&restart_width $&tref 1 ]
+  delete all
+  stop when time > $&resume_train
+  resume
+  alter @vref[pulse] = [ 0 $&supply $&train 50p 50p $&width $&tref 1000 ]
+
+  * Release fpump and run the pump cycles
+  delete all
+  stop when time > $&finish
+  resume
+  wrdata $file v(ref_src) v(xdut.ref_out) v(div_out) v(xdut.tank_p) v(xdut.tank_n) v(xdut.vctrl) v(xdut.up) v(xdut.dn) v(ff_hold) v(vdd)
+end
+rusage
+.endc
+.end

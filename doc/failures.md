@@ -44,8 +44,22 @@ by up to 25 % more than before, and mirror matching is four to eight times worse
 **The oscillator started about 20 ns after its bias.** In the closed-loop deck the
 tank stays quiet until the varactor and bank bias networks (10 to 20 kohm into
 about 1 pF) have settled, whatever kick is given. The loop bench therefore runs
-36 ns with the loop open before it measures the free-running frequency, and the
-closed run lasts 290 ns.
+40 ns with the loop open before it closes the sub-sampling path.
+
+**The first closed loops at tt slipped cycles and never locked** (`loop` bench, tt,
+N = 27 and 28, 250 ns). Both ended 3 to 9 MHz from the channel with wander of 5
+and 9 ps. There were two causes. The start phase was set 22.5 ps from the tank's
+rising zero crossing at the sampling edge, but the stable lock point of the
+transistor sampler and pump lies at the spur bench's lock delay, so the loop
+started about 1 ps from the unstable crossing. A run that saved the filter nodes
+(`loop` deck, tt, 120 ns, loop open and closed) then showed that the oscillator
+keeps slowing by 4.2 MHz with a 10 ns time constant after the 40 ns warm-up, with
+vctrl steady, which carried the phase across the unstable crossing. The unstable
+crossing lies only about 20 ps after the lock point, not half a period. Fix: the
+calibration takes the frequency at the end of a 70 ns open run, when the
+oscillator has settled, and places the reference from the spur bench's lock
+delay so that the oscillator starts 21.5 ps early of the lock point, the side
+with the wider margin.
 
 ## Oscillator
 
@@ -100,6 +114,17 @@ fired. Fix: 2 um pull-ups and two restoring inverters in each fpump path.
 
 **The preset mid-point moved by 8 mV at slow** from pump mismatch current into
 the shared tap. Fix: a separate divider for the dump node.
+
+**The divider counts 24 or 25 instead of 27 in the whole top** (`fpath` bench, tt
+and slow). Cells 1 and 2 never divide by three, so the modulus signal does not
+reach them. The same divider counts 27 in its own bench, which starts from a
+settled operating point, in a divider deck with a tank that grows from 19 to
+23 ns at steady supplies, and at 1 ps and 2 ps steps. With the supplies ramped
+over 1 ns it counts 24, also with en delayed to 2 ns and after a div_rst restart
+at 24 ns, and the bias has settled by 5 ns. The cause is therefore a state left
+by the power-up ramp that the 400 ps clear does not remove. Still open: the
+`fpath_count_top` and `fpath_sign_top` rows stand in the pending list. The
+closed-loop bench holds fpump, so it does not depend on the count.
 
 ## Sub-sampling path
 
