@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from scripts.figures import print_figures  # noqa: E402
 from scripts.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 FREF = 720e6
@@ -159,16 +160,7 @@ def main(argv=None):
         log(str(error))
         return 1
 
-    failed = False
-    for name, value in figures:
-        if isinstance(value, Exception):
-            log(f"{name} not measured: {value}")
-            failed = True
-        elif isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.3f}")
-    return 1 if failed else 0
+    return print_figures(figures, "fpath_measure", 3)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from scripts.figures import print_figures  # noqa: E402
 from scripts.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 SWEEP_FILES = ("pfd_coarse.txt", "pfd_fine_up.txt", "pfd_fine_dn.txt")
@@ -165,16 +166,7 @@ def main(argv):
     except (WaveformError, MeasureError) as error:
         print(f"pfd_measure: {error}", file=sys.stderr)
         return 1
-    failed = False
-    for name, value in figures:
-        if isinstance(value, Exception):
-            print(f"pfd_measure: {name} not measured: {value}", file=sys.stderr)
-            failed = True
-        elif isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.2f}")
-    return 1 if failed else 0
+    return print_figures(figures, "pfd_measure", 2)
 
 
 if __name__ == "__main__":

@@ -35,11 +35,11 @@ list of open rows, with their reasons, is in `signoff/pending`.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Lock at N = 27, count error | 0 | @COUNT27@ | `loop`, tt |
-| Lock at N = 27, phase wander over 20 reference cycles | ≤ 2 ps | @WANDER27@ | `loop`, tt |
-| Power, locked | ≤ 70 mW | @POWER27@ | `loop`, tt |
-| Start phase error, run time | ≥ 20 ps | @START27@ | `loop`, tt |
-| Lock at N = 28, count error and wander | 0, ≤ 2 ps | @LOCK28@ | `loop` with `--nratio 28`, tt, by hand |
+| Lock at N = 27, count error | 0 | 0 | `loop`, tt |
+| Lock at N = 27, phase wander over 20 reference cycles | ≤ 2 ps | 3.10 ps (open) | `loop`, tt |
+| Power, locked | ≤ 70 mW | 48.8 mW | `loop`, tt |
+| Start phase error, run time | ≥ 20 ps | 25.3 ps from the end phase, 52 min | `loop`, tt |
+| Lock at N = 28, count error and wander | 0, ≤ 2 ps | 0, 2.00 ps, 47.6 mW | `loop` with `--nratio 28`, tt, by hand |
 | Lowest frequency, band 0 at the window bottom | ≤ 19.44 GHz | 17.88 / 16.98 / 18.88 GHz | `osc`, tt / slow / fast |
 | Highest frequency, band 15 at the window top | ≥ 20.16 GHz | 21.87 / 20.73 / 23.00 GHz | `osc`, tt / slow / fast |
 | Band overlap | ≥ 30 % of a step | 405 / 261 / 535 % | `osc`, tt / slow / fast |
@@ -60,6 +60,12 @@ outputs held at static levels: band, P and trim from the presets in
 `benches/loop_presets.json`, sspump released after a 40 ns warm-up, fpump held.
 A 5 ns slice of the whole deck costs about a minute of CPU, so 250 ns at a 2 ps
 step with KLU takes about 50 minutes on one core.
+
+![Lock transient, loop bench, tt, N = 27, schematic](doc/plots/lock_transient.png)
+
+The loop locks without a cycle slip from the start, but it approaches its lock
+point slowly: the phase still moves by about 0.1 ps/ns at 250 ns, so the wander
+over the last 20 reference cycles is 3.10 ps and the wander row is open.
 
 ## Set-up and use
 

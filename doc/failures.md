@@ -61,6 +61,18 @@ oscillator has settled, and places the reference from the spur bench's lock
 delay so that the oscillator starts 21.5 ps early of the lock point, the side
 with the wider margin.
 
+**The calibrated loop locks too slowly for the wander row** (`loop` bench, tt,
+250 ns, third attempt). From a start 25 ps from its end phase it locks at N = 27
+and 28 without a slip, but the phase approaches the lock point at a nearly
+constant 0.1 ps/ns while vctrl stays within 0.5 mV, and the 2 mV of vctrl ripple
+each reference cycle is the same before and after the release. Wander over the
+last 20 cycles is 3.10 ps at N = 27 and 2.00 ps at N = 28. The sub-sampling path
+therefore gives far less current near lock in the whole top than the 0.87 uA/rad
+the spur bench measures with a driven tank. Cause not found yet; the tank
+amplitude in the loop (0.51 V differential peak) and the sampler's kickback on a
+real tank are the first suspects. Still open: `lock_typical_wander` stands in the
+pending list with 3.10 ps.
+
 ## Oscillator
 
 **Band 0 did not oscillate.** 2 um bank switches gave the bank a Q near 4. Fix:
