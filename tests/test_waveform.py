@@ -1,4 +1,4 @@
-"""Waveform helper tests"""
+"""Waveform reader tests"""
 
 import os
 import tempfile
