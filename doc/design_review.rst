@@ -141,8 +141,9 @@ worked by hand; where a part exists, the shortest block run was made.
        of 1.94 rather than 1.8, and Kvco moves by up to ±12 % across the window after trim
        is set, so a cold-start trim followed by a ramp to 125 °C reaches about 2.7 MHz.
      - likely miss, bandwidth
-     - Not fixed yet. The spur bench measures Kss·R1 spread at 1.54 over the corners and
-       the osc bench Kvco spread across the window at 5.6 % (tt) to 12.2 % (fast), both
+     - Not fixed yet. The spur bench measures Kss at 0.62, 0.87 and 1.07 uA/rad at slow,
+       tt and fast, a spread of 1.73 before R1's own spread, and the osc bench a Kvco
+       spread across the window of 5.4 % at tt, 12.9 % at slow and 12.5 % at fast, all
        schematic. Amplitude regulation or a wider trim is needed; the model must give
        bandwidth and phase margin at both window ends with trim held.
      - Model, not built yet; listed under the bandwidth row.

@@ -27,8 +27,8 @@ WINDOW = 0.3
 PRESETS = ROOT / "benches" / "loop_presets.json"
 
 # Delay from a ref_in fall to the tank's rising zero crossing at lock, from the spur bench
-# The loop starts with the oscillator early of this point: on the late side the unstable
-# crossing lies only about 20 ps away, because the sampler and pump are not symmetric.
+# The loop starts with the oscillator early of this point, because a run at tt showed the
+# pump current reversing only about 20 ps late of it.
 LOCK_DELAY = {"tt": 436.13e-12, "slow": 607.0e-12, "fast": 318.75e-12}
 
 # Band, trim and first vctrl guess for each channel at each corner
@@ -144,7 +144,7 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, default=250e-9, help="closed-loop run length in s")
     parser.add_argument("--step", type=float, default=2e-12, help="largest time step in s")
     parser.add_argument("--start-error", type=float, default=21.5e-12,
-                        help="aimed phase error at loop start, in s")
+                        help="oscillator lead on the lock point at the release, in s")
     parser.add_argument("--calibrate", action="store_true",
                         help="find vctrl and the reference delay with the loop open and "
                              "write them to benches/loop_presets.json")

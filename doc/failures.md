@@ -54,8 +54,9 @@ transistor sampler and pump lies at the spur bench's lock delay, so the loop
 started about 1 ps from the unstable crossing. A run that saved the filter nodes
 (`loop` deck, tt, 120 ns, loop open and closed) then showed that the oscillator
 keeps slowing by 4.2 MHz with a 10 ns time constant after the 40 ns warm-up, with
-vctrl steady, which carried the phase across the unstable crossing. The unstable
-crossing lies only about 20 ps after the lock point, not half a period. Fix: the
+vctrl steady, which carried the phase across the unstable crossing. In that run
+the pump current reversed about 20 ps after the lock point, not half a period
+after it. Fix: the
 calibration takes the frequency at the end of a 70 ns open run, when the
 oscillator has settled, and places the reference from the spur bench's lock
 delay so that the oscillator starts 21.5 ps early of the lock point, the side
@@ -66,9 +67,9 @@ with the wider margin.
 and 28 without a slip, but the phase approaches the lock point at a nearly
 constant 0.1 ps/ns while vctrl stays within 0.5 mV, and the 2 mV of vctrl ripple
 each reference cycle is the same before and after the release. Wander over the
-last 20 cycles is 3.10 ps at N = 27 and 2.00 ps at N = 28. The sub-sampling path
-therefore gives far less current near lock in the whole top than the 0.87 uA/rad
-the spur bench measures with a driven tank. Cause not found yet; the tank
+last 20 cycles is 3.10 ps at N = 27 and 2.00 ps at N = 28. This suggests that the
+sub-sampling path gives far less current near lock in the whole top than the
+0.87 uA/rad the spur bench measures with a driven tank. Cause not found yet; the tank
 amplitude in the loop (0.51 V differential peak) and the sampler's kickback on a
 real tank are the first suspects. Still open: `lock_typical_wander` stands in the
 pending list with 3.10 ps.
