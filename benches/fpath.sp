@@ -30,6 +30,11 @@ vp2 p2 0 pwl(0 0 1n {vdd*(floor(code/4)-2*floor(code/8))})
 vp3 p3 0 pwl(0 0 1n {vdd*floor(code/8)})
 vtrim0 trim0 0 0
 vtrim1 trim1 0 pwl(0 0 1n {vdd})
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vamp0 amp0 0 0
+vamp1 amp1 0 0
+vamp2 amp2 0 pwl(0 0 1n {vdd})
 
 * other controller levels
 vstep step 0 0
@@ -44,8 +49,8 @@ vpreset1 preset1 0 0
 vact_clr act_clr 0 0
 
 * design under test
-xdut ref_in out_p out_n band0 band1 band2 band3 p0 p1 p2 p3 trim0 trim1
-+ step step_dir osc_en div_en div_rst ss_hold ff_hold preset0 preset1 act_clr
+xdut ref_in out_p out_n band0 band1 band2 band3 amp0 amp1 amp2 p0 p1 p2 p3
++ trim0 trim1 trim2 trim3 step step_dir osc_en div_en div_rst ss_hold ff_hold preset0 preset1 act_clr
 + act early clk90 div_out vcc vdd 0 jersamp
 
 * tripler input, each side

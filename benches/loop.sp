@@ -28,6 +28,11 @@ vp2 p2 0 pwl(0 0 1n @P2@)
 vp3 p3 0 pwl(0 0 1n @P3@)
 vtrim0 trim0 0 pwl(0 0 1n @TRIM0@)
 vtrim1 trim1 0 pwl(0 0 1n @TRIM1@)
+vtrim2 trim2 0 pwl(0 0 1n @TRIM2@)
+vtrim3 trim3 0 pwl(0 0 1n @TRIM3@)
+vamp0 amp0 0 pwl(0 0 1n @AMP0@)
+vamp1 amp1 0 pwl(0 0 1n @AMP1@)
+vamp2 amp2 0 pwl(0 0 1n @AMP2@)
 vstep step 0 0
 vstep_dir step_dir 0 0
 vosc_en osc_en 0 pwl(0 0 1n {vdd})
@@ -41,8 +46,8 @@ vpreset1 preset1 0 0
 vact_clr act_clr 0 0
 
 * design under test
-xdut ref_in out_p out_n band0 band1 band2 band3 p0 p1 p2 p3 trim0 trim1
-+ step step_dir osc_en div_en div_rst ss_hold ff_hold preset0 preset1 act_clr
+xdut ref_in out_p out_n band0 band1 band2 band3 amp0 amp1 amp2 p0 p1 p2 p3
++ trim0 trim1 trim2 trim3 step step_dir osc_en div_en div_rst ss_hold ff_hold preset0 preset1 act_clr
 + act early clk90 div_out vcc vdd 0 jersamp
 
 * tripler input, each side

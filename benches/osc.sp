@@ -16,6 +16,9 @@ vb0 band0 0 0
 vb1 band1 0 0
 vb2 band2 0 0
 vb3 band3 0 0
+va0 amp0 0 0
+va1 amp1 0 0
+va2 amp2 0 {vdd}
 
 * bias, with diode receivers on the outputs this bench does not use
 xbias en ibias_vco ibias_buf ibias_div ibias_ss ibias_ff vcc vdd 0 bias
@@ -25,7 +28,7 @@ xmff ibias_ff ibias_ff 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=1
 
 * oscillator
 xcoil tank_p tank_n vcc coil
-xvco tank_p tank_n vctrl band0 band1 band2 band3 en ibias_vco vcc vdd 0 vco
+xvco tank_p tank_n vctrl band0 band1 band2 band3 amp0 amp1 amp2 en ibias_vco vcc vdd 0 vco
 cw_tank_p tank_p 0 8f ; wire
 cw_tank_n tank_n 0 8f ; wire
 

@@ -61,7 +61,9 @@ cw_vs_n vs_n 0 0.5f
 vhold hold 0 {held*vdd}
 vtrim0 trim0 0 0
 vtrim1 trim1 0 {vdd}
-xsspump vs_p vs_n pulse hold trim0 trim1 vpump ibias_ss vdd 0 sspump
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+xsspump vs_p vs_n pulse hold trim0 trim1 trim2 trim3 vpump ibias_ss vdd 0 sspump
 vmeter vpump vctrl 0
 xfilter vctrl 0 filter
 .ic v(vctrl)={vdd/2}
@@ -76,7 +78,7 @@ rsampb2 sampb2src samp_b2 50
 xsampler2 tank2_p tank2_n samp2 samp_b2 vs2_p vs2_n vdd 0 sampler
 vpulse2 pulse2 0 0
 vhold2 hold2 0 {held*vdd}
-xsspump2 vs2_p vs2_n pulse2 hold2 0 vdd vctrl2 ibias_ff vdd 0 sspump
+xsspump2 vs2_p vs2_n pulse2 hold2 0 vdd 0 0 vctrl2 ibias_ff vdd 0 sspump
 vctrl2 vctrl2 0 {vdd/2 + window*(vdd/2 - 0.25)}
 
 .control

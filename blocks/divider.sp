@@ -15,24 +15,9 @@ xpib3 ib3 pr vcc vcc sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xpib4 ib4 pr vcc vcc sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Follow the tank into the first cell
-* the follower bases sit at 0.87 vcc, 0.2 V below it, so the collector junction stays
-* within 0.4 V forward at 0.6 V tank swing
-xreb1 vcc eb vss rppd w=0.5u l=7.5u
-xreb2 eb vss vss rppd w=0.5u l=50u
-* 100 fF into the 5 kohm bias resistors puts the high-pass corner near 300 MHz
-xcep tank_p bp cap_cmim w=8.2u l=8.2u
-xcen tank_n bn cap_cmim w=8.2u l=8.2u
-xrbp eb bp vss rppd w=1u l=19u
-xrbn eb bn vss rppd w=1u l=19u
-xqfp vcc bp ck1p vss npn13G2 Nx=2
-xqfn vcc bn ck1n vss npn13G2 Nx=2
-* 1.5 mA each: the coupled gates load each follower with about 40 fF at 20 GHz
-xmfp ck1p ibias nsw vss sg13_lv_nmos w=48u l=0.26u as=16.32p ad=16.32p ps=96.68u pd=96.68u
-xmfn ck1n ibias nsw vss sg13_lv_nmos w=48u l=0.26u as=16.32p ad=16.32p ps=96.68u pd=96.68u
+xin tank_p tank_n ck1p ck1n eb ibias nsw vcc vss divider_input
 * followers and converter off in standby; 15 mV at the 9 mA they draw
 xmsw nsw en vss vss sg13_lv_nmos w=400u l=0.13u as=136p ad=136p ps=800.68u pd=800.68u
-cw_ck1p ck1p vss 8f ; wire to the first cell
-cw_ck1n ck1n vss 8f ; wire to the first cell
 
 * Divide by 16 + P
 * the second and third cells must answer within one period of the cell before them,
@@ -170,6 +155,27 @@ xpe1 pe1 pe1_b vdd vss sg13g2_inv_2
 xpe2 pe2 pe2_b vdd vss sg13g2_inv_2
 xpe3 pe3 pe3_b vdd vss sg13g2_inv_2
 .ends divider
+
+
+* Tank input stage of the divider, also the tank load in the oscillator bench
+.subckt divider_input tank_p tank_n ck1p ck1n eb ibias nsw vcc vss
+* the follower bases sit at 0.87 vcc, 0.2 V below it, so the collector junction stays
+* within 0.4 V forward at 0.6 V tank swing
+xreb1 vcc eb vss rppd w=0.5u l=7.5u
+xreb2 eb vss vss rppd w=0.5u l=50u
+* 100 fF into the 5 kohm bias resistors puts the high-pass corner near 300 MHz
+xcep tank_p bp cap_cmim w=8.2u l=8.2u
+xcen tank_n bn cap_cmim w=8.2u l=8.2u
+xrbp eb bp vss rppd w=1u l=19u
+xrbn eb bn vss rppd w=1u l=19u
+xqfp vcc bp ck1p vss npn13G2 Nx=2
+xqfn vcc bn ck1n vss npn13G2 Nx=2
+* 1.5 mA each: the coupled gates load each follower with about 40 fF at 20 GHz
+xmfp ck1p ibias nsw vss sg13_lv_nmos w=48u l=0.26u as=16.32p ad=16.32p ps=96.68u pd=96.68u
+xmfn ck1n ibias nsw vss sg13_lv_nmos w=48u l=0.26u as=16.32p ad=16.32p ps=96.68u pd=96.68u
+cw_ck1p ck1p vss 8f ; wire to the first cell
+cw_ck1n ck1n vss 8f ; wire to the first cell
+.ends divider_input
 
 * Transmission-gate mux, y = sel ? b : a
 .subckt divider_mux sel sel_b a b y vdd vss wn=0.84u wp=1.12u

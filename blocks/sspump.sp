@@ -1,5 +1,5 @@
 * Sub-sampling charge pump
-.subckt sspump vs_p vs_n pulse hold trim0 trim1 vctrl ibias vdd vss
+.subckt sspump vs_p vs_n pulse hold trim0 trim1 trim2 trim3 vctrl ibias vdd vss
 
 * control inverters
 * 0.6u/1.2u for pulse_b, which drives both gating gates; the static ones are minimum

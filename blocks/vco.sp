@@ -1,5 +1,5 @@
 * LC oscillator core, bank and varactor
-.subckt vco tank_p tank_n vctrl band0 band1 band2 band3 en ibias vcc vdd vss
+.subckt vco tank_p tank_n vctrl band0 band1 band2 band3 amp0 amp1 amp2 en ibias vcc vdd vss
 
 * enable
 xmpen en_b en vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u

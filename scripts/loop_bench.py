@@ -64,7 +64,9 @@ def write_deck(path, run, settings, vdd):
         fields[name] = f"{level * vdd}"
     for name, level in zip(("P0", "P1", "P2", "P3"), bits(settings["nratio"] - 16, 4)):
         fields[name] = f"{level * vdd}"
-    for name, level in zip(("TRIM0", "TRIM1"), bits(settings["trim"], 2)):
+    for name, level in zip(("TRIM0", "TRIM1", "TRIM2", "TRIM3"), bits(settings["trim"], 4)):
+        fields[name] = f"{level * vdd}"
+    for name, level in zip(("AMP0", "AMP1", "AMP2"), bits(settings.get("amp", 4), 3)):
         fields[name] = f"{level * vdd}"
     for name, value in fields.items():
         text = text.replace(f"@{name}@", value)
