@@ -39,7 +39,7 @@ vamp2 amp2 0 pwl(0 0 1n {vdd})
 * other controller levels
 vstep step 0 0
 vstep_dir step_dir 0 0
-vdiv_rst div_rst 0 0
+vdiv_rst div_rst 0 pwl(0 0 1n {vdd})
 vosc_en osc_en 0 pwl(0 0 1n {vdd})
 vdiv_en div_en 0 pwl(0 0 1n {vdd})
 vss_hold ss_hold 0 pwl(0 0 1n {vdd})
@@ -51,7 +51,7 @@ vact_clr act_clr 0 0
 * design under test
 xdut ref_in out_p out_n band0 band1 band2 band3 amp0 amp1 amp2 p0 p1 p2 p3
 + trim0 trim1 trim2 trim3 step step_dir osc_en div_en div_rst ss_hold ff_hold preset0 preset1 act_clr
-+ act early clk90 div_out vcc vdd 0 jersamp
++ act early amp_hi clk90 div_out vcc vdd 0 jersamp
 
 * tripler input, each side
 xrload_p out_p 0 0 rppd w=2u l=3.5u
@@ -62,6 +62,7 @@ xcload_n out_n 0 cap_cmim w=8.2u l=8.2u
 * controller inputs
 xload_act act_load act vdd 0 sg13g2_inv_1
 xload_early early_load early vdd 0 sg13g2_inv_1
+xload_amp_hi amp_hi_load amp_hi vdd 0 sg13g2_inv_1
 xload_clk90 clk90_load clk90 vdd 0 sg13g2_inv_1
 xload_div div_load div_out vdd 0 sg13g2_inv_1
 
@@ -72,65 +73,104 @@ xload_div div_load div_out vdd 0 sg13g2_inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref_src) v(xdut.ref_out) v(div_out) v(xdut.tank_p) v(xdut.tank_n) v(xdut.vctrl) v(xdut.up) v(xdut.dn) v(ff_hold) v(vdd)
+save v(ref_src) v(xdut.ref_out) v(div_out) v(xdut.tank_p) v(xdut.tank_n) v(xdut.vctrl) v(xdut.xfilter.nz) v(xdut.up) v(xdut.dn) v(ff_hold) v(div_rst) v(vdd) v(vcc)
 
 * A 2 ps step gives 26 points a carrier cycle, which is enough because this bench
 * times edges 200 ps apart and reads vctrl, not the carrier's phase.
 let tref = 1/720e6
 let offset = 200p
 let cycles = 4
+let edge = 50p
+let limit = 80e-9
 
-* The oscillator starts near 25 ns at the slow corner, and div_out needs a few cycles
-* after that to run regularly.
-let probe = 31n
+* Warm up from the ramp with both pumps held and the divider in restart
+stop when time > 2n
+tran 2p 150n 0 2p
+let supply = v(vdd)[length(time)-1]
+let half = supply/2
+let low = supply/4
+let swing = v(vcc)[length(time)-1] + 0.15
 
-* Run div_out late, then early, from the same start
-foreach sign 1 -1
-  let side = $sign
-  if side > 0
-    set file = fpath_late.txt
-  else
-    set file = fpath_early.txt
-  end
-  reset
-  delete all
+* Wait for 0.3 V of differential swing
+delete all
+stop when v(xdut.tank_p) > $&swing
+stop when time > $&limit
+resume
+let swing_time = time[length(time)-1]
+if swing_time > limit
+  echo fpath: the oscillator does not start within $&limit s
+  quit 1
+end
 
-  * Warm up with both pumps held
-  stop when time > $&probe
-  tran 2p 50n 0 2p
+* Release div_rst 20 ns after the swing
+* The divider's coupled clocks settle about 20 ns after its bias starts. The controller
+* holds div_rst for 33 ns after osc_en, which falls near the swing plus 20 ns at tt.
+let rst_release = swing_time + 20n
+let rst_end = rst_release + edge
+alter @vdiv_rst[pwl] = [ 0 0 1n $&supply $&rst_release $&supply $&rst_end 0 ]
+echo fpath: swing at $&swing_time s, div_rst released at $&rst_release s
+delete all
+stop when time > $&rst_end
+resume
 
-  * Time the reference source, the detector's reference and div_out
-  * A failed meas keeps the value it had, so every edge starts out negative.
-  let supply = v(vdd)[length(time)-1]
-  let half = supply/2
-  let source_edge = -1
-  let ref_edge = -1
-  let div_edge = -1
-  let div_start = -1
-  meas tran source_edge when v(ref_src)=$&half rise=last
-  meas tran ref_edge when v(xdut.ref_out)=$&half rise=last
-  meas tran div_edge when v(div_out)=$&half rise=last
-  let since = div_edge - 1.2*tref
-  meas tran div_start when v(div_out)=$&half rise=1 td=$&since
-  let div_period = div_edge - div_start
-  let valid = 1
-  if div_period < 0.8*tref
-    let valid = 0
-  end
-  if source_edge < 0
-    let valid = 0
-  end
-  if ref_edge < 0
-    let valid = 0
-  end
-  if div_start < 0
-    let valid = 0
+* Run div_out early, then late, in one transient
+* The late window follows the early one, so the measurement bounds what is left of
+* the early charge in the filter.
+let window = 0
+while window < 2
+
+  * Wait for div_out edges after the release or the last window
+  let edges = 0
+  let valid = 0
+  let edge_limit = time[length(time)-1] + 8*tref
+  while edges < 6
+    delete all
+    stop when v(div_out) < $&low
+    stop when time > $&edge_limit
+    resume
+    delete all
+    stop when v(div_out) > $&half
+    stop when time > $&edge_limit
+    resume
+    if time[length(time)-1] > edge_limit
+      break
+    end
+    let edges = edges + 1
+
+    * Time the reference source, the detector's reference and div_out
+    * A failed meas keeps the value it had, so every edge starts out negative.
+    let source_edge = -1
+    let ref_edge = -1
+    let div_edge = -1
+    let div_start = -1
+    meas tran source_edge when v(ref_src)=$&half rise=last
+    meas tran ref_edge when v(xdut.ref_out)=$&half rise=last
+    meas tran div_edge when v(div_out)=$&half rise=last
+    let since = div_edge - 1.2*tref
+    meas tran div_start when v(div_out)=$&half rise=1 td=$&since
+    let div_period = div_edge - div_start
+    let valid = 1
+    if div_period < 0.8*tref
+      let valid = 0
+    end
+    if source_edge < 0
+      let valid = 0
+    end
+    if ref_edge < 0
+      let valid = 0
+    end
+    if div_start < 0
+      let valid = 0
+    end
+    if valid > 0
+      break
+    end
   end
 
-  * Stop here, keeping the warm-up, if div_out does not run at about the reference rate
+  * Stop here, keeping the run so far, if div_out does not run at about the reference rate
   if valid < 1
-    echo $file: no div_out period near the reference period before $&probe s
-    wrdata fpath_warmup.txt v(ref_src) v(xdut.ref_out) v(div_out) v(xdut.tank_p) v(xdut.tank_n) v(xdut.vctrl) v(xdut.up) v(xdut.dn) v(ff_hold) v(vdd)
+    echo fpath: no div_out period near the reference period before $&edge_limit s
+    wrdata fpath.txt v(ref_src) v(xdut.ref_out) v(div_out) v(xdut.tank_p) v(xdut.tank_n) v(xdut.vctrl) v(xdut.xfilter.nz) v(xdut.up) v(xdut.dn) v(ff_hold) v(div_rst) v(vdd)
     quit 1
   end
   let lag = ref_edge - source_edge
@@ -145,12 +185,14 @@ foreach sign 1 -1
   * The second div_out edge in the gap leaves the detector waiting in its dn state
   let div_next = div_edge + div_period*(floor((last_ref - div_edge)/div_period) + 2)
 
-  * Pair ref after div_out for the early run. For the late run a short pulse
+  * Pair ref after div_out for the early window. For the late window a short pulse
   * first ends the dn state, then the train resumes ahead of div_out.
+  * The short pulse follows div_out by 100 ps, so the detector has 0.7 ns to reset and
+  * arm before the train. From 400 ps it lost the first train edge at the slow corner.
   let width = tref/2 - 50p
-  if side > 0
-    let restart = div_next + 400p - lag - 25p
-    let restart_width = 300p
+  if window > 0
+    let restart = div_next + 100p - lag - 25p
+    let restart_width = 200p
     let train = div_next + div_period - offset - lag - 25p
   else
     let restart = div_next + offset - lag - 25p
@@ -160,11 +202,11 @@ foreach sign 1 -1
   let wake = restart - 100p
   let resume_train = train - 100p
   let release = div_next + div_period + 700p
-  let release_end = release + 50p
+  let release_end = release + edge
   let finish = release + cycles*tref
-  echo $file: div_out period $&div_period s, edge $&div_next s before the new reference, release at $&release s
+  let finish_end = finish + edge
+  echo fpath: window $&window, div_out period $&div_period s, edge $&div_next s before the new reference, release at $&release s
   alter @vref[pulse] = [ 0 $&supply $&first 50p 50p $&width $&tref 1 ]
-  alter @vff_hold[pwl] = [ 0 0 1n $&supply $&release $&supply $&release_end 0 ]
   delete all
   stop when time > $&wake
   resume
@@ -176,12 +218,22 @@ foreach sign 1 -1
   resume
   alter @vref[pulse] = [ 0 $&supply $&train 50p 50p $&width $&tref 1000 ]
 
-  * Release fpump and run the pump cycles
+  * Release fpump for the pump cycles, then hold it again
+  if window > 0
+    alter @vff_hold[pwl] = [ 0 0 1n $&supply $&first_release $&supply $&first_release_end 0 $&first_finish 0 $&first_finish_end $&supply $&release $&supply $&release_end 0 $&finish 0 $&finish_end $&supply ]
+  else
+    alter @vff_hold[pwl] = [ 0 0 1n $&supply $&release $&supply $&release_end 0 $&finish 0 $&finish_end $&supply ]
+    let first_release = release
+    let first_release_end = release_end
+    let first_finish = finish
+    let first_finish_end = finish_end
+  end
   delete all
-  stop when time > $&finish
+  stop when time > $&finish_end
   resume
-  wrdata $file v(ref_src) v(xdut.ref_out) v(div_out) v(xdut.tank_p) v(xdut.tank_n) v(xdut.vctrl) v(xdut.up) v(xdut.dn) v(ff_hold) v(vdd)
+  let window = window + 1
 end
+wrdata fpath.txt v(ref_src) v(xdut.ref_out) v(div_out) v(xdut.tank_p) v(xdut.tank_n) v(xdut.vctrl) v(xdut.xfilter.nz) v(xdut.up) v(xdut.dn) v(ff_hold) v(div_rst) v(vdd)
 rusage
 .endc
 .end

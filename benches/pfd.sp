@@ -5,10 +5,16 @@ PFD dead zone, pump charge and activity flag against ref-to-div offset
 .param offset_start = -250p
 .param offset_step = 10p
 
-* supplies and the bias block; the outputs for other blocks are tied to vdd and carry no current
+* supplies and the bias block
+* The unused CMOS output is tied to vdd and carries no current; the HBT outputs end in
+* their receivers' diodes, since they source from vcc.
 vvdd vdd 0 {vdd}
 vvcc vcc 0 {vcc}
-xbias vdd vdd vdd vdd vdd ibias vcc vdd 0 bias
+xbias vdd ibias_vco ibias_buf ibias_div ibias_amp vdd ibias vcc vdd 0 bias
+xqvco ibias_vco ibias_vco 0 0 npn13G2 Nx=2
+xqbuf ibias_buf ibias_buf 0 0 npn13G2 Nx=2
+xqdiv ibias_div ibias_div 0 0 npn13G2 Nx=2
+xmamp ibias_amp ibias_amp 0 0 sg13_lv_nmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * reference and divided clock through 50 ohm; div slips by one offset step each cycle
 vref refsource 0 pulse(0 {vdd} {1n-25p} 50p 50p {tref/2-50p} {tref})

@@ -4,15 +4,30 @@
 * Mirror ibias
 * 200 uA diode at 31 uA/um
 xmdio ibias ibias vss vss sg13_lv_nmos w=6.4u l=0.26u as=2.176p ad=2.176p ps=13.48u pd=13.48u
-* 50 uA reference for the cell feeds
+* 50 uA reference for the cell bias line
 xmpr pr ibias vss vss sg13_lv_nmos w=1.6u l=0.26u as=0.544p ad=0.544p ps=3.88u pd=3.88u
-* PMOS feeds sit on vcc because the cell bias pins reach 0.97 V cold; the cell diodes keep
-* drawing 50 uA in standby, so no PMOS ever sees more than 0.8 V
+* PMOS on vcc because the line reaches 0.97 V cold
 xpdio pr pr vcc vcc sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpib1 ib1 pr vcc vcc sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpib2 ib2 pr vcc vcc sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpib3 ib3 pr vcc vcc sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpib4 ib4 pr vcc vcc sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Drive the cell bias line from a replica
+* The four cells hang their tail diodes and clock-gate resistors on vb, which an
+* amplifier holds at a replica cell diode's level. Fed from 50 uA a cell, the 2.5 pF of
+* clock coupling took over 40 ns to charge after a supply ramp, and the starved cells
+* divided by 24 meanwhile. Here each cap charges through its own 10 kohm, 6 ns at most.
+* replica: a cell's 6 kohm, tail diode and switch at 50 uA
+xprep vr pr vcc vcc sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrrep vr vg vss rppd w=0.5u l=11.3u
+xmrep vg vg vs vss sg13_lv_nmos w=1.8u l=0.26u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xmrsw vs vdd vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+* error amplifier, 20 uA tail
+xmaa ax vr as vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmab ay vb as vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmat as ibias vss vss sg13_lv_nmos w=0.64u l=0.26u as=0.218p ad=0.218p ps=1.96u pd=1.96u
+xpay ay ay vcc vcc sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpax ax ay vcc vcc sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* pass device for the four 50 uA cell diodes and the coupling charge
+xpass vb ax vcc vcc sg13_lv_pmos w=16u l=0.26u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+cw_vb vb vss 20f ; wire along the four cells
 
 * Follow the tank into the first cell
 xin tank_p tank_n ck1p ck1n eb ibias nsw vcc vss divider_input
@@ -22,10 +37,14 @@ xmsw nsw en vss vss sg13_lv_nmos w=400u l=0.13u as=136p ad=136p ps=800.68u pd=80
 * Divide by 16 + P
 * the second and third cells must answer within one period of the cell before them,
 * so they keep two thirds of the first cell's current
-x1 ck1p ck1n mod1 mod0 pe0 o1p o1n enc ib1 vcc vss div23 mult=4 cc=6u ws=4u nx=2
-x2 ck2p ck2n mod2 mod1 pe1 o2p o2n enc ib2 vcc vss div23 mult=3 cc=20u
-x3 ck3p ck3n mod3 mod2 pe2 o3p o3n enc ib3 vcc vss div23 mult=2 cc=16.5u
-x4 ck4p ck4n vss mod3 pe3 o4p o4n enc ib4 vcc vss div23 mult=1 cc=11.7u
+* Cell 1 uses one emitter a device, half the junction capacitance of two, and 9u clock
+* caps, which give its switch gates 0.17 V of clock at slow and 125 C instead of 0.12 V.
+* With two emitters and 6u caps its latch phases overlapped there, the modulus pulse
+* was caught late, and the chain counted 24 or 28 in place of 27.
+x1 ck1p ck1n mod1 mod0 pe0 o1p o1n enc vb vcc vss div23 mult=4 cc=9u ws=4u nx=1
+x2 ck2p ck2n mod2 mod1 pe1 o2p o2n enc vb vcc vss div23 mult=3 cc=20u
+x3 ck3p ck3n mod3 mod2 pe2 o3p o3n enc vb vcc vss div23 mult=2 cc=16.5u
+x4 ck4p ck4n vss mod3 pe3 o4p o4n enc vb vcc vss div23 mult=1 cc=11.7u
 cw_mod1 mod1 vss 4f ; wire between cells
 cw_mod2 mod2 vss 4f ; wire between cells
 cw_mod3 mod3 vss 4f ; wire between cells
@@ -85,13 +104,15 @@ xqcl o4p eb ecl vss npn13G2 Nx=1
 xrcl ecl ncl vss rppd w=1u l=7.46u
 xmcl ncl enc_b nsw vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Pass div_out from the second edge after the clear
-* the first cycle out of the cleared state differs from N, so the gate opens when the
-* first output pulse after the clear ends; it shuts as soon as run falls, because the
-* chain keeps running while rst is high
+* Pass div_out from the third edge after the clear
+* the first two cycles out of the cleared state can differ from N (a release after a
+* long rst gave N + 3 in the second), so the gate opens at the second falling edge of xo
+* after the clear; it shuts as soon as run falls, because the chain keeps running while
+* rst is high
 xixb xo_b xo vdd vss sg13g2_inv_2
 xopen ready run_b d2 vdd vss sg13g2_nor2_1
-xfgate ready xo_b ready gate gate_b vdd vss divider_flop
+xfarm ready xo_b ready armed armed_b vdd vss divider_flop
+xfgate armed xo_b ready gate gate_b vdd vss divider_flop
 xnout xb xo gate vdd vss sg13g2_nand2_2
 xiout div_out xb vdd vss sg13g2_inv_4
 cw_div div_out vss 5f ; wire to the detector

@@ -11,6 +11,10 @@ xmi3n trim0_b trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1
 xmi3p trim0_b trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmi4n trim1_b trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmi4p trim1_b trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmi5n trim2_b trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmi5p trim2_b trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmi6n trim3_b trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmi6p trim3_b trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * connect, ps = pulse and not hold
 * 0.3u/1.2u NOR: sized for the two 0.3u switch gates it drives
@@ -50,59 +54,95 @@ xmmi pl ibias vss vss sg13_lv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmpl plk pl vdd vdd sg13_lv_pmos w=1u l=2u m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmplc pl vcp plk vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
-* degenerated PMOS pair, 2.5 uA a side
-* A PMOS pair takes the 0.3 V hold level with 0.3 V left for its tail at 1.14 V.
+* degenerated PMOS pair, 2 to 4 uA a side
+* A PMOS pair takes the 0.2 V hold level with 0.4 V left for its tail at 1.14 V.
 * 16 units a tail
 xmt1 s1 pl vdd vdd sg13_lv_pmos w=1u l=2u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmt2 s2 pl vdd vdd sg13_lv_pmos w=1u l=2u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 1u/0.15u keeps the gate near 1.5 fF against the 8 fF hold capacitor
 xmp1 d1 gp s1 vdd sg13_lv_pmos w=1u l=0.15u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmp2 d2 gn s2 vdd sg13_lv_pmos w=1u l=0.15u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 80 kohm sets half of 1/gm and the pair's constant-gm bias the rest, so gm tracks R1
-xrd s1 s2 vss rppd w=0.5u l=154u
-* cascoded diode loads, 16 units of 0.5u/1u, so the mirror input sits at the same
-* drain voltage as the output units; d1 only balances the pair
-xmd1 d1k d1 vss vss sg13_lv_nmos w=0.5u l=1u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmd1c d1 vcn d1k vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmd2 d2k d2 vss vss sg13_lv_nmos w=0.5u l=1u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmd2c d2 vcn d2k vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 59 kohm and the pair's own 1/gm, from the constant-gm bias, set the gain, so gm tracks R1;
+* it puts Kss near 0.75 uA/rad at trim code 8 on the oscillator's calibrated amplitude
+xrd s1 s2 vss rppd w=0.5u l=112.9u
+* cascoded diode loads, 16 units; d1 only balances the pair
+* 0.3u/1.5u units run 2.5 times denser than 0.5u/1u ones in a smaller gate area. Their
+* higher V_GS leaves more room for the unit's drain and a saturated cascode above it,
+* and the diode node stays as fast as before; 0.15u/4u units gave more room still but
+* slowed the diode node to about 10 reference cycles.
+xmd1 d1k d1 vss vss sg13_lv_nmos w=0.3u l=1.5u m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmd1c d1 vcn d1k vss sg13_lv_nmos w=0.25u l=1u m=16 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xmd2 d2k d2 vss vss sg13_lv_nmos w=0.3u l=1.5u m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmd2c d2 vcn d2k vss sg13_lv_nmos w=0.25u l=1u m=16 as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
 * output, sink of I2 against a fixed source of It / 2
-* 12 units fixed, 2 on trim0, 4 on trim1, so gm scales as (6 + code) / 8
-xmk6 kc d2 vss vss sg13_lv_nmos w=0.5u l=1u m=12 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmk1 kc g0 vss vss sg13_lv_nmos w=0.5u l=1u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmk2 kc g1 vss vss sg13_lv_nmos w=0.5u l=1u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmq6 kp pl vdd vdd sg13_lv_pmos w=1u l=2u m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmq1 kp h0 vdd vdd sg13_lv_pmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmq2 kp h1 vdd vdd sg13_lv_pmos w=1u l=2u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 17 units fixed and 1, 2, 4 and 8 on trim0 to trim3, so the gain runs as (17 + code) / 25:
+* 0.68 at code 0, 1.00 at code 8 and 1.28 at code 15, 4 % of the code-8 gain a step
+* Each NMOS group has its own cascode of one 0.25u/1u unit per mirror unit, as the
+* diode has, so every group's drains sit at the diode's own d2k whatever the code.
+xmkf kf d2 vss vss sg13_lv_nmos w=0.3u l=1.5u m=17 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmkfc o vcn kf vss sg13_lv_nmos w=0.25u l=1u m=17 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xmk0 k0 g0 vss vss sg13_lv_nmos w=0.3u l=1.5u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmk0c o c0 k0 vss sg13_lv_nmos w=0.25u l=1u m=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xmk1 k1 g1 vss vss sg13_lv_nmos w=0.3u l=1.5u m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmk1c o c1 k1 vss sg13_lv_nmos w=0.25u l=1u m=2 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xmk2 k2 g2 vss vss sg13_lv_nmos w=0.3u l=1.5u m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmk2c o c2 k2 vss sg13_lv_nmos w=0.25u l=1u m=4 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xmk3 k3 g3 vss vss sg13_lv_nmos w=0.3u l=1.5u m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmk3c o c3 k3 vss sg13_lv_nmos w=0.25u l=1u m=8 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xmqf kp pl vdd vdd sg13_lv_pmos w=1u l=2u m=17 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmq0 kp h0 vdd vdd sg13_lv_pmos w=1u l=2u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmq1 kp h1 vdd vdd sg13_lv_pmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmq2 kp h2 vdd vdd sg13_lv_pmos w=1u l=2u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmq3 kp h3 vdd vdd sg13_lv_pmos w=1u l=2u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * trim gate switches
 * The trimmed units are switched at the gate, which leaves no series drop in their
 * sources (a few mV there moves a weak-inversion unit by 10%) and parks the unused
 * units at zero gate drive, where the long units leak under a nA even fast and hot.
+* An unused NMOS group also has its cascode gate at vss and its drains held at vcn, so
+* the cascode sits below threshold instead of leaking from vctrl, and no node floats.
 * Minimum switches: they carry no current.
 xsg0 g0 trim0 d2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsc0 c0 trim0 vcn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsz0 g0 trim0_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsd0 c0 trim0_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsk0 k0 trim0_b vcn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsg1 g1 trim1 d2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsc1 c1 trim1 vcn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsz1 g1 trim1_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsd1 c1 trim1_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsk1 k1 trim1_b vcn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsg2 g2 trim2 d2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsc2 c2 trim2 vcn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsz2 g2 trim2_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsd2 c2 trim2_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsk2 k2 trim2_b vcn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsg3 g3 trim3 d2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsc3 c3 trim3 vcn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsz3 g3 trim3_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsd3 c3 trim3_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsk3 k3 trim3_b vcn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsh0 h0 trim0_b pl vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xsu0 h0 trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xsh1 h1 trim1_b pl vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xsu1 h1 trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsh2 h2 trim2_b pl vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsu2 h2 trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsh3 h3 trim3_b pl vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsu3 h3 trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* output cascodes
-* They hold the unit drains still while vctrl crosses the window, so the lock point
-* does not walk with vctrl. Sized for 2.5 uA at 0.1 V of drain headroom.
-xmkc o vcn kc vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmqc o vcp kp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* output cascode, PMOS side
+* The cascodes hold the unit drains still while vctrl crosses the window, so the lock
+* point does not walk with vctrl. Sized for 5 uA, all 32 units at code 15.
+xmqc o vcp kp vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * low-voltage cascode bias
-* Long, starved diodes (0.3u/8u at 0.3 uA) sit about 0.12 V above the cascodes' own
-* V_GS, which leaves the unit devices that much drain voltage and keeps 0.25 V
-* compliance. Fast and hot, d2 falls to 0.15 V and squeezes its cascode out of
-* saturation; the pump then sinks about 0.37 uA at zero input.
+* Long, starved diodes (0.3u/5.6u and 0.3u/8u at 0.3 uA) sit about 0.12 V above the
+* cascodes' own V_GS, which leaves the unit devices that much drain voltage and keeps
+* 0.25 V compliance.
 xmvn vcn pl vdd vdd sg13_lv_pmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvnd vcn vcn vss vss sg13_lv_nmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmvnd vcn vcn vss vss sg13_lv_nmos w=0.3u l=5.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmvp vcp ibias vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmvpd vcp vcp vdd vdd sg13_lv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -114,9 +154,8 @@ xmon o hold_b vctrl vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u 
 xmop o hold vctrl vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmgn o hold vg vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmgp o hold_b vg vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* reference ladder, 4 x 100 kohm: vg at vdd / 2, vz at vdd / 4 near the hold level
-xrg1 vdd vu vss rppd w=0.5u l=192u
-xrg2 vu vg vss rppd w=0.5u l=192u
-xrg3 vg vz vss rppd w=0.5u l=192u
-xrg4 vz vss vss rppd w=0.5u l=192u
+* reference ladder, 400 kohm: vg at vdd / 2, vz at vdd / 6, the sampler's held level
+xrg1 vdd vg vss rppd w=0.5u l=384u
+xrg2 vg vz vss rppd w=0.5u l=256u
+xrg3 vz vss vss rppd w=0.5u l=128u
 .ends sspump

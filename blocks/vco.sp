@@ -1,48 +1,72 @@
 * LC oscillator core, bank and varactor
 .subckt vco tank_p tank_n vctrl band0 band1 band2 band3 amp0 amp1 amp2 en ibias vcc vdd vss
 
-* enable
-xmpen en_b en vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-xmnen en_b en vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+* amplitude code
+xia0 a0_b amp0 vdd vss vco_inv
+xia1 a1_b amp1 vdd vss vco_inv
+xia2 a2_b amp2 vdd vss vco_inv
+xien en_b en vdd vss vco_inv
+xg0 g0 a0_b en_b vdd vss vco_nor2
+xg1 g1 a1_b en_b vdd vss vco_nor2
+xg2 g2 a2_b en_b vdd vss vco_nor2
+xg20 g20 a2_b a0_b en_b vdd vss vco_nor3
+xg21 g21 a2_b a1_b en_b vdd vss vco_nor3
+xgb3 gb3 band3 en_b vdd vss vco_nor2
+xgb2 gb2 band2 en_b vdd vss vco_nor2
 
 * bias reference
-* Nx=2 unit at 100 uA keeps ibias near 0.8 V, inside the bias block's compliance
-xqref ibias ibias eref vss npn13G2 Nx=2
-* 300 ohm, 30 mV of degeneration for the mirrors below
-xrd eref vss vss rppd w=1.1u l=1u
+* The reference runs at four times the tail's current density (200 uA in one unit
+* against 50 uA a unit), so the tail gets VT ln 4 over its emitter resistors. About
+* half of the tail current is then PTAT, which follows the tank's loss from -40 to
+* 125 C and leaves the amplitude code to cover process and resistor spread. Its
+* switch stays on, so ibias holds one VBE in standby.
+xqref ibias ibias eref vss npn13G2 Nx=1
+* 20u/0.13u: 5 mV at 200 uA, the density of every tail switch
+xmsref eref vdd vss vss sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * 500 ohm with 2 pF filters the reference noise above 160 MHz
 xrtf ibias ntb vss rppd w=0.66u l=1u
 xctf ntb vss cap_cmim w=36.5u l=36.5u
-* 2u/0.13u pulls the mirror line to vss when en is low
-xmoff ntb en_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tail
-* 24 times the reference's area, 2.3 mA for every band. Nx=8 devices keep the
-* substrate capacitance on the tail near 70 fF.
-xqtail tail ntb etail vss npn13G2 Nx=8 m=6
-* 12.5 ohm, the reference's 300 ohm over 24
-xrte etail vss vss rppd w=26.4u l=1u
-* 8 more units of area while band3 is low, so the lossier low bands get 3 mA and the
-* differential peak swing stays within 0.4 to 0.65 V across the bank at typical
-xqtx tail ntb etx vss npn13G2 Nx=8 m=2
-* 28.5 ohm plus the switch's 9 ohm makes the 300 ohm over 8
-xrtx etx stx vss rppd w=11.58u l=1u
-* 60u/0.13u: about 9 ohm at full gate drive
-xmtx stx sw3 vss vss sg13_lv_nmos w=60u l=0.13u ng=30 as=12p ad=11.4p ps=76u pd=71.4u
+* A base of 36 units (Nx counts units of 50 uA) and five switched segments of 4, 8,
+* 17, 1 and 2 units. amp2 with amp0 or amp1 adds the last two, so the upper four
+* codes repeat the lower four scaled by about 1.5. Each step moves the tail by 7 to
+* 11 percent, up to 1.89 times the base at code 7 (1.70 times with the low-band
+* segments on). The base is set so that fast, -40 C needs code 1 or more and slow,
+* 125 C code 6 or less. Few large devices keep the substrate capacitance on the
+* tail low.
+xqt0a tail ntb et0 vss npn13G2 Nx=8 m=4
+xqt0b tail ntb et0 vss npn13G2 Nx=4
+* 716 ohm a unit, 36 mV at 50 uA
+xrt0 et0 st0 vss rppd w=16.6u l=1u
+xmst0 st0 en vss vss sg13_lv_nmos w=5u l=0.13u m=36 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xseg0 tail ntb g0 vss vco_tail nx=4
+xseg1 tail ntb g1 vss vco_tail nx=8
+* npn13G2 is valid to Nx = 10, so the 17 units come as 9 and 8
+xseg2a tail ntb g2 vss vco_tail nx=9
+xseg2b tail ntb g2 vss vco_tail nx=8
+xseg20 tail ntb g20 vss vco_tail nx=1
+xseg21 tail ntb g21 vss vco_tail nx=2
+* 7 more units while band3 is low and 3 while band2 is low, for the lossier low bands
+xsegb3 tail ntb gb3 vss vco_tail nx=7
+xsegb2 tail ntb gb2 vss vco_tail nx=3
+* Each segment's switch is gated with en, so no common enable switch compresses the
+* upper codes.
 
 * base bias replica
-* The diode rides on a 200 uA copy of the tail, so the core emitters sit 0.15 V
-* below vcc less one Vbe whatever the temperature.
+* The diode rides on a 200 uA copy of the reference at its own density, based on
+* ibias like the ladder's copy, so the core emitters sit 0.15 V below vcc less one
+* Vbe whatever the temperature.
 * 750 ohm drops 0.15 V, keeping the core's base-collector junction off at full swing
 xrbb vcc nbb vss rppd w=0.5u l=1.173u
 xcbb nbb vss cap_cmim w=25.77u l=25.77u
 xqb nbb nbb er vss npn13G2 Nx=1
-xqtr er ntb etr vss npn13G2 Nx=2 m=2
-* 150 ohm, the reference's 300 ohm over 2
-xrtr etr vss vss rppd w=2.2u l=1u
+xqtr er ibias etr vss npn13G2 Nx=1
+* 25 ohm, the reference switch's 5 mV at 200 uA
+xrtr etr vss vss rppd w=13.2u l=1u
 
 * core
-* Nx=2 keeps the 3 mA peak below the knee current
+* Nx=2 keeps the peak current near the knee at the calibrated codes
 xq1 tank_p base_p tail vss npn13G2 Nx=2
 xq2 tank_n base_n tail vss npn13G2 Nx=2
 * 40 fF against about 25 fF of base puts 0.6 of the swing on the bases
@@ -54,15 +78,28 @@ xrb2 base_n nbb vss rppd w=0.5u l=9.35u
 cw_tail tail vss 5f ; wire
 
 * varactor bias ladder
-* The ladder ends on an npn diode, so the lower taps fall by about 0.5 and 1 mV/K.
-* That offsets the core's and buffer's large-signal drift toward lower frequency
-* when hot.
-* 20 kohm in all, 25 uA from vdd
-xrl0 vdd vt0 vss rppd w=0.5u l=16.654u
-xrl1 vt0 vt1 vss rppd w=0.5u l=18.885u
-xrl2 vt1 vdio vss rppd w=0.5u l=2.077u
-* Nx=4 puts the diode near 0.71 V, just under the lowest tap
-xqdio vdio vdio vss vss npn13G2 Nx=4
+* A share of a copy of the reference runs down a ladder that ends on an NMOS diode of
+* the varactors' own kind, so every tap follows their threshold over process and
+* temperature, and the resistor corner cancels against the bias block's. The top tap
+* may sit above vdd, so the ladder is fed from vcc.
+* The copy runs at half the reference's density, so about a quarter of it is PTAT and
+* the top tap climbs 0.18 V above the diode from -40 to 125 C. With a flat
+* copy the upper half of the window had 12 percent less gain than the lower half at
+* 125 C and 8 percent more at -40 C. Its base sits on ibias, ahead of the tail filter,
+* whose drop from the tail's base current would take 16 percent off it.
+xqls lpd ibias els vss npn13G2 Nx=2
+* 132 ohm: about VT ln 2 plus the reference switch's 5 mV at the 185 uA it carries
+xrls els vss vss rppd w=2.5u l=1u
+xmlpd lpd lpd vcc vcc sg13_lv_pmos w=5u l=0.5u m=17 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* 5/17 of the copy, 59 uA at 27 C; wide, so the feed keeps its current with 0.13 V
+* across it at slow, -40 C and low vcc
+xmlps vtop lpd vcc vcc sg13_lv_pmos w=5u l=0.5u m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* taps 1.2, 0.98 and 0.74 V at typical, 0.78 V above the diode at most
+xrl0 vtop vt0 vss rppd w=0.5u l=7.5u
+xrl1 vt0 vt1 vss rppd w=0.5u l=8.2u
+xrl2 vt1 vnd vss rppd w=0.5u l=10.6u
+xmnd vnd vnd vss vss sg13_lv_nmos w=10u l=0.13u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xcdtop vtop vss cap_cmim w=12.9u l=12.9u
 xcdv0 vt0 vss cap_cmim w=12.9u l=12.9u
 xcdv1 vt1 vss cap_cmim w=12.9u l=12.9u
 
@@ -71,28 +108,30 @@ xcdv1 vt1 vss cap_cmim w=12.9u l=12.9u
 * drain and bulk sit on vctrl in an isolated p-well (nBuLay, n-well ring on vdd), so
 * the oxide only ever sees gate to vctrl.
 * The top segment uses 0.25 um gates: its lower threshold reaches the window top
-* with the gate bias at vdd.
-* 13 x 1u/0.25u, 66 fF at most a side; 273 fF coupling is 4.1 times that
-xcv0p tank_p gp0 cap_cmim w=13.44u l=13.44u
-xcv0n tank_n gn0 cap_cmim w=13.44u l=13.44u
-xrg0p gp0 vdd vss rppd w=0.5u l=18.96u
-xrg0n gn0 vdd vss rppd w=0.5u l=18.96u
-xmv0p vctrl gp0 vctrl vctrl sg13_lv_nmos w=1u l=0.25u m=13 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmv0n vctrl gn0 vctrl vctrl sg13_lv_nmos w=1u l=0.25u m=13 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 19 x 1u/0.13u, 55 fF at most a side; 228 fF coupling is 4.1 times that
-xcv1p tank_p gp1 cap_cmim w=12.28u l=12.28u
-xcv1n tank_n gn1 cap_cmim w=12.28u l=12.28u
+* from the top tap.
+* 14 x 1u/0.25u, 71 fF at most a side; 285 fF coupling is 4.0 times that
+* Two units moved from the top segment to the lowest one, because the upper half of
+* the window was 10 to 16 percent steeper than the lower half at typical.
+xcv0p tank_p gp0 cap_cmim w=13.74u l=13.74u
+xcv0n tank_n gn0 cap_cmim w=13.74u l=13.74u
+xrg0p gp0 vtop vss rppd w=0.5u l=18.96u
+xrg0n gn0 vtop vss rppd w=0.5u l=18.96u
+xmv0p vctrl gp0 vctrl vctrl sg13_lv_nmos w=1u l=0.25u m=14 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmv0n vctrl gn0 vctrl vctrl sg13_lv_nmos w=1u l=0.25u m=14 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 21 x 1u/0.13u, 61 fF at most a side; 255 fF coupling is 4.2 times that
+xcv1p tank_p gp1 cap_cmim w=12.99u l=12.99u
+xcv1n tank_n gn1 cap_cmim w=12.99u l=12.99u
 xrg1p gp1 vt0 vss rppd w=0.5u l=18.96u
 xrg1n gn1 vt0 vss rppd w=0.5u l=18.96u
-xmv1p vctrl gp1 vctrl vctrl sg13_lv_nmos w=1u l=0.13u m=19 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmv1n vctrl gn1 vctrl vctrl sg13_lv_nmos w=1u l=0.13u m=19 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 23 x 1u/0.13u, 67 fF at most a side; 276 fF coupling is 4.1 times that
-xcv2p tank_p gp2 cap_cmim w=13.51u l=13.51u
-xcv2n tank_n gn2 cap_cmim w=13.51u l=13.51u
+xmv1p vctrl gp1 vctrl vctrl sg13_lv_nmos w=1u l=0.13u m=21 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmv1n vctrl gn1 vctrl vctrl sg13_lv_nmos w=1u l=0.13u m=21 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 28 x 1u/0.13u, 82 fF at most a side; 333 fF coupling is 4.1 times that
+xcv2p tank_p gp2 cap_cmim w=14.83u l=14.83u
+xcv2n tank_n gn2 cap_cmim w=14.83u l=14.83u
 xrg2p gp2 vt1 vss rppd w=0.5u l=18.96u
 xrg2n gn2 vt1 vss rppd w=0.5u l=18.96u
-xmv2p vctrl gp2 vctrl vctrl sg13_lv_nmos w=1u l=0.13u m=23 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmv2n vctrl gn2 vctrl vctrl sg13_lv_nmos w=1u l=0.13u m=23 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmv2p vctrl gp2 vctrl vctrl sg13_lv_nmos w=1u l=0.13u m=28 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmv2n vctrl gn2 vctrl vctrl sg13_lv_nmos w=1u l=0.13u m=28 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cw_vctrl vctrl vss 10f ; wire
 
 * bank switch-node bias rails
@@ -108,16 +147,17 @@ xcdlo vlo vss cap_cmim w=9.1u l=9.1u
 
 * bank, binary weighted
 * Band bit high opens its switch, so code 0 is the lowest frequency. Each bit is
-* 2^k copies of the unit: 19 fF a side and a 24u/0.13u switch (Q near 25 closed,
-* 10 fF a side of step).
+* 2^k copies of the unit: 20.5 fF a side and a 48u/0.13u switch. The wide switch
+* halves the loss of the low bands at slow and 125 C, where it set the top of the
+* amplitude code range.
 * 20 kohm bias resistors a unit load the tank by under 3 percent.
 xmpg0 sw0 band0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 xmng0 sw0 band0 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 xmpb0 bb0 sw0 vhi vhi sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmnb0 bb0 sw0 vlo vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xck0p tank_p kd0 cap_cmim w=3.506u l=3.506u
-xck0n tank_n ks0 cap_cmim w=3.506u l=3.506u
-xmsw0 kd0 sw0 ks0 vss sg13_lv_nmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+xck0p tank_p kd0 cap_cmim w=3.70u l=3.70u
+xck0n tank_n ks0 cap_cmim w=3.70u l=3.70u
+xmsw0 kd0 sw0 ks0 vss sg13_lv_nmos w=48u l=0.13u ng=24 as=10.32p ad=9.12p ps=66.32u pd=57.12u
 xrk0d kd0 bb0 vss rppd w=0.5u l=38.19u
 xrk0s ks0 bb0 vss rppd w=0.5u l=38.19u
 
@@ -125,9 +165,9 @@ xmpg1 sw1 band1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.
 xmng1 sw1 band1 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 xmpb1 bb1 sw1 vhi vhi sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmnb1 bb1 sw1 vlo vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xck1p tank_p kd1 cap_cmim w=3.506u l=3.506u m=2
-xck1n tank_n ks1 cap_cmim w=3.506u l=3.506u m=2
-xmsw1 kd1 sw1 ks1 vss sg13_lv_nmos w=24u l=0.13u ng=12 m=2 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+xck1p tank_p kd1 cap_cmim w=3.70u l=3.70u m=2
+xck1n tank_n ks1 cap_cmim w=3.70u l=3.70u m=2
+xmsw1 kd1 sw1 ks1 vss sg13_lv_nmos w=48u l=0.13u ng=24 m=2 as=10.32p ad=9.12p ps=66.32u pd=57.12u
 xrk1d kd1 bb1 vss rppd w=0.5u l=38.19u m=2
 xrk1s ks1 bb1 vss rppd w=0.5u l=38.19u m=2
 
@@ -135,9 +175,9 @@ xmpg2 sw2 band2 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.
 xmng2 sw2 band2 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 xmpb2 bb2 sw2 vhi vhi sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmnb2 bb2 sw2 vlo vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xck2p tank_p kd2 cap_cmim w=3.506u l=3.506u m=4
-xck2n tank_n ks2 cap_cmim w=3.506u l=3.506u m=4
-xmsw2 kd2 sw2 ks2 vss sg13_lv_nmos w=24u l=0.13u ng=12 m=4 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+xck2p tank_p kd2 cap_cmim w=3.70u l=3.70u m=4
+xck2n tank_n ks2 cap_cmim w=3.70u l=3.70u m=4
+xmsw2 kd2 sw2 ks2 vss sg13_lv_nmos w=48u l=0.13u ng=24 m=4 as=10.32p ad=9.12p ps=66.32u pd=57.12u
 xrk2d kd2 bb2 vss rppd w=0.5u l=38.19u m=4
 xrk2s ks2 bb2 vss rppd w=0.5u l=38.19u m=4
 
@@ -145,16 +185,44 @@ xmpg3 sw3 band3 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.
 xmng3 sw3 band3 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 xmpb3 bb3 sw3 vhi vhi sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmnb3 bb3 sw3 vlo vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xck3p tank_p kd3 cap_cmim w=3.506u l=3.506u m=8
-xck3n tank_n ks3 cap_cmim w=3.506u l=3.506u m=8
-xmsw3 kd3 sw3 ks3 vss sg13_lv_nmos w=24u l=0.13u ng=12 m=8 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+xck3p tank_p kd3 cap_cmim w=3.70u l=3.70u m=8
+xck3n tank_n ks3 cap_cmim w=3.70u l=3.70u m=8
+xmsw3 kd3 sw3 ks3 vss sg13_lv_nmos w=48u l=0.13u ng=24 m=8 as=10.32p ad=9.12p ps=66.32u pd=57.12u
 xrk3d kd3 bb3 vss rppd w=0.5u l=38.19u m=8
 xrk3s ks3 bb3 vss rppd w=0.5u l=38.19u m=8
 
 * centring capacitor
-* 65.5 fF across the tank leaves equal margin to the two channels at the slow
-* and fast corners
-xcpad tank_p tank_n cap_cmim w=6.555u l=6.555u
+* 32 fF across the tank leaves margin to both channels at the slow and fast corners
+xcpad tank_p tank_n cap_cmim w=4.59u l=4.59u
 cw_tank_p tank_p vss 8f ; wire
 cw_tank_n tank_n vss 8f ; wire
 .ends vco
+
+* Tail segment, nx times mult units of 50 uA
+.subckt vco_tail tail ntb gate vss nx=1 mult=1
+xq tail ntb e vss npn13G2 Nx={nx} m={mult}
+xr e s vss rppd w={0.461u*nx*mult} l=1u
+xm s gate vss vss sg13_lv_nmos w=5u l=0.13u m={nx*mult} as=1.7p ad=1.7p ps=10.68u pd=10.68u
+.ends vco_tail
+
+* Code logic gates
+.subckt vco_inv y a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+xn y a vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+.ends vco_inv
+
+.subckt vco_nor2 y a b vdd vss
+xpa p a vdd vdd sg13_lv_pmos w=2.24u l=0.13u as=0.7616p ad=0.7616p ps=4.92u pd=4.92u
+xpb y b p vdd sg13_lv_pmos w=2.24u l=0.13u as=0.7616p ad=0.7616p ps=4.92u pd=4.92u
+xna y a vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xnb y b vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+.ends vco_nor2
+
+.subckt vco_nor3 y a b c vdd vss
+xpa p1 a vdd vdd sg13_lv_pmos w=3.36u l=0.13u as=1.1424p ad=1.1424p ps=7.4u pd=7.4u
+xpb p2 b p1 vdd sg13_lv_pmos w=3.36u l=0.13u as=1.1424p ad=1.1424p ps=7.4u pd=7.4u
+xpc y c p2 vdd sg13_lv_pmos w=3.36u l=0.13u as=1.1424p ad=1.1424p ps=7.4u pd=7.4u
+xna y a vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xnb y b vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xnc y c vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+.ends vco_nor3

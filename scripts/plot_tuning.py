@@ -18,7 +18,7 @@ CHANNELS_GHZ = (19.44, 20.16)
 
 def plot(points, output, title):
     volts, ghz = band_grid(points)
-    figure, axes = plt.subplots(figsize=(6.0, 4.2), dpi=90)
+    figure, axes = plt.subplots(figsize=(6.0, 4.2), dpi=72)
     colours = plt.get_cmap("viridis")
     for code in range(volts.shape[0]):
         axes.plot(volts[code], ghz[code], marker="o", markersize=2.5, linewidth=1.0,
@@ -34,13 +34,13 @@ def plot(points, output, title):
     axes.set_title(title, fontsize=9)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(output)
+    figure.savefig(output, pil_kwargs={"optimize": True})
     plt.close(figure)
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("points", help="osc_points.txt written by benches/osc.sp")
+    parser.add_argument("points", help="osc_points.txt written by the osc bench")
     parser.add_argument("--output", default="doc/plots/tuning_curves.png")
     parser.add_argument("--title", default="Bands 0 to 15, osc bench, tt, schematic")
     args = parser.parse_args(argv[1:])

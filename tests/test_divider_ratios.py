@@ -34,7 +34,7 @@ def waveforms(cycles, first_edge, high_time=400e-12, release=0.5e-9, ref_first=1
         "v(ref)": VDD * ref.astype(float),
         "v(vdd)": np.full_like(t, VDD),
         "v(rst)": rst,
-        "i(vvcc)": np.full_like(t, -0.014),
+        "i(vvccdiv)": np.full_like(t, -0.014),
     }, edges
 
 
@@ -82,11 +82,44 @@ class MeasureRunTest(unittest.TestCase):
         self.assertEqual(a["error"], 2)
         self.assertEqual(b["error"], 3)
 
+    def test_wrong_first_cycle_counts(self):
+        print("counting a wrong first cycle after the release as an error")
+        data, edges = waveforms([24, 27, 27, 28, 27, 27], first_edge=4.0e-9)
+        figures = divider_ratios.measure_run(data, 27, "up", edges[3] - 0.3e-9, 0.5e-9)
+        self.assertEqual(figures["error"], 3)
+
+    def test_run_without_step(self):
+        print("measuring a restart without a step, 28 then a 29")
+        data, edges = waveforms([28, 28, 28, 28], first_edge=4.0e-9)
+        figures = divider_ratios.measure_run(data, 28, "none", np.inf, 0.5e-9)
+        self.assertEqual(figures["ratio"], 28)
+        self.assertIsNone(figures["step"])
+        self.assertEqual(figures["error"], 0)
+        data, edges = waveforms([28, 28, 29, 28], first_edge=4.0e-9)
+        figures = divider_ratios.measure_run(data, 28, "none", np.inf, 0.5e-9)
+        self.assertEqual(figures["error"], 1)
+
+    def test_stopped_tank_fails(self):
+        print("rejecting a tank that stops before the last output edge")
+        data, edges = waveforms([27, 27, 27, 28, 27, 27], first_edge=4.0e-9)
+        stopped = data["time"] > edges[-2]
+        data["v(tank_p)"][stopped] = 1.5
+        data["v(tank_n)"][stopped] = 1.5
+        with self.assertRaises(divider_ratios.MeasureError):
+            divider_ratios.measure_run(data, 27, "up", edges[3] - 0.3e-9, 0.5e-9)
+
     def test_fraction_of_a_period_fails(self):
-        print("rejecting an output cycle of 27.5 input periods")
+        print("rejecting an output cycle of 27.5 tank periods")
         data, edges = waveforms([27, 27.5, 27, 28, 27, 27], first_edge=4.0e-9)
         with self.assertRaises(divider_ratios.MeasureError):
             divider_ratios.measure_run(data, 27, "up", edges[3] - 0.3e-9, 0.5e-9)
+
+    def test_edge_beside_a_tank_edge_counts_whole(self):
+        print("counting 28 when an output edge moves 8 ps across a tank edge")
+        period = 1 / FIN
+        data, edges = waveforms([28, 28.15, 27.85, 28, 28], first_edge=(78 - 0.1) * period)
+        figures = divider_ratios.measure_run(data, 28, "none", np.inf, 0.5e-9)
+        self.assertEqual(figures["error"], 0)
 
     def test_flat_output_fails(self):
         print("rejecting an output without edges")
@@ -127,17 +160,18 @@ class MainTest(unittest.TestCase):
             write(data, handle)
             handle.close()
             self.addCleanup(os.unlink, handle.name)
-            paths.append((handle.name, f"{(edges[3] - 0.3e-9) * 1e9:.3f}"))
-        code, out = self.run_main(["--run", paths[0][0], "27", "up", "0.5", paths[0][1], "100",
-                                   "--run", paths[1][0], "28", "down", "0.5", paths[1][1], "100"])
+            paths.append((handle.name, f"{edges[3] - 0.3e-9:.6e}"))
+        code, out = self.run_main(["--run", paths[0][0], "27", "up", "0.5e-9", paths[0][1], "1e-7",
+                                   "--run", paths[1][0], "28", "down", "0.5e-9", paths[1][1], "1e-7",
+                                   "--run", paths[0][0], "27", "none", "0.5e-9", "1e-7", "1e-7"])
         self.assertEqual(code, 0)
-        for line in ("ratio_27 = 27", "step_up_ratio = 28", "ratio_28 = 28", "step_down_ratio = 27",
-                     "ratio_error = 0", "div_ma = 14.000"):
+        for line in ("ratio_27_run1 = 27", "step_up_ratio = 28", "ratio_28_run2 = 28",
+                     "step_down_ratio = 27", "ratio_error = 1", "div_ma = 14.000"):
             self.assertIn(line, out)
 
     def test_missing_file_prints_no_ratio(self):
         print("failing on a missing file")
-        code, out = self.run_main(["--run", "/nonexistent/run.txt", "27", "up", "0.5", "9", "20"])
+        code, out = self.run_main(["--run", "/nonexistent/run.txt", "27", "up", "0.5e-9", "9e-9", "2e-8"])
         self.assertEqual(code, 1)
         self.assertNotIn("ratio", out)
 
@@ -147,7 +181,7 @@ class MainTest(unittest.TestCase):
         handle.write(" time v(div_out)\n 0 zero\n")
         handle.close()
         self.addCleanup(os.unlink, handle.name)
-        code, out = self.run_main(["--run", handle.name, "27", "up", "0.5", "9", "20"])
+        code, out = self.run_main(["--run", handle.name, "27", "up", "0.5e-9", "9e-9", "2e-8"])
         self.assertEqual(code, 1)
         self.assertNotIn("ratio", out)
 

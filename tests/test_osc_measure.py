@@ -6,26 +6,36 @@ import os
 import tempfile
 import unittest
 
-import numpy as np
-
 from scripts import osc_measure
 
-WINDOW = (0.25, 0.45, 0.75, 0.95)
-NAMES = ("point", "band", "vc", "temp", "freq", "amp", "ivco", "ibuf", "oxide")
+NAMES = ("point", "kind", "band", "code", "vc", "temp", "freq", "amp", "hi", "ivco", "ibuf",
+         "oxide")
+BOTTOM, CENTRE, TOP = 0.25, 0.6, 0.95
 
 
 def linear_bands(base=18.0, step=0.2, kvco=1.5):
     """Band k at vctrl v runs at base + k step + kvco (v - 0.25) GHz."""
-    return {(k, v): base + k * step + kvco * (v - 0.25) for k in range(16) for v in WINDOW}
+    return {(k, v): base + k * step + kvco * (v - BOTTOM) for k in range(16)
+            for v in (BOTTOM, CENTRE, TOP)}
 
 
-def table(grid, drift=((0, -40, 18.5), (15, -40, 22.0), (0, 125, 18.3), (15, 125, 21.7))):
+def table(grid, codes=None, amplitudes=None, drift=None):
+    """Runs as the bench writes them: two probes, two window ends, then drift runs."""
+    codes = codes or [3] * 16
+    amplitudes = amplitudes or [0.5] * 16
+    drift = drift or {(0, -40): 18.5, (0, 125): 18.3, (15, -40): 22.0, (15, 125): 21.7}
     rows = []
     for k in range(16):
-        for v in WINDOW:
-            rows.append([k, v, 27.0, grid[(k, v)], 0.5, 3.0, 6.0, 1.2])
-    for k, celsius, freq in drift:
-        rows.append([k, 0.6, celsius, freq, 0.5, 3.0, 6.0, 1.2])
+        code = codes[k]
+        centre = grid[(k, CENTRE)]
+        if code > 0:
+            rows.append([0, k, code - 1, CENTRE, 27, centre, amplitudes[k] * 0.89, 0, 3, 6, 1.2])
+        rows.append([0, k, code, CENTRE, 27, centre, amplitudes[k], 1, 3, 6, 1.2])
+        for v in (BOTTOM, CENTRE, TOP):
+            rows.append([1, k, code, v, 27, grid[(k, v)], 0.5, 0, 3, 6, 1.2])
+        for celsius in (-40, 125):
+            if (k, celsius) in drift:
+                rows.append([2, k, code, CENTRE, celsius, drift[(k, celsius)], 0.5, 0, 3, 6, 1.2])
     return [[index] + row for index, row in enumerate(rows)]
 
 
@@ -55,19 +65,36 @@ class OscMeasureTest(unittest.TestCase):
         self.assertAlmostEqual(result["fmax_ghz"][0], 18.0 + 3.0 + 1.05, places=6)
         self.assertAlmostEqual(result["step_mhz_min"][0], 200.0, places=3)
         self.assertAlmostEqual(result["step_mhz_max"][0], 200.0, places=3)
-        self.assertEqual(len(result["kvco_ghz_per_v"]), 16)
-        for kvco in result["kvco_ghz_per_v"]:
+        self.assertEqual(len(result["kvco_bottom_ghz_per_v"]), 16)
+        for kvco in (result["kvco_bottom_ghz_per_v"] + result["kvco_top_ghz_per_v"]
+                     + result["kvco_window_ghz_per_v"]):
             self.assertAlmostEqual(kvco, 1.5, places=6)
         self.assertAlmostEqual(result["kvco_spread_pct"][0], 0.0, places=6)
         # top of band k (1.05 GHz up) less bottom of band k+1 (0.2 GHz up), over 0.2 GHz
         self.assertAlmostEqual(result["overlap_pct"][0], 425.0, places=3)
 
+    def test_amplitude_and_codes(self):
+        print("calibrated codes and amplitudes, worst error of either sign")
+        codes = [k % 8 for k in range(16)]
+        amplitudes = [0.5] * 16
+        amplitudes[2] = 0.52
+        amplitudes[12] = 0.47
+        result = self.measure(table(linear_bands(), codes=codes, amplitudes=amplitudes))
+        self.assertEqual(result["amp_code"], codes)
+        self.assertAlmostEqual(result["amp_v"][12], 0.47, places=6)
+        self.assertAlmostEqual(result["amp_error_pct"][0], -6.0, places=4)
+        amplitudes[2], amplitudes[12] = 0.53, 0.48
+        result = self.measure(table(linear_bands(), codes=codes, amplitudes=amplitudes))
+        self.assertAlmostEqual(result["amp_error_pct"][0], 6.0, places=4)
+        self.assertEqual(result["amp_unset_bands"][0], 0)
+
     def test_drift_and_currents(self):
         print("drift at both temperature ends, worst supply currents")
         rows = table(linear_bands())
-        rows[5][6] = 3.4
-        rows[9][7] = 6.6
-        rows[66][8] = 1.25
+        window = [row for row in rows if row[1] == 1]
+        window[5][9] = 3.4
+        window[9][10] = 6.6
+        rows[7][11] = 1.25
         result = self.measure(rows)
         self.assertAlmostEqual(result["drift_pct"][0], 100 * 0.2 / 18.4, places=6)
         self.assertAlmostEqual(result["drift_pct"][1], 100 * 0.3 / 21.85, places=6)
@@ -86,33 +113,58 @@ class OscMeasureTest(unittest.TestCase):
         for narrow in (2, 12):
             grid = linear_bands()
             for k in range(narrow + 1, 16):
-                for v in WINDOW:
+                for v in (BOTTOM, CENTRE, TOP):
                     grid[(k, v)] += 0.5
             result = self.measure(table(grid))
-            step = np.mean([0.7] * 4)
-            self.assertAlmostEqual(result["overlap_pct"][0], 100 * (1.05 - 0.7) / step, places=3)
+            self.assertAlmostEqual(result["overlap_pct"][0], 100 * (1.05 - 0.7) / 0.7, places=3)
             self.assertAlmostEqual(result["step_mhz_max"][0], 700.0, places=3)
 
     def test_worst_spread_either_end(self):
-        print("largest gain spread found low and high in the bank")
-        for bent in (1, 14):
+        print("largest gain spread found low and high in the bank, either half")
+        for bent, volts, change in ((1, TOP, 0.07), (14, BOTTOM, 0.07)):
             grid = linear_bands()
-            grid[(bent, 0.95)] += 0.06
+            grid[(bent, volts)] += change if volts == TOP else -change
             result = self.measure(table(grid))
-            # last slope 1.8 against 1.5: (1.8 - 1.5) / (1.8 + 1.5)
-            self.assertAlmostEqual(result["kvco_spread_pct"][0], 100 * 0.3 / 3.3, places=4)
+            # one half at 1.7 GHz/V against 1.5: 0.2 / 3.2
+            self.assertAlmostEqual(result["kvco_spread_pct"][0], 100 * 0.2 / 3.2, places=4)
+
+    def test_unset_code_seven_is_counted(self):
+        print("a band that never sets amp_hi stays at code 7 and is counted")
+        rows = table(linear_bands(), codes=[7] * 16)
+        for row in rows:
+            if row[1] == 0 and row[2] == 3 and row[3] == 7:
+                row[7] = 0.44
+                row[8] = 0
+        result = self.measure(rows)
+        self.assertEqual(result["amp_unset_bands"][0], 1)
+        self.assertAlmostEqual(result["amp_error_pct"][0], -12.0, places=4)
+
+    def test_inconsistent_calibration_is_refused(self):
+        print("amp_hi set below the code, or low at the code, must fail")
+        rows = table(linear_bands())
+        for row in rows:
+            if row[1] == 0 and row[2] == 4 and row[3] == 2:
+                row[8] = 1
+        with self.assertRaises(osc_measure.MeasureError):
+            self.measure(rows)
+        rows = table(linear_bands())
+        for row in rows:
+            if row[1] == 0 and row[2] == 4 and row[3] == 3:
+                row[8] = 0
+        with self.assertRaises(osc_measure.MeasureError):
+            self.measure(rows)
 
     def test_failed_run_is_refused(self):
         print("a run with no frequency must fail")
         rows = table(linear_bands())
-        rows[17][4] = -1.0
+        rows[17][6] = -1.0
         with self.assertRaises(osc_measure.MeasureError):
             self.measure(rows)
 
     def test_swapped_bands_are_refused(self):
         print("a bank that steps down must fail")
         grid = linear_bands()
-        for v in WINDOW:
+        for v in (BOTTOM, CENTRE, TOP):
             grid[(3, v)], grid[(4, v)] = grid[(4, v)], grid[(3, v)]
         with self.assertRaises(osc_measure.MeasureError):
             self.measure(table(grid))
@@ -125,10 +177,10 @@ class OscMeasureTest(unittest.TestCase):
             osc_measure.load_points(self.path + ".none")
         self.write(table(linear_bands()))
         with open(self.path, "a") as handle:
-            handle.write(" 68 0 0.6 27 nonsense 0.5 3 6 1.2\n")
+            handle.write(" 99 1 0 3 0.6 27 nonsense 0.5 0 3 6 1.2\n")
         with self.assertRaises(osc_measure.MeasureError):
             osc_measure.load_points(self.path)
-        self.write(table(linear_bands()), names=NAMES[:4] + ("frequency",) + NAMES[5:])
+        self.write(table(linear_bands()), names=NAMES[:6] + ("frequency",) + NAMES[7:])
         with self.assertRaises(osc_measure.MeasureError):
             osc_measure.load_points(self.path)
 
@@ -140,11 +192,130 @@ class OscMeasureTest(unittest.TestCase):
             status = osc_measure.main(["osc_measure", self.path])
         self.assertEqual(status, 0)
         names = [line.split(" = ")[0] for line in output.getvalue().splitlines()]
-        self.assertEqual(names.count("kvco_ghz_per_v"), 16)
+        for name in ("kvco_bottom_ghz_per_v", "kvco_top_ghz_per_v", "kvco_window_ghz_per_v",
+                     "amp_v", "amp_code"):
+            self.assertEqual(names.count(name), 16)
         self.assertEqual(names.count("drift_pct"), 2)
         for name in ("fmin_ghz", "fmax_ghz", "overlap_pct", "kvco_spread_pct", "step_mhz_min",
-                     "step_mhz_max", "thin_ox_vmax", "vco_ma", "oscbuf_ma"):
+                     "step_mhz_max", "amp_error_pct", "amp_unset_bands", "thin_ox_vmax",
+                     "vco_ma", "oscbuf_ma"):
             self.assertEqual(names.count(name), 1)
+        self.write(table(linear_bands())[:10])
+        with contextlib.redirect_stdout(io.StringIO()), \
+                contextlib.redirect_stderr(io.StringIO()):
+            self.assertEqual(osc_measure.main(["osc_measure", self.path]), 1)
+
+    def test_startup_figure(self):
+        print("start-up: 90 percent time less the 1 ns ramp; dead or missing runs fail")
+        self.assertAlmostEqual(osc_measure.startup_figure("x\nstartup 2.8e-08 0.40 2.03e-04\n"),
+                               27.0, places=6)
+        self.assertAlmostEqual(osc_measure.startup_figure("startup 6.0e-09 0.45 1.9e-04"), 5.0,
+                               places=6)
+        bad = ["", "startup 2.8e-08 0.40\n", "startup 2.8e-08 0.40 garbled\n",
+               "startup -1 0.40 2.0e-04\n", "startup 2.8e-08 0.02 2.0e-04\n",
+               "startup 2.8e-08 0.40 6.9e-05\n",
+               "startup 2.8e-08 0.40 2.0e-04\nstartup 2.8e-08 0.40 2.0e-04\n"]
+        for text in bad:
+            with self.assertRaises(osc_measure.MeasureError):
+                osc_measure.startup_figure(text)
+
+    def test_merge_keeps_order_and_numbers_points(self):
+        print("shares merge in order with a running point number")
+        rows = table(linear_bands())
+        first, second = rows[:30], rows[30:]
+        paths = []
+        for index, part in enumerate((first, second)):
+            path = os.path.join(self.folder.name, f"share{index}.txt")
+            with open(path, "w") as handle:
+                handle.write(" " + "  ".join(NAMES) + "\n")
+                for row in part:
+                    handle.write(" " + "  ".join(f"{value:.7e}" for value in row) + "\n")
+            paths.append(path)
+        osc_measure.merge_points(paths, self.path)
+        merged = osc_measure.load_points(self.path)
+        self.assertEqual(merged["point"].tolist(), list(range(len(rows))))
+        self.assertEqual(merged["band"].tolist(), [row[2] for row in rows])
+        with self.assertRaises(osc_measure.MeasureError):
+            osc_measure.merge_points(paths + [self.path + ".none"], self.path)
+
+    def test_control_runs_each_band_once(self):
+        print("a share's control section runs its bands, drift and start-up, bounded")
+        text = osc_measure.control_text((0, 1, 2), drift=(0,), startup=True)
+        self.assertEqual(text.count("echo band "), 3)
+        self.assertEqual(text.count("* drift of band 0"), 1)
+        self.assertEqual(text.count("echo startup"), 1)
+        # the code search stops at both ends of the code range
+        self.assertIn("if codenow ge 7", text)
+        self.assertIn("if codenow le 0", text)
+        self.assertIn("wrdata osc_points.txt point " + " ".join(osc_measure.COLUMNS), text)
+        self.assertNotIn("echo startup", osc_measure.control_text((3,)))
+        # a comparison never goes through ">" in a let, where ngspice reads a redirect
+        for line in text.splitlines():
+            if line.strip().startswith("let "):
+                self.assertNotIn(">", line)
+
+    def test_window_ends_start_from_their_own_operating_point(self):
+        print("one band: a calibration run and a fresh run at each window end")
+        text = osc_measure.control_text((4,))
+        self.assertEqual(text.count("tran 0.1p "), 4)
+        self.assertEqual(text.count("resume"), 3)
+        bottom = text.index("alter vvc dc = $wbot")
+        centre = text.index("alter vvc dc = $wcentre", bottom)
+        top = text.index("alter vvc dc = $wtop")
+        self.assertLess(bottom, centre)
+        self.assertLess(centre, top)
+        self.assertIn("tran 0.1p ", text[bottom:centre])
+        self.assertIn("tran 0.1p ", text[top:])
+        # the centre's own run only when the search moved off the code it started at
+        self.assertIn("if reuse lt 0.5", text[bottom:centre])
+        self.assertIn("if reuse gt 0.5", text[:bottom])
+        # the calibration run stops at the window length first, then at the probe
+        first = text.index("tran 0.1p ")
+        self.assertIn(f"stop when time > {osc_measure.WINDOW_NS}n", text[first - 80:first])
+        # the detector decision reads the comparator inputs, not a stale amp_hi
+        self.assertIn("v(xampdet.peak) - v(xampdet.ref)", text)
+
+    def test_search_starts_at_the_share_code_then_follows(self):
+        print("the first band starts at the share's code, later ones at the code found")
+        text = osc_measure.control_text((8, 9), start_code=3)
+        self.assertIn("let startcode = 3\n", text)
+        self.assertNotIn("let startcode = 4\n", text)
+        self.assertEqual(text.count("let startcode = found\n"), 2)
+        self.assertNotIn("found + 1", text)
+        self.assertEqual(len(osc_measure.START_CODES), len(osc_measure.SHARES))
+
+    def test_startup_sets_its_codes_after_reset(self):
+        print("start-up: band and code are set after reset, which clears every alter")
+        text = osc_measure.control_text((0,), startup=True)
+        start = text.index("* start-up from the supply ramp")
+        part = text[start:]
+        reset = part.index("reset\n")
+        run = part.index("tran 20p")
+        for source in ("vb0", "vb3", "va0", "va2"):
+            where = part.index(f"alter {source} dc")
+            self.assertLess(reset, where)
+            self.assertLess(where, run)
+        self.assertIn(f"let startband = {osc_measure.STARTUP_BAND}", part)
+        self.assertIn("let startamp = 0", part)
+        self.assertIn(f"tran 20p {osc_measure.STARTUP_STOP_NS}n", part)
+        self.assertGreaterEqual(osc_measure.STARTUP_STOP_NS - osc_measure.STARTUP_KICK_NS, 3.0)
+
+    def test_gain_uses_the_centre_window_run(self):
+        print("the centre point comes from its own run, not from the calibration probes")
+        rows = table(linear_bands())
+        for row in rows:
+            if row[1] == 0:
+                row[6] += 0.4
+        result = self.measure(rows)
+        self.assertAlmostEqual(result["kvco_spread_pct"][0], 0.0, places=6)
+        self.assertAlmostEqual(result["kvco_bottom_ghz_per_v"][3], 1.5, places=6)
+
+    def test_missing_oxide_reading_is_refused(self):
+        print("a run without its oxide reading must fail")
+        rows = table(linear_bands())
+        rows[5][11] = -1
+        with self.assertRaises(osc_measure.MeasureError):
+            self.measure(rows)
 
 
 if __name__ == "__main__":

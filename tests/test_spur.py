@@ -12,18 +12,19 @@ import numpy as np
 from scripts import spur
 from scripts.waveform import WaveformError
 
-TREF = spur.TREF
-FOSC = spur.FOSC
+FREF = 720e6
+TREF = 1 / FREF
+FOSC = 27 * FREF
 GAIN = 0.8e-6
-AMPLITUDE = 0.3
-DELAY = 155e-12
+HELD = 0.14
+TANK = 0.25
+LOCK = 0.4
+SAMP_DELAY = 150e-12
 RIPPLE = 2e-3
 DUTY = 0.44
-
-
-def lock_phase():
-    """Phase that puts the tank's rising zero crossing DELAY after each ref_in fall."""
-    return (-2 * np.pi * FOSC * (TREF / 2 + DELAY)) % (2 * np.pi)
+KVCO = 1.5e9
+R1 = 4e3
+BEAT_FREF = FOSC / 27.25
 
 
 def square(t, start, width, period=TREF, edge=20e-12):
@@ -34,23 +35,52 @@ def square(t, start, width, period=TREF, edge=20e-12):
     return 1.2 * (rise - fall)
 
 
-def synthetic_run(phase, gain=GAIN):
-    """Columns of a spur run at one tank phase (rad) with known figures."""
+def sample_phase(tank_phase):
+    """Tank phase (rad, in [0, 2 pi)) at every samp fall for a given tank phase offset."""
+    fall = TREF / 2 + SAMP_DELAY
+    return (2 * np.pi * FOSC * fall + tank_phase) % (2 * np.pi)
+
+
+SETTLE = 0.7
+
+
+def synthetic_run(tank_phase, gain=GAIN, fref=FREF, cycles=6.1, settle=SETTLE):
+    """Columns of a spur run with known figures; the tank is sin(2 pi FOSC t + tank_phase).
+
+    With fref off FOSC / 27 each cycle samples another phase. The pump current approaches
+    its running value by the factor settle each cycle.
+    """
+    tref = 1 / fref
     rng = np.random.default_rng(7)
-    steps = rng.uniform(0.5e-12, 1.5e-12, size=int(8 * TREF / 1e-12) + 200)
+    steps = rng.uniform(0.5e-12, 1.5e-12, size=int(cycles * TREF / 1e-12) + 400)
     t = np.concatenate(([0.0], np.cumsum(steps)))
-    t = t[t <= 8 * TREF + 2e-12]
-    offset = math.remainder(phase - lock_phase(), 2 * np.pi)
+    t = t[t <= cycles * tref + 2e-12]
+    cycle = np.floor(t / tref - 0.5 - SAMP_DELAY / tref)
+    fall = (cycle + 0.5) * tref + SAMP_DELAY
+    theta = (2 * np.pi * FOSC * fall + tank_phase) % (2 * np.pi)
+    held = HELD * np.sin(theta)
+    # the current line crosses zero at the held level of the lock, on the rising side
+    slope = gain / (HELD * math.cos(LOCK))
+    current = -slope * (held - HELD * math.sin(LOCK)) * (1 - settle ** np.floor(t / tref + 1))
+    tank = TANK * np.sin(2 * np.pi * FOSC * t + tank_phase)
+    ref_fall = tref / 2 - 10e-12
     return {
         "time": t,
-        "i(vmeter)": -gain * offset + 0.05e-6 * np.sin(2 * np.pi * t / TREF),
-        "v(vs_p)": 0.3 + 0.5 * AMPLITUDE * np.sin(offset) * np.ones_like(t),
-        "v(vs_n)": 0.3 - 0.5 * AMPLITUDE * np.sin(offset) * np.ones_like(t),
-        "v(samp)": 1.2 - square(t, TREF / 2 + 140e-12, TREF / 2),
-        "v(pulse)": square(t, TREF / 2 + 180e-12, DUTY * TREF),
-        "v(ref_in)": 1.2 - square(t, TREF / 2 - 10e-12, TREF / 2),
-        "v(vctrl)": 0.6 + 1e5 * t + RIPPLE * np.sin(2 * np.pi * t / TREF + 0.7),
+        "i(vmeter)": current + 0.05e-6 * np.sin(2 * np.pi * t / tref),
+        "v(vs_p)": 0.3 + 0.5 * held,
+        "v(vs_n)": 0.3 - 0.5 * held,
+        "v(samp)": 1.2 - square(t, ref_fall + SAMP_DELAY, tref / 2, tref),
+        "v(pulse)": square(t, ref_fall + SAMP_DELAY + 40e-12, DUTY * tref, tref),
+        "v(ref_in)": 1.2 - square(t, ref_fall, tref / 2, tref),
+        "v(vctrl)": 0.6 + 1e5 * t + RIPPLE * np.sin(2 * np.pi * t / tref + 0.7),
+        "v(tank_p)": 1.5 + 0.5 * tank,
+        "v(tank_n)": 1.5 - 0.5 * tank,
     }
+
+
+def phase_for(theta):
+    """Tank phase offset that puts the sampling phase at theta."""
+    return theta - sample_phase(0.0)
 
 
 class RunFiles(unittest.TestCase):
@@ -64,70 +94,193 @@ class RunFiles(unittest.TestCase):
         self.addCleanup(os.unlink, handle.name)
         return handle.name
 
-    def runs(self, gain=GAIN):
-        lock = math.degrees(lock_phase())
-        coarse = [(phase, self.write(synthetic_run(math.radians(phase), gain)))
-                  for phase in (lock + 10, lock + 130, lock + 250)]
-        fine = [(phase, self.write(synthetic_run(math.radians(phase), gain)))
-                for phase in (lock - 8, lock + 9)]
-        return coarse, fine
+    def runs(self, gain=GAIN, steps=(-0.14, 0.16)):
+        beat = self.write(synthetic_run(phase_for(1.0), gain, BEAT_FREF, cycles=5.5))
+        fine = [self.write(synthetic_run(phase_for(LOCK + step), gain)) for step in steps]
+        return beat, fine
 
 
 class FigureTest(RunFiles):
     def test_known_figures(self):
         print("measuring synthetic runs with known figures")
-        results, errors = spur.figures(*self.runs())
+        results, errors = spur.beat_figures(*self.runs(), FREF, BEAT_FREF, kvco=KVCO, r1=R1)
         self.assertEqual(errors, [])
-        self.assertAlmostEqual(results["kss_ua_per_rad"], GAIN * 1e6, places=3)
-        self.assertAlmostEqual(results["amp_v"], AMPLITUDE, places=3)
+        self.assertAlmostEqual(results["kss_ua_per_rad"], GAIN * 1e6, places=2)
+        self.assertAlmostEqual(results["amp_v"], HELD, places=3)
+        self.assertAlmostEqual(results["tank_amp_v"], TANK, places=3)
+        self.assertAlmostEqual(results["held_share"], HELD / TANK, places=2)
         self.assertAlmostEqual(results["tp_ratio"], DUTY, places=3)
-        self.assertAlmostEqual(results["lock_delay_ps"], DELAY * 1e12, places=1)
+        delay = SAMP_DELAY - LOCK / (2 * np.pi * FOSC)
+        self.assertAlmostEqual(results["lock_delay_ps"], delay * 1e12, places=0)
         self.assertAlmostEqual(results["ripple_mv"], RIPPLE * 1e3, places=2)
+        spur_dbc = 20 * math.log10(KVCO * RIPPLE / (2 * FREF))
+        self.assertAlmostEqual(results["ref_spur_dbc"], spur_dbc, places=1)
+        self.assertAlmostEqual(results["gm_r1"], GAIN * R1 / (HELD * DUTY), places=2)
+        self.assertAlmostEqual(results["kss_cal_ua_per_rad"], GAIN * 1e6 * 0.5 / TANK, places=2)
+        # the held difference rises through zero at a phase of 0, LOCK before the lock
+        offset = LOCK / (2 * np.pi * FOSC) * 1e12
+        self.assertAlmostEqual(results["static_offset_ps"], offset, places=1)
 
-    def test_wrong_sign_gives_no_gain(self):
-        results, errors = spur.figures(*self.runs(gain=-GAIN))
-        self.assertNotIn("kss_ua_per_rad", results)
-        self.assertNotIn("lock_delay_ps", results)
-        self.assertTrue(any("kss_ua_per_rad" in error for error in errors))
+    def test_phase_runs_alone(self):
+        print("measuring live phase runs without a beat run")
+        paths = [self.write(synthetic_run(phase_for(LOCK + step))) for step in (0.2, 2.2, 4.2)]
+        for order in (paths, paths[::-1]):
+            results, errors = spur.figures(order, [], FREF, kvco=KVCO)
+            self.assertEqual(errors, [])
+            self.assertAlmostEqual(results["kss_ua_per_rad"], GAIN * 1e6, places=2)
+            self.assertAlmostEqual(results["amp_v"], HELD, places=3)
 
-    def test_missing_column_fails(self):
-        coarse, fine = self.runs()
-        coarse[0] = (coarse[0][0], self.write(synthetic_run(0.0), drop="v(pulse)"))
-        results, errors = spur.figures(coarse, fine)
-        self.assertEqual(results, {})
+    def test_fine_runs_either_order(self):
+        print("reading the fine runs in either order")
+        for steps in ((-0.2, 0.1), (0.1, -0.2)):
+            results, errors = spur.beat_figures(*self.runs(steps=steps), FREF, BEAT_FREF, kvco=KVCO)
+            self.assertEqual(errors, [])
+            self.assertAlmostEqual(results["kss_ua_per_rad"], GAIN * 1e6, places=2)
+            self.assertAlmostEqual(results["ripple_mv"], RIPPLE * 1e3, places=2)
+
+    def test_window_sets_the_cycles(self):
+        print("fitting the settling over the bench's four-cycle window")
+        for window in ((2, 6), (2, 5)):
+            results, errors = spur.beat_figures(*self.runs(), FREF, BEAT_FREF, kvco=KVCO,
+                                           window=window)
+            self.assertEqual(errors, [])
+            self.assertAlmostEqual(results["kss_ua_per_rad"], GAIN * 1e6, places=2)
+        results, errors = spur.beat_figures(*self.runs(), FREF, BEAT_FREF, kvco=KVCO, window=(4, 7))
         self.assertTrue(errors)
 
-    def test_missing_file_exits_nonzero(self):
-        coarse, fine = self.runs()
-        argv = ["--coarse", "0", "/nonexistent/a.txt", "120", coarse[1][1], "240", coarse[2][1],
-                "--fine", str(fine[0][0]), fine[0][1], str(fine[1][0]), fine[1][1]]
+    def test_backward_window_exits_nonzero(self):
+        beat, fine = self.runs()
+        argv = ["--kvco", str(KVCO), "--beat-fref", str(BEAT_FREF), "--window", "6", "3",
+                "--beat", beat, "--fine", *fine]
         output = io.StringIO()
         with redirect_stdout(output), redirect_stderr(io.StringIO()):
             self.assertEqual(spur.main(argv), 1)
         self.assertEqual(output.getvalue(), "")
 
+    def test_wrong_sign_gives_no_gain(self):
+        results, errors = spur.beat_figures(*self.runs(gain=-GAIN), FREF, BEAT_FREF, kvco=KVCO)
+        self.assertNotIn("kss_ua_per_rad", results)
+        self.assertNotIn("lock_delay_ps", results)
+        self.assertNotIn("ref_spur_dbc", results)
+        self.assertTrue(any("kss_ua_per_rad" in error for error in errors))
+
+    def test_missing_column_fails(self):
+        beat, fine = self.runs()
+        beat = self.write(synthetic_run(0.0, fref=BEAT_FREF, cycles=5.5), drop="v(tank_n)")
+        results, errors = spur.beat_figures(beat, fine, FREF, BEAT_FREF, kvco=KVCO)
+        self.assertEqual(results, {})
+        self.assertTrue(errors)
+
+    def test_missing_file_exits_nonzero(self):
+        beat, fine = self.runs()
+        argv = ["--kvco", str(KVCO), "--beat-fref", str(BEAT_FREF), "--beat", beat,
+                "--fine", "/nonexistent/a.txt", fine[1]]
+        output = io.StringIO()
+        with redirect_stdout(output), redirect_stderr(io.StringIO()):
+            self.assertEqual(spur.main(argv), 1)
+        self.assertEqual(output.getvalue(), "")
+
+    def test_missing_kvco_exits_nonzero(self):
+        beat, fine = self.runs()
+        output = io.StringIO()
+        with redirect_stdout(output), redirect_stderr(io.StringIO()):
+            argv = ["--beat-fref", str(BEAT_FREF), "--beat", beat, "--fine", *fine]
+            self.assertEqual(spur.main(argv), 1)
+        self.assertEqual(output.getvalue(), "")
+
     def test_command_line_prints_figures(self):
-        coarse, fine = self.runs()
-        argv = ["--coarse"] + [str(x) for pair in coarse for x in pair]
-        argv += ["--fine"] + [str(x) for pair in fine for x in pair]
+        beat, fine = self.runs()
+        argv = ["--fref", str(FREF), "--beat-fref", str(BEAT_FREF), "--kvco", str(KVCO),
+                "--r1", str(R1), "--beat", beat, "--fine", *fine]
         output = io.StringIO()
         with redirect_stdout(output), redirect_stderr(io.StringIO()):
             self.assertEqual(spur.main(argv), 0)
         lines = dict(line.split(" = ") for line in output.getvalue().splitlines())
-        self.assertAlmostEqual(float(lines["kss_ua_per_rad"]), GAIN * 1e6, places=3)
+        self.assertAlmostEqual(float(lines["kss_ua_per_rad"]), GAIN * 1e6, places=2)
+        self.assertIn("ref_spur_dbc", lines)
+
+
+class PlanTest(RunFiles):
+    def test_plan_places_the_fine_runs(self):
+        print("placing the fine runs from the beat run")
+        beat = spur.Beat(self.write(synthetic_run(phase_for(1.0), fref=BEAT_FREF, cycles=5.5)),
+                         BEAT_FREF)
+        self.assertEqual(beat.phases.size, 4)
+        result = spur.plan(beat, step=0.3)
+        self.assertAlmostEqual(result["fosc"] / FOSC, 1.0, places=4)
+        self.assertAlmostEqual(result["fref"] / FREF, 1.0, places=4)
+        # a fine run at the planned delay samples the tank 0.3 rad either side of its zero
+        for name, target in (("delay_m", -0.3), ("delay_p", 0.3)):
+            delay = result[name]
+            self.assertGreaterEqual(delay, 0)
+            self.assertLess(delay, 1 / FOSC)
+            fall = delay + 0.5 / FREF + SAMP_DELAY
+            phase = 2 * np.pi * FOSC * fall + phase_for(1.0)
+            self.assertAlmostEqual(spur.wrap(phase - target), 0.0, places=2)
+
+    def test_plan_script_and_failure(self):
+        text = spur.plan_script({"fosc": 19.44e9, "fref": 720e6, "delay_m": 1e-12,
+                                 "delay_p": 6e-12})
+        self.assertIn("set planned = 1", text.splitlines())
+        self.assertIn("set delay_p = 6e-12", text.splitlines())
+        folder = tempfile.mkdtemp()
+        script = os.path.join(folder, "plan.ng")
+        with open(script, "w") as handle:
+            handle.write("set planned = 1\n")
+        beat = self.write(synthetic_run(0.0, fref=BEAT_FREF, cycles=5.5), drop="v(pulse)")
+        with redirect_stderr(io.StringIO()):
+            self.assertEqual(spur.main(["plan", "--beat", beat, "--beat-fref", str(BEAT_FREF),
+                                        "--script", script]), 1)
+        self.assertFalse(os.path.exists(script))
 
 
 class PartTest(unittest.TestCase):
-    def test_lock_crossing_either_order(self):
-        print("interpolating the lock crossing")
-        for args in ((1.0, 0.2e-6, 1.3, -0.1e-6), (1.3, -0.1e-6, 1.0, 0.2e-6)):
-            phase, gain = spur.lock_crossing(*args)
-            self.assertAlmostEqual(phase, 1.2)
-            self.assertAlmostEqual(gain * 1e6, 1.0)
+    def test_sampling_phase_known_and_ordered(self):
+        print("timing the tank phase at the sampling edge")
+        t = np.arange(0, 4 * TREF, 0.5e-12)
+        # the 20 ps edge crosses vdd / 2 10 ps after it starts
+        samp = 1.2 - square(t, TREF / 2 + SAMP_DELAY - 10e-12, TREF / 2)
+        phases = []
+        for theta in (0.5, 0.9):
+            tank = np.sin(2 * np.pi * FOSC * t + phase_for(theta))
+            phase, falls, fosc = spur.sampling_phase(t, tank, samp, TREF, 4 * TREF)
+            self.assertAlmostEqual(phase, theta, places=3)
+            self.assertAlmostEqual(fosc / FOSC, 1.0, places=4)
+            self.assertEqual(falls.size, 3)
+            phases.append(phase)
+        self.assertLess(phases[0], phases[1])
 
-    def test_rising_current_fails(self):
+    def test_sampling_phase_needs_an_edge(self):
+        t = np.arange(0, 2 * TREF, 0.5e-12)
+        with self.assertRaises(WaveformError):
+            spur.sampling_phase(t, np.sin(2 * np.pi * FOSC * t), np.full_like(t, 1.2), 0, 2 * TREF)
+
+    def test_fall_delay(self):
+        ref = np.array([1e-9, 2e-9, 3e-9])
+        self.assertAlmostEqual(spur.fall_delay(ref, np.array([1.2e-9, 2.2e-9])), 0.2e-9)
+        with self.assertRaises(WaveformError):
+            spur.fall_delay(ref, np.array([0.5e-9]))
+
+    def test_detector_line_either_order(self):
+        print("fitting the current against the held difference")
+        held = [-0.1, 0.02, 0.05, 0.12]
+        currents = [-6e-6 * value + 0.2e-6 for value in held]
+        for order in (held, held[::-1]):
+            values = [-6e-6 * value + 0.2e-6 for value in order]
+            slope, offset = spur.detector_line(order, values)
+            self.assertAlmostEqual(slope * 1e6, -6.0)
+            self.assertAlmostEqual(offset * 1e6, 0.2)
         with self.assertRaises(ValueError):
-            spur.lock_crossing(1.0, -0.2e-6, 1.3, 0.1e-6)
+            spur.detector_line(held, [-value for value in currents])
+        with self.assertRaises(ValueError):
+            spur.detector_line(held[:1], currents[:1])
+
+    def test_rising_phase_branch(self):
+        print("picking the rising side of the held sinusoid")
+        self.assertAlmostEqual(spur.rising_phase(0.0, 0.0, 1.0, 0.5), math.asin(0.5))
+        self.assertAlmostEqual(spur.rising_phase(0.0, -1.0, 0.0, 0.0), math.pi / 2)
+        with self.assertRaises(ValueError):
+            spur.rising_phase(0.0, 1.0, 0.0, 1.5)
 
     def test_high_width_not_swapped(self):
         t = np.arange(0, 4 * TREF, 0.5e-12)
@@ -154,6 +307,20 @@ class PartTest(unittest.TestCase):
         with self.assertRaises(WaveformError):
             spur.window_mean(t, v, TREF, 5 * TREF)
 
+    def test_settled_mean_adds_the_approach(self):
+        print("adding the rest of a geometric approach")
+        t = np.linspace(0, 8 * TREF, 8001)
+        final = -0.8e-6
+        for settle in (0.5, 0.75):
+            v = final * (1 - settle ** np.floor(t / TREF + 1))
+            self.assertAlmostEqual(spur.settled_mean(t, v, TREF, 2, 6) / final, 1.0, places=3)
+        flat = np.full_like(t, 0.3e-6)
+        self.assertAlmostEqual(spur.settled_mean(t, flat, TREF, 2, 6) * 1e6, 0.3)
+        with self.assertRaises(WaveformError):
+            spur.settled_mean(t, flat, TREF, 2, 4)
+        with self.assertRaises(WaveformError):
+            spur.settled_mean(t, flat, TREF, 6, 10)
+
     def test_sinusoid_fit(self):
         phases = [10, 130, 250, 300]
         values = [0.1 + 0.3 * math.cos(math.radians(p) - 0.5) for p in phases]
@@ -162,6 +329,57 @@ class PartTest(unittest.TestCase):
         self.assertAlmostEqual(math.hypot(a, b), 0.3)
         with self.assertRaises(ValueError):
             spur.sinusoid([0, 90], [1, 2])
+
+    def test_wrap(self):
+        self.assertAlmostEqual(spur.wrap(2 * math.pi + 0.3), 0.3)
+        self.assertAlmostEqual(spur.wrap(-2 * math.pi - 0.3), -0.3)
+
+
+class CalibrationTest(unittest.TestCase):
+    DECK = """* run at tt, 1.2 V, 27 C
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.temp 27
+.param vdd=1.2
+.include cells.spice
+vvdd vdd 0 {vdd}
+"""
+
+    def test_header_stops_at_the_netlist(self):
+        print("reading the corner lines of a run deck")
+        header = spur.deck_header(self.DECK)
+        self.assertIn(".lib /kit/models/cornerMOSlv.lib mos_tt", header)
+        self.assertIn(".param vdd=1.2", header)
+        self.assertNotIn("cells.spice", header)
+        self.assertNotIn("vvdd", header)
+
+    def test_header_needs_netlist_and_models(self):
+        with self.assertRaises(ValueError):
+            spur.deck_header(self.DECK.replace(".include cells.spice", ""))
+        with self.assertRaises(ValueError):
+            spur.deck_header(self.DECK.replace(".lib", "*lib"))
+
+    def test_script_sets_the_code(self):
+        print("writing the calibration for the deck")
+        text = spur.control_script({"code": 3, "amp_v": 0.512, "freq_ghz": 19.3,
+                                    "amp_hi": True})
+        lines = text.splitlines()
+        self.assertEqual(lines[0], "*ng_script")
+        self.assertIn("set amp_v = 3", lines)
+        self.assertIn("set cal_hi = 1", lines)
+        low = spur.control_script({"code": 7, "amp_v": 0.41, "freq_ghz": 19.3, "amp_hi": False})
+        self.assertIn("set cal_hi = 0", low.splitlines())
+
+    def test_missing_deck_writes_nothing(self):
+        folder = tempfile.mkdtemp()
+        script = os.path.join(folder, "cal.ng")
+        with open(script, "w") as handle:
+            handle.write("set amp_v = 5\n")
+        argv = ["calibrate", "--deck", os.path.join(folder, "none.sp"), "--netlist",
+                os.path.join(folder, "cells.spice"), "--band", "6", "--vctrl", "0.6",
+                "--script", script]
+        with redirect_stderr(io.StringIO()):
+            self.assertEqual(spur.main(argv), 1)
+        self.assertFalse(os.path.exists(script))
 
 
 if __name__ == "__main__":
