@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors"""
+"""Closed loop: settling run and transistor runs"""
 
 import argparse
 import json
 import os
+import re
+import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -14,184 +17,1254 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from scripts import loop_measure  # noqa: E402
+from model import loop_model  # noqa: E402
+from scripts import loop_measure, model_bench  # noqa: E402
 from scripts.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 FREF = 720e6
-KVCO_GUESS = 1.45e9
-OPEN_STOP = 40e-9
-CAL_STOP = 70e-9
-BAND_STEP = 200e6
-WINDOW = 0.3
-
+TREF = 1 / FREF
+# The reference starts halfway up its first edge, as in the settling run.
+REF_DELAY = -25e-12
+STEP = 2e-12
 PRESETS = ROOT / "benches" / "loop_presets.json"
+GENERATOR = "scripts/loop_bench.py --presets-only, through make presets CORNER=..."
 
-# Delay from a ref_in fall to the tank's rising zero crossing at lock, from the spur bench
-# The loop starts with the oscillator early of this point, because a run at tt showed the
-# pump current reversing only about 20 ps late of it.
-LOCK_DELAY = {"tt": 436.13e-12, "slow": 607.0e-12, "fast": 318.75e-12}
+# Oscillator fit
+OSC_STOP = 10e-9
+OSC_WINDOW = (7e-9, 10e-9)
+OSC_SPREAD = 0.08
+OSC_ATTEMPTS = 4
+PRESET_TOLERANCE = 0.01
+BAND_STEP_HZ = 190e6
+BAND_SPAN = 0.12
+WINDOW_MARGIN = 0.25
 
-# Band, trim and first vctrl guess for each channel at each corner
-GUESSES = {
-    ("tt", 27): {"band": 6, "trim": 2, "vctrl": 0.6267},
-    ("tt", 28): {"band": 10, "trim": 2, "vctrl": 0.579},
-    ("slow", 27): {"band": 12, "trim": 2, "vctrl": 0.424},
-    ("slow", 28): {"band": 15, "trim": 2, "vctrl": 0.57},
-    ("fast", 27): {"band": 1, "trim": 2, "vctrl": 0.524},
-    ("fast", 28): {"band": 5, "trim": 2, "vctrl": 0.63},
-}
+# Settling run: a timed slice, then the detector read at three held phases a third
+# of a turn apart, each for six cycles. The pump takes several cycles to follow a
+# phase step, so each window's settled current comes from a fit of its approach.
+MARK = 0.2e-9
+SLICE = MARK + 5e-9
+WINDOWS = 3
+WINDOW_CYCLES = 6
+AVERAGE_CYCLES = 3
+ADVANCE = 100e-12
+# cycle currents are cut this share of a cycle after each reference edge, between pulses
+CUT_SHARE = 0.55
+SETTLE_RELEASE = 0.1e-9
+START_ERROR = 6e-12
+SETTLE_TARGET_PS = 1.5
+SETTLE_CHECKS = 16
+CHECK_CYCLES = 5
+SETTLE_MAX = 130e-9
+RS = 150.0
+
+# Transistor runs: one warm-up from the operating point, saved at the fork, and three
+# runs from that state (sspump held, +e and -e). The warm-up trims vctrl from its own
+# frequency at each check, with the pumps held, then moves the reference once to put the
+# oscillator on the settling run's lock point.
+DIV_ENABLE = 0.1e-9
+MARK_WARM = 1e-9
+DIV_RELEASE = 3e-9
+TRIM_CHECKS = (7e-9, 11e-9, 15e-9)
+TRIM_WINDOW = 2.8e-9
+TRIM_TOLERANCE = 1e6
+TRIM_PROBE = 0.015
+TRIM_DELAY = 0.1e-9
+TRIM_PULSE = 1e-9
+ALIGN = 16.5e-9
+# The fork and the release fall this share of a cycle after a reference edge: the last
+# pulse sampled in hold is over, the reference is steady for the phase step, and the
+# next sample is still ahead.
+FORK_SHARE = 0.4
+RUN_CYCLES = 10
+PHASE_STEP = 5e-12
+DRIFT_LIMIT = 3e6
+LOCK_POLLS = 150
+POLL_SECONDS = 10
+
+# Blocks the settling run replaces, and those the oscillator fit leaves out
+REPLACED = ("vco", "coil", "divider", "clkdiv8")
+OSC_REMOVED = ("refbuf", "pulser", "sspump", "pfd", "fpump", "filter", "divider", "clkdiv8")
+PIN_BLOCKS = ("vco", "coil", "divider", "clkdiv8", "sspump", "fpump", "pulser")
+TOP_OUTPUTS = ("act", "early", "amp_hi", "clk90", "div_out")
 
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def write_deck(path, run, settings, vdd):
-    text = (ROOT / "benches" / "loop.sp").read_text()
-    fields = {
-        "HEADER": os.environ["SIGNOFF_HEADER"],
-        "NETLIST": os.environ["SIGNOFF_NETLIST"],
-        "ROOT": str(ROOT),
-        "REF_DELAY": f"{settings['ref_delay']:.4e}",
-        "VCTRL": f"{settings['vctrl']:.5f}",
-        "RELEASE": f"{settings['release']:.4e}",
-        "RELEASE_END": f"{settings['release'] + 50e-12:.4e}",
-        "TSTOP": f"{settings['stop']:.4e}",
-        "STEP": f"{settings['step']:.4e}",
-        "DATA": f"{run}.txt",
-    }
-    for name, level in zip(("BAND0", "BAND1", "BAND2", "BAND3"), bits(settings["band"], 4)):
-        fields[name] = f"{level * vdd}"
-    for name, level in zip(("P0", "P1", "P2", "P3"), bits(settings["nratio"] - 16, 4)):
-        fields[name] = f"{level * vdd}"
-    for name, level in zip(("TRIM0", "TRIM1", "TRIM2", "TRIM3"), bits(settings["trim"], 4)):
-        fields[name] = f"{level * vdd}"
-    for name, level in zip(("AMP0", "AMP1", "AMP2"), bits(settings.get("amp", 4), 3)):
-        fields[name] = f"{level * vdd}"
+def level_fields(settings, vdd, nratio):
+    """Deck fields of the controller levels; the trim is left out until it is set."""
+    fields = {}
+    groups = [("BAND", settings["band"], 4), ("P", nratio - 16, 4), ("AMP", settings["amp"], 3)]
+    if "trim" in settings:
+        groups.append(("TRIM", settings["trim"], 4))
+    for prefix, value, width in groups:
+        for index, level in enumerate(bits(value, width)):
+            fields[f"{prefix}{index}"] = f"{level * vdd:g}"
+    return fields
+
+
+# Each ngspice run goes through a shell that records its CPU time with the times builtin.
+RUNNER = 'ngspice -b "$1"; code=$?; times > "$2"; exit $code'
+
+
+def child_seconds(text):
+    """User plus system seconds of the children, the second line of the shell's times."""
+    lines = text.strip().splitlines()
+    if len(lines) != 2:
+        raise RuntimeError(f"cannot read the run's times: {text.strip()!r}")
+    found = re.findall(r"(\d+)m([\d.]+)s", lines[1])
+    if len(found) != 2:
+        raise RuntimeError(f"cannot read the run's times: {lines[1]!r}")
+    return sum(60 * int(minutes) + float(seconds) for minutes, seconds in found)
+
+
+def fill(template, fields):
+    text = template
     for name, value in fields.items():
-        text = text.replace(f"@{name}@", value)
-    if "@" in text:
-        raise RuntimeError("the loop deck template has an unfilled field")
-    path.write_text(text)
+        text = text.replace(f"@{name}@", str(value))
+    left = sorted(set(re.findall(r"@([A-Z0-9_]+)@", text)))
+    if left:
+        raise RuntimeError(f"unfilled deck fields: {', '.join(left)}")
+    return text
 
 
-def simulate(workdir, run, settings, vdd):
-    deck = workdir / f"{run}.sp"
-    write_deck(deck, run, settings, vdd)
-    print(f"running {run}: vctrl {settings['vctrl']:.4f} V, "
-          f"{settings['stop'] * 1e9:.0f} ns", flush=True)
-    started = time.time()
-    with open(workdir / f"{run}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT)
-    seconds = time.time() - started
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {run}; see {workdir / (run + '.log')}")
-    data = read_wrdata(workdir / f"{run}.txt")
-    if data["time"][-1] < 0.999 * settings["stop"]:
-        raise RuntimeError(f"{run} stopped at {data['time'][-1] * 1e9:.3f} ns")
-    renamed = {name.replace("xdut.", ""): vector for name, vector in data.items()}
-    return renamed, seconds
+# ---------------------------------------------------------------- netlists
+
+def logical_lines(text):
+    """SPICE lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        stripped = raw.split(";")[0].rstrip()
+        if not stripped or stripped.lstrip().startswith("*"):
+            continue
+        if stripped.lstrip().startswith("+"):
+            if not lines:
+                raise RuntimeError("a continuation line opens the netlist")
+            lines[-1] += " " + stripped.lstrip()[1:].strip()
+        else:
+            lines.append(stripped.strip())
+    return lines
 
 
-def open_loop_figures(data, vdd, nratio, lock_delay, start_error):
-    """Settled frequency, and the reference delay that puts the oscillator start_error
-    ahead of its lock point at the release."""
-    time_axis = data["time"]
-    tank = data["v(tank_p)"] - data["v(tank_n)"]
-    swing = np.ptp(tank[time_axis > OPEN_STOP - 4e-9])
-    if swing < 0.2:
-        raise WaveformError(f"the oscillator did not start ({swing * 1e3:.1f} mV peak to peak)")
-    osc = crossings(time_axis, tank, 0.0, "rise")
-    frequency = loop_measure.window_frequency(osc, CAL_STOP - 8e-9, CAL_STOP)
-    period = 1 / (nratio * FREF)
-    ref_falls = crossings(time_axis, data["v(ref_in)"], vdd / 2, "fall")
-    delay = loop_measure.edge_delay(ref_falls, osc, period, OPEN_STOP - 4e-9, OPEN_STOP)
-    return frequency, (delay - lock_delay + start_error) % period
+def subckt_ports(text, name):
+    for line in logical_lines(text):
+        tokens = line.split()
+        if tokens[0].lower() == ".subckt" and tokens[1].lower() == name.lower():
+            return [token for token in tokens[2:] if "=" not in token]
+    raise RuntimeError(f"no subcircuit {name}")
 
 
-def calibrate(workdir, corner, nratio, step, start_error, vdd):
-    """Find vctrl for the channel with the loop open, and place the reference."""
-    guess = GUESSES[(corner, nratio)]
-    if corner not in LOCK_DELAY:
-        raise RuntimeError(f"no lock delay from the spur bench for {corner}")
-    settings = {"band": guess["band"], "trim": guess["trim"], "nratio": nratio,
-                "vctrl": guess["vctrl"], "ref_delay": 0.0, "release": CAL_STOP + 1e-9,
-                "stop": CAL_STOP, "step": step}
-    target = nratio * FREF
-    for attempt in range(5):
-        data, _ = simulate(workdir, f"open{attempt}", settings, vdd)
-        frequency, ref_delay = open_loop_figures(data, vdd, nratio, LOCK_DELAY[corner],
-                                                 start_error)
-        print(f"  free-running {frequency / 1e9:.5f} GHz", flush=True)
-        if abs(frequency - target) < 1e6:
-            break
-        settings["vctrl"] += (target - frequency) / KVCO_GUESS
+def split_instance(line):
+    """Name, nets and subcircuit of an x instance line."""
+    tokens = [token for token in line.split() if "=" not in token]
+    return tokens[0], tokens[1:-1], tokens[-1]
 
-        # step the band when the channel lies outside the control window
-        if not WINDOW < settings["vctrl"] < vdd - WINDOW:
-            bands = round((target - frequency) / BAND_STEP)
-            settings["band"] = min(max(settings["band"] + bands, 0), 15)
-            settings["vctrl"] = guess["vctrl"] + (target - frequency - bands * BAND_STEP) / KVCO_GUESS
-            print(f"  band {settings['band']}", flush=True)
+
+def top_body(top_text, block_texts, removed, meter=False):
+    """The top level's body flattened onto the deck, less the removed blocks.
+
+    Returns the netlist text and, for every instance of a block in block_texts,
+    its pin-to-net map (the filter gives its instance name). With meter, sspump's
+    output is renamed to vctrl_pump for a current meter.
+    """
+    body, inside, pins = [], False, {}
+    for line in logical_lines(top_text):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt" and tokens[1].lower() == "jersamp":
+            inside = True
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if keyword.startswith("x"):
+            name, nets, cell = split_instance(line)
+            if cell == "filter":
+                pins["filter"] = {"name": name}
+            elif cell in block_texts:
+                ports = subckt_ports(block_texts[cell], cell)
+                if len(ports) != len(nets):
+                    raise RuntimeError(f"{name} has {len(nets)} nets, {cell} {len(ports)} ports")
+                pins[cell] = dict(zip(ports, nets))
+                if meter and cell == "sspump":
+                    index = ports.index("vctrl") + 1
+                    if tokens[index] != pins[cell]["vctrl"]:
+                        raise RuntimeError("sspump's output net is not where its port list puts it")
+                    tokens[index] = "vctrl_pump"
+                    line = " ".join(tokens)
+            if cell in removed:
+                continue
+        elif not (keyword.startswith("c") or keyword.startswith("r")):
+            raise RuntimeError(f"unexpected line in the top level: {line}")
+        body.append(" ".join("0" if token == "vss" else token for token in line.split()))
+    for cell in (*block_texts, "filter"):
+        if cell not in pins:
+            raise RuntimeError(f"the top level holds no {cell}")
+    return "\n".join(body) + "\n", pins
+
+
+def block_texts():
+    return {cell: (ROOT / "blocks" / f"{cell}.sp").read_text() for cell in PIN_BLOCKS}
+
+
+def freeze_levels(directory):
+    """Copy the top and the divider into the run folder, so that every run of the
+    bench reads the same levels above the leaf cells."""
+    for name in ("jersamp", "divider"):
+        shutil.copyfile(ROOT / "blocks" / f"{name}.sp", directory / f"{name}.sp")
+
+
+def top_ports(top_text):
+    return subckt_ports(top_text, "jersamp")
+
+
+def output_loads(ports):
+    """One inverter on each controller input the top drives."""
+    return "\n".join(f"xload_{port} {port}_load {port} vdd 0 sg13g2_inv_1"
+                     for port in ports if port in TOP_OUTPUTS) + "\n"
+
+
+def vctrl_wire_cap(top_text, net):
+    """Plain capacitance from the net to vss in the top level."""
+    total = 0.0
+    for line in logical_lines(top_text):
+        tokens = line.split()
+        if tokens[0].lower().startswith("c") and net in tokens[1:3] and "vss" in tokens[1:3]:
+            total += spice_number(tokens[3])
+    return total
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+             "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?[a-zA-Z]*", text.lower())
+    if not match:
+        raise RuntimeError(f"cannot read the value {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def trim_checks(run, root, state):
+    """Control lines of the preset trim: at each check the trim hook reads the
+    frequency and sets the charge of that check's pulse, and both trim sources are
+    rewritten with every pulse so far."""
+    points = {"c1": ["0 0"], "vc": ["0 0"]}
+    for index, moment in enumerate(TRIM_CHECKS, 1):
+        begin = moment + TRIM_DELAY
+        for source, prefix in (("c1", "qz"), ("vc", "qv")):
+            points[source].append(f"{begin:.4e} 0 {begin + 20e-12:.4e} ${prefix}{index}_value "
+                                  f"{begin + TRIM_PULSE:.4e} ${prefix}{index}_value "
+                                  f"{begin + TRIM_PULSE + 20e-12:.4e} 0")
+    lines = []
+    for index, moment in enumerate(TRIM_CHECKS, 1):
+        lines += [f"* trim vctrl from the frequency, check {index}", "delete all",
+                  f"stop when time > {moment:.4e}", "resume",
+                  f"wrdata {run}_part v(ref_in) v(xdut.tank_p) v(xdut.tank_n) v(xdut.vctrl)",
+                  f'shell python3 "{root}/scripts/loop_bench.py" --hook trim --state {state}',
+                  f"load {run}_trim.raw"]
+        for number in range(1, len(TRIM_CHECKS) + 1):
+            for prefix in ("qz", "qv"):
+                lines += [f"let {prefix}{number}_now = {prefix}{number}",
+                          f'set {prefix}{number}_value = "$&{prefix}{number}_now"']
+        lines += ["setplot $tranplot",
+                  f"alter @itrim_c1[pwl] = [ {' '.join(points['c1'])} ]",
+                  f"alter @itrim_vc[pwl] = [ {' '.join(points['vc'])} ]", ""]
+    return "\n".join(lines)
+
+
+SAVED = "v(ref_in) v(xdut.tank_p) v(xdut.tank_n) v(xdut.vctrl) v(xdut.xfilter.nz) v(div_out) i(vvdd) i(vvcc)"
+
+
+def finish_lines(run, finish, vdd):
+    """End of the warm-up deck: save the state at the fork, or close the loop there."""
+    if finish == "fork":
+        return "\n".join(["* save the state at the fork", "delete all", "stop when time > $fork_value",
+                          "resume", f"wrdata {run} {SAVED}", f"snsave {run}.snap"])
+    if finish == "close":
+        return "\n".join(["* release sspump at the fork and run on to the stop",
+                          f"alter @vss_hold[pwl] = [ 0 {vdd} $fork_value {vdd} $release_value 0 ]",
+                          "delete all", "resume", f"wrdata {run} {SAVED}"])
+    raise RuntimeError(f"no finish {finish}")
+
+
+def preset_changes(preset, found):
+    """What the calibration moved away from the preset: the band, the amplitude code, or
+    the channel vctrl by more than PRESET_TOLERANCE."""
+    changes = [f"{name} {preset[name]} to {found[name]}" for name in ("band", "amp")
+               if found[name] != preset[name]]
+    if abs(found["vctrl"] - preset["vctrl"]) > PRESET_TOLERANCE:
+        changes.append(f"vctrl {preset['vctrl']:.4f} to {found['vctrl']:.4f} V")
+    return changes
+
+
+def correction_sign(correction, charge):
+    """1 when the forked runs pull the phase back and charge C1 the way that does it,
+    -1 when either goes the wrong way."""
+    if correction == 0 or charge == 0 or not (np.isfinite(correction) and np.isfinite(charge)):
+        raise WaveformError("the forked runs show no correction to take a sign from")
+    return 1 if correction > 0 and charge > 0 else -1
+
+
+def controller_trim(kvco, vctrl, vdd, nratio):
+    """Trim code that the controller sets from its two counts at mid-window +- vdd/8,
+    for an oscillator on the channel at vctrl with slope kvco."""
+    f0 = nratio * FREF
+    counts = [int(np.floor(model_bench.CHORD_WINDOW * (f0 + kvco * (vdd / 2 + side * vdd / 8 - vctrl))
+                           / f0)) for side in (-1, 1)]
+    return model_bench.rtl_trim(*counts, nratio)
+
+
+# ---------------------------------------------------------------- hooks
+
+def write_raw(path, values):
+    """A one-point ASCII rawfile that ngspice's load command reads."""
+    names = list(values)
+    lines = ["Title: loop hook", "Date: -", "Plotname: hook", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    for index, name in enumerate(names):
+        lines.append(f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}")
+    lines.append("Values:")
+    for index, name in enumerate(names):
+        prefix = " 0" if index == 0 else ""
+        lines.append(f"{prefix}\t{float(values[name]):.15e}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_json(path, data):
+    temporary = Path(str(path) + ".tmp")
+    temporary.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    temporary.replace(path)
+
+
+def record(state, name, data):
+    write_json(Path(state["dir"]) / f"{state['run']}.{name}.json", data)
+
+
+def hook_data(state, name):
+    data = read_wrdata(Path(state["dir"]) / name)
+    return {key.replace("xdut.", ""): vector for key, vector in data.items()}
+
+
+def tank_edges(data, state):
+    return crossings(data["time"], data[f"v({state['tank_p']})"] - data[f"v({state['tank_n']})"],
+                     0.0, "rise")
+
+
+def hook_mark(state):
+    record(state, "mark", {"wall": time.time()})
+
+
+def hook_slice(state):
+    mark = json.loads((Path(state["dir"]) / f"{state['run']}.mark.json").read_text())
+    seconds = time.time() - mark["wall"]
+    data = hook_data(state, "settle_part")
+    t = data["time"]
+    window = (t >= SLICE - 2e-9) & (t <= SLICE)
+    swing = data[f"v({state['tank_p']})"] - data[f"v({state['tank_n']})"]
+    amplitude = float(np.ptp(swing[window]) / 2)
+    if amplitude < 0.05:
+        raise WaveformError(f"the tank amplitude is {amplitude * 1e3:.1f} mV")
+    ampl = state["ampl"] * state["amplitude"] / amplitude
+    record(state, "slice", {"seconds": seconds, "cpu_min_per_ns": seconds / 60 / (SLICE - MARK) / 1e9,
+                            "amplitude": amplitude, "ampl": ampl})
+    write_raw(Path(state["dir"]) / "settle_slice.raw", {"ampl": ampl})
+
+
+def window_ends():
+    """End of each detector window; each phase step follows its window's end."""
+    span = WINDOW_CYCLES * TREF
+    return [SLICE + span + index * (span + ADVANCE + 1e-12) for index in range(WINDOWS)]
+
+
+def phase_steps(f0):
+    """fset points in GHz: f0 throughout, with a step of a turn over WINDOWS after
+    each window but the last."""
+    high = (f0 + 1 / WINDOWS / ADVANCE) * 1e-9
+    points = [(0.0, f0 * 1e-9)]
+    for end in window_ends()[:-1]:
+        points += [(end, f0 * 1e-9), (end + 1e-12, high), (end + ADVANCE, high),
+                   (end + ADVANCE + 1e-12, f0 * 1e-9)]
+    return " ".join(f"{moment:.6e} {value:.9f}" for moment, value in points)
+
+
+def detector_windows(data, state):
+    """Per detector window: its excess phase, mean pump current, the tank delays
+    after its reference edges, and the sample and pulse timing."""
+    t = data["time"]
+    vdd = state["vdd"]
+    ref = crossings(t, data["v(ref_in)"], vdd / 2, "rise")
+    samp = crossings(t, data["v(samp)"], vdd / 2, "fall")
+    pulse_up = crossings(t, data["v(pulse)"], vdd / 2, "rise")
+    pulse_down = crossings(t, data["v(pulse)"], vdd / 2, "fall")
+    osc = tank_edges(data, state)
+    rows = []
+    for end in window_ends():
+        start = end - AVERAGE_CYCLES * TREF
+        inside = (t >= start) & (t <= end)
+        theta = data["v(theta)"][inside]
+        if np.ptp(theta) > 1e-3:
+            raise WaveformError(f"the excess phase moves by {np.ptp(theta):.4f} rad in a window")
+        current = loop_measure.cycle_means(t, data["i(vmeter)"], [start, end])[0]
+        edges = ref[(ref >= start) & (ref < end - 0.1e-9)]
+        if edges.size < AVERAGE_CYCLES - 1:
+            raise WaveformError(f"{edges.size} reference edges in a detector window")
+        delays = [loop_measure.crossing_after(osc, edge) - edge for edge in edges]
+        # a pulse can end after the window, so the timing is read one cycle earlier
+        timing = {}
+        for name, found in (("sample", samp), ("pulse_start", pulse_up), ("pulse_stop", pulse_down)):
+            later = [loop_measure.crossing_after(found, edge) - edge for edge in edges - TREF]
+            timing[name] = float(np.median(later))
+        # cycle currents over the whole window, cut between the pulses
+        cuts = ref + CUT_SHARE * TREF
+        cuts = cuts[(cuts >= end - WINDOW_CYCLES * TREF) & (cuts <= end)]
+        cycles = loop_measure.cycle_means(t, data["i(vmeter)"], cuts)
+        rows.append({"theta": float(np.mean(theta)), "current": float(current),
+                     "delays": delays, "cycles": cycles.tolist(), **timing})
+    return rows
+
+
+def hook_detect(state):
+    data = hook_data(state, "settle_part")
+    now = float(data["time"][-1])
+    f0 = state["f0"]
+    period = 1 / f0
+    rows = detector_windows(data, state)
+    phases = np.array([row["theta"] for row in rows])
+    # The pump takes several cycles to follow a phase step, so each window's current
+    # is taken from a fit of its approach rather than from its last cycles.
+    currents, memory = loop_measure.settled_currents([row["cycles"] for row in rows])
+    lock, kss = loop_measure.detector_fit(phases, currents)
+
+    # Tank delay after the reference edge at the lock phase
+    offsets = np.array([delay + row["theta"] / (2 * np.pi * f0)
+                        for row in rows for delay in row["delays"]]) % period
+    angle = np.angle(np.mean(np.exp(2j * np.pi * offsets / period)))
+    centre = angle * period / (2 * np.pi)
+    spread = np.abs((offsets - centre + period / 2) % period - period / 2)
+    if spread.max() > 1e-12:
+        raise WaveformError(f"the tank delay scatters by {spread.max() * 1e12:.2f} ps")
+    lock_delay = (centre - lock / (2 * np.pi * f0)) % period
+    timing = {name: float(np.median([row[name] for row in rows]))
+              for name in ("sample", "pulse_start", "pulse_stop")}
+    if timing["pulse_stop"] < timing["pulse_start"]:
+        timing["pulse_stop"] += TREF
+    found = {"lock_theta": float(lock), "kss": float(kss), "lock_delay": float(lock_delay),
+             "offset_ua": float(np.mean(currents) * 1e6), "memory": memory, **timing}
+    write_json(Path(state["dir"]) / "lock_point.json", found)
+
+    # Step the phase to a lead of the start error on the lock point, then close
+    theta_now = float(data["v(theta)"][-1])
+    target = lock + 2 * np.pi * f0 * START_ERROR
+    turn = (target - theta_now) % (2 * np.pi)
+    start = now + 0.1e-9
+    steps = {"start": start, "rise": start + 1e-12, "fall": start + ADVANCE,
+             "high": (f0 + turn / (2 * np.pi * ADVANCE)) * 1e-9, "close": start + ADVANCE + 1e-12}
+    if state["detect_only"]:
+        steps["close"], following = 1.0, now + 1e-12
     else:
-        raise RuntimeError("the free-running frequency did not converge on the channel")
-    settings["ref_delay"] = float(ref_delay)
-    return {key: settings[key] for key in ("band", "trim", "vctrl", "ref_delay")}
+        lags = loop_measure.loop_step(START_ERROR, kss, state["kvco"], f0, state["filter"],
+                                      timing, TREF, 280, points=100)
+        cycles = settle_cycles(lags, SETTLE_TARGET_PS * 1e-12)
+        following = steps["close"] + max(0.6 * cycles, 21) * TREF
+    record(state, "detect", {**found, "close": steps["close"], "first_check": following,
+                             "phases": phases.tolist(), "currents": currents.tolist(),
+                             "last_cycles": [row["current"] for row in rows],
+                             "cycles": [row["cycles"] for row in rows]})
+    write_raw(Path(state["dir"]) / "settle_detect.raw",
+              {"close": steps["close"], "next": following, "start": steps["start"],
+               "rise": steps["rise"], "fall": steps["fall"], "high": steps["high"]})
+
+
+def settle_cycles(lags, target, window=20):
+    """First cycle count after which the last window cycles of lags span less than
+    target; the whole length when none does."""
+    lags = np.asarray(lags, dtype=float)
+    for end in range(window + 1, lags.size + 1):
+        chunk = lags[end - window - 1:end]
+        if chunk.max() - chunk.min() < target:
+            return end
+    return lags.size
+
+
+def hook_check(state):
+    directory = Path(state["dir"])
+    history_file = directory / f"{state['run']}.check.json"
+    history = json.loads(history_file.read_text()) if history_file.exists() else []
+    data = hook_data(state, "settle_part")
+    now = float(data["time"][-1])
+    if state["detect_only"]:
+        done, wander = 1.0, None
+    else:
+        detect = json.loads((directory / f"{state['run']}.detect.json").read_text())
+        ref = crossings(data["time"], data["v(ref_in)"], state["vdd"] / 2, "rise")
+        ref = ref[ref >= detect["close"]]
+        osc = tank_edges(data, state)
+        cycles = min(20, ref.size - 2)
+        if cycles < 20:
+            wander = None
+            done = 0.0
+        else:
+            wander = loop_measure.wander(ref[:-1], osc, state["nratio"], 20) * 1e12
+            done = 1.0 if wander <= SETTLE_TARGET_PS else 0.0
+        if now >= detect["close"] + SETTLE_MAX:
+            done = 1.0
+    history.append({"time": now, "wander_ps": wander, "wall": time.time()})
+    write_json(history_file, history)
+    write_raw(directory / "settle_check.raw", {"done": done, "next": now + CHECK_CYCLES * TREF})
+
+
+def wait_for(path, failed):
+    """Poll for a file another run writes; fails when that run has failed."""
+    for _ in range(LOCK_POLLS):
+        if path.exists() or failed.exists():
+            break
+        time.sleep(POLL_SECONDS)
+    if not path.exists():
+        raise RuntimeError(f"no {path.name}")
+    return json.loads(path.read_text())
+
+
+def trim_currents(history):
+    """Currents of the two preset-trim sources at each check, from the trims so far."""
+    values = {}
+    for index in range(len(TRIM_CHECKS)):
+        entry = history[index] if index < len(history) else {"c1_charge": 0.0, "vctrl_charge": 0.0}
+        values[f"qz{index + 1}"] = entry["c1_charge"] / TRIM_PULSE
+        values[f"qv{index + 1}"] = entry["vctrl_charge"] / TRIM_PULSE
+    return values
+
+
+def trim_step(error_hz, kvco, c1, c_vctrl, probe=0.0):
+    """Charges into C1 and onto the vctrl node that move both by the vctrl step which
+    cancels the frequency error, plus a probe step; none within the tolerance and
+    without a probe."""
+    volts = probe - error_hz / kvco if abs(error_hz) > TRIM_TOLERANCE else probe
+    return volts, c1 * volts, c_vctrl * volts
+
+
+def chord_kvco(history, vctrl, frequency, fallback):
+    """Tuning slope of the whole deck between the first check and this one, or the
+    fallback while their vctrl differ by less than half the probe."""
+    if not history or abs(vctrl - history[0]["vctrl"]) < TRIM_PROBE / 2:
+        return fallback
+    slope = (frequency - history[0]["frequency"]) / (vctrl - history[0]["vctrl"])
+    if slope <= 0:
+        raise RuntimeError(f"the oscillator's frequency falls with vctrl ({slope / 1e9:.3f} GHz/V)")
+    return slope
+
+
+def hook_trim(state):
+    directory = Path(state["dir"])
+    data = hook_data(state, f"{state['run']}_part")
+    now = float(data["time"][-1])
+    frequency = loop_measure.window_frequency(tank_edges(data, state), now - TRIM_WINDOW, now)
+    fit = wait_for(directory / "osc.json", directory / "fit.failed")
+    history_file = directory / f"{state['run']}.trim.json"
+    history = json.loads(history_file.read_text()) if history_file.exists() else []
+    if len(history) >= len(TRIM_CHECKS):
+        raise RuntimeError("more trim checks than trim pulses")
+    vctrl = state["vctrl"] + sum(entry["step_v"] for entry in history)
+    error = frequency - state["f0"]
+    kvco = chord_kvco(history, vctrl, frequency, fit["kvco"])
+    # the first check adds a probe step toward mid-window for the chord
+    probe = 0.0 if history else (TRIM_PROBE if vctrl < state["vdd"] / 2 else -TRIM_PROBE)
+    volts, c1_charge, vctrl_charge = trim_step(error, kvco, fit["c1"], fit["c_vctrl"], probe)
+    history.append({"time": now, "vctrl": vctrl, "frequency": frequency, "error_hz": error,
+                    "kvco": kvco, "step_v": volts, "c1_charge": c1_charge,
+                    "vctrl_charge": vctrl_charge})
+    write_json(history_file, history)
+    write_raw(directory / f"{state['run']}_trim.raw", trim_currents(history))
+
+
+def fork_time(edge, shift, lock, period):
+    """Fork and release a share of a cycle after the reference edge, checked against the
+    end of the last pulse and the next sample."""
+    offset = FORK_SHARE * period
+    if lock["pulse_stop"] - period > offset - 30e-12 or lock["sample"] < offset + 100e-12:
+        raise RuntimeError(f"no quiet gap for the fork {offset * 1e12:.0f} ps after the edge: the "
+                           f"pulse ends at {(lock['pulse_stop'] - period) * 1e12:.0f} ps and the "
+                           f"sample falls at {lock['sample'] * 1e12:.0f} ps")
+    return edge + shift + offset
+
+
+def hook_align(state):
+    directory = Path(state["dir"])
+    data = hook_data(state, f"{state['run']}_part")
+    lock = wait_for(directory / "lock_point.json", directory / "settle.failed")
+    ref = crossings(data["time"], data["v(ref_in)"], state["vdd"] / 2, "rise")
+    osc = tank_edges(data, state)
+    now = float(data["time"][-1])
+    period = float(np.median(np.diff(ref)))
+    moment = now + 1.5 * period
+    shift, frequency = loop_measure.reference_shift(ref, osc, moment, lock["lock_delay"] + state["lag"])
+    edge = ref[-1] + period * np.ceil((moment - ref[-1]) / period)
+    fork = fork_time(edge, shift, lock, period)
+    mark = json.loads((directory / f"{state['run']}.mark.json").read_text())
+    record(state, "align", {"shift": shift, "frequency": frequency, "lock": lock, "edge": edge + shift,
+                            "fork": fork, "cpu_min_per_ns": (time.time() - mark["wall"]) / 60
+                            / ((now - MARK_WARM) * 1e9)})
+    write_raw(directory / f"{state['run']}_align.raw",
+              {"delay": shift + REF_DELAY, "fork": fork, "release_end": fork + 50e-12})
+
+
+HOOKS = {"mark": hook_mark, "slice": hook_slice, "detect": hook_detect, "check": hook_check,
+         "trim": hook_trim, "align": hook_align}
+
+
+def run_hook(name, state_file):
+    """Run a hook from inside ngspice. A failed hook records its error and hands
+    ngspice values that end the run early."""
+    state = json.loads(Path(state_file).read_text())
+    try:
+        HOOKS[name](state)
+    except Exception as error:  # noqa: BLE001
+        directory = Path(state["dir"])
+        (directory / f"{state['run']}.failed").write_text(f"{name}: {type(error).__name__}: {error}\n")
+        stop = {"ampl": 0.0, "close": 1.0, "next": 0.0, "done": 1.0, "delay": 0.0,
+                "start": 1.0, "rise": 1.0, "fall": 1.0, "high": 0.0, "fork": 0.0,
+                "release_end": 1e-12, **trim_currents([])}
+        for raw in ("settle_slice", "settle_detect", "settle_check", f"{state['run']}_align",
+                    f"{state['run']}_trim"):
+            write_raw(directory / f"{raw}.raw", stop)
+        print(f"hook {name} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+# ---------------------------------------------------------------- runs
+
+class Bench:
+    def __init__(self, args):
+        self.args = args
+        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.vcc = float(os.environ["SIGNOFF_VCC"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.dir = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+        self.nratio = args.nratio
+        self.f0 = self.nratio * FREF
+        presets = json.loads(PRESETS.read_text())
+        key = f"{self.corner} {self.nratio}"
+        if key not in presets:
+            raise RuntimeError(f"{PRESETS.name} holds no presets for {key}")
+        self.preset = dict(presets[key])
+        self.started = time.time()
+        self.jobs = []
+        self.fit_count = 0
+        freeze_levels(self.dir)
+        self.top = self.dir / "jersamp.sp"
+
+    def log(self, text):
+        print(f"[{(time.time() - self.started) / 60:5.1f} min] {text}", flush=True)
+
+    def launch(self, name, text):
+        """Queue a run; it starts as soon as fewer than --jobs runs are alive."""
+        (self.dir / f"{name}.sp").write_text(text)
+        job = {"name": name, "process": None}
+        self.jobs.append(job)
+        self.fill()
+        return job
+
+    def fill(self):
+        for job in self.jobs:
+            if job["process"] is not None and job["process"].poll() is not None:
+                job.setdefault("ended", time.time())
+        for job in self.jobs:
+            alive = sum(1 for other in self.jobs
+                        if other["process"] is not None and other["process"].poll() is None)
+            if job["process"] is None and alive < self.args.jobs:
+                name = job["name"]
+                write_json(self.dir / f"{name}.start.json", {"wall": time.time()})
+                log = open(self.dir / f"{name}.log", "w")
+                job["process"] = subprocess.Popen(["sh", "-c", RUNNER, "sh", f"{name}.sp", f"{name}.times"],
+                                                  cwd=self.dir, stdout=log, stderr=subprocess.STDOUT,
+                                                  start_new_session=True)
+
+    def stop_all(self):
+        """End the runs this bench started that are still going."""
+        for job in self.jobs:
+            if job["process"] is not None and job["process"].poll() is None:
+                os.killpg(job["process"].pid, signal.SIGTERM)
+                job["process"].wait()
+
+    def finish(self, job):
+        name = job["name"]
+        for _ in range(len(self.jobs)):
+            if job["process"] is not None:
+                break
+            running = [other for other in self.jobs
+                       if other["process"] is not None and other["process"].poll() is None]
+            if running:
+                running[0]["process"].wait()
+            self.fill()
+        if job["process"] is None:
+            raise RuntimeError(f"{name} never found a free slot")
+        code = job["process"].wait()
+        job.setdefault("ended", time.time())
+        self.fill()
+        failed = self.dir / f"{name}.failed"
+        if failed.exists():
+            raise RuntimeError(f"{name}: {failed.read_text().strip()}")
+        if code != 0:
+            raise RuntimeError(f"ngspice failed in {name}; see {self.dir / (name + '.log')}")
+        text = (self.dir / f"{name}.log").read_text(errors="replace")
+        for line in text.splitlines():
+            if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
+                raise RuntimeError(f"{name}: {line.strip()}")
+
+    # oscillator and filter fit
+
+    def fit_oscillator(self, attempts=OSC_ATTEMPTS):
+        settings = dict(self.preset)
+        guess = settings.get("vctrl", self.vdd / 2)
+        template = (ROOT / "benches" / "loop_osc.sp").read_text()
+        top_text = self.top.read_text()
+        body, pins = top_body(top_text, block_texts(), OSC_REMOVED)
+        nets = {"TOP": body, "SAMP": pins["pulser"]["samp"], "SAMP_B": pins["pulser"]["samp_b"],
+                "TANK_P": pins["vco"]["tank_p"], "TANK_N": pins["vco"]["tank_n"],
+                "VCTRL_NET": pins["vco"]["vctrl"], "SS_IBIAS": pins["sspump"]["ibias"],
+                "FF_IBIAS": pins["fpump"]["ibias"], "DIV_IBIAS": pins["divider"]["ibias"],
+                "DIV_EN": pins["divider"]["en"], "OUTPUT_LOADS": output_loads(top_ports(top_text))}
+        middle = self.vdd / 2
+        for _ in range(attempts):
+            levels = [round(guess + OSC_SPREAD * k, 4) for k in (-1, 0, 1)]
+            tag = f"osc{self.fit_count}"
+            self.fit_count += 1
+            self.log(f"oscillator at band {settings['band']}, vctrl {levels} V")
+            jobs = []
+            for index, level in enumerate(levels):
+                name = f"{tag}_{index}"
+                fields = {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT, "DIR": self.dir,
+                          "VCTRL": level, "NAME": name, "LEVELS": level, "STEP": f"{STEP:.3e}",
+                          "TSTOP": f"{OSC_STOP:.3e}", **nets,
+                          **level_fields(settings, self.vdd, self.nratio)}
+                jobs.append(self.launch(name, fill(template, fields)))
+            frequencies, amplitudes, flags = [], [], []
+            for index, (job, level) in enumerate(zip(jobs, levels)):
+                self.finish(job)
+                data = read_wrdata(self.dir / f"{tag}_{index}_{level}")
+                swing = data[f"v({nets['TANK_P']})"] - data[f"v({nets['TANK_N']})"]
+                edges = crossings(data["time"], swing, 0.0, "rise")
+                frequencies.append(loop_measure.window_frequency(edges, *OSC_WINDOW))
+                inside = (data["time"] >= OSC_WINDOW[0]) & (data["time"] <= OSC_WINDOW[1])
+                amplitudes.append(float(np.ptp(swing[inside]) / 2))
+                flags.append(loop_measure.level_at_end(data["time"], data["v(amp_hi)"], self.vdd))
+            self.log("  " + ", ".join(f"{f / 1e9:.5f} GHz at {a:.3f} V"
+                                      for f, a in zip(frequencies, amplitudes)))
+            try:
+                tuning = loop_measure.fit_tuning(levels, frequencies, self.f0)
+                found, slope = tuning["vctrl"], tuning["kvco"]
+            except WaveformError:
+                tuning = None
+                slope = (frequencies[2] - frequencies[0]) / (levels[2] - levels[0])
+                found = levels[1] + (self.f0 - frequencies[1]) / slope
+            # step the band when the channel sits far from the window's middle
+            bands = int(round((found - middle) * slope / BAND_STEP_HZ))
+            if abs(found - middle) > BAND_SPAN and bands and 0 <= settings["band"] + bands <= 15:
+                settings["band"] += bands
+                guess = found - bands * BAND_STEP_HZ / slope
+                continue
+            if tuning and abs(found - levels[1]) <= OSC_SPREAD:
+                break
+            guess = found
+        else:
+            raise RuntimeError(f"the oscillator fit did not settle on a band and vctrl in {attempts} "
+                               f"round(s): the preset is stale, run make presets CORNER={self.corner}")
+        if not (tuning and WINDOW_MARGIN <= tuning["vctrl"] <= self.vdd - WINDOW_MARGIN):
+            raise RuntimeError("the oscillator did not reach the channel inside the control window")
+        name = f"{tag}_0"
+        amplitude = float(np.interp(tuning["vctrl"], levels, amplitudes))
+        ac = read_wrdata(self.dir / f"{name}_ac.txt")
+        omega = 2 * np.pi * ac["frequency"]
+        cvar = float(ac["yvc_im"][0] / omega[0])
+        filter_values = loop_measure.fit_filter(ac["frequency"], ac["yf_re"] + 1j * ac["yf_im"])
+        self.preset["band"] = settings["band"]
+        self.preset["vctrl"] = round(tuning["vctrl"], 4)
+        self.osc = {"tuning": tuning, "amplitude": amplitude, "cvar": cvar,
+                    "filter": filter_values, "band": settings["band"], "amp_hi": flags[1]}
+        self.osc_fields = (template, nets)
+        write_json(self.dir / "osc.json", {"kvco": tuning["kvco"], "vctrl": tuning["vctrl"],
+                                           "c1": filter_values["c1"],
+                                           "c_vctrl": filter_values["c2"] + cvar, "fit": self.osc})
+        self.log(f"channel at vctrl {tuning['vctrl']:.4f} V, Kvco {tuning['kvco'] / 1e9:.3f} GHz/V, "
+                 f"amplitude {amplitude:.3f} V, vctrl load {cvar * 1e15:.0f} fF, "
+                 f"R1 {filter_values['r1']:.0f} ohm, C1 {filter_values['c1'] * 1e12:.2f} pF, "
+                 f"C2 {filter_values['c2'] * 1e12:.3f} pF (schematic)")
+
+    def launch_amp_run(self, code, name):
+        """One oscillator run on the channel at an amplitude code."""
+        template, nets = self.osc_fields
+        settings = {**self.preset, "amp": code}
+        level = round(self.osc["tuning"]["vctrl"], 4)
+        fields = {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT, "DIR": self.dir,
+                  "VCTRL": level, "NAME": name, "LEVELS": level, "STEP": f"{STEP:.3e}",
+                  "TSTOP": f"{OSC_STOP:.3e}", **nets, **level_fields(settings, self.vdd, self.nratio)}
+        return self.launch(name, fill(template, fields)), level
+
+    def amp_flag(self, code):
+        job, level = self.launch_amp_run(code, f"amp{code}")
+        self.finish(job)
+        data = read_wrdata(self.dir / f"amp{code}_{level}")
+        return loop_measure.level_at_end(data["time"], data["v(amp_hi)"], self.vdd)
+
+    def find_amp_code(self):
+        """Lowest amplitude code that sets amp_hi on the channel, stepped from the
+        preset's code as the controller's search would end."""
+        code = self.preset["amp"]
+        if self.osc["amp_hi"]:
+            while code > 0 and self.amp_flag(code - 1):
+                code -= 1
+            return code
+        for higher in range(code + 1, 8):
+            if self.amp_flag(higher):
+                return higher
+        raise RuntimeError("amp_hi stays low at every amplitude code on the channel")
+
+    # settling run
+
+    def settle_deck(self, detect_only):
+        top_text = self.top.read_text()
+        body, pins = top_body(top_text, block_texts(), REPLACED, meter=True)
+        vco, divider, clock = pins["vco"], pins["divider"], pins["clkdiv8"]
+        self.osc_nets = (vco["tank_p"], vco["tank_n"])
+        tuning = self.osc["tuning"]
+        # the fit's vctrl load already holds the top's wire on vctrl
+        self.vctrl_load = self.osc["cvar"]
+        cvar = self.vctrl_load - vctrl_wire_cap(top_text, pins["sspump"]["vctrl"])
+        run_stop = window_ends()[-1] + 2e-12
+        state = {"dir": str(self.dir), "run": "settle", "vdd": self.vdd, "nratio": self.nratio,
+                 "f0": self.f0, "tank_p": vco["tank_p"], "tank_n": vco["tank_n"],
+                 "ampl": self.osc["amplitude"], "amplitude": self.osc["amplitude"],
+                 "detect_only": detect_only,
+                 "kvco": tuning["kvco"],
+                 "filter": {**self.osc["filter"],
+                            "c2": self.osc["filter"]["c2"] + self.vctrl_load}}
+        write_json(self.dir / "settle.json", state)
+        fields = {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT, "DIR": self.dir,
+                  "VCTRL": f"{tuning['vctrl']:.5f}", "RELEASE": f"{SETTLE_RELEASE:.4e}",
+                  "RELEASE_END": f"{SETTLE_RELEASE + 50e-12:.4e}", "TOP": body,
+                  "PUMP_OUT": "vctrl_pump", "VCTRL_NET": vco["vctrl"],
+                  "TANK_P": vco["tank_p"], "TANK_N": vco["tank_n"], "F0": f"{self.f0:.6e}",
+                  "RS": RS, "K0": f"{tuning['k0']:.8e}", "K1": f"{tuning['k1']:.8e}",
+                  "K2": f"{tuning['k2']:.8e}", "CENTRE": f"{tuning['centre']:.6f}",
+                  "FSET": phase_steps(self.f0), "F0G": f"{self.f0 * 1e-9:.9f}",
+                  "AMPL": f"{self.osc['amplitude']:.5f}", "CVAR": f"{cvar:.4e}",
+                  "VCO_IBIAS": vco["ibias"], "DIV_IBIAS": divider["ibias"],
+                  "DIV_EN": divider["en"], "DIV_OUT": divider["div_out"], "NRATIO": self.nratio,
+                  "HIGH": self.nratio // 2, "REF_OUT": clock["clk"], "CLK_OUT": clock["clk90"],
+                  "VLOW": f"{0.4 * self.vdd:.4f}", "VHIGH": f"{0.6 * self.vdd:.4f}",
+                  "VDD": self.vdd, "FILTER_NZ": f"{pins['filter']['name']}.nz",
+                  "OUTPUT_LOADS": output_loads(top_ports(top_text)),
+                  "OSDI": self.dir / "osc.osdi", "STATE": self.dir / "settle.json",
+                  "STEP": f"{STEP:.3e}", "TMAX": f"{run_stop + SETTLE_MAX + 40 * TREF:.4e}",
+                  "MARK": f"{MARK:.4e}", "SLICE": f"{SLICE:.4e}",
+                  "DETECT": f"{run_stop:.4e}", "CHECKS": SETTLE_CHECKS,
+                  **level_fields(self.preset, self.vdd, self.nratio)}
+        if divider["tank_p"] != vco["tank_p"] or divider["tank_n"] != vco["tank_n"]:
+            raise RuntimeError("the divider and the oscillator sit on different tank nets")
+        return fill((ROOT / "benches" / "loop_settle.sp").read_text(), fields)
+
+    def compile_model(self):
+        target = self.dir / "osc.osdi"
+        source = ROOT / "model" / "osc.va"
+        if not source.exists():
+            raise RuntimeError("model/osc.va is missing")
+        result = subprocess.run(["openvaf", str(source), "-o", str(target)],
+                                capture_output=True, text=True)
+        if result.returncode != 0 or not target.exists():
+            raise RuntimeError(f"openvaf failed on osc.va: {result.stderr.strip()}")
+
+    # transistor runs
+
+    def warm_deck(self, run, vctrl, lag, finish, stop):
+        """The warm-up deck: operating point, preset trim, alignment, then finish."""
+        state = {"dir": str(self.dir), "run": run, "vdd": self.vdd, "f0": self.f0, "lag": lag,
+                 "vctrl": vctrl, "tank_p": "tank_p", "tank_n": "tank_n"}
+        write_json(self.dir / f"{run}.json", state)
+        ports = top_ports(self.top.read_text())
+        dut = " ".join("0" if port == "vss" else port for port in ports)
+        fields = {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT, "DIR": self.dir,
+                  "DUT": f"xdut {dut} jersamp", "OUTPUT_LOADS": output_loads(ports),
+                  "VCTRL": f"{vctrl:.5f}", "REF_DELAY": f"{REF_DELAY:.4e}",
+                  "DIV_ENABLE": f"{DIV_ENABLE:.4e}", "DIV_ENABLE_END": f"{DIV_ENABLE + 50e-12:.4e}",
+                  "DIV_RELEASE": f"{DIV_RELEASE:.4e}", "DIV_RELEASE_END": f"{DIV_RELEASE + 50e-12:.4e}",
+                  "RELEASE": f"{stop + 1e-9:.4e}", "RELEASE_END": f"{stop + 1.05e-9:.4e}",
+                  "TMAX": f"{stop:.4e}", "STEP": f"{STEP:.3e}", "RUN": run,
+                  "MARK": f"{MARK_WARM:.4e}", "ALIGN": f"{ALIGN:.4e}",
+                  "STATE": self.dir / f"{run}.json", "VDD": self.vdd,
+                  "HALF": f"{TREF / 2 - 50e-12:.6e}", "TREF": f"{TREF:.6e}",
+                  "TRIM_CHECKS": trim_checks(run, ROOT, self.dir / f"{run}.json"),
+                  "FINISH": finish_lines(run, finish, self.vdd),
+                  **level_fields(self.preset, self.vdd, self.nratio)}
+        text = fill((ROOT / "benches" / "loop.sp").read_text(), fields)
+        head = text[:text.index(".control")]
+        (self.dir / f"{run}_circuit.sp").write_text(head + ".end\n")
+        return text
+
+    def fork_deck(self, run, align, step, release):
+        """A run from the warm-up's saved state, the reference moved by -step (the
+        oscillator then lags by step) and sspump released or held."""
+        delay = align["shift"] + REF_DELAY - step
+        released = align["fork"] if release else align["fork"] + 1e-6
+        fields = {"CIRCUIT": self.dir / "warm_circuit.sp", "SNAPSHOT": self.dir / "warm.snap",
+                  "VDD": self.vdd, "REF_DELAY": f"{delay:.6e}", "HALF": f"{TREF / 2 - 50e-12:.6e}",
+                  "TREF": f"{TREF:.6e}", "RELEASE": f"{released:.6e}",
+                  "RELEASE_END": f"{released + 50e-12:.6e}",
+                  "TSTOP": f"{align['fork'] + (RUN_CYCLES + 1.6) * TREF:.6e}", "RUN": run}
+        return fill((ROOT / "benches" / "loop_run.sp").read_text(), fields)
+
+    def read_run(self, run):
+        data = read_wrdata(self.dir / run)
+        return {key.replace("xdut.", ""): vector for key, vector in data.items()}
+
+    def cycles(self, name, lock_delay):
+        """Reference edges, oscillator lags, cycle means of vctrl and C1's voltage at each
+        edge, over the RUN_CYCLES + 1 edges after the fork."""
+        data = self.read_run(name)
+        ref = crossings(data["time"], data["v(ref_in)"], self.vdd / 2, "rise")
+        osc = crossings(data["time"], data["v(tank_p)"] - data["v(tank_n)"], 0.0, "rise")
+        edges = ref[:RUN_CYCLES + 1]
+        lags = loop_measure.lag_per_cycle(ref, osc, lock_delay, 1 / self.f0, ref[0], RUN_CYCLES)
+        means = loop_measure.cycle_means(data["time"], data["v(vctrl)"], edges)
+        return {"data": data, "ref": ref, "osc": osc, "edges": edges, "lags": lags, "vctrl": means,
+                "vctrl_edges": np.interp(edges, data["time"], data["v(vctrl)"]),
+                "nz": np.interp(edges, data["time"], data["v(xfilter.nz)"])}
+
+    def calibrate(self, strict=False):
+        """Band and channel vctrl from the oscillator fit, then the amplitude code as the
+        controller finds it, refitting when the code moves. With strict, a preset that
+        the calibration moves fails the bench instead of costing it more runs."""
+        original = dict(self.preset)
+        try:
+            self.fit_oscillator(1 if strict else OSC_ATTEMPTS)
+            code = self.find_amp_code()
+            changes = preset_changes(original, {**self.preset, "amp": code})
+            if strict and changes:
+                raise RuntimeError(f"the preset for {self.corner} {self.nratio} is stale "
+                                   f"({', '.join(changes)}): run make presets CORNER={self.corner}")
+            if code != self.preset["amp"]:
+                self.log(f"amplitude code {code} sets amp_hi, not the preset's {self.preset['amp']}: "
+                         f"refitting (make presets saves this time)")
+                self.preset["amp"] = code
+                self.fit_oscillator()
+            self.log(f"amplitude code {code} is the lowest that sets amp_hi")
+        except Exception:
+            (self.dir / "fit.failed").touch()
+            raise
+
+    def run(self):
+        self.compile_model()
+        self.calibrate(strict=True)
+
+        # start the warm-up on the fitted channel, with the trim the controller would set
+        vctrl = self.osc["tuning"]["vctrl"]
+        self.preset["trim"] = controller_trim(self.osc["tuning"]["kvco"], vctrl, self.vdd, self.nratio)
+        stop = ALIGN + 4 * TREF + (RUN_CYCLES + 3) * TREF
+        warm = self.launch("warm", self.warm_deck("warm", vctrl, 0.0, "fork", stop))
+        self.log(f"warm-up started at band {self.preset['band']}, vctrl {vctrl:.4f} V, "
+                 f"trim {self.preset['trim']}")
+        settle = self.launch("settle", self.settle_deck(detect_only=False))
+        self.log("settling run started")
+        try:
+            self.finish(warm)
+        except Exception:
+            (self.dir / "settle.failed").touch()
+            raise
+        align = json.loads((self.dir / "warm.align.json").read_text())
+        trims = json.loads((self.dir / "warm.trim.json").read_text())
+        self.log("warm-up done: " + ", ".join(f"{entry['error_hz'] / 1e6:+.2f} MHz at "
+                                              f"{entry['time'] * 1e9:.1f} ns" for entry in trims)
+                 + f"; fork at {align['fork'] * 1e9:.3f} ns")
+        self.whole = {"vctrl": vctrl + sum(entry["step_v"] for entry in trims),
+                      "kvco": trims[-1]["kvco"], "chord": len(trims) > 1}
+        self.log(f"whole deck: channel near vctrl {self.whole['vctrl']:.4f} V, Kvco "
+                 f"{self.whole['kvco'] / 1e9:.3f} GHz/V from its own chord "
+                 f"(oscillator fit {self.osc['tuning']['vctrl']:.4f} V, "
+                 f"{self.osc['tuning']['kvco'] / 1e9:.3f} GHz/V)")
+        forks = {role: self.launch(role, self.fork_deck(role, align, step, role != "held"))
+                 for role, step in (("held", 0.0), ("plus", PHASE_STEP), ("minus", -PHASE_STEP))}
+        self.log(f"forked runs started, {RUN_CYCLES} cycles each")
+        try:
+            self.finish(settle)
+        except Exception:
+            (self.dir / "settle.failed").touch()
+            raise
+        self.log("settling run done")
+        settle_figures = self.settle_figures()
+        for job in forks.values():
+            self.finish(job)
+        self.log("forked runs done")
+        lock = json.loads((self.dir / "lock_point.json").read_text())
+        figures = self.transistor_figures(lock, align)
+        return self.report(settle_figures, figures)
+
+    def settle_figures(self):
+        data = self.read_run("settle")
+        detect = json.loads((self.dir / "settle.detect.json").read_text())
+        slice_record = json.loads((self.dir / "settle.slice.json").read_text())
+        checks = json.loads((self.dir / "settle.check.json").read_text())
+        tank_p, tank_n = (f"v({self.osc_nets[0]})", f"v({self.osc_nets[1]})")
+        ref = crossings(data["time"], data["v(ref_in)"], self.vdd / 2, "rise")
+        osc = crossings(data["time"], data[tank_p] - data[tank_n], 0.0, "rise")
+        ref = ref[(ref >= detect["close"]) & (ref < osc[-1] - 2 / self.f0)]
+        cycles = ref.size - 1
+        if cycles < 20:
+            raise WaveformError(f"the settling run closed for only {cycles} reference cycles")
+        errors = loop_measure.phase_errors(ref, osc, self.nratio, cycles)
+        period = 1 / self.f0
+        start = (errors[0] - errors[-1] + period / 2) % period - period / 2
+        figures = {"count": loop_measure.count_error(ref, osc, self.nratio, 20),
+                   "wander": loop_measure.wander(ref, osc, self.nratio, 20) * 1e12,
+                   "start_ps": -start * 1e12, "settle_ns": (ref[-1] - detect["close"]) * 1e9,
+                   "kss": detect["kss"], "lock_delay": detect["lock_delay"],
+                   "cpu_min_per_ns": slice_record["cpu_min_per_ns"],
+                   "length_ns": float(data["time"][-1]) * 1e9,
+                   "amplitude": float(np.ptp((data[tank_p] - data[tank_n])[
+                       data["time"] >= data["time"][-1] - 2e-9]) / 2),
+                   "checks": len(checks)}
+        self.log(f"settling run: {figures['length_ns']:.0f} ns, closed at "
+                 f"{detect['close'] * 1e9:.2f} ns {figures['start_ps']:.2f} ps ahead of its "
+                 f"end phase, Kss {detect['kss'] * 1e6:.3f} uA/rad at "
+                 f"{figures['amplitude']:.3f} V, count {figures['count']}, "
+                 f"wander {figures['wander']:.3f} ps")
+        return figures
+
+    def model_fit(self, lock):
+        """The model's parameters from this bench's own transistor measurements: the
+        whole deck's tuning chord about its channel vctrl from the warm-up, and the
+        detector fit of the sampler, pulser and sspump from the settling run. The
+        frequency path is held, so it keeps its defaults."""
+        corner = model_bench.Corner(os.environ)
+        kvco = self.whole["kvco"]
+        row = {"c0": (self.f0 + kvco * (corner.vmid - self.whole["vctrl"])) / 1e9, "c1": kvco / 1e9,
+               "c2": 0.0, "c3": 0.0, "d1": 0.0, "d2": 0.0}
+        defaults = loop_model.template_defaults()
+        start = max(lock["pulse_start"], lock["sample"])
+        band, amplitude = self.osc["band"], self.osc["amplitude"]
+        fitted = {"channel_bands": {self.nratio: band}, "amp_codes": {self.nratio: self.preset["amp"]},
+                  "tuning": [dict(row) for _ in range(16)],
+                  "amplitude": {band: {corner.temp: amplitude}},
+                  "kss": lock["kss"], "kss_amplitude": amplitude, "iclip": 1.0,
+                  "tp_share": (lock["pulse_stop"] - start) / TREF, "pulser_delay": start - TREF / 2,
+                  "pulser_tc": 0.0, "div_delay": defaults["div_delay"], "div_tc": 0.0, "leak_na": 0.0,
+                  "trim_gains": [1.0] * 16, "r1": self.osc["filter"]["r1"], "c1": self.osc["filter"]["c1"],
+                  "c2": self.osc["filter"]["c2"] + self.osc["cvar"]}
+        for name in ("iup", "idn", "dz_up", "dz_dn", "min_up", "min_dn"):
+            fitted[name] = defaults[name]
+        return corner, fitted, defaults["tref0"]
+
+    def model_response(self, lock):
+        """The model's phase (lead, ps) at each reference edge after a lead of PHASE_STEP."""
+        corner, fitted, first_edge = self.model_fit(lock)
+        folder = self.dir / "model"
+        moments, lead = model_bench.phase_step_response(
+            fitted, corner, folder, nratio=self.nratio, error_ps=PHASE_STEP * 1e12,
+            stop=(RUN_CYCLES + 2) * TREF, step=STEP)
+        edges = first_edge + TREF * np.arange(1, RUN_CYCLES + 2)
+        return np.interp(edges, moments, lead) * 1e-12
+
+    def transistor_figures(self, lock, align):
+        runs = {role: self.cycles(role, lock["lock_delay"]) for role in ("held", "plus", "minus")}
+        for role in runs:
+            if runs[role]["edges"][0] - align["fork"] > TREF:
+                raise WaveformError(f"the {role} run misses its first reference edge")
+
+        # count, divider and power over the forked cycles
+        counts, dividers, powers = [], [], []
+        for role, run in runs.items():
+            data, ref, osc, edges = run["data"], run["ref"], run["osc"], run["edges"]
+            counts.append(loop_measure.count_error(edges, osc, self.nratio, RUN_CYCLES))
+            divided = crossings(data["time"], data["v(div_out)"], self.vdd / 2, "rise")
+            dividers.append(loop_measure.divider_error(ref, divided, osc, self.nratio,
+                                                       edges[0], edges[-1]))
+            powers.append(loop_measure.mean_power(
+                data["time"], [data["i(vvdd)"], data["i(vvcc)"]], [self.vdd, self.vcc],
+                edges[0], edges[-1]))
+        drift = loop_measure.drift_hz(runs["held"]["edges"], runs["held"]["lags"], self.f0)
+        self.log(f"held run drifts {drift / 1e6:+.2f} MHz")
+        if abs(drift) > DRIFT_LIMIT:
+            raise RuntimeError(f"the held run drifts {drift / 1e6:.2f} MHz, over "
+                               f"{DRIFT_LIMIT / 1e6:.0f} MHz: the preset trim failed")
+
+        # odd parts: the response to the step, in phase, vctrl and C1
+        response = (runs["plus"]["lags"] - runs["minus"]["lags"]) / 2
+        lift = (runs["plus"]["vctrl"] - runs["minus"]["vctrl"]) / 2
+        charge = (runs["plus"]["nz"] - runs["minus"]["nz"]) / 2
+        if abs(response[0] - PHASE_STEP) > 0.2e-12:
+            raise WaveformError(f"the forked runs start {response[0] * 1e12:.3f} ps apart from "
+                                f"their common phase, not {PHASE_STEP * 1e12:.1f} ps")
+        kvco = self.whole["kvco"]
+        from_vctrl = loop_measure.phase_from_vctrl(PHASE_STEP, lift, kvco, self.f0, TREF)
+        edge_lift = (runs["plus"]["vctrl_edges"] - runs["minus"]["vctrl_edges"]) / 2
+        pump = loop_measure.pump_gain(self.osc["filter"]["c1"], self.osc["filter"]["c2"] + self.osc["cvar"],
+                                      charge, edge_lift, response, self.f0, TREF)
+        common = (runs["plus"]["lags"] + runs["minus"]["lags"]) / 2 - runs["held"]["lags"]
+
+        # model and loop equations on the same step
+        model = self.model_response(lock)
+        filter_values = {**self.osc["filter"], "c2": self.osc["filter"]["c2"] + self.osc["cvar"]}
+        timing = {name: lock[name] for name in ("sample", "pulse_start", "pulse_stop")}
+        memory = lock["memory"]
+        equations = loop_measure.loop_step(PHASE_STEP, lock["kss"], kvco, self.f0, filter_values,
+                                           timing, TREF, RUN_CYCLES, memory=memory)
+        error = loop_measure.response_error_pct(response, model)
+        self.log("step response in ps (transistors, from vctrl alone, model, loop equations), "
+                 "vctrl and C1 in mV, pump gain in uA/rad:")
+        for index in range(RUN_CYCLES + 1):
+            gain = f"{pump[index] * 1e6:6.3f}" if index < pump.size else "      "
+            volts = (f"{lift[index] * 1e3:7.3f}" if index < lift.size else "       ")
+            self.log(f"  {index + 1:2d} {runs['held']['edges'][index] * 1e9:7.3f} ns: "
+                     f"{response[index] * 1e12:6.3f} {from_vctrl[index] * 1e12:6.3f} "
+                     f"{model[index] * 1e12:6.3f} {equations[index] * 1e12:6.3f}  "
+                     f"{volts} {charge[index] * 1e3:7.3f}  {gain}  "
+                     f"common {common[index] * 1e12:+6.3f}")
+        correction = (response[0] - response[-1]) / response[0]
+        sign = correction_sign(correction, charge[-1])
+        align_record = json.loads((self.dir / "warm.align.json").read_text())
+        return {"count": max(counts, key=abs), "divider": max(dividers), "drift": drift,
+                "correction_pct": correction * 100, "charge_mv": charge[-1] * 1e3,
+                "lift_mv": float(np.mean(lift[-3:])) * 1e3, "sign": sign,
+                "model_error": error,
+                "equations_error": loop_measure.response_error_pct(response, equations),
+                "vctrl_error": loop_measure.response_error_pct(response, from_vctrl),
+                "pump_gain": float(np.median(pump)), "power": float(np.mean(powers)) * 1e3,
+                "memory": memory,
+                "common_ps": common[-1] * 1e12,
+                "cpu_min_per_ns": align_record["cpu_min_per_ns"]}
+
+    def run_times(self):
+        """CPU and wall minutes of each ngspice run of this bench."""
+        times = {}
+        for job in self.jobs:
+            name = job["name"]
+            started = json.loads((self.dir / f"{name}.start.json").read_text())["wall"]
+            cpu = child_seconds((self.dir / f"{name}.times").read_text()) / 60
+            times[name] = (cpu, (job.get("ended", time.time()) - started) / 60)
+        return times
+
+    def report(self, settle, runs):
+        minutes = (time.time() - self.started) / 60
+        times = self.run_times()
+        self.log("ngspice runs, CPU and wall minutes: " + ", ".join(
+            f"{name} {cpu:.1f}/{wall:.1f}" for name, (cpu, wall) in times.items()))
+        cpu = sum(value[0] for value in times.values())
+        print(f"count_error = {abs(settle['count'])}")
+        print(f"count_error = {abs(runs['count'])}")
+        print(f"wander_ps = {settle['wander']:.4f}")
+        print(f"power_mw = {runs['power']:.3f}")
+        print(f"model_error_pct = {runs['model_error']:.2f}")
+        print(f"divider_error = {runs['divider']}")
+        print(f"correction_sign = {runs['sign']}")
+        print(f"correction_pct = {runs['correction_pct']:.2f}")
+        print(f"correction_c1_mv = {runs['charge_mv']:.4f}")
+        print(f"correction_vctrl_mv = {runs['lift_mv']:.4f}")
+        print(f"equations_error_pct = {runs['equations_error']:.2f}")
+        print(f"vctrl_error_pct = {runs['vctrl_error']:.2f}")
+        print(f"pump_gain_ua_rad = {runs['pump_gain'] * 1e6:.4f}")
+        print(f"pump_memory = {runs['memory']:.3f}")
+        print(f"common_mode_ps = {runs['common_ps']:.3f}")
+        print(f"held_drift_mhz = {runs['drift'] / 1e6:.3f}")
+        print(f"kss_ua_rad = {settle['kss'] * 1e6:.4f}")
+        print(f"kvco_ghz_v = {self.osc['tuning']['kvco'] / 1e9:.4f}")
+        print(f"whole_kvco_ghz_v = {self.whole['kvco'] / 1e9:.4f}")
+        print(f"whole_vctrl_v = {self.whole['vctrl']:.4f}")
+        print(f"start_error_ps = {settle['start_ps']:.2f}")
+        print(f"settle_ns = {settle['settle_ns']:.1f}")
+        print(f"slice_cpu_min = {settle['cpu_min_per_ns'] * 5:.3f}")
+        print(f"whole_cpu_min_per_ns = {runs['cpu_min_per_ns']:.3f}")
+        print(f"ngspice_cpu_min = {cpu:.2f}")
+        print(f"runtime_min = {minutes:.2f}")
+        return 0
+
+    def save_presets(self):
+        presets = json.loads(PRESETS.read_text())
+        presets["generator"] = GENERATOR
+        key = f"{self.corner} {self.nratio}"
+        presets[key] = {"band": self.preset["band"], "amp": self.preset["amp"],
+                        "vctrl": self.preset["vctrl"]}
+        write_json(PRESETS, presets)
+        self.log(f"wrote {key} to {PRESETS}")
+
+    def run_presets(self):
+        self.calibrate()
+        self.save_presets()
+        return 0
+
+    def run_whole(self):
+        self.compile_model()
+        self.calibrate()
+        vctrl = self.osc["tuning"]["vctrl"]
+        self.preset["trim"] = controller_trim(self.osc["tuning"]["kvco"], vctrl, self.vdd, self.nratio)
+        whole = self.launch("whole", self.warm_deck("whole", vctrl, -START_ERROR, "close",
+                                                    self.args.stop))
+        self.log(f"whole transistor run: vctrl {vctrl:.4f} V, {self.args.stop * 1e9:.0f} ns")
+        settle = self.launch("settle", self.settle_deck(detect_only=True))
+        try:
+            self.finish(settle)
+        except Exception:
+            (self.dir / "settle.failed").touch()
+            raise
+        self.finish(whole)
+        return self.whole_figures(self.read_run("whole"))
+
+    def whole_figures(self, data):
+        align = json.loads((self.dir / "whole.align.json").read_text())
+        ref = crossings(data["time"], data["v(ref_in)"], self.vdd / 2, "rise")
+        osc = crossings(data["time"], data["v(tank_p)"] - data["v(tank_n)"], 0.0, "rise")
+        ref = ref[(ref >= align["edge"]) & (ref < osc[-1] - 2 / self.f0)]
+        errors = loop_measure.phase_errors(ref, osc, self.nratio, ref.size - 1)
+        period = 1 / self.f0
+        start = (errors[0] - errors[-1] + period / 2) % period - period / 2
+        window = loop_measure.window_edges(ref, 20)
+        lock = json.loads((self.dir / "lock_point.json").read_text())
+        lags = loop_measure.lag_per_cycle(ref, osc, lock["lock_delay"], period, ref[0], ref.size - 1)
+        figures = {"count_error": loop_measure.count_error(ref, osc, self.nratio, 20),
+                   "wander_ps": loop_measure.wander(ref, osc, self.nratio, 20) * 1e12,
+                   "power_mw": loop_measure.mean_power(
+                       data["time"], [data["i(vvdd)"], data["i(vvcc)"]], [self.vdd, self.vcc],
+                       window[0], window[-1]) * 1e3}
+        self.log("phase against the settling run's lock point (ps), every 10 cycles: " + " ".join(
+            f"{ref[index] * 1e9:.0f}:{lags[index] * 1e12:+.2f}" for index in range(0, lags.size, 10)))
+        print(f"count_error = {abs(figures['count_error'])}")
+        print(f"wander_ps = {figures['wander_ps']:.4f}")
+        print(f"power_mw = {figures['power_mw']:.3f}")
+        print(f"start_error_ps = {-start * 1e12:.2f}")
+        print(f"end_lag_ps = {lags[-1] * 1e12:.3f}")
+        print(f"runtime_min = {(time.time() - self.started) / 60:.2f}")
+        return 0
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--nratio", type=int, default=27)
+    parser.add_argument("--whole", action="store_true",
+                        help="run the whole transistor deck closed for --stop from the start error")
+    parser.add_argument("--stop", type=float, default=250e-9, help="length of the whole run in s")
+    parser.add_argument("--presets-only", action="store_true",
+                        help="fit the oscillator, search the amplitude code and write band, code "
+                             "and vctrl to benches/loop_presets.json")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOOP_BENCH_JOBS", "4")),
+                        help="ngspice runs at once (default LOOP_BENCH_JOBS or 4)")
+    parser.add_argument("--hook", choices=sorted(HOOKS), help=argparse.SUPPRESS)
+    parser.add_argument("--state", help=argparse.SUPPRESS)
+    return parser.parse_args(argv)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--nratio", type=int, default=27)
-    parser.add_argument("--stop", type=float, default=250e-9, help="closed-loop run length in s")
-    parser.add_argument("--step", type=float, default=2e-12, help="largest time step in s")
-    parser.add_argument("--start-error", type=float, default=21.5e-12,
-                        help="oscillator lead on the lock point at the release, in s")
-    parser.add_argument("--calibrate", action="store_true",
-                        help="find vctrl and the reference delay with the loop open and "
-                             "write them to benches/loop_presets.json")
-    args = parser.parse_args(argv)
-
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vcc = float(os.environ["SIGNOFF_VCC"])
-    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    key = f"{corner} {args.nratio}"
-    presets = json.loads(PRESETS.read_text()) if PRESETS.exists() else {}
-
-    # Calibrate presets with the loop open
-    if args.calibrate:
-        found = calibrate(workdir, corner, args.nratio, args.step, args.start_error, vdd)
-        # read again: another corner or channel may have written meanwhile
-        presets = json.loads(PRESETS.read_text()) if PRESETS.exists() else {}
-        presets[key] = found
-        presets["generated_by"] = "scripts/loop_bench.py --calibrate, one run per corner and channel"
-        PRESETS.write_text(json.dumps(presets, indent=2, sort_keys=True) + "\n")
-        print(f"wrote {key} to {PRESETS}")
-        return 0
-    if key not in presets:
-        raise RuntimeError(f"{PRESETS.name} holds no presets for {key}; run --calibrate")
-
-    # Close the loop from the presets
-    settings = dict(presets[key], nratio=args.nratio, release=OPEN_STOP, stop=args.stop,
-                    step=args.step)
-    started = time.time()
-    data, _ = simulate(workdir, "closed", settings, vdd)
-    figures = loop_measure.lock_figures(data, args.nratio, vdd, vcc)
-    ref_edges = crossings(data["time"], data["v(ref_in)"], vdd / 2, "rise")
-    osc_edges = crossings(data["time"], data["v(tank_p)"] - data["v(tank_n)"], 0.0, "rise")
-    period = 1 / (args.nratio * FREF)
-    first = np.searchsorted(ref_edges, OPEN_STOP)
-    errors = loop_measure.phase_errors(ref_edges, osc_edges, args.nratio,
-                                       cycles=ref_edges.size - 1 - first)
-    start_error = (errors[0] - errors[-1] + period / 2) % period - period / 2
-
-    print(f"count_error = {abs(figures['count_error'])}")
-    print(f"wander_ps = {figures['wander_ps']:.4f}")
-    print(f"power_mw = {figures['power_mw']:.3f}")
-    print(f"start_error_ps = {abs(start_error) * 1e12:.2f}")
-    print(f"runtime_min = {(time.time() - started) / 60:.2f}")
-    return 0
+    args = parse(argv)
+    if args.hook:
+        return run_hook(args.hook, args.state)
+    bench = Bench(args)
+    try:
+        if args.presets_only:
+            return bench.run_presets()
+        return bench.run_whole() if args.whole else bench.run()
+    finally:
+        bench.stop_all()
 
 
 if __name__ == "__main__":

@@ -80,31 +80,6 @@ class PowerTest(unittest.TestCase):
             loop_measure.mean_power(time, [np.zeros(11)], [1.2], 5e-9, 20e-9)
 
 
-class FiguresTest(unittest.TestCase):
-    def test_missing_vector_fails(self):
-        with self.assertRaises(WaveformError):
-            loop_measure.lock_figures({"time": np.zeros(3)}, NRATIO, 1.2, 1.5)
-
-    def test_synthetic_run(self):
-        time = np.arange(0, 40e-9, 1e-12)
-        data = {
-            "time": time,
-            "v(ref_in)": 0.6 + 0.6 * np.clip(8.8 * np.sin(2 * np.pi * FREF * time + 0.1), -1, 1),
-            "v(tank_p)": 1.5 + 0.3 * np.sin(2 * np.pi * NRATIO * FREF * time),
-            "v(tank_n)": 1.5 - 0.3 * np.sin(2 * np.pi * NRATIO * FREF * time),
-            "i(vvdd)": -1e-3 * np.ones_like(time),
-            "i(vvcc)": -20e-3 * np.ones_like(time),
-        }
-        figures = loop_measure.lock_figures(data, NRATIO, 1.2, 1.5)
-        self.assertEqual(figures["count_error"], 0)
-        self.assertLess(figures["wander_ps"], 0.05)
-        self.assertAlmostEqual(figures["power_mw"], 31.2, delta=0.01)
-
-
-if __name__ == "__main__":
-    unittest.main()
-
-
 class CalibrationTest(unittest.TestCase):
     def test_window_frequency_of_a_known_clock(self):
         print("measuring a clock 3 MHz above the channel")
@@ -123,25 +98,313 @@ class CalibrationTest(unittest.TestCase):
         with self.assertRaises(WaveformError):
             loop_measure.window_frequency(edges(NRATIO * FREF, 30e-9), 40e-9, 60e-9)
 
-    def test_edge_delay_of_a_known_offset(self):
-        print("measuring a 12 ps oscillator delay after the reference")
-        period = 1 / (NRATIO * FREF)
-        ref = edges(FREF, 60e-9, offset=100e-12)
-        osc = edges(NRATIO * FREF, 61e-9, offset=112e-12)
-        delay = loop_measure.edge_delay(ref, osc, period, 30e-9, 40e-9)
-        self.assertAlmostEqual(delay * 1e12, 12.0, delta=0.01)
 
-    def test_edge_delay_is_not_its_complement(self):
-        period = 1 / (NRATIO * FREF)
-        ref = edges(FREF, 60e-9)
-        early = edges(NRATIO * FREF, 61e-9, offset=period - 10e-12)
-        late = edges(NRATIO * FREF, 61e-9, offset=10e-12)
-        self.assertAlmostEqual(loop_measure.edge_delay(ref, late, period, 30e-9, 40e-9) * 1e12,
-                               10.0, delta=0.01)
-        self.assertAlmostEqual(loop_measure.edge_delay(ref, early, period, 30e-9, 40e-9) * 1e12,
-                               period * 1e12 - 10.0, delta=0.01)
+class DetectorTest(unittest.TestCase):
+    def test_lock_phase_and_gain(self):
+        print("fitting a detector with a known lock phase")
+        phases = np.linspace(0, 2 * np.pi, 12, endpoint=False)
+        lock, gain = 1.0, 0.4e-6
+        currents = -gain * np.sin(phases - lock)
+        found, slope = loop_measure.detector_fit(phases, currents)
+        self.assertAlmostEqual(found, lock, places=6)
+        self.assertAlmostEqual(slope * 1e6, 0.4, places=6)
 
-    def test_edge_delay_without_reference_edges_fails(self):
-        period = 1 / (NRATIO * FREF)
+    def test_sign_picks_the_stable_crossing(self):
+        phases = np.linspace(0, 2 * np.pi, 12, endpoint=False)
+        found, _ = loop_measure.detector_fit(phases, 0.4e-6 * np.sin(phases - 1.0))
+        self.assertAlmostEqual(found, 1.0 + np.pi, places=6)
+
+    def test_offset_moves_the_lock_toward_the_falling_side(self):
+        phases = np.linspace(0, 2 * np.pi, 12, endpoint=False)
+        currents = 0.1e-6 - 0.4e-6 * np.sin(phases)
+        found, slope = loop_measure.detector_fit(phases, currents)
+        self.assertAlmostEqual(found, np.arcsin(0.25), places=6)
+        self.assertAlmostEqual(slope * 1e6, 0.4 * np.sqrt(1 - 0.25 ** 2), places=6)
+
+    def test_offset_beyond_the_swing_fails(self):
+        phases = np.linspace(0, 2 * np.pi, 12, endpoint=False)
         with self.assertRaises(WaveformError):
-            loop_measure.edge_delay([], edges(NRATIO * FREF, 61e-9), period, 30e-9, 40e-9)
+            loop_measure.detector_fit(phases, 1e-6 - 0.4e-6 * np.sin(phases))
+
+    def test_too_few_phases_fail(self):
+        with self.assertRaises(WaveformError):
+            loop_measure.detector_fit([0, 1], [0, 1])
+
+
+class CycleMeanTest(unittest.TestCase):
+    def test_mean_of_a_pulse_train(self):
+        print("averaging a pulsed current by cycle")
+        time = np.linspace(0, 4e-9, 4001)
+        current = np.where((time % 1e-9) < 0.25e-9, 4e-6, 0.0) * np.where(time < 2e-9, 1, -1)
+        means = loop_measure.cycle_means(time, current, [0.0, 1e-9, 2e-9, 3e-9])
+        np.testing.assert_allclose(means * 1e6, [1.0, 1.0, -1.0], atol=0.01)
+
+    def test_edge_outside_fails(self):
+        with self.assertRaises(WaveformError):
+            loop_measure.cycle_means([0, 1], [0, 0], [0.5, 2])
+
+
+class TuningTest(unittest.TestCase):
+    def test_known_line(self):
+        print("fitting a tuning curve")
+        volts = [0.55, 0.63, 0.71]
+        freqs = [19.44e9 + 1.5e9 * (v - 0.6) for v in volts]
+        fit = loop_measure.fit_tuning(volts, freqs, 19.44e9)
+        self.assertAlmostEqual(fit["vctrl"], 0.6, places=6)
+        self.assertAlmostEqual(fit["kvco"] / 1e9, 1.5, places=6)
+
+    def test_curvature_sets_the_slope_at_the_root(self):
+        volts = np.array([0.5, 0.6, 0.7])
+        freqs = 19.3e9 + 1.0e9 * (volts - 0.5) + 2.0e9 * (volts - 0.5) ** 2
+        fit = loop_measure.fit_tuning(volts, freqs, 19.3e9 + 1.0e9 * 0.15 + 2.0e9 * 0.15 ** 2)
+        self.assertAlmostEqual(fit["vctrl"], 0.65, places=6)
+        self.assertAlmostEqual(fit["kvco"] / 1e9, 1.0 + 4.0 * 0.15, places=6)
+
+    def test_falling_curve_fails(self):
+        with self.assertRaises(WaveformError):
+            loop_measure.fit_tuning([0.5, 0.6, 0.7], [19.5e9, 19.4e9, 19.3e9], 19.4e9)
+
+    def test_target_far_outside_fails(self):
+        with self.assertRaises(WaveformError):
+            loop_measure.fit_tuning([0.5, 0.6, 0.7], [19.3e9, 19.4e9, 19.5e9], 21e9)
+
+
+class FilterTest(unittest.TestCase):
+    def test_known_filter(self):
+        print("fitting R1, C1 and C2 from an admittance sweep")
+        freq = np.logspace(5, 9, 21)
+        omega = 2 * np.pi * freq
+        admittance = 1j * omega * 2.5e-12 + 1 / (4e3 + 1 / (1j * omega * 33e-12))
+        fit = loop_measure.fit_filter(freq, admittance)
+        self.assertAlmostEqual(fit["r1"] / 4e3, 1, delta=0.01)
+        self.assertAlmostEqual(fit["c1"] / 33e-12, 1, delta=0.01)
+        self.assertAlmostEqual(fit["c2"] / 2.5e-12, 1, delta=0.01)
+
+    def test_resistor_fails(self):
+        freq = np.logspace(5, 9, 21)
+        with self.assertRaises(WaveformError):
+            loop_measure.fit_filter(freq, np.ones(21) / 1e3)
+
+
+class ShiftTest(unittest.TestCase):
+    def test_shift_places_the_oscillator(self):
+        print("placing the reference 12 ps ahead of the oscillator")
+        period = 1 / (NRATIO * FREF)
+        ref = edges(FREF, 30e-9, offset=25e-12)
+        osc = edges(NRATIO * FREF, 30e-9, offset=7e-12)
+        shift, _ = loop_measure.reference_shift(ref, osc, 40e-9, 12e-12)
+        moved = ref[-1] + np.ceil((40e-9 - ref[-1]) * FREF) / FREF + shift
+        after = osc[0] + np.ceil((moved - osc[0]) / period) * period
+        self.assertAlmostEqual((after - moved) * 1e12, 12.0, delta=0.01)
+        self.assertLessEqual(abs(shift), period / 2)
+
+    def test_lag_and_lead_shift_apart(self):
+        ref = edges(FREF, 30e-9)
+        osc = edges(NRATIO * FREF, 30e-9, offset=5e-12)
+        late, _ = loop_measure.reference_shift(ref, osc, 40e-9, 8e-12)
+        early, _ = loop_measure.reference_shift(ref, osc, 40e-9, 2e-12)
+        self.assertAlmostEqual((early - late) * 1e12, 6.0, delta=0.01)
+
+    def test_no_oscillator_fails(self):
+        with self.assertRaises(WaveformError):
+            loop_measure.reference_shift(edges(FREF, 30e-9), [], 40e-9, 0.0)
+
+
+class LagTest(unittest.TestCase):
+    def test_lag_and_drift(self):
+        print("reading a 3 ps lag and a 2 MHz drift")
+        ref = edges(FREF, 40e-9)
+        osc = edges(NRATIO * FREF + 2e6, 41e-9, offset=100e-12 + 3e-12)
+        first = ref[ref >= 10e-9][0]
+        lags = loop_measure.lag_per_cycle(ref, osc, 100e-12, 1 / (NRATIO * FREF), first, 10)
+        times = ref[ref >= first][:11]
+        drift = loop_measure.drift_hz(times, lags, NRATIO * FREF)
+        self.assertAlmostEqual(drift / 1e6, 2.0, delta=0.01)
+        self.assertLess(lags[-1], lags[0])
+
+    def test_short_run_fails(self):
+        ref = edges(FREF, 10e-9)
+        with self.assertRaises(WaveformError):
+            loop_measure.lag_per_cycle(ref, edges(NRATIO * FREF, 11e-9), 0.0, 1e-11, 5e-9, 20)
+
+
+class DividerTest(unittest.TestCase):
+    def test_right_ratio(self):
+        print("counting the divider against the oscillator")
+        ref = edges(FREF, 20e-9)
+        osc = edges(NRATIO * FREF, 21e-9, offset=1e-12)
+        div = osc[::NRATIO] + 30e-12
+        self.assertEqual(loop_measure.divider_error(ref, div, osc, NRATIO, ref[2], ref[12]), 0)
+
+    def test_late_divider_still_counts_one_a_cycle(self):
+        ref = edges(FREF, 20e-9)
+        osc = edges(NRATIO * FREF, 21e-9, offset=1e-12)
+        div = osc[::NRATIO] + 730e-12
+        self.assertEqual(loop_measure.divider_error(ref, div, osc, NRATIO, ref[2], ref[12]), 0)
+
+    def test_divider_sliding_on_a_fast_oscillator_counts_one_a_cycle(self):
+        ref = edges(FREF, 20e-9)
+        osc = edges(NRATIO * FREF + 7e6, 21e-9, offset=1e-12)
+        div = osc[::NRATIO] + 1086e-12
+        self.assertEqual(loop_measure.divider_error(ref, div, osc, NRATIO, ref[2], ref[12]), 0)
+
+    def test_missing_divider_edge_is_seen(self):
+        ref = edges(FREF, 20e-9)
+        osc = edges(NRATIO * FREF, 21e-9, offset=1e-12)
+        div = np.delete(osc[::NRATIO] + 30e-12, 6)
+        self.assertEqual(loop_measure.divider_error(ref, div, osc, NRATIO, ref[2], ref[12]),
+                         NRATIO)
+
+    def test_wrong_ratio_is_seen(self):
+        ref = edges(FREF, 20e-9)
+        osc = edges(NRATIO * FREF, 21e-9, offset=1e-12)
+        div = osc[::25] + 30e-12
+        self.assertEqual(loop_measure.divider_error(ref, div, osc, NRATIO, ref[2], ref[12]), 2)
+
+
+class StepResponseTest(unittest.TestCase):
+    FILTER = {"r1": 4e3, "c1": 33e-12, "c2": 2.5e-12}
+    TIMING = {"sample": 1.13e-9, "pulse_start": 1.12e-9 + 0.02e-9, "pulse_stop": 1.75e-9}
+
+    def test_correction_follows_the_pump_charge(self):
+        print("stepping the loop equations by 3 ps")
+        fosc = NRATIO * FREF
+        lags = loop_measure.loop_step(3e-12, 0.75e-6, 1.5e9, fosc, self.FILTER,
+                                      self.TIMING, 1 / FREF, 10)
+        self.assertEqual(lags.size, 11)
+        self.assertLess(lags[-1], lags[0])
+        self.assertGreater(lags[-1], 0.6 * lags[0])
+        # one cycle's charge on R1 alone gives the order of the first correction
+        charge = 0.75e-6 * 2 * np.pi * fosc * 3e-12 / FREF
+        self.assertGreater(lags[2], lags[0] - 5 * charge / 2.5e-12 * 1.5e9 / fosc / FREF)
+
+    def test_sign_follows_the_step(self):
+        fosc = NRATIO * FREF
+        up = loop_measure.loop_step(3e-12, 0.75e-6, 1.5e9, fosc, self.FILTER, self.TIMING,
+                                    1 / FREF, 10)
+        down = loop_measure.loop_step(-3e-12, 0.75e-6, 1.5e9, fosc, self.FILTER, self.TIMING,
+                                      1 / FREF, 10)
+        np.testing.assert_allclose(up, -down, rtol=1e-9)
+
+    def test_double_gain_corrects_twice_as_much_at_first(self):
+        fosc = NRATIO * FREF
+        low = loop_measure.loop_step(3e-12, 0.5e-6, 1.5e9, fosc, self.FILTER, self.TIMING,
+                                     1 / FREF, 3)
+        high = loop_measure.loop_step(3e-12, 1.0e-6, 1.5e9, fosc, self.FILTER, self.TIMING,
+                                      1 / FREF, 3)
+        self.assertAlmostEqual((3e-12 - high[2]) / (3e-12 - low[2]), 2.0, delta=0.05)
+
+    def test_window_longer_than_a_period_fails(self):
+        with self.assertRaises(WaveformError):
+            loop_measure.loop_step(3e-12, 0.75e-6, 1.5e9, 19.44e9, self.FILTER,
+                                   {"sample": 0.0, "pulse_start": 0.1e-9, "pulse_stop": 2e-9},
+                                   1 / FREF, 3)
+
+    def test_error_in_percent_of_step(self):
+        self.assertAlmostEqual(loop_measure.response_error_pct([3, 2.8, 2.5], [3, 2.7, 2.6]), 10 / 3,
+                               places=6)
+        self.assertAlmostEqual(loop_measure.response_error_pct([3, 2.7, 2.6], [3, 2.8, 2.5]), 10 / 3,
+                               places=6)
+        with self.assertRaises(WaveformError):
+            loop_measure.response_error_pct([3, 2], [3])
+
+
+class VctrlPhaseTest(unittest.TestCase):
+    def test_steady_lift_pulls_the_phase_in(self):
+        print("integrating a vctrl step into phase")
+        period = 1 / FREF
+        lags = loop_measure.phase_from_vctrl(5e-12, [1e-3] * 4, 1.4e9, NRATIO * FREF, period)
+        # 1 mV at 1.4 GHz/V is 1.4 MHz, 0.100 ps a reference cycle at 19.44 GHz
+        step = 1.4e6 * period / (NRATIO * FREF)
+        self.assertAlmostEqual(step * 1e12, 0.1000, places=4)
+        np.testing.assert_allclose(lags, 5e-12 - step * np.arange(5), atol=1e-18)
+
+    def test_falling_vctrl_lets_the_lag_grow(self):
+        lags = loop_measure.phase_from_vctrl(0.0, [-2e-3], 1.4e9, NRATIO * FREF, 1 / FREF)
+        self.assertGreater(lags[1], 0)
+
+    def test_no_cycles_fail(self):
+        with self.assertRaises(WaveformError):
+            loop_measure.phase_from_vctrl(0.0, [], 1.4e9, NRATIO * FREF, 1 / FREF)
+
+
+class PumpGainTest(unittest.TestCase):
+    def test_known_gain(self):
+        print("reading a pump gain from the filter's charge")
+        period, fosc = 1 / FREF, NRATIO * FREF
+        lags = np.array([5e-12, 4.8e-12, 4.6e-12])
+        current = 0.75e-6 * 2 * np.pi * fosc * lags[:2]
+        c1, c2 = 33e-12, 2.8e-12
+        # charge split between C1 and C2 in any ratio
+        held = np.concatenate(([0.0], np.cumsum(0.9 * current * period / c1)))
+        vctrl = np.concatenate(([0.0], np.cumsum(0.1 * current * period / c2)))
+        gains = loop_measure.pump_gain(c1, c2, held, vctrl, lags, fosc, period)
+        np.testing.assert_allclose(gains, 0.75e-6, rtol=1e-9)
+
+    def test_charge_against_the_lag_reads_negative(self):
+        period, fosc = 1 / FREF, NRATIO * FREF
+        gains = loop_measure.pump_gain(33e-12, 2.8e-12, [0.0, -1e-4], [0.0, 0.0], [5e-12], fosc, period)
+        self.assertLess(gains[0], 0)
+
+    def test_mismatched_inputs_fail(self):
+        with self.assertRaises(WaveformError):
+            loop_measure.pump_gain(33e-12, 2.8e-12, [0.0, 1e-4], [0.0], [5e-12], NRATIO * FREF, 1 / FREF)
+        with self.assertRaises(WaveformError):
+            loop_measure.pump_gain(33e-12, 2.8e-12, [0.0, 1e-4], [0.0, 0.0], [0.0], NRATIO * FREF, 1 / FREF)
+
+
+class SettledCurrentTest(unittest.TestCase):
+    def test_known_approach(self):
+        print("fitting the pump's approach after phase steps")
+        up = [0.5 - 0.5 * 0.6 ** n for n in range(8)]
+        down = [-0.3 + 0.8 * 0.6 ** n for n in range(8)]
+        settled, memory = loop_measure.settled_currents([up, down])
+        self.assertAlmostEqual(memory, 0.6, places=6)
+        np.testing.assert_allclose(settled, [0.5, -0.3], atol=1e-9)
+        settled, _ = loop_measure.settled_currents([down, up])
+        np.testing.assert_allclose(settled, [-0.3, 0.5], atol=1e-9)
+
+    def test_instant_pump(self):
+        settled, memory = loop_measure.settled_currents([[0.2] * 6, [-0.1] * 6])
+        np.testing.assert_allclose(settled, [0.2, -0.1], atol=1e-12)
+
+    def test_short_window_fails(self):
+        with self.assertRaises(WaveformError):
+            loop_measure.settled_currents([[0.0, 0.5, 0.5]])
+        with self.assertRaises(WaveformError):
+            loop_measure.settled_currents([])
+
+class MemoryTest(unittest.TestCase):
+    def test_memory_slows_the_correction(self):
+        filter_values = {"r1": 4e3, "c1": 33e-12, "c2": 2.8e-12}
+        timing = {"sample": 1.13e-9, "pulse_start": 1.12e-9, "pulse_stop": 1.75e-9}
+        quick = loop_measure.loop_step(5e-12, 0.75e-6, 1.5e9, 19.44e9, filter_values, timing,
+                                       1 / FREF, 6)
+        slow = loop_measure.loop_step(5e-12, 0.75e-6, 1.5e9, 19.44e9, filter_values, timing,
+                                      1 / FREF, 6, memory=0.5)
+        self.assertLess(quick[-1], slow[-1])
+        self.assertLess(slow[-1], 5e-12)
+
+
+if __name__ == "__main__":
+    unittest.main()
+
+
+class LevelTest(unittest.TestCase):
+    def setUp(self):
+        self.time = np.linspace(0, 10e-9, 5001)
+
+    def test_rise_near_the_end_reads_high(self):
+        print("reading amp_hi set 0.3 ns before the end")
+        values = np.where(self.time > 9.7e-9, 1.2, 0.0)
+        self.assertTrue(loop_measure.level_at_end(self.time, values, 1.2))
+
+    def test_fall_near_the_end_reads_low(self):
+        values = np.where(self.time > 9.7e-9, 0.0, 1.2)
+        self.assertFalse(loop_measure.level_at_end(self.time, values, 1.2))
+
+    def test_short_or_garbled_run_fails(self):
+        with self.assertRaises(WaveformError):
+            loop_measure.level_at_end(self.time[:10], np.zeros(10), 1.2)
+        with self.assertRaises(WaveformError):
+            loop_measure.level_at_end(self.time, np.full(self.time.size, np.nan), 1.2)
