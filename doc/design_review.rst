@@ -3,8 +3,8 @@ Design review
 
 The plan was broken by working concrete cases through it before any circuit was drawn.
 Each row below gives the failing case, its severity, the fix now in the design and the
-run that covers it. A run that belongs to a part not built yet (the behavioural model,
-the controller, the crossing runs) is named as such and stands in ``signoff/pending``.
+run that covers it. A run that belongs to a part not built yet (standby, wake and
+relock timing, the drawn blocks) is named as such and stands in ``signoff/pending``.
 
 Plan review
 -----------
@@ -25,29 +25,31 @@ Plan review
      - Divider restart released by a ref-clocked flip-flop, divider stepped one oscillator
        period at a time with the pumps held, 16-cycle wake window, relock timed to a phase
        error under 2 ps.
-     - ``divider`` bench (restart latency from the ref edge, one step each way, every corner).
-       Relock at 125 °C needs the model and the controller, not built yet.
+     - ``divider`` bench (restart on the ref edge, one step each way, every corner);
+       ``logic`` bench case ``wake_edge_outside``. Relock time at 125 °C is not built yet
+       and stands in the pending list.
    * - R2
      - Band-search trials compared a count of div_out/8 with 512·N/8, so every trial read
        slow and the search ended at code 15 with cal_fail.
      - blocks cold start
      - Compare with W = 2048 whatever N is, neighbour compare clamped at codes 0 and 15.
-     - Controller and its bench, not built yet.
+     - ``logic`` bench cases ``cold_27``, ``cold_28``, ``beyond_bands`` and the four
+       ``edge`` cases at codes 0 and 15.
    * - R3
      - Slow corner: a −40 °C search residual plus 1 % drift to 125 °C rails vctrl near 75 °C.
      - blocks ramp rows
      - Window 0.25 V to vdd − 0.25 V, Kvco 1.4 to 1.6 GHz/V flattened by staggered varactor
        bias, per-side window rule at every corner.
-     - ``osc`` bench: every band at both window ends, drift from −40 to 125 °C. Ramp rows need
-       the model, not built yet.
+     - ``osc`` bench: every band at both window ends, drift from −40 to 125 °C; ``model``
+       bench ramps for both channels, both directions, from the worst search residual.
    * - R4
      - Slow corner lowers the top band to about 19.65 GHz and the fast corner lifts the
        bottom band above 19.44 GHz.
      - blocks channel rows
      - Band 0 at the window bottom at or below 18.2 GHz and band 15 at the window top at or
        above 21.6 GHz at typical, step about 1 %.
-     - ``osc`` bench at every corner (``channel_low``, ``channel_high``, ``band_overlap``).
-       Crossing runs not built yet.
+     - ``osc`` bench at every corner (``channel_low``, ``channel_high``, ``band_overlap``)
+       and at the crossings (``make crossings``).
    * - R5
      - With fpump live in Locked the loop settles 10 to 25 ps outside the dead zone and act
        fires every cycle; divider delay drift over the ramp exceeds the margin.
@@ -55,20 +57,22 @@ Plan review
      - fpump held in Locked, act stretched and sticky, loss of lock from the count, divider
        stepped when act comes with a correct count.
      - ``pfd`` bench (dead zone each side with 20 mismatch samples, skew, act set and
-       cleared). Ramp with drifting delays needs the model, not built yet.
+       cleared); ``logic`` bench case ``act_right_count``; ``model`` bench ramps with the
+       divider and pulser delays benched at −40 and 125 °C.
    * - R6
      - Kvco, channel and coil spreads and an unbudgeted R1 tolerance give 2.8 MHz at slow and
        5.4 MHz at fast.
      - likely miss
      - gm from the rppd constant-gm cell so gm·R1 is constant, Tp tied to the reference's
        hold half, Kvco trim from two counts.
-     - Model bandwidth and phase margin at every corner, not built yet.
+     - ``model`` bench bandwidth and phase margin at every corner, both channels, both
+       window ends and both ramp ends, trim as the controller sets it.
    * - R7
      - At −40 °C and 1.425 V the first clock gates sit below V_GS plus tail headroom and the
        divider stops.
      - blocks −40 °C
      - Clock inputs AC coupled into the NMOS gates, biased from a replica of V_GS + V_DSsat.
-     - ``divider`` bench at every corner. Slow-cold and fast-hot crossing runs not built yet.
+     - ``divider`` bench at every corner and at the crossings (``make crossings``).
    * - R8
      - A varactor at the tank's DC level sits in inversion, so Kvco is far below target and
        its oxide sees 1.5 V.
@@ -80,7 +84,7 @@ Plan review
      - likely miss
      - Time a 5 ns slice first, run 0.4 µs from a 20 ps error, use the two-run form where a
        corner would exceed 30 minutes.
-     - ``loop`` bench prints its own run time; the README records it.
+     - ``loop`` bench in the two-run form (L5); the README records each bench's run time.
 
 Second review
 -------------
@@ -104,7 +108,8 @@ worked by hand; where a part exists, the shortest block run was made.
      - blocks lock detection
      - Count net divider steps in each count window; after the first alignment more than
        two is loss of lock, which clears locked and enters Acquire with fpump live.
-     - Controller bench, not built yet. The rule is in the controller description.
+     - ``logic`` bench cases ``steps_hide_error`` (Locked) and ``hidden_error`` (wake
+       about 30 MHz off), on the model with the RTL.
    * - S2
      - In Acquire, fpump's pull beyond the dead zone and sspump's pull toward a lock point
        outside it can balance near 85 ps, a stable point where the count is right but act
@@ -112,7 +117,9 @@ worked by hand; where a part exists, the shortest block run was made.
      - blocks acquisition
      - In Acquire, when the count is right but act persists, step the divider as in Locked
        until act is quiet, then hold fpump.
-     - Controller bench and model, not built yet. The rule is in the controller description.
+     - ``logic`` bench case ``balanced_acquire``. On the model the balance appears only
+       within about 20 ps of the dead zone, because the sub-sampling current peaks near
+       0.72 uA, so the case starts on frequency about 10 ps beyond it.
    * - S3
      - A divider that divides by 26, or up and dn swapped in the top level, passes every
        row: the loop bench starts inside the dead zone with fpump held and counts oscillator
@@ -125,8 +132,9 @@ worked by hand; where a part exists, the shortest block run was made.
      - ``fpath`` bench: the whole top on transistors with sspump held and fpump live, the
        reference moved 200 ps each side of div_out; vctrl must split the right way (row
        ``fpath_sign_top``) and every divided cycle must be N (row ``fpath_count_top``).
-       It found the divider counting 24 or 25 after the supply ramp at tt and slow, so
-       both rows are still open in the pending list.
+       It found the divider counting 24 or 25 after the supply ramp (L2 below). The
+       ``divider`` bench now runs on the real oscillator from a supply ramp, and the loop
+       bench's transistor runs count div_out against the reference (``divider_error``).
    * - S4
      - A stopped oscillator or divider gives no count at all. A controller that waits for
        the count hangs; one that reads after a fixed time reads the old, correct value, so
@@ -135,15 +143,110 @@ worked by hand; where a part exists, the shortest block run was made.
      - blocks lock detection
      - Clear the result asynchronously before each count and end a count that does not
        finish by a clk90 time-out as a wrong count; in Search that leads to cal_fail.
-     - Controller bench, not built yet. The rule is in the controller description.
+     - ``logic`` bench case ``stopped_oscillator``: loss of lock by the time-out, then
+       cal_fail in Search, never locked again.
    * - S5
      - The loop-gain tolerances (5, 3, 15 and 10 %) multiply to 0.705 and 1.37, a spread
        of 1.94 rather than 1.8, and Kvco moves by up to ±12 % across the window after trim
        is set, so a cold-start trim followed by a ramp to 125 °C reaches about 2.7 MHz.
      - likely miss, bandwidth
-     - Not fixed yet. The spur bench measures Kss at 0.62, 0.87 and 1.07 uA/rad at slow,
-       tt and fast, a spread of 1.73 before R1's own spread, and the osc bench a Kvco
-       spread across the window of 5.4 % at tt, 12.9 % at slow and 12.5 % at fast, all
-       schematic. Amplitude regulation or a wider trim is needed; the model must give
-       bandwidth and phase margin at both window ends with trim held.
-     - Model, not built yet; listed under the bandwidth row.
+     - Amplitude calibrated by ampdet and a 3-bit tail code, Kvco flattened to ±6 %
+       across the window, sampler track bandwidth of three times the carrier, 4-bit trim
+       in 4 % steps set from chords over 4W (V1 and V4 below).
+     - ``model`` bench: bandwidth and phase margin for both channels, both window ends
+       and both ends of the temperature ramp, with trim held at the cold-start code.
+
+Review of the first loop
+------------------------
+
+The first closed loop on transistors was reviewed by reading its netlists, benches and
+records and by running its benches at other conditions. The findings below changed the
+architecture; each row names the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The spur bench drove the sampler at 1.1 V differential peak, twice the oscillator's
+       0.51 V, so Kss in the loop was about 0.39 uA/rad, the crossover 2.2 MHz, and the
+       loop slewed for 200 ns from its 21.5 ps start.
+     - blocks wander, bandwidth
+     - Benches drive the tank from the oscillator or at its calibrated amplitude; the osc
+       bench loads the tank with the divider's real input stage; Kss resized to about
+       0.75 uA/rad at 0.5 V; the settling run starts 5 to 8 ps off lock.
+     - ``spur`` bench (Kss from the real oscillator), ``model`` bench (Kss and bandwidth at
+       every corner), ``loop`` bench (wander at every corner, ``model_error_pct``), and
+       the 250 ns whole-transistor run at tt (``make loop-whole``).
+   * - L2
+     - After a supply ramp the divider counted 24 or 25 in the whole top, while its own
+       bench, started from a settled point, passed.
+     - blocks cold start
+     - The cells' bias line had charged 2.5 pF of clock coupling through 10 kohm for over
+       40 ns, so cells 2 and 3 starved and missed the modulus; an amplifier-driven bias
+       line from a replica now settles in about 6 ns. The output gate opens at the second
+       edge after the clear.
+     - ``divider`` bench on the real oscillator from a supply ramp (``divider_ratio``),
+       ``fpath`` bench (``fpath_count_top``, ``fpath_sign_top``), at every corner.
+   * - L3
+     - The divider stopped at slow, −40 °C, low supplies, and did not converge at fast,
+       125 °C, low supplies; HBT currents spread 3.6 times because they came from the
+       constant-gm cell.
+     - blocks the crossings
+     - A separate HBT reference of VBE/R plus ΔVBE/R on rppd, on in standby; the divider
+       sized at the cold, slow, low-supply crossing.
+     - ``osc`` and ``divider`` benches at every corner and at the crossings
+       (``make crossings``, results in ``doc/crossings.md``).
+   * - L4
+     - Kss moved 27 % with the sampler's share of the swing, the amplitude 0.4 to 0.65 V
+       across the bank, Kvco 6 to 13 % across the window, and a 2-bit trim stepped 12 %:
+       about 2.3 times in all against the 2 times of 3 to 6 MHz.
+     - blocks bandwidth
+     - Amplitude calibration (V4), sampler track bandwidth of three times the carrier at
+       slow, 4-bit trim (V1).
+     - ``model`` bench: bandwidth and phase margin at every corner, channel, window end
+       and ramp end with trim held.
+   * - L5
+     - The loop bench needed 52 to 55 CPU minutes of its 56-minute limit, timed out under
+       load and failed met rows.
+     - blocks every landing
+     - The specification's two-run form at every corner: a settling run with the
+       behavioural oscillator and dividers, and three short whole-transistor runs read
+       by their differences.
+     - ``loop`` bench's run time in the README, CI's wall time.
+   * - L6
+     - The loop ran at a 2 ps step, which moves the oscillator by about 0.5 %, while its
+       fits used 1 ps.
+     - likely miss, model agreement
+     - One step (2 ps) for every loop run, its presets and its oscillator fit.
+     - ``loop`` bench (``model_error_pct``).
+   * - V1
+     - At 0.85 uA/rad the crossover is 4.7 MHz, and one chord at mid-window cannot see
+       Kvco's ±12 % across the window.
+     - likely miss, bandwidth
+     - Kss centred at 0.75 uA/rad, Kvco within ±6 % across the window, 4-bit trim in 4 %
+       steps from chords over 4W.
+     - ``model`` bench bandwidth with trim held; ``osc`` bench ``kvco_spread_pct``.
+   * - V2
+     - Ten transistor cycles correct only about 17 % of a phase error, and 1 mV of preset
+       error drifts the phase by about 1 ps in that time.
+     - likely miss, lock rows
+     - Three runs from one preset (held, +e, −e), read by their differences.
+     - ``loop`` bench ``correction_sign`` and ``model_error_pct`` at every corner.
+   * - V3
+     - A settling run from 20 ps at a 2 ps step needs 32 to 38 CPU minutes a corner.
+     - likely miss, CI time
+     - Start 5 to 8 ps off lock, behavioural dividers, runs at once.
+     - ``loop`` bench run time in the README.
+   * - V4
+     - A temperature-flat current still moves −9 to +11 % with the rppd corner, and the
+       tank's loss does not follow it.
+     - likely miss, bandwidth
+     - ampdet and a 3-bit tail code calibrated in Search, kept through standby.
+     - ``osc`` bench ``amp_error_pct``; ``logic`` bench case ``no_amplitude`` and the
+       amplitude step of the cold starts.

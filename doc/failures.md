@@ -69,10 +69,32 @@ constant 0.1 ps/ns while vctrl stays within 0.5 mV, and the 2 mV of vctrl ripple
 each reference cycle is the same before and after the release. Wander over the
 last 20 cycles is 3.10 ps at N = 27 and 2.00 ps at N = 28. This suggests that the
 sub-sampling path gives far less current near lock in the whole top than the
-0.87 uA/rad the spur bench measures with a driven tank. Cause not found yet; the tank
-amplitude in the loop (0.51 V differential peak) and the sampler's kickback on a
-real tank are the first suspects. Still open: `lock_typical_wander` stands in the
-pending list with 3.10 ps.
+0.87 uA/rad the spur bench measures with a driven tank. Cause: the spur bench drove
+the sampler at 1.1 V differential peak, twice the oscillator's 0.51 V, so Kss in
+the loop was about 0.39 uA/rad, and a sampled sine gives at most Kss x 1 rad of
+current, so the loop slewed at about 0.11 ps/ns. Fix: every bench that takes the
+tank drives it from the oscillator or at its calibrated amplitude, the amplitude is
+calibrated by ampdet, and the sub-sampling path was resized for 0.75 uA/rad at
+0.5 V (see the sub-sampling path below).
+
+**The whole deck's operating point failed at slow** (`loop` bench, gmin, source and
+transient stepping). Cause: the divider. A 1 ns supply ramp was tried instead, but
+at slow the HBT bias takes tens of ns to settle, the kicked oscillator dies out and
+vctrl jumps by about 80 mV. Fix: the transistor runs start from the operating point
+with div_en low and raise it at 0.1 ns; the divider's restart is released at 3 ns.
+
+**The loop bench stopped on a stale preset** at tt: amp_hi was already set at code 3
+against a stored code of 4 after the oscillator changed. Fix: the bench finds the
+band, the amplitude code and the trim in its own run, as the controller does, and
+keeps only start guesses in `benches/loop_presets.json`.
+
+**The settling run at slow missed the wander row** (2.37 ps) because it reached its
+80 ns cap while still converging. Fix: a 130 ns cap.
+
+**The loop bench cost 40 to 58 CPU minutes a corner** (`loop` bench, tt, slow, fast),
+twice the architecture's estimate, because the whole transistor deck runs at 0.37 to
+0.48 CPU minutes a nanosecond, not 0.2. See the README for the run times that CI
+now sees.
 
 ## Oscillator
 
@@ -102,6 +124,67 @@ output coupling and 3 mA sinks.
 segments rebalanced to 13, 19 and 23 units with the lowest tap at 0.74 V; 12.2 %
 now. Still open: 36.9 % at slow and -40 C, from the low swing the bias gives there.
 
+**HBT currents spread 3.6 times over corners and temperature** (`osc` bench at the
+crossings). Cause: the HBT blocks were mirrored from the constant-gm cell, whose
+current rises with temperature. Fix: a separate HBT reference of VBE/R1 plus
+VT ln 8/R2 on rppd, held by an error amplifier, on in standby; it moves by about
+1 % over temperature at tt and by the rppd corner (about 11 %) over process.
+
+**The flat reference moved 12 % over temperature** in its first form. Cause: the
+error amplifier's mirror load ran at another drain voltage than its core (14 to
+-22 mV of offset). Fix: the load PMOS runs at the core's current density.
+
+**The bias cell's operating point failed at 125 C.** Cause: the HBTs' thermal
+nodes. Fix: selft=0 on the two core HBTs and a node set in the bench. Still open:
+some runs at fast, 125 C and low supplies.
+
+**Wide kit PMOS fingers gave less current than narrow ones**, and NMOS mirrors of
+unequal width were off by 10 to 20 %. Fix: mirrors of equal units with m.
+
+**The amplitude detector's comparator stuck**, because a PMOS load on vdd left its
+input pair in triode with inputs from 0.78 to 1.2 V. Fix: a folded cascode.
+Its trip point then rose 10 % over temperature. Fix: the threshold comes from a
+replica follower at 1.5 times the detector's current density.
+
+**Kvco moved 12 to 14 % across the window at slow and -40 C**, because the top
+varactor segment's bias was tied to vdd. Fix: a current-fed bias ladder that ends
+on an NMOS diode of the varactor's own kind.
+
+**The amplitude code could not reach the target at slow and 125 C nor stay below
+it at fast and -40 C** (`osc` bench): the code spans 2.1 times, the corners need
+about 2.9 times. Fix: a wider tail range, so every band now sets amp_hi by code 7 at
+every corner. Still open: the detector's trip moves from about 0.50 V at -40 C to
+0.468 V at 125 C, so the calibrated amplitude is -4.4, +7.2 and +8.3 % from the
+target at tt, slow and fast, +14.2 % at fast, 125 C and low supplies and -9.9 % at
+slow and -40 C. Tried: the trip resistor, a 9 % larger tail base, a downward code
+search.
+
+**The bias failed to start at slow** (`osc` bench). A low-pass filter on the tail
+mirror line, added against the bias flicker noise, had a power-up bypass that
+closed before the slow HBT loop settled, which left 108 uA. Fix: the filter was
+removed and the error amplifier runs at four times the current with 0.25 pF on its
+output, so the bias settles in 15 to 45 ns instead of over 300 ns.
+
+**Kvco spread was misread** when vctrl or the band code stepped inside one run,
+because the varactor gates follow a step through 10 kohm and 0.36 pF for several
+ns. Fix: every point runs from its own operating point.
+
+**fmax at slow was 20.07 GHz**, a miss of the channel_high row. Fix: the centring
+capacitor was cut from 39 to 32 fF; 20.33 GHz now.
+
+**Kvco moves 9.9 % across the window at fast** (`osc` bench; 1.0 % at tt, 3.4 % at
+slow), against +-6 %. The upper half of the window has the lower gain at fast.
+Tried: segments resized to 14, 21 and 28 units (fixed tt), a ladder fed from vdd
+(slow worsened to -8.7 %), a ladder feed with a quarter PTAT share (slow fixed, fast
+worse). Still open.
+
+**The oscillator's start-up check fails at slow and -40 C**: the tank swings 0.061 V
+1.3 ns after the kick at band 15, code 0. Still open.
+
+**The divider stopped at 125 C on a temperature-flat current** (`divider` bench at
+fast, 125 C, low supplies). Fix: ibias_div carries a PTAT share, 204, 231 and
+271 uA at -40, 27 and 125 C at tt, while ibias_vco stays flat within 1.3 %.
+
 ## Frequency path
 
 **Kit flip-flops lost edges at slow.** The dfrbp's 450 ps clock-to-q and 530 ps
@@ -130,14 +213,26 @@ the shared tap. Fix: a separate divider for the dump node.
 
 **The divider counts 24 or 25 instead of 27 in the whole top** (`fpath` bench, tt
 and slow). Cells 1 and 2 never divide by three, so the modulus signal does not
-reach them. The same divider counts 27 in its own bench, which starts from a
-settled operating point, in a divider deck with a tank that grows from 19 to
-23 ns at steady supplies, and at 1 ps and 2 ps steps. With the supplies ramped
-over 1 ns it counts 24, also with en delayed to 2 ns and after a div_rst restart
-at 24 ns, and the bias has settled by 5 ns. The cause is therefore a state left
-by the power-up ramp that the 400 ps clear does not remove. Still open: the
-`fpath_count_top` and `fpath_sign_top` rows stand in the pending list. The
-closed-loop bench holds fpump, so it does not depend on the count.
+reach them. The same divider counted 27 in its own bench, which started from a
+settled operating point. Cause (review finding L2): each cell's 50 uA PMOS bias
+charged the clock coupling capacitors (1.2 pF in cell 2, 0.8 pF in cell 3)
+through 10 kohm for over 40 ns after the ramp, so the starved cells missed the
+modulus. Fix: a replica with a 20 uA error amplifier drives one shared bias line
+through a PMOS pass, and the output gate opens at the second falling edge after
+the clear. The divider bench now starts from a supply ramp.
+
+**The first divided cycles after the ramp counted 14, then 26** at slow and -40 C
+(24.6, then 26 at slow and 125 C), because the CML-to-CMOS converter's 7 ns coupling
+needs about 20 ns to follow the cells once the bias is up. Fix: the divider's
+restart is released 20 ns after the bias, as the controller does (it holds div_rst
+33 ns after en).
+
+**The divider bench cost 18 CPU minutes a corner**, waiting 15 to 60 ns for the
+oscillator to start and 30 ns in standby. Fix: the tank is driven at the
+oscillator's measured amplitude through 50 ohm a side, each phase ends on counted
+edges and the standby hold is 10 ns. A first drive went flat at the hand-over from
+19.44 to 20.16 GHz because its expression read a time held on a control node; two
+fixed sines blended by a 0-to-1 control replaced it.
 
 ## Sub-sampling path
 
@@ -166,3 +261,106 @@ Fix: the dummy is driven through a matched pass gate, and the node bias is
 
 **The sampled amplitude is 0.2 V, not the plan's 0.3 V**, at the thin-oxide
 limit of the switch node. The pump's gm was raised to keep Kss at 0.86 uA/rad.
+
+**Kss was benched on a 1.1 V ideal source**, twice the oscillator's amplitude
+(`spur` bench). Fix: the spur bench drives the sampler from the oscillator itself,
+with the amplitude code set as the controller sets it.
+
+**The held share of the tank swing was 0.18 and moved by -16 and +7 % over
+corners**, from a 7.9 fF to 13 fF coupling ratio and a slow switch at slow. Fix:
+26 fF coupling and 7.5 um switches.
+
+**Nine-micron switches with the switch node at vdd/4 met the track-bandwidth rule
+but broke the pump**: their channel charge pulled the held level to 0.15 V, below
+the pump's input range. They were reverted, then used again with half-size dummies
+on the hold nodes, which take back the channel charge, and the switch node at vdd/6,
+the level sspump equalises to. The track bandwidth is now 3.1 times the carrier at
+slow.
+
+**Half dummies on the hold nodes raised the load step to 0.81 fF** by making the
+track and hold loads unequal. Fix: each dummy on samp_b carries a copy of the hold
+node with its own half-size dummy, so the tank sees the same load in track and hold
+(0.07 fF at every corner, `tb_sampler`).
+
+**Eight-cycle spur runs read the pump's own settling** (about eight reference
+cycles from the operating point). Fix: twelve-cycle runs.
+
+**Phases set by the reference delay drifted**, because the sampler pulls the free
+oscillator by about 25 MHz with sampling phase. Fix: the spur bench measures the
+phase from the waveforms and reads the lock from the line of mean current against
+held difference.
+
+**The spur bench read Kss wrong** because it took the carrier from the local period
+at the sampling edges, which the edges themselves stretch, so the phase walked
+through the window, and it averaged the current before the pump's mirrors had
+settled. Fix: the carrier is counted over the whole window and the settled current
+is extrapolated from the cycle means. Five-cycle runs then read Kss 50 % high at
+slow, where the mirrors take two cycles to respond, so the runs are six cycles and
+the fit uses cycles 2 to 6.
+
+**The spur bench took 15 CPU minutes** with five 8-cycle runs at a 1 ps step. Fix: one
+beat run whose reference is a quarter cycle a period off the 27th harmonic places
+two six-cycle fine runs either side of the lock, all at the loop's 2 ps step.
+
+**The hold-leak bench failed its operating point at slow and -40 C** (time step too
+small). Fix: a node set for the bias cell.
+
+**Kss at tt is 0.696 uA/rad**, not the 0.75 of review finding L1 (`spur` bench). The
+degeneration resistor was tried at 75, 50 (0.801 uA/rad) and 59 kohm (0.757 uA/rad on
+the oscillator of that day); the oscillator's amplitude then moved, and 59 kohm now
+gives 0.696. Kss is also 26 % higher at fast than at tt, and gm R1 moves +15 to
++19 % from tt. Still open.
+
+## Model and controller
+
+**XSPICE flip-flops in the model switched 1 ns late**, because d_dff adds its
+default rise and fall delay after clk_delay, so the model's act fired every other
+cycle. Fix: explicit delays on every digital card.
+
+**The model ran three times slower than it needed**, because its largest step,
+not the digital events, set the number of time points. Fix: a larger step limit
+in long runs, with edges placed by breakpoints.
+
+**Divider steps drifted in the model** by about 1.007 cycles a step. Fix: the step
+count is rounded inside the divider's phase model.
+
+**A 1 ns step limit gave false PFD events** while fpump was live, because div_out
+edges landed late. Fix: a 100 ps limit whenever a pump is live.
+
+**No balanced Acquire appeared with a 90 ps lock offset**: starting 50 MHz off,
+fpump dragged the phase until a lock point fell inside the dead zone, because the
+sub-sampling current peaks near 0.72 uA and balances fpump only within about 20 ps
+of the dead zone. Fix: the case starts on frequency with the lock point about
+10 ps beyond the dead zone.
+
+**signoff refused the reset test's figure** because the test never read the
+corner's netlist. Fix: it reads both corner files and names them in its log.
+
+**The model bench read Kss about 13 % low** because sspump's output takes tens of
+cycles to reach its static gain. Fix: Kss is the static gain times Tp/Tref, which
+agrees within 1.5 % over every read window.
+
+**The model bench read Kvco low** when vctrl stepped inside one run. Fix: one run a
+point.
+
+**The model's divider did not divide by 27 within 10.5 ns at slow** (26.77 and 26.85
+cycles). Fix: 14 ns runs.
+
+**The model bench took 26 CPU minutes a corner**, mostly the oscillator calibration
+(one to two minutes a band), four 200 us ramps and the jitter estimate.
+
+## Jitter estimate
+
+**The reference-path transient failed at slow and 125 C** with a time step too
+small. Fix: more operating-point iterations and selft=0 on the bias receivers.
+
+**refbuf's output did not follow the reference** in the first noise transient,
+because its AC-coupled input started from 0 V with a 49 ns time constant. Fix: the
+reference starts at vdd/2.
+
+**The free-running oscillator's phase noise was -84 dBc/Hz at 1 MHz at tt**, not
+the plan's -100 (estimate). Cause: low-frequency noise of the bias block's devices
+reaches the vco tail through its mirror, and the tail's filter acts only above
+160 MHz. A lower filter corner on the tail's mirror line was tried, but its power-up
+bypass stopped the bias from starting at slow (see the oscillator above), and it was
+removed. Still open.
