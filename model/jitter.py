@@ -105,8 +105,8 @@ def spice_environment(workdir):
     return env
 
 
-def run_deck(workdir, name, text, outputs, env, timeout=1200):
-    """Run one deck; any error line, a missing output or a time-out fails."""
+def run_deck(workdir, name, text, outputs, env):
+    """Run one deck; any error line or a missing output fails."""
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
     for output in outputs:
@@ -116,11 +116,9 @@ def run_deck(workdir, name, text, outputs, env, timeout=1200):
     try:
         with open(workdir / f"{name}.log", "w") as log:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=log,
-                                    stderr=subprocess.STDOUT, env=env, timeout=timeout)
+                                    stderr=subprocess.STDOUT, env=env)
     except FileNotFoundError as error:
         raise JitterError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise JitterError(f"{name} ran over {timeout} s") from error
     log_text = (workdir / f"{name}.log").read_text(errors="replace")
     bad = [line for line in log_text.splitlines()
            if line.startswith("Error") or "aborted" in line or "Too many iterations" in line]

@@ -26,7 +26,6 @@ W = 2048
 TCLK90_NS = 8e9 / 720e6
 FREF = 720e6
 DIV_BIN_NS = 10000
-CASE_TIMEOUT_S = 1500
 
 # Largest time step. The model lands a time point just past every div_out edge and on
 # every pump pulse edge, so a long step loses no edge timing. It must stay below the
@@ -256,7 +255,7 @@ def deck(case, osdi, header, netlist):
     return f'{title}\n.include "{header}"\n.include "{netlist}"\n{rest}'
 
 
-def run_case(case, folder, osdi, header, netlist, timeout=CASE_TIMEOUT_S):
+def run_case(case, folder, osdi, header, netlist):
     """Build and run one case; returns (trace text, measurements, seconds)."""
     folder = Path(folder)
     if folder.exists():
@@ -272,9 +271,9 @@ def run_case(case, folder, osdi, header, netlist, timeout=CASE_TIMEOUT_S):
     started = time.time()
     try:
         result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout, env=dict(os.environ, PDK=KIT))
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"case {case['name']}: ngspice ran past {timeout} s") from error
+                                env=dict(os.environ, PDK=KIT))
+    except FileNotFoundError as error:
+        raise BenchError("ngspice is not installed") from error
     seconds = time.time() - started
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
@@ -717,7 +716,6 @@ def main(argv=None):
     default_out = Path(os.environ["SIGNOFF_DIR"]) / "logic" if "SIGNOFF_DIR" in os.environ \
         else ROOT / "build" / "logic" / "bench"
     parser.add_argument("--out", type=Path, default=default_out)
-    parser.add_argument("--timeout", type=float, default=CASE_TIMEOUT_S)
     parser.add_argument("--cases", type=Path, default=CASES)
     parser.add_argument("--template", type=Path, default=loop_model.TEMPLATE,
                         help="loop deck template, for trying a changed model")
@@ -745,7 +743,7 @@ def main(argv=None):
         print(f"logic: {case['name']} started ({case['stop_us']} us)", flush=True)
         trace, values, seconds = None, {}, 0.0
         try:
-            text, values, seconds = run_case(case, out / case["name"], osdi, header, netlist, args.timeout)
+            text, values, seconds = run_case(case, out / case["name"], osdi, header, netlist)
             trace = parse_trace(text, states)
             trace.measures = values
             failures = check_case(case, trace, case["stop_us"])

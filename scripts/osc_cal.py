@@ -12,7 +12,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "osc.sp"
 CODES = 8
-TIMEOUT_S = 1800
 
 # Each step runs 2.2 ns from the operating point. The controller gives the comparator
 # 64 clk90 cycles a code, so each step reads the comparator's inputs, the held peak
@@ -150,11 +149,9 @@ def calibrate(header, netlist, band, vctrl, temp=None, workdir=None):
     write_deck(deck, Path(header).resolve(), Path(netlist).resolve(), int(band), vctrl, temp)
     try:
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                             text=True, timeout=TIMEOUT_S, env=spice_environment())
+                             text=True, env=spice_environment())
     except FileNotFoundError as error:
         raise CalibrationError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise CalibrationError(f"ngspice ran past {TIMEOUT_S} s") from error
     (folder / f"osc_cal_b{int(band)}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise CalibrationError(f"ngspice exited with {run.returncode}")

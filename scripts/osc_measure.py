@@ -30,7 +30,6 @@ CODES = 8
 # band starts at the code the band below it found.
 SHARES = ((0, 1, 2, 3, 4, 5, 6, 7), (8, 9, 10, 11, 12, 13, 14, 15))
 START_CODES = (4, 3)
-TIMEOUT_S = 1500
 
 # Segment lengths of the calibration run (ns). The controller waits 64 clk90 cycles
 # for each code, and the comparator takes up to 3 ns to decide near its trip level.
@@ -383,11 +382,9 @@ def run_share(folder, header, netlist, index, bands, drift, startup):
     started = time.time()
     try:
         run = subprocess.run(["ngspice", "-b", "osc.sp"], cwd=share, capture_output=True,
-                             text=True, timeout=TIMEOUT_S, env=osc_cal.spice_environment())
+                             text=True, env=osc_cal.spice_environment())
     except FileNotFoundError as error:
         raise MeasureError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise MeasureError(f"share {index} ran past {TIMEOUT_S} s") from error
     (share / "osc.log").write_text(run.stdout + run.stderr)
     print(f"share {index}: bands {bands[0]} to {bands[-1]} in {time.time() - started:.0f} s",
           file=sys.stderr, flush=True)

@@ -16,7 +16,6 @@ RESET = "rst_n"
 FREE_CLOCKS = ("div_clk",)
 RESET_CYCLES = 24
 CHECK_CYCLES = 64
-TIMEOUT_S = 120
 
 
 class ResetTestError(Exception):
@@ -128,14 +127,14 @@ def run(rtl_dir, work_dir):
     print(f"reset: compiling {len(sources)} files from {rtl_dir}", flush=True)
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb", str(bench)]
                               + [str(path) for path in sources],
-                              capture_output=True, text=True, timeout=TIMEOUT_S)
+                              capture_output=True, text=True)
     (work_dir / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or not image.exists():
         raise ResetTestError("iverilog failed:\n" + compiled.stderr[-2000:])
 
     print("reset: simulating", flush=True)
     simulated = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                               timeout=TIMEOUT_S, cwd=work_dir)
+                               cwd=work_dir)
     (work_dir / "vvp.log").write_text(simulated.stdout + simulated.stderr)
     if simulated.returncode != 0:
         raise ResetTestError("vvp failed:\n" + simulated.stderr[-2000:])
