@@ -3,8 +3,8 @@ Design review
 
 The plan was broken by working concrete cases through it before any circuit was drawn.
 Each row below gives the failing case, its severity, the fix now in the design and the
-run that covers it. A run that belongs to a part not built yet (standby, wake and
-relock timing, the drawn blocks) is named as such and stands in ``signoff/pending``.
+run that covers it. A run that belongs to a part not built yet (the drawn blocks, the
+controller's flow) is named as such and stands in ``signoff/pending``.
 
 Plan review
 -----------
@@ -26,8 +26,8 @@ Plan review
        period at a time with the pumps held, 16-cycle wake window, relock timed to a phase
        error under 2 ps.
      - ``divider`` bench (restart on the ref edge, one step each way, every corner);
-       ``logic`` bench case ``wake_edge_outside``. Relock time at 125 °C is not built yet
-       and stands in the pending list.
+       ``logic`` bench case ``wake_edge_outside``; ``model`` bench ``relock_us`` at 125 °C
+       (0.300 µs at tt).
    * - R2
      - Band-search trials compared a count of div_out/8 with 512·N/8, so every trial read
        slow and the search ended at code 15 with cal_fail.
@@ -132,9 +132,12 @@ worked by hand; where a part exists, the shortest block run was made.
      - ``fpath`` bench: the whole top on transistors with sspump held and fpump live, the
        reference moved 200 ps each side of div_out; vctrl must split the right way (row
        ``fpath_sign_top``) and every divided cycle must be N (row ``fpath_count_top``).
-       It found the divider counting 24 or 25 after the supply ramp (L2 below). The
-       ``divider`` bench now runs on the real oscillator from a supply ramp, and the loop
-       bench's transistor runs count div_out against the reference (``divider_error``).
+       It found the divider counting 24 or 25 after the supply ramp (L2 below). It costs
+       17 to 21 CPU minutes a corner, so it runs outside CI (``make fpath``). The
+       ``divider`` bench now starts from a supply ramp with the tank driven at the
+       oscillator's measured amplitude, and the loop bench's transistor runs count div_out
+       against the reference (``divider_error``) and check the sign of the correction
+       (``correction_sign``) at every corner in CI.
    * - S4
      - A stopped oscillator or divider gives no count at all. A controller that waits for
        the count hangs; one that reads after a fixed time reads the old, correct value, so
@@ -191,8 +194,9 @@ architecture; each row names the run that now covers it.
        40 ns, so cells 2 and 3 starved and missed the modulus; an amplifier-driven bias
        line from a replica now settles in about 6 ns. The output gate opens at the second
        edge after the clear.
-     - ``divider`` bench on the real oscillator from a supply ramp (``divider_ratio``),
-       ``fpath`` bench (``fpath_count_top``, ``fpath_sign_top``), at every corner.
+     - ``divider`` bench from a supply ramp at the oscillator's amplitude
+       (``divider_ratio``) at every corner and at the four crossings; ``fpath`` bench
+       (``fpath_count_top``, ``fpath_sign_top``) outside CI, met at tt and slow.
    * - L3
      - The divider stopped at slow, −40 °C, low supplies, and did not converge at fast,
        125 °C, low supplies; HBT currents spread 3.6 times because they came from the

@@ -7,7 +7,10 @@ and 60.48 GHz channels. An NMOS sampler, clocked by a pulser from the reference
 buffer, samples the oscillator directly and drives a sub-sampling charge pump,
 which sets the in-band noise. A PFD with a designed dead zone and its own pump,
 through an HBT CML divider of four 2/3 cells, picks the right harmonic and is
-then held off. Every block is a hand-written transistor subcircuit on the kit.
+then held off. A controller in synthesisable SystemVerilog finds the band, the
+oscillator's amplitude and the loop-gain trim, watches lock and keeps the codes
+through standby. Every analog block is a hand-written transistor subcircuit on
+the kit.
 
 ## Block diagram
 
@@ -21,56 +24,134 @@ then held off. Every block is a hand-written transistor subcircuit on the kit.
                         │    ▲  early, act                 ▼                 │
                         │    └── div_out ◄── divider ◄── vco core + coil ────┤
                         ├──────── ref ──────► (restart, step)  band[3:0]      │
-                        └─► clkdiv8 ─ clk90 ─► ctrl                           └─► oscbuf ─► tripler
-                                   codes, enables, trim, lock      bias (constant-gm, rppd) ─► all
+                        └─► clkdiv8 ─ clk90 ─► ctrl ◄── amp_hi ◄── ampdet ◄── tank   └─► oscbuf ─► tripler
+                          codes, amp, trim, enables, lock    bias (constant-gm CMOS, flat HBT) ─► all
 ```
 
 ## Results
 
-Every figure below is from transistor-level schematic simulation in ngspice on the
-kit's models, with junction areas and estimated wire loads; no block is drawn or
-extracted yet, and the behavioural model is not built. Each names the bench and
-corner of the `signoff sim` run that made it (`make BENCH CORNER=...`). The whole
-list of open rows, with their reasons, is in `signoff/pending`.
+Every figure below comes from ngspice on the kit's models: the transistor benches
+simulate the schematics with junction areas and estimated wire loads (no block is
+drawn yet), and the model rows come from the behavioural loop fitted to those
+benches at the corner. The run column names the bench (`make BENCH CORNER=...`).
+Jitter is an estimate from simulated sensitivities and device noise. CI judges
+every row below at tt, slow and fast except where the row says otherwise; what is
+not met is listed with its reason in `signoff/pending`.
 
-| Figure | Limit | Result | Run |
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| channel_low, band 0 at the window bottom | ≤ 19.44 GHz | 18.02 | 17.02 | 19.10 | `osc`, transistors |
+| channel_high, band 15 at the window top | ≥ 20.16 GHz | 21.55 | 20.33 | 22.80 | `osc`, transistors |
+| band_overlap | ≥ 30 % of a step | 551 | 362 | 722 | `osc`, transistors |
+| dead_zone_up, dead_zone_down, 20 mismatch samples | 40 to 150 ps | 72.6 to 85.7 (20 samples) | 111.4, 112.4 | 59.5, 58.7 | `pfd`, transistors |
+| ref_spur (stretch ≤ −45 dBc) | ≤ −40 dBc | −116.0 | −123.6 | −107.6 | `spur`, transistors with the oscillator's Kvco |
+| bandwidth, both channels, window ends, ramp ends | 3 to 6 MHz | 3.92 to 4.92 | stops (1) | stops (1) | `model` |
+| phase_margin, same cases | ≥ 55° | 59.3 to 59.5 | stops (1) | stops (1) | `model` |
+| jitter, 10 kHz to 100 MHz (estimate) | ≤ 1 ps rms | 0.161 | stops (1) | stops (1) | `model` |
+| ramp_band_switches, 200 µs ramps | 0 | 0 | stops (1) | stops (1) | `model` |
+| ramp_phase_error | ≤ 2 ps | 0.37 to 0.45 | stops (1) | stops (1) | `model` |
+| relock at 125 °C (stretch ≤ 0.5 µs) | ≤ 1 µs | 0.300 (3) | 0.300 | 0.344 | `model` at 125 °C |
+| lock_typical_count, lock_count | 0 | 0 | 0 | 0 | `loop`, settling run |
+| lock_typical_wander, lock_wander | ≤ 2 ps | 1.215 | 1.004 | 1.246 | `loop`, settling run |
+| model_agreement | ≤ 20 % | 1.84 | 13.81 | 2.30 | `loop`, transistor runs against the model |
+| power, locked | ≤ 70 mW | 53.05 | (45.6) | (61.7) | `loop`, transistor runs |
+| logic_bench failures, logic_cases | 0, ≥ 6 | 0, 14 | | | `logic`, RTL around the model |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | `reset`, Icarus |
+| route, setup and hold slack | 0, ≥ 0 ns | not built | | | controller's flow |
+| divider_ratio, N = 27 and 28, one step each way | 0 | 0 | 0 | 0 | `divider`, transistors |
+| fpump_sign_lead, fpump_sign_lag, 200 ps offset | 1 to 100 fC, −100 to −1 fC | +9.6 to +10.9, −12.1 (20 samples) | +10.5, −12.1 | +9.8, −10.0 | `pfd`, transistors |
+| fpath_count_top, fpath_sign_top (outside CI) | 0, ≥ 5 mV | 0, 14.71 (2) | 0, 14.48 | not run | `make fpath`, transistors |
+| load_step (sampler) | ≤ 0.15 fF | 0.073 | 0.068 | 0.069 | `tb_sampler`, transistors |
+| pump_window, sampling_edge (pulser) | 0.4 to 0.5, ≤ 25 ps | 0.451, 14.9 | 0.433, 21.1 | 0.463, 11.2 | `tb_pulser`, transistors |
+| hold_leak at 125 °C (sspump) | ≤ 0.5 nA | 0.060 | 0.049 | 0.080 | `tb_sspump`, transistors |
+
+(1) At slow and fast the controller's band search at mid-window finds a channel
+beyond the bank (slow: 20.16 GHz above band 15 at 19.86 GHz; fast: 19.44 GHz below
+band 0 at 19.72 GHz), so the controller would set cal_fail and the model bench
+stops there. The bank must be widened or the search must look past mid-window; this
+is the first open item in `signoff/pending`. Before the bench stopped there, the
+same bench gave bandwidth 4.38 to 5.09 MHz and phase margin 58.4 to 59.3° at slow
+and 2.44 to 4.75 MHz and 51.1 to 59.1° at fast (the fast misses are at the top of
+the window, where Kvco falls).
+
+(2) From the fpath deck before its last change to the restart pulse; slow is from
+the final deck.
+
+(3) From a `signoff sim` run at tt and 125 °C after the bench's wall-clock limits were
+taken out; in the last CI run a 600 s limit on the model's divider deck stopped it.
+
+Power at slow and fast is printed but judged only at tt, as the specification
+gives it.
+
+The specification's other figures, from the same runs:
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| Kss at the oscillator's amplitude, trim 8 | 0.696 µA/rad | 0.760 | 0.875 | `spur` |
+| Kvco at the lock point | 1.45 GHz/V | 1.41 | 1.67 | `spur` |
+| Kvco across the window, every band | ±1.1 % | ±3.2 % | ±10.4 % (open) | `osc` |
+| Amplitude after calibration, from its target | +4.9 % | −6.1 % | +9.4 % (open) | `osc` |
+| Sampler track bandwidth | 88.4 GHz | 60.9 GHz (3.1 × carrier) | 112.4 GHz | `tb_sampler` |
+| Highest voltage on a thin-oxide device | 1.20 V | 1.21 V | 1.26 V | `osc` |
+
+The block benches were also run once outside CI at the crossings (slow process at
+−40 °C, fast process at 125 °C at low supplies, passives against transistors both
+ways) with `make crossings`: every osc, divider, pfd, tb_sampler, tb_pulser and
+tb_sspump run met its rows (`doc/crossings.md`).
+
+## Lock
+
+![Lock transient, loop bench settling run, tt, N = 27](doc/plots/lock_transient.png)
+
+The `loop` bench uses the specification's two-run form at every corner. First it
+fits the oscillator at the corner and finds the band, the amplitude code and the
+trim as the controller does, starting from the guesses in
+`benches/loop_presets.json` (a generated file, `make presets CORNER=...`); a guess
+that no longer holds fails the bench with a plain message. The settling run then
+closes the loop on every block as transistors except the oscillator and the
+dividers, which are behavioural and fitted at that corner, from a start 5 to 8 ps
+off the lock point, and gives count_error and wander_ps. The transistor runs start
+the whole deck from one preset in lock and run three times for ten reference
+cycles: with sspump held, with +e and with −e of phase error. Their differences
+give the correction (its sign is `correction_sign`), the divider's ratio
+(`divider_error`), the power and, against the model's response to the same phase
+step, `model_error_pct`. Every loop run, the oscillator fit and the presets use one
+2 ps time step.
+
+The whole-transistor settling run (`make loop-whole`, 250 ns at tt, outside CI)
+last ran before the sub-sampling path and the oscillator were resized for review
+finding L1: it locked with count 0 and a wander of 2.08 ps, a miss, in 85 minutes
+of wall time. It has not been run on the present blocks.
+
+## Run time
+
+Wall minutes of each bench in the last CI run on a clean clone, with eight benches
+at once on 8 cores (CPU minutes where marked):
+
+| Bench | tt | slow | fast |
 |---|---|---|---|
-| Lock at N = 27, count error | 0 | 0 | `loop`, tt |
-| Lock at N = 27, phase wander over 20 reference cycles | ≤ 2 ps | 3.10 ps (open) | `loop`, tt |
-| Power, locked | ≤ 70 mW | 48.8 mW | `loop`, tt |
-| Start phase error, run time | ≥ 20 ps | 25.3 ps from the end phase, 52 min | `loop`, tt |
-| Lock at N = 28, count error and wander | 0, ≤ 2 ps | 0, 2.00 ps, 47.6 mW | `loop` with `--nratio 28`, tt, by hand |
-| Lowest frequency, band 0 at the window bottom | ≤ 19.44 GHz | 17.88 / 16.98 / 18.88 GHz | `osc`, tt / slow / fast |
-| Highest frequency, band 15 at the window top | ≥ 20.16 GHz | 21.87 / 20.73 / 23.00 GHz | `osc`, tt / slow / fast |
-| Band overlap | ≥ 30 % of a step | 405 / 261 / 535 % | `osc`, tt / slow / fast |
-| Kvco at the window ends, all bands | 1.4 to 1.6 GHz/V planned | 1.14 to 1.84 GHz/V | `osc`, tt |
-| Drift from −40 to 125 °C | | 0.47 to 0.65 % | `osc`, tt |
-| Highest voltage on a thin-oxide device | ≤ 1.26 V | 1.20 / 1.14 / 1.26 V | `osc`, tt / slow / fast |
-| PFD dead zone, up and dn, 20 mismatch samples a corner | 40 to 150 ps | 71.7 to 85.5 / 101.6 to 118.4 / 53.6 to 63.5 ps | `pfd`, tt / slow / fast |
-| Reference-to-divider skew, 20 samples a corner | | −6.6 to 5.6 ps | `pfd`, tt, slow, fast |
-| fpump charge, reference 200 ps early / late | right sign | +9.6 / −10.6 fC at tt, same signs at slow and fast | `pfd`, tt, slow, fast |
-| Divider ratio, N = 27, 28 and one step each way | exact | exact | `divider`, tt, slow, fast |
-| Divider ratio in the whole top after the supply ramp | exact | counts 25 (open) | `fpath`, tt |
-| Kss, sub-sampling gain | 0.85 µA/rad planned | 0.87 / 0.62 / 1.07 µA/rad | `spur`, tt / slow / fast |
-| vctrl ripple at the reference rate | | 0.009 mV | `spur`, tt |
-| Loop bandwidth, phase margin, jitter, relock, spur | see the specification | not measured yet | model not built |
+| `osc` (two runs at once) | 10.6 | 12.2 | 12.2 |
+| `pfd` (20 samples at tt, one run a corner elsewhere) | about 1 a sample | 1 | 1 |
+| `divider` (CPU) | 8.1 | 7.8 | 8.7 |
+| `spur` | about 8 | about 8 | about 12 |
+| `loop` (up to four runs at once) | 18.7 (37.3 CPU) | 19.8 (39.5 CPU) | 23.0 (48.9 CPU) |
+| `model` (two runs at once) | 18.0 | 2.3 (stops) | 2.6 (stops) |
+| `model` at 125 °C | 4.5 on a quiet machine | 23.9 | 22.6 |
+| `fpath` (outside CI, CPU) | 17.2 | 21.2 | not run |
 
-The closed-loop bench runs the whole IP on transistors with the controller's
-outputs held at static levels: band, P and trim from the presets in
-`benches/loop_presets.json`, sspump released after a 40 ns warm-up, fpump held.
-A 5 ns slice of the whole deck costs about a minute of CPU, so 250 ns at a 2 ps
-step with KLU takes about 50 minutes on one core.
-
-![Lock transient, loop bench, tt, N = 27, schematic](doc/plots/lock_transient.png)
-
-The loop locks without a cycle slip from the start, but it approaches its lock
-point slowly: the phase still moves by about 0.1 ps/ns at 250 ns, so the wander
-over the last 20 reference cycles is 3.10 ps and the wander row is open.
+That CI run took 61 minutes: 44 for the benches, 13 for three planted faults, and
+the rest for the unit tests and the sampler, pulser and sspump configurations. It
+is at the 60-minute limit, so the two faults that rerun a whole bench (the filter and
+controller slips) now stand outside CI, which saves about 13 minutes (an estimate;
+the configuration without them has not been timed). The loop and model benches are
+the largest parts and the first to shorten.
 
 ## Set-up and use
 
-You need the tools of the `chip` machine: ngspice 45, Python 3 with NumPy, the
-IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
+You need the tools of the `chip` machine: ngspice 45, Icarus Verilog, OpenVAF,
+Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+project's sign-off tool. `.ci/run` installs make, ngspice, Icarus Verilog and NumPy
+where they are missing.
 Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off; `SIGNOFF OPEN`
 means that every failure is on the list in `signoff/pending`.
 
@@ -83,8 +164,10 @@ Run the unit tests and then the whole sign-off (this is what CI runs):
     make test
 
 A single bench at one corner runs with `make osc CORNER=slow` (also `pfd`,
-`divider`, `spur`, `fpath`). The loop presets for a corner are found again with
-`make presets CORNER=tt`, which rewrites `benches/loop_presets.json`; the lock
-delay it uses comes from the `spur` bench. `make standin` runs the behavioural stand-in loop under
-`model/` and `make budget` prints the loop gain and phase margin of the plan's
-values.
+`divider`, `spur`, `model`, `loop`, `fpath`, `tb_sampler`, `tb_pulser` and
+`tb_sspump`), and `make logic` and `make reset` run the controller's benches.
+`make presets CORNER=tt` finds the loop's start guesses again and rewrites
+`benches/loop_presets.json`. `make crossings` runs the block benches at the
+crossings and writes `doc/crossings.md`. `make standin` runs the behavioural
+stand-in loop under `model/` and `make budget` prints the loop gain and phase
+margin of the plan's values.

@@ -8,8 +8,7 @@ transceiver. It locks an HBT LC oscillator to a 720 MHz reference at ratio 27
 Every figure on this page comes from schematic (transistor) simulation in ngspice
 with the kit's models, junction areas and estimated wire loads, and names the
 bench and corner that made it. No block is drawn yet, so nothing here is
-extracted. The controller is not built yet, and the mode, register and start-up
-sections describe the design that it must implement.
+extracted. The controller's RTL and its bench are described in `doc/controller.md`.
 
 ## Operation
 
@@ -35,8 +34,9 @@ oscillator-cycle steps when act reports events, with fpump held.
 | ref_in | in | CMOS, AC coupled | 720 MHz reference |
 | out_p, out_n | out | differential, AC coupled | LO to the tripler |
 | band0..band3 | in | vdd | oscillator band code, 0 is lowest |
+| amp0..amp2 | in | vdd | oscillator tail current code, set in Search from amp_hi |
 | p0..p3 | in | vdd | divider P, N = 16 + P (11 for 27, 12 for 28) |
-| trim0, trim1 | in | vdd | sspump gain (6 + code)/8, code 2 nominal |
+| trim0..trim3 | in | vdd | sspump gain (17 + code)/25, code 8 nominal, 4 % a step |
 | step, step_dir | in | vdd | one divider cycle of N + 1 (step_dir high) or N - 1 per rising edge of step |
 | osc_en | in | vdd | oscillator, buffer, pulser and bias HBT outputs on |
 | div_en, div_rst | in | vdd | divider and PFD on; divider held in restart, released on a reference edge |
@@ -45,6 +45,7 @@ oscillator-cycle steps when act reports events, with fpump held.
 | act_clr | in | vdd | clears act |
 | act | out | vdd | sticky flag of any fpump event |
 | early | out | vdd | div_out was high at the reference edge |
+| amp_hi | out | vdd | oscillator amplitude above the detector's threshold |
 | clk90 | out | vdd | reference / 8, the controller's clock |
 | div_out | out | vdd | divided clock |
 | vcc | supply | 1.5 V ± 5 % | HBT circuits |
@@ -55,8 +56,8 @@ oscillator-cycle steps when act reports events, with fpump held.
 
 | Mode | Oscillator, divider | sspump | fpump | Codes |
 |---|---|---|---|---|
-| Standby | off | held | held | band, trim and alignment kept |
-| Search | on | held | held, vctrl preset | band stepped |
+| Standby | off | held | held | band, amplitude, trim and alignment kept |
+| Search | on | held | held, vctrl preset | band, then amplitude, then trim set |
 | Acquire | on | live | live | fixed |
 | Locked | on | live | held | fixed, divider realigned by steps |
 
@@ -77,5 +78,6 @@ The controller that sequences these modes is described in `doc/controller.md`.
 | coil | pi model, 0.25 nH × lcoil, Q = 10 at 20 GHz, centre tap on vcc |
 | oscbuf | emitter followers, AC coupled into the tripler's input |
 | div23, divider | emitter followers from the tank, four HBT CML 2/3 cells over AC-coupled NMOS clock switches, CML-to-CMOS output, ref-timed restart and step logic |
-| bias | constant-gm cell on rppd with start-up, PMOS outputs from vdd |
+| bias | constant-gm cell on rppd with start-up for the CMOS blocks; an HBT reference of VBE/R1 plus VT ln 8/R2 on rppd, always on, for vco, oscbuf, ampdet and the divider (with a PTAT share) |
+| ampdet | HBT peak detector against a replica threshold, folded-cascode comparator |
 | clkdiv8 | three single-clock toggle flip-flops in a ripple chain |

@@ -221,6 +221,21 @@ modulus. Fix: a replica with a 20 uA error amplifier drives one shared bias line
 through a PMOS pass, and the output gate opens at the second falling edge after
 the clear. The divider bench now starts from a supply ramp.
 
+**The fpath bench counted one cycle wrong at slow**: div_rst never rose in the bench,
+so the divider was counted about 11 ns after the bias started, inside its 20 ns
+settling. Fix: div_rst is held from the ramp and released 20 ns after the tank
+swings. The late window's first reference edge then came 0.45 ns after the
+detector's dn state ended and was dropped, leaving a split of 3.47 mV; the short
+restart pulse now ends 100 ps after div_out, which gives the detector 0.7 ns to
+re-arm (14.48 mV). Note that the controller releases div_rst 33 ns after osc_en,
+about 12 ns after the tank swings at slow, which is less settling than the divider
+needs. Still open.
+
+**The fpath bench costs 17 to 21 CPU minutes a corner** after running the late and
+early offsets in one transient from one oscillator start (about 30 minutes for two
+runs before). Over half of it is the wait for the tank to swing and the 20 ns
+settling. It runs outside CI (`make fpath`).
+
 **The first divided cycles after the ramp counted 14, then 26** at slow and -40 C
 (24.6, then 26 at slow and 125 C), because the CML-to-CMOS converter's 7 ns coupling
 needs about 20 ns to follow the cells once the bias is up. Fix: the divider's
@@ -347,7 +362,30 @@ point.
 cycles). Fix: 14 ns runs.
 
 **The model bench took 26 CPU minutes a corner**, mostly the oscillator calibration
-(one to two minutes a band), four 200 us ramps and the jitter estimate.
+(one to two minutes a band), four 200 us ramps and the jitter estimate. Fix: the
+sub-sampling runs at a 2 ps step and the divider runs at 4 ps, which gave the same
+Kss, amplitude and lock point within 0.2 % and the same divider edge within 0.1 ps
+as 1 ps and 2 ps runs, in half and a third of the time; 22.5 CPU minutes at tt now.
+The 125 C relock run takes 7.2.
+
+**The relock run at tt and 125 C failed in CI** because the model's divider deck,
+52 s on a quiet core, ran past a 600 s wall-clock limit with eight benches at once.
+Fix: no bench script limits an ngspice run by seconds; signoff's own time limit
+per bench still stops a hung run.
+
+**A channel lies beyond the bank at slow and fast** (`model` bench). The controller's
+band search runs at mid-window with amplitude code 4, and there band 15 runs at
+19.86 GHz at slow (a 199 MHz step, 20.16 GHz needed) and band 0 at 19.72 GHz at fast
+(a 140 MHz step, 19.44 GHz needed), so the controller would set cal_fail. The bank
+moves about +6.3 % at fast and -5.6 % at slow, more than its range covers at
+mid-window, although the window's ends still reach both channels (`osc` bench). The
+model bench now stops there. Still open: the bank must be widened to about 18.3 to
+21.4 GHz at mid-window at tt, or the search must look past mid-window.
+
+**Kvco falls at the window top at fast** to 0.81 to 0.86 GHz/V at 1.01 V, against
+1.40 to 1.50 at 0.25 V, which gave 2.44 to 3.0 MHz and 51.1 to 54.6 deg there
+(`model` bench, before it stopped at the band search). Cause: the varactor ladder's
+top threshold. Still open (see Kvco across the window above).
 
 ## Jitter estimate
 
