@@ -36,7 +36,8 @@ drawn yet), and the model rows come from the behavioural loop fitted to those
 benches at the corner. The run column names the bench (`make BENCH CORNER=...`).
 Jitter is an estimate from simulated sensitivities and device noise. CI judges
 every row below at tt, slow and fast except where the row says otherwise; what is
-not met is listed with its reason in `signoff/pending`.
+not met is listed with its reason in `signoff/pending`. The figures are those of
+the last CI run on a clean clone unless a note says otherwise.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -68,9 +69,9 @@ not met is listed with its reason in `signoff/pending`.
 (1) At slow and fast the controller's band search at mid-window finds a channel
 beyond the bank (slow: 20.16 GHz above band 15 at 19.86 GHz; fast: 19.44 GHz below
 band 0 at 19.72 GHz), so the controller would set cal_fail and the model bench
-stops there. The bank must be widened or the search must look past mid-window; this
-is the first open item in `signoff/pending`. Before the bench stopped there, the
-same bench gave bandwidth 4.38 to 5.09 MHz and phase margin 58.4 to 59.3° at slow
+stops there. The bank must be widened or the search must look past mid-window
+(`bank_range` in `signoff/pending`). An earlier version of the bench, which went on
+past the band search, gave bandwidth 4.38 to 5.09 MHz and phase margin 58.4 to 59.3° at slow
 and 2.44 to 4.75 MHz and 51.1 to 59.1° at fast (the fast misses are at the top of
 the window, where Kvco falls).
 
