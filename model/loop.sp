@@ -162,8 +162,8 @@ adnd qdn qdn_late dndelay
 .model updelay d_buffer(rise_delay={pfd_reset+10p+dz_up} fall_delay=1p)
 .model dndelay d_buffer(rise_delay={pfd_reset+10p+dz_dn} fall_delay=1p)
 
-* Each flop answers 10 ps after its edge, so an up pulse is the lead plus pfd_reset plus
-* 10 ps. A pulse that gets through carries at least min_up or min_dn, as the pump does.
+* Each flop answers 10 ps after its edge, so an up pulse lasts the phase error plus
+* pfd_reset plus 10 ps. A pulse that gets through carries at least min_up or min_dn, as the pump does.
 aupe [qup qup_late] upe upwiden
 adne [qdn qdn_late] dne dnwiden
 .model upwiden d_and(rise_delay=1p fall_delay={min_up})

@@ -1464,12 +1464,7 @@ def loop_figures(fitted, corner, folder, lanes, ramps, noise):
         print(f"bandwidth_mhz = {bandwidth:.3f}")
         print(f"phase_margin_deg = {margin:.2f}", flush=True)
 
-    for job in ramp_jobs:
-        try:
-            result = job.result()
-        except BenchError as error:
-            failures.append(str(error))
-            continue
+    for result in finished(ramp_jobs, failures):
         print(f"# {result['name']}: band {result['band']}, amplitude code {result['code']}, trim "
               f"{result['trim']}, vctrl {result['vctrl'][0]:.4f} to {result['vctrl'][1]:.4f} V, locked "
               f"lost {result['unlocked']} times", flush=True)
@@ -1477,12 +1472,7 @@ def loop_figures(fitted, corner, folder, lanes, ramps, noise):
             failures.append(f"{result['name']}: the controller was not in Locked when the ramp began")
         print(f"ramp_band_switches = {result['switches']}")
         print(f"ramp_phase_error_ps = {result['peak_ps']:.4f}", flush=True)
-    for job in jitter_jobs:
-        try:
-            result = job.result()
-        except BenchError as error:
-            failures.append(str(error))
-            continue
+    for result in finished(jitter_jobs, failures):
         print(f"# jitter at N = {result['nratio']}: band {result['band']}, vctrl {result['vctrl']:.4f} V, "
               f"amplitude code {result['code']}, trim {result['trim']}, Kss "
               f"{result['loop']['kss'] * 1e6:.3f} uA/rad, Kvco {result['loop']['kvco'] / 1e9:.3f} GHz/V",
@@ -1490,6 +1480,15 @@ def loop_figures(fitted, corner, folder, lanes, ramps, noise):
         for line in result["lines"]:
             print(line if "=" in line else f"# {line}", flush=True)
     return failures
+
+
+def finished(jobs, failures):
+    """Results of the jobs in order; a job that failed adds its error to failures."""
+    for job in jobs:
+        try:
+            yield job.result()
+        except BenchError as error:
+            failures.append(str(error))
 
 
 def save_fit(fitted, path):
