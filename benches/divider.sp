@@ -87,7 +87,7 @@ let tref = 1/720e6
 * Release N = 27 from rst after the bias and the converter have settled, then step up
 * The bias runs from the supply ramp and stays on in standby, so on the chip it has
 * long settled when the controller enables the divider, and the controller then holds
-* rst for 33 ns. The bias core turns on 3 to 16 ns after the ramp, and ibias_div
+* rst for 56 ns. The bias core turns on 3 to 16 ns after the ramp, and ibias_div
 * passes 0.5 V near the end of that (the diode settles at 0.53 V at slow and 125 C,
 * higher elsewhere). The cells start with it, and the converter's 7 ns coupling needs
 * 20 ns more to follow them; released 6 ns after the bias, the first two cycles

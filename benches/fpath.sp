@@ -104,7 +104,7 @@ end
 
 * Release div_rst 20 ns after the swing
 * The divider's coupled clocks settle about 20 ns after its bias starts. The controller
-* holds div_rst for 33 ns after osc_en, which falls near the swing plus 20 ns at tt.
+* holds div_rst for 56 ns after osc_en, later than the swing plus 20 ns at every corner.
 let rst_release = swing_time + 20n
 let rst_end = rst_release + edge
 alter @vdiv_rst[pwl] = [ 0 0 1n $&supply $&rst_release $&supply $&rst_end 0 ]

@@ -31,10 +31,10 @@ xctf ntb vss cap_cmim w=36.5u l=36.5u
 * A base of 36 units (Nx counts units of 50 uA) and five switched segments of 4, 8,
 * 17, 1 and 2 units. amp2 with amp0 or amp1 adds the last two, so the upper four
 * codes repeat the lower four scaled by about 1.5. Each step moves the tail by 7 to
-* 11 percent, up to 1.89 times the base at code 7 (1.70 times with the low-band
-* segments on). The base is set so that fast, -40 C needs code 1 or more and slow,
-* 125 C code 6 or less. Few large devices keep the substrate capacitance on the
-* tail low.
+* 11 percent, up to 1.89 times the base at code 7 (1.64 times with the low-band
+* segments on). The base is set so that band 15 at fast, -40 C reaches the target
+* at code 0 and band 0 at slow, 125 C at code 6. Few large devices keep the
+* substrate capacitance on the tail low.
 xqt0a tail ntb et0 vss npn13G2 Nx=8 m=4
 xqt0b tail ntb et0 vss npn13G2 Nx=4
 * 716 ohm a unit, 36 mV at 50 uA
@@ -47,9 +47,10 @@ xseg2a tail ntb g2 vss vco_tail nx=9
 xseg2b tail ntb g2 vss vco_tail nx=8
 xseg20 tail ntb g20 vss vco_tail nx=1
 xseg21 tail ntb g21 vss vco_tail nx=2
-* 7 more units while band3 is low and 3 while band2 is low, for the lossier low bands
-xsegb3 tail ntb gb3 vss vco_tail nx=7
-xsegb2 tail ntb gb2 vss vco_tail nx=3
+* 10 more units while band3 is low and 4 while band2 is low, for the low bands, where
+* the coil's parallel loss resistance falls with the square of the frequency
+xsegb3 tail ntb gb3 vss vco_tail nx=10
+xsegb2 tail ntb gb2 vss vco_tail nx=4
 * Each segment's switch is gated with en, so no common enable switch compresses the
 * upper codes.
 
@@ -147,17 +148,22 @@ xcdlo vlo vss cap_cmim w=9.1u l=9.1u
 
 * bank, binary weighted
 * Band bit high opens its switch, so code 0 is the lowest frequency. Each bit is
-* 2^k copies of the unit: 20.5 fF a side and a 48u/0.13u switch. The wide switch
-* halves the loss of the low bands at slow and 125 C, where it set the top of the
+* 2^k copies of the unit: 26.4 fF a side and a 54u/0.13u switch. The open switch
+* leaves its junctions in series with the unit, so the step grows with the unit's
+* ratio to the switch: at 20.5 fF and 48u the bank at mid-window ran 18.47 to
+* 20.92 GHz at typical, and slow and 125 C missed 20.16 GHz while fast and -40 C
+* missed 19.44 GHz. The bank now reaches 18.08 to 21.51 GHz at mid-window at
+* typical, 16.99 to 20.49 at slow and 19.31 to 22.65 at fast. The wide switch
+* halves the loss of the low bands at slow and 125 C, where it sets the top of the
 * amplitude code range.
 * 20 kohm bias resistors a unit load the tank by under 3 percent.
 xmpg0 sw0 band0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 xmng0 sw0 band0 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 xmpb0 bb0 sw0 vhi vhi sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmnb0 bb0 sw0 vlo vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xck0p tank_p kd0 cap_cmim w=3.70u l=3.70u
-xck0n tank_n ks0 cap_cmim w=3.70u l=3.70u
-xmsw0 kd0 sw0 ks0 vss sg13_lv_nmos w=48u l=0.13u ng=24 as=10.32p ad=9.12p ps=66.32u pd=57.12u
+xck0p tank_p kd0 cap_cmim w=4.2u l=4.2u
+xck0n tank_n ks0 cap_cmim w=4.2u l=4.2u
+xmsw0 kd0 sw0 ks0 vss sg13_lv_nmos w=54u l=0.13u ng=24 as=11.61p ad=10.26p ps=74.61u pd=64.26u
 xrk0d kd0 bb0 vss rppd w=0.5u l=38.19u
 xrk0s ks0 bb0 vss rppd w=0.5u l=38.19u
 
@@ -165,9 +171,9 @@ xmpg1 sw1 band1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.
 xmng1 sw1 band1 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 xmpb1 bb1 sw1 vhi vhi sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmnb1 bb1 sw1 vlo vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xck1p tank_p kd1 cap_cmim w=3.70u l=3.70u m=2
-xck1n tank_n ks1 cap_cmim w=3.70u l=3.70u m=2
-xmsw1 kd1 sw1 ks1 vss sg13_lv_nmos w=48u l=0.13u ng=24 m=2 as=10.32p ad=9.12p ps=66.32u pd=57.12u
+xck1p tank_p kd1 cap_cmim w=4.2u l=4.2u m=2
+xck1n tank_n ks1 cap_cmim w=4.2u l=4.2u m=2
+xmsw1 kd1 sw1 ks1 vss sg13_lv_nmos w=54u l=0.13u ng=24 m=2 as=11.61p ad=10.26p ps=74.61u pd=64.26u
 xrk1d kd1 bb1 vss rppd w=0.5u l=38.19u m=2
 xrk1s ks1 bb1 vss rppd w=0.5u l=38.19u m=2
 
@@ -175,9 +181,9 @@ xmpg2 sw2 band2 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.
 xmng2 sw2 band2 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 xmpb2 bb2 sw2 vhi vhi sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmnb2 bb2 sw2 vlo vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xck2p tank_p kd2 cap_cmim w=3.70u l=3.70u m=4
-xck2n tank_n ks2 cap_cmim w=3.70u l=3.70u m=4
-xmsw2 kd2 sw2 ks2 vss sg13_lv_nmos w=48u l=0.13u ng=24 m=4 as=10.32p ad=9.12p ps=66.32u pd=57.12u
+xck2p tank_p kd2 cap_cmim w=4.2u l=4.2u m=4
+xck2n tank_n ks2 cap_cmim w=4.2u l=4.2u m=4
+xmsw2 kd2 sw2 ks2 vss sg13_lv_nmos w=54u l=0.13u ng=24 m=4 as=11.61p ad=10.26p ps=74.61u pd=64.26u
 xrk2d kd2 bb2 vss rppd w=0.5u l=38.19u m=4
 xrk2s ks2 bb2 vss rppd w=0.5u l=38.19u m=4
 
@@ -185,15 +191,14 @@ xmpg3 sw3 band3 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.
 xmng3 sw3 band3 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 xmpb3 bb3 sw3 vhi vhi sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmnb3 bb3 sw3 vlo vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xck3p tank_p kd3 cap_cmim w=3.70u l=3.70u m=8
-xck3n tank_n ks3 cap_cmim w=3.70u l=3.70u m=8
-xmsw3 kd3 sw3 ks3 vss sg13_lv_nmos w=48u l=0.13u ng=24 m=8 as=10.32p ad=9.12p ps=66.32u pd=57.12u
+xck3p tank_p kd3 cap_cmim w=4.2u l=4.2u m=8
+xck3n tank_n ks3 cap_cmim w=4.2u l=4.2u m=8
+xmsw3 kd3 sw3 ks3 vss sg13_lv_nmos w=54u l=0.13u ng=24 m=8 as=11.61p ad=10.26p ps=74.61u pd=64.26u
 xrk3d kd3 bb3 vss rppd w=0.5u l=38.19u m=8
 xrk3s ks3 bb3 vss rppd w=0.5u l=38.19u m=8
 
-* centring capacitor
-* 32 fF across the tank leaves margin to both channels at the slow and fast corners
-xcpad tank_p tank_n cap_cmim w=4.59u l=4.59u
+* No centring capacitor: the bank's off-state junctions centre the range, and 32 fF
+* of fixed capacitance across the tank narrowed it by 3 percent.
 cw_tank_p tank_p vss 8f ; wire
 cw_tank_n tank_n vss 8f ; wire
 .ends vco

@@ -27,7 +27,7 @@ Plan review
        error under 2 ps.
      - ``divider`` bench (restart on the ref edge, one step each way, every corner);
        ``logic`` bench case ``wake_edge_outside``; ``model`` bench ``relock_us`` at 125 °C
-       (0.300 µs at tt).
+       (0.367 µs at tt).
    * - R2
      - Band-search trials compared a count of div_out/8 with 512·N/8, so every trial read
        slow and the search ended at code 15 with cal_fail.
@@ -47,9 +47,13 @@ Plan review
        bottom band above 19.44 GHz.
      - blocks channel rows
      - Band 0 at the window bottom at or below 18.2 GHz and band 15 at the window top at or
-       above 21.6 GHz at typical, step about 1 %.
+       above 21.6 GHz at typical, step about 1 %. The first bank met that at the window ends
+       but not at mid-window, where the search runs; the present bank (larger units, no
+       centring capacitor) reaches 17.66 and 22.21 GHz at the window ends and 18.09 to
+       21.52 GHz at mid-window at tt, steps 181 to 282 MHz.
      - ``osc`` bench at every corner (``channel_low``, ``channel_high``, ``band_overlap``)
-       and at the crossings (``make crossings``).
+       and at the crossings (``make crossings``); ``model`` bench band search at mid-window
+       for both channels at every corner.
    * - R5
      - With fpump live in Locked the loop settles 10 to 25 ps outside the dead zone and act
        fires every cycle; divider delay drift over the ramp exceeds the margin.
@@ -214,7 +218,8 @@ architecture; each row names the run that now covers it.
      - Amplitude calibration (V4), sampler track bandwidth of three times the carrier at
        slow, 4-bit trim (V1).
      - ``model`` bench: bandwidth and phase margin at every corner, channel, window end
-       and ramp end with trim held.
+       and ramp end with trim held; met at tt and slow, missed at the window top at fast
+       (2.41 MHz, 50.9°, where Kvco falls), listed in ``signoff/pending``.
    * - L5
      - The loop bench needed 52 to 55 CPU minutes of its 56-minute limit, timed out under
        load and failed met rows.
@@ -235,7 +240,8 @@ architecture; each row names the run that now covers it.
      - likely miss, bandwidth
      - Kss centred at 0.75 uA/rad, Kvco within ±6 % across the window, 4-bit trim in 4 %
        steps from chords over 4W.
-     - ``model`` bench bandwidth with trim held; ``osc`` bench ``kvco_spread_pct``.
+     - ``model`` bench bandwidth with trim held (Kss 0.745 uA/rad at tt); ``osc`` bench
+       ``kvco_spread_pct`` (10.5 % at fast, listed).
    * - V2
      - Ten transistor cycles correct only about 17 % of a phase error, and 1 mV of preset
        error drifts the phase by about 1 ps in that time.

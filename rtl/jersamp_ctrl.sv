@@ -7,7 +7,7 @@ module jersamp_ctrl #(
   parameter int SETTLE          = 128,
   parameter int AMP_SETTLE      = 64,
   parameter int QUIET           = 16,
-  parameter int WAKE_DELAY      = 3,
+  parameter int WAKE_DELAY      = 5,
   parameter int ACQUIRE_WINDOWS = 8,
   parameter int ALIGN_LIMIT     = 32
 ) (

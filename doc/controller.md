@@ -41,8 +41,10 @@ step.
 
 After reset the controller sits in Standby with no codes. Writing start begins
 a cold start. The oscillator and divider are enabled with the divider held in
-restart, band 8, amplitude code 4 and vctrl preset to mid-window. Three clk90
-cycles (33 ns) later the divider is released, and it starts on a reference edge.
+restart, band 8, amplitude code 4 and vctrl preset to mid-window. Five clk90
+cycles (56 ns) later the divider is released, and it starts on a reference edge.
+The tank swings about 22 ns after osc_en at slow and -40 C, and the divider's
+coupled clocks need about 20 ns after that to settle (fpath bench).
 
 ## Frequency trials
 
@@ -123,7 +125,7 @@ fpump live.
 
 Writing the standby bit turns the oscillator and divider off, holds both pumps,
 clears locked and keeps band, amplitude, trim and alignment. Clearing it wakes
-the loop if the codes are valid. The oscillator starts with both pumps held. 33 ns
+the loop if the codes are valid. The oscillator starts with both pumps held. 56 ns
 later the divider restarts on a reference edge and sspump goes live. The
 controller first replays the kept alignment, one step every two clk90 cycles the
 shorter way round modulo N, because the restart on a reference edge puts the
@@ -169,7 +171,7 @@ divider directly.
 | SETTLE | 128 | cycles before a trial in Search |
 | AMP_SETTLE | 64 | cycles per amplitude code |
 | QUIET | 16 | quiet cycles for lock |
-| WAKE_DELAY | 3 | cycles from oscillator on to divider release |
+| WAKE_DELAY | 5 | cycles from oscillator on to divider release |
 | ACQUIRE_WINDOWS | 8 | count windows before Acquire fails |
 | ALIGN_LIMIT | 32 | steps after the replay before a wake gives up |
 

@@ -172,8 +172,8 @@ ns. Fix: every point runs from its own operating point.
 **fmax at slow was 20.07 GHz**, a miss of the channel_high row. Fix: the centring
 capacitor was cut from 39 to 32 fF; 20.33 GHz now.
 
-**Kvco moves 9.9 % across the window at fast** (`osc` bench; 1.0 % at tt, 3.4 % at
-slow), against +-6 %. The upper half of the window has the lower gain at fast.
+**Kvco moves 10.5 % across the window at fast** (`osc` bench with the present bank;
+0.9 % at tt, 3.3 % at slow), against +-6 %. The upper half of the window has the lower gain at fast.
 Tried: segments resized to 14, 21 and 28 units (fixed tt), a ladder fed from vdd
 (slow worsened to -8.7 %), a ladder feed with a quarter PTAT share (slow fixed, fast
 worse). Still open.
@@ -227,9 +227,10 @@ settling. Fix: div_rst is held from the ramp and released 20 ns after the tank
 swings. The late window's first reference edge then came 0.45 ns after the
 detector's dn state ended and was dropped, leaving a split of 3.47 mV; the short
 restart pulse now ends 100 ps after div_out, which gives the detector 0.7 ns to
-re-arm (14.48 mV). Note that the controller releases div_rst 33 ns after osc_en,
+re-arm (14.48 mV). The controller then released div_rst 33 ns after osc_en,
 about 12 ns after the tank swings at slow, which is less settling than the divider
-needs. Still open.
+needs. Fix: WAKE_DELAY went from 3 to 5 clk90 cycles, so div_rst is released 56 ns
+after osc_en, about 34 ns after the swing at slow.
 
 **The fpath bench costs 17 to 21 CPU minutes a corner** after running the late and
 early offsets in one transient from one oscillator start (about 30 minutes for two
@@ -239,8 +240,8 @@ settling. It runs outside CI (`make fpath`).
 **The first divided cycles after the ramp counted 14, then 26** at slow and -40 C
 (24.6, then 26 at slow and 125 C), because the CML-to-CMOS converter's 7 ns coupling
 needs about 20 ns to follow the cells once the bias is up. Fix: the divider's
-restart is released 20 ns after the bias, as the controller does (it holds div_rst
-33 ns after en).
+restart is released 20 ns after the bias, as the controller does (it held div_rst
+33 ns after en then, 56 ns now).
 
 **The divider bench cost 18 CPU minutes a corner**, waiting 15 to 60 ns for the
 oscillator to start and 30 ns in standby. Fix: the tank is driven at the
@@ -379,13 +380,27 @@ band search runs at mid-window with amplitude code 4, and there band 15 runs at
 (a 140 MHz step, 19.44 GHz needed), so the controller would set cal_fail. The bank
 moves about +6.3 % at fast and -5.6 % at slow, more than its range covers at
 mid-window, although the window's ends still reach both channels (`osc` bench). The
-model bench now stops there. Still open: the bank must be widened to about 18.3 to
-21.4 GHz at mid-window at tt, or the search must look past mid-window.
+model bench stopped there. Cause: the bank's open switches (48u each 20.5 fF unit)
+put their junctions in series with the unit, so a unit stepped only 0.7 of its own
+capacitance, and a 32 fF centring capacitor added fixed capacitance. Fix: the unit
+is 26.4 fF with a 54u switch, the centring capacitor is gone and the low-band tail
+segments grew from 7 and 3 to 10 and 4 units, since the coil's parallel loss falls
+with the square of the frequency (band 0 at slow and 125 C needed code 7 and still
+read 0.476 V against 0.5 V with the old segments). At mid-window the bank now runs
+18.09 to 21.52 GHz at tt, 17.00 to 20.49 at slow and 19.32 to 22.67 at fast (`osc`
+bench); steps grew to 181 to 301 MHz, larger at the top as the frequency's cube.
 
-**Kvco falls at the window top at fast** to 0.81 to 0.86 GHz/V at 1.01 V, against
-1.40 to 1.50 at 0.25 V, which gave 2.44 to 3.0 MHz and 51.1 to 54.6 deg there
-(`model` bench, before it stopped at the band search). Cause: the varactor ladder's
-top threshold. Still open (see Kvco across the window above).
+**Kvco falls at the window top at fast** to 0.76 to 0.79 GHz/V at 1.01 V, against
+1.34 to 1.46 at 0.25 V, which gives 2.41 to 2.99 MHz and 50.9 to 54.6 deg there
+(`model` bench, both channels, both temperatures; tt and slow meet both rows).
+Cause: the varactor ladder's top tap is 1.145 V at fast and -40 C against 1.218 V at
+tt (its PTAT share shrinks when cold), while the window's top is 0.06 V higher
+(vdd - 0.25 V), so the top segment has finished switching before the window ends:
+the local slope at band 3 is 1.21 GHz/V at 0.90 V, 0.90 at 0.95 V and 0.61 at 0.99 V.
+Fourth attempt (after the three under Kvco across the window above): the top
+segment on 0.5 um gates, whose threshold is lower still, raised the slope at 0.98 V
+only to 0.75 GHz/V; not kept. Still open: the top tap has to rise about 0.1 V at fast
+without losing the feed's headroom at low vcc.
 
 ## Jitter estimate
 
