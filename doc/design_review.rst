@@ -200,7 +200,7 @@ architecture; each row names the run that now covers it.
        edge after the clear.
      - ``divider`` bench from a supply ramp at the oscillator's amplitude
        (``divider_ratio``) at every corner and at the four crossings; ``fpath`` bench
-       (``fpath_count_top``, ``fpath_sign_top``) outside CI, met at tt and slow.
+       (``fpath_count_top``, ``fpath_sign_top``) outside CI, met at tt, slow and fast.
    * - L3
      - The divider stopped at slow, −40 °C, low supplies, and did not converge at fast,
        125 °C, low supplies; HBT currents spread 3.6 times because they came from the

@@ -29,13 +29,15 @@ run_one() {
     shift 3
     echo "running $name"
     start=$(date +%s)
+    rm -rf "${out:?}/$name"
     signoff sim "$config" "$bench" "$@" --samples 0 --out "$out/$name" > "$out/$name.log" 2>&1
     status=$?
     echo "exit $status after $(( $(date +%s) - start )) s" >> "$out/$name.log"
 }
 export -f run_one
 export out
-runs | xargs -P "$jobs" -L 1 bash -c 'run_one "$@"' _
+# ONLY (a regular expression on the run names) reruns some runs and keeps the others' logs
+runs | grep -E "^(${ONLY:-.*}) " | xargs -P "$jobs" -L 1 bash -c 'run_one "$@"' _
 
 # record every result, failures too
 {

@@ -295,9 +295,10 @@ def _drift_lines(band):
 def _startup_lines():
     """Every supply from zero with en low, band 0 at code 0; en rises once the bias has
     settled, and the kick follows because a transient has no device noise. The bias
-    reaches 90 percent within about 20 ns at every corner, so en waits 40 ns. The 20 ps
-    step limit holds while the oscillator is off; the kick then shortens the steps by
-    itself. Band 0 at code 0 starts slowest: at slow and -40 C it swings 0.06 V 1 ns
+    reaches 90 percent within about 20 ns at every corner, so en waits 40 ns. The step
+    is limited to 5 ps: with 20 ps the run stopped on a time step too small at the
+    reference HBT as en switched the low-band tail segments on at fast, 125 C and low
+    supplies (10 ps got through there). Band 0 at code 0 starts slowest: at slow and -40 C it swings 0.06 V 1 ns
     after the kick, band 15 0.17 V."""
     lines = [
         "* start-up from the supply ramp",
@@ -314,7 +315,7 @@ def _startup_lines():
     lines += ["let startamp = 0"] + _set_bits("va", "startamp", 3)
     return lines + [
         "delete all",
-        f"tran 20p {STARTUP_STOP_NS}n 0 20p",
+        f"tran 5p {STARTUP_STOP_NS}n 0 5p",
         "let iend = -1",
         f"meas tran iend find i(vmvco) at={STARTUP_EN_NS}n > /dev/null",
         "let itarget = 0.9 * iend",

@@ -290,14 +290,14 @@ class OscMeasureTest(unittest.TestCase):
         start = text.index("* start-up from the supply ramp")
         part = text[start:]
         reset = part.index("reset\n")
-        run = part.index("tran 20p")
+        run = part.index("tran 5p")
         for source in ("vb0", "vb3", "va0", "va2"):
             where = part.index(f"alter {source} dc")
             self.assertLess(reset, where)
             self.assertLess(where, run)
         self.assertIn(f"let startband = {osc_measure.STARTUP_BAND}", part)
         self.assertIn("let startamp = 0", part)
-        self.assertIn(f"tran 20p {osc_measure.STARTUP_STOP_NS}n", part)
+        self.assertIn(f"tran 5p {osc_measure.STARTUP_STOP_NS}n", part)
         self.assertGreaterEqual(osc_measure.STARTUP_STOP_NS - osc_measure.STARTUP_KICK_NS, 3.0)
 
     def test_gain_uses_the_centre_window_run(self):

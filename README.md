@@ -41,45 +41,36 @@ the last CI run on a clean clone unless a note says otherwise.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| channel_low, band 0 at the window bottom | ≤ 19.44 GHz | 18.02 | 17.02 | 19.10 | `osc`, transistors |
-| channel_high, band 15 at the window top | ≥ 20.16 GHz | 21.55 | 20.33 | 22.80 | `osc`, transistors |
-| band_overlap | ≥ 30 % of a step | 551 | 362 | 722 | `osc`, transistors |
+| channel_low, band 0 at the window bottom | ≤ 19.44 GHz | 17.66 | 16.67 | 18.74 | `osc`, transistors |
+| channel_high, band 15 at the window top | ≥ 20.16 GHz | 22.21 | 21.02 | 23.40 | `osc`, transistors |
+| band_overlap | ≥ 30 % of a step | 369 | 244 | 488 | `osc`, transistors |
 | dead_zone_up, dead_zone_down, 20 mismatch samples | 40 to 150 ps | 72.6 to 85.7 (20 samples) | 111.4, 112.4 | 59.5, 58.7 | `pfd`, transistors |
 | ref_spur (stretch ≤ −45 dBc) | ≤ −40 dBc | −116.0 | −123.6 | −107.6 | `spur`, transistors with the oscillator's Kvco |
-| bandwidth, both channels, window ends, ramp ends | 3 to 6 MHz | 3.92 to 4.92 | stops (1) | stops (1) | `model` |
-| phase_margin, same cases | ≥ 55° | 59.3 to 59.5 | stops (1) | stops (1) | `model` |
-| jitter, 10 kHz to 100 MHz (estimate) | ≤ 1 ps rms | 0.161 | stops (1) | stops (1) | `model` |
-| ramp_band_switches, 200 µs ramps | 0 | 0 | stops (1) | stops (1) | `model` |
-| ramp_phase_error | ≤ 2 ps | 0.37 to 0.45 | stops (1) | stops (1) | `model` |
-| relock at 125 °C (stretch ≤ 0.5 µs) | ≤ 1 µs | 0.300 (3) | 0.300 | 0.344 | `model` at 125 °C |
+| bandwidth, both channels, window ends, ramp ends | 3 to 6 MHz | 3.98 to 4.75 | 4.44 to 5.17 | 2.41 to 4.85 (1) | `model` |
+| phase_margin, same cases | ≥ 55° | 59.3 to 59.5 | 58.2 to 59.2 | 50.9 to 59.1 (1) | `model` |
+| jitter, 10 kHz to 100 MHz (estimate) | ≤ 1 ps rms | 0.157 | 0.213 | 0.129 | `model` |
+| ramp_band_switches, 200 µs ramps | 0 | 0 | 0 | 0 | `model` |
+| ramp_phase_error | ≤ 2 ps | 0.39 to 0.45 | 0.45 to 0.56 | 0.32 to 0.57 | `model` |
+| relock at 125 °C (stretch ≤ 0.5 µs) | ≤ 1 µs | 0.367 | 0.322 | 0.367 | `model` at 125 °C |
 | lock_typical_count, lock_count | 0 | 0 | 0 | 0 | `loop`, settling run |
-| lock_typical_wander, lock_wander | ≤ 2 ps | 1.215 | 1.004 | 1.246 | `loop`, settling run |
-| model_agreement | ≤ 20 % | 1.84 | 13.81 | 2.30 | `loop`, transistor runs against the model |
-| power, locked | ≤ 70 mW | 53.05 | (45.6) | (61.7) | `loop`, transistor runs |
+| lock_typical_wander, lock_wander | ≤ 2 ps | 1.153 | 1.152 | 1.207 | `loop`, settling run |
+| model_agreement | ≤ 20 % | 2.27 | 13.37 | 2.97 | `loop`, transistor runs against the model |
+| power, locked | ≤ 70 mW | 53.27 | (45.6) | (61.7) | `loop`, transistor runs |
 | logic_bench failures, logic_cases | 0, ≥ 6 | 0, 14 | | | `logic`, RTL around the model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | `reset`, Icarus |
 | route, setup and hold slack | 0, ≥ 0 ns | not built | | | controller's flow |
 | divider_ratio, N = 27 and 28, one step each way | 0 | 0 | 0 | 0 | `divider`, transistors |
 | fpump_sign_lead, fpump_sign_lag, 200 ps offset | 1 to 100 fC, −100 to −1 fC | +9.6 to +10.9, −12.1 (20 samples) | +10.5, −12.1 | +9.8, −10.0 | `pfd`, transistors |
-| fpath_count_top, fpath_sign_top (outside CI) | 0, ≥ 5 mV | 0, 14.71 (2) | 0, 14.48 | not run | `make fpath`, transistors |
+| fpath_count_top, fpath_sign_top (outside CI) | 0, ≥ 5 mV | 0, 15.40 | 0, 12.94 | 0, 18.67 | `make fpath`, transistors |
 | load_step (sampler) | ≤ 0.15 fF | 0.073 | 0.068 | 0.069 | `tb_sampler`, transistors |
 | pump_window, sampling_edge (pulser) | 0.4 to 0.5, ≤ 25 ps | 0.451, 14.9 | 0.433, 21.1 | 0.463, 11.2 | `tb_pulser`, transistors |
 | hold_leak at 125 °C (sspump) | ≤ 0.5 nA | 0.060 | 0.049 | 0.080 | `tb_sspump`, transistors |
 
-(1) At slow and fast the controller's band search at mid-window finds a channel
-beyond the bank (slow: 20.16 GHz above band 15 at 19.86 GHz; fast: 19.44 GHz below
-band 0 at 19.72 GHz), so the controller would set cal_fail and the model bench
-stops there. The bank must be widened or the search must look past mid-window
-(`bank_range` in `signoff/pending`). An earlier version of the bench, which went on
-past the band search, gave bandwidth 4.38 to 5.09 MHz and phase margin 58.4 to 59.3° at slow
-and 2.44 to 4.75 MHz and 51.1 to 59.1° at fast (the fast misses are at the top of
-the window, where Kvco falls).
-
-(2) From the fpath deck before its last change to the restart pulse; slow is from
-the final deck.
-
-(3) From a `signoff sim` run at tt and 125 °C after the bench's wall-clock limits were
-taken out; in the last CI run a 600 s limit on the model's divider deck stopped it.
+(1) Missed at fast at the top of the window (vctrl 1.01 V), where Kvco falls to
+0.76 to 0.79 GHz/V against 1.34 to 1.46 at the bottom: the varactor ladder's top
+segment has finished switching there (`jersamp:spec:bandwidth` and `phase_margin` in
+`signoff/pending`, attempts in `doc/failures.md`). At the bottom of the window and
+at tt and slow every case is met.
 
 Power at slow and fast is printed but judged only at tt, as the specification
 gives it.
@@ -90,15 +81,19 @@ The specification's other figures, from the same runs:
 |---|---|---|---|---|
 | Kss at the oscillator's amplitude, trim 8 | 0.696 µA/rad | 0.760 | 0.875 | `spur` |
 | Kvco at the lock point | 1.45 GHz/V | 1.41 | 1.67 | `spur` |
-| Kvco across the window, every band | ±1.1 % | ±3.2 % | ±10.4 % (open) | `osc` |
-| Amplitude after calibration, from its target | +4.9 % | −6.1 % | +9.4 % (open) | `osc` |
+| Kvco across the window, every band | ±0.9 % | ±3.3 % | ±10.5 % (open) | `osc` |
+| Amplitude after calibration, from its target | −4.6 % | −5.7 % | +8.9 % (open) | `osc` |
 | Sampler track bandwidth | 88.4 GHz | 60.9 GHz (3.1 × carrier) | 112.4 GHz | `tb_sampler` |
-| Highest voltage on a thin-oxide device | 1.20 V | 1.21 V | 1.26 V | `osc` |
+| Highest voltage on a thin-oxide device | 1.20 V | 1.22 V | 1.26 V | `osc` |
+| Bank at mid-window, band 0 to band 15 | 18.09 to 21.52 GHz | 17.00 to 20.49 | 19.32 to 22.67 | `osc` |
+| Kss in the model, trim 8, calibrated amplitude | 0.745 µA/rad | 0.639 | 0.897 | `model` |
 
 The block benches were also run once outside CI at the crossings (slow process at
 −40 °C, fast process at 125 °C at low supplies, passives against transistors both
 ways) with `make crossings`: every osc, divider, pfd, tb_sampler, tb_pulser and
-tb_sspump run met its rows (`doc/crossings.md`).
+tb_sspump run met its rows (`doc/crossings.md`). The osc runs at slow_cold and at the
+two passive crossings ran before the start-up run's step limit went from 20 to 5 ps;
+the fast_hot_low run, where the 20 ps step had stopped the start-up run, ran after.
 
 ## Lock
 
@@ -138,7 +133,7 @@ at once on 8 cores (CPU minutes where marked):
 | `loop` (up to four runs at once) | 18.7 (37.3 CPU) | 19.8 (39.5 CPU) | 23.0 (48.9 CPU) |
 | `model` (two runs at once) | 18.0 | 2.3 (stops) | 2.6 (stops) |
 | `model` at 125 °C | 4.5 on a quiet machine | 23.9 | 22.6 |
-| `fpath` (outside CI, CPU) | 17.2 | 21.2 | not run |
+| `fpath` (outside CI; wall, twelve runs on 8 cores) | 31.4 | 32.6 | 34.1 |
 
 That CI run took 61 minutes: 44 for the benches, 13 for three planted faults, and
 the rest for the unit tests and the sampler, pulser and sspump configurations. It

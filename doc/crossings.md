@@ -9,73 +9,73 @@ figures, the rows it judged and the exit status.
 ## divider-fast_hot_low
 
 ```
-divider fast temp=125.0 vcc=1.425 vdd=1.14: ratio_27_run1=27, step_up_ratio=28, restart_latency_run1_ps=2503.5, div_ma=27.865, ratio_28_run2=28, step_down_ratio=27, restart_latency_run2_ps=3898.6, ratio_error=0, cpu_s=559.1
+divider fast temp=125.0 vcc=1.425 vdd=1.14: ratio_27_run1=27, step_up_ratio=28, restart_latency_run1_ps=2503.5, div_ma=27.865, ratio_28_run2=28, step_down_ratio=27, restart_latency_run2_ps=3898.6, ratio_error=0, cpu_s=849.4
 row divider_ratio, met on the schematic: 0 (at most 0) at fast temp=125.0 vcc=1.425 vdd=1.14
-exit 0 after 583 s
+exit 0 after 1020 s
 ```
 
 ## divider-fast_slowpassives
 
 ```
-divider fast_slowpassives: ratio_27_run1=27, step_up_ratio=28, restart_latency_run1_ps=3954.2, div_ma=22.855, ratio_28_run2=28, step_down_ratio=27, restart_latency_run2_ps=3964.3, ratio_error=0, cpu_s=506.7
+divider fast_slowpassives: ratio_27_run1=27, step_up_ratio=28, restart_latency_run1_ps=3954.2, div_ma=22.855, ratio_28_run2=28, step_down_ratio=27, restart_latency_run2_ps=3964.3, ratio_error=0, cpu_s=869.2
 row divider_ratio, met on the schematic: 0 (at most 0) at fast_slowpassives
-exit 0 after 525 s
+exit 0 after 1035 s
 ```
 
 ## divider-slow_cold
 
 ```
-divider slow temp=-40.0: ratio_27_run1=27, step_up_ratio=28, restart_latency_run1_ps=5333.5, div_ma=18.649, ratio_28_run2=28, step_down_ratio=27, restart_latency_run2_ps=5187.4, ratio_error=0, cpu_s=576.1
+divider slow temp=-40.0: ratio_27_run1=27, step_up_ratio=28, restart_latency_run1_ps=5333.5, div_ma=18.649, ratio_28_run2=28, step_down_ratio=27, restart_latency_run2_ps=5187.4, ratio_error=0, cpu_s=860.1
 row divider_ratio, met on the schematic: 0 (at most 0) at slow temp=-40.0
-exit 0 after 614 s
+exit 0 after 1032 s
 ```
 
 ## divider-slow_fastpassives
 
 ```
-divider slow_fastpassives: ratio_27_run1=27, step_up_ratio=28, restart_latency_run1_ps=4683.2, div_ma=25.243, ratio_28_run2=28, step_down_ratio=27, restart_latency_run2_ps=3028, ratio_error=0, cpu_s=428.2
+divider slow_fastpassives: ratio_27_run1=27, step_up_ratio=28, restart_latency_run1_ps=4683.2, div_ma=25.243, ratio_28_run2=28, step_down_ratio=27, restart_latency_run2_ps=3028, ratio_error=0, cpu_s=757.6
 row divider_ratio, met on the schematic: 0 (at most 0) at slow_fastpassives
-exit 0 after 436 s
+exit 0 after 931 s
 ```
 
 ## osc-fast_hot_low
 
 ```
-osc fast temp=125.0 vcc=1.425 vdd=1.14: bias_start_ns=13.618, fmin_ghz=18.922, fmax_ghz=22.132, overlap_pct=510.92, step_mhz_min=131.46, step_mhz_max=175.03, kvco_bottom_ghz_per_v=1.2848..1.7336, kvco_top_ghz_per_v=1.2029..1.6908, kvco_window_ghz_per_v=1.2439..1.7122, kvco_spread_pct=3.2903, amp_code=0, amp_v=0.52712..0.57185, amp_error_pct=14.369, amp_unset_bands=0, drift_pct=1.5033..1.7277, thin
-row channel_low, met on the schematic: 18.9225 GHz (at most 19.44) at fast temp=125.0 vcc=1.425 vdd=1.14
-row channel_high, met on the schematic: 22.1317 GHz (at least 20.16) at fast temp=125.0 vcc=1.425 vdd=1.14
-row band_overlap, met on the schematic: 510.922 % of band step (at least 30) at fast temp=125.0 vcc=1.425 vdd=1.14
-exit 0 after 577 s
+osc fast temp=125.0 vcc=1.425 vdd=1.14: bias_start_ns=13.608, fmin_ghz=18.564, fmax_ghz=22.692, overlap_pct=336.98, step_mhz_min=173.85, step_mhz_max=259.23, kvco_bottom_ghz_per_v=1.2146..1.8408, kvco_top_ghz_per_v=1.131..1.8172, kvco_window_ghz_per_v=1.1728..1.829, kvco_spread_pct=3.5661, amp_code=0, amp_v=0.52736..0.59518, amp_error_pct=19.037, amp_unset_bands=0, drift_pct=1.4745..1.782, thin_ox
+row channel_low, met on the schematic: 18.5642 GHz (at most 19.44) at fast temp=125.0 vcc=1.425 vdd=1.14
+row channel_high, met on the schematic: 22.6925 GHz (at least 20.16) at fast temp=125.0 vcc=1.425 vdd=1.14
+row band_overlap, met on the schematic: 336.976 % of band step (at least 30) at fast temp=125.0 vcc=1.425 vdd=1.14
+exit 0 after 669 s
 ```
 
 ## osc-fast_slowpassives
 
 ```
-osc fast_slowpassives: bias_start_ns=4.0665, fmin_ghz=17.333, fmax_ghz=21.177, overlap_pct=532.55, step_mhz_min=151.41, step_mhz_max=209.52, kvco_bottom_ghz_per_v=1.3883..2.0549, kvco_top_ghz_per_v=1.1305..1.5767, kvco_window_ghz_per_v=1.2594..1.8158, kvco_spread_pct=14.159, amp_code=4..7, amp_v=0.51825..0.55917, amp_error_pct=11.833, amp_unset_bands=1, drift_pct=1.6618..2.0231, thin_ox_vmax=1.26,
-row channel_low, met on the schematic: 17.3328 GHz (at most 19.44) at fast_slowpassives
-row channel_high, met on the schematic: 21.1773 GHz (at least 20.16) at fast_slowpassives
-row band_overlap, met on the schematic: 532.552 % of band step (at least 30) at fast_slowpassives
-exit 0 after 858 s
+osc fast_slowpassives: bias_start_ns=4.0666, fmin_ghz=16.974, fmax_ghz=21.934, overlap_pct=357.53, step_mhz_min=198.49, step_mhz_max=318.02, kvco_bottom_ghz_per_v=1.3051..2.2491, kvco_top_ghz_per_v=1.0722..1.7324, kvco_window_ghz_per_v=1.1887..1.9907, kvco_spread_pct=13.786, amp_code=3..7, amp_v=0.49726..0.55501, amp_error_pct=11.002, amp_unset_bands=1, drift_pct=1.6063..2.0855, thin_ox_vmax=1.26,
+row channel_low, met on the schematic: 16.9736 GHz (at most 19.44) at fast_slowpassives
+row channel_high, met on the schematic: 21.9341 GHz (at least 20.16) at fast_slowpassives
+row band_overlap, met on the schematic: 357.534 % of band step (at least 30) at fast_slowpassives
+exit 0 after 1627 s
 ```
 
 ## osc-slow_cold
 
 ```
-osc slow temp=-40.0: bias_start_ns=6.6803, fmin_ghz=17.179, fmax_ghz=20.777, overlap_pct=484.84, step_mhz_min=144.53, step_mhz_max=205, kvco_bottom_ghz_per_v=1.3636..1.9909, kvco_top_ghz_per_v=1.2423..1.8141, kvco_window_ghz_per_v=1.3029..1.9025, kvco_spread_pct=5.1394, amp_code=3..7, amp_v=0.45586..0.49513, amp_error_pct=-8.8276, amp_unset_bands=0, drift_pct=1.4235..1.7113, thin_ox_vmax=1.1595, v
-row channel_low, met on the schematic: 17.1791 GHz (at most 19.44) at slow temp=-40.0
-row channel_high, met on the schematic: 20.7768 GHz (at least 20.16) at slow temp=-40.0
-row band_overlap, met on the schematic: 484.84 % of band step (at least 30) at slow temp=-40.0
-exit 0 after 743 s
+osc slow temp=-40.0: bias_start_ns=6.6805, fmin_ghz=16.82, fmax_ghz=21.483, overlap_pct=318.59, step_mhz_min=189.01, step_mhz_max=308.88, kvco_bottom_ghz_per_v=1.2817..2.1796, kvco_top_ghz_per_v=1.181..1.939, kvco_window_ghz_per_v=1.2313..2.0593, kvco_spread_pct=6.9172, amp_code=3..7, amp_v=0.45213..0.50707, amp_error_pct=-9.5744, amp_unset_bands=0, drift_pct=1.3723..1.7941, thin_ox_vmax=1.1729, v
+row channel_low, met on the schematic: 16.8203 GHz (at most 19.44) at slow temp=-40.0
+row channel_high, met on the schematic: 21.4827 GHz (at least 20.16) at slow temp=-40.0
+row band_overlap, met on the schematic: 318.59 % of band step (at least 30) at slow temp=-40.0
+exit 0 after 1623 s
 ```
 
 ## osc-slow_fastpassives
 
 ```
-osc slow_fastpassives: bias_start_ns=12.809, fmin_ghz=18.727, fmax_ghz=21.879, overlap_pct=530.78, step_mhz_min=127.66, step_mhz_max=170.7, kvco_bottom_ghz_per_v=1.2851..1.7378, kvco_top_ghz_per_v=1.2102..1.6758, kvco_window_ghz_per_v=1.2476..1.7068, kvco_spread_pct=3.0048, amp_code=0, amp_v=0.46327..0.50653, amp_error_pct=-7.3453, amp_unset_bands=0, drift_pct=1.4455..1.6664, thin_ox_vmax=1.2171, 
-row channel_low, met on the schematic: 18.7272 GHz (at most 19.44) at slow_fastpassives
-row channel_high, met on the schematic: 21.8791 GHz (at least 20.16) at slow_fastpassives
-row band_overlap, met on the schematic: 530.78 % of band step (at least 30) at slow_fastpassives
-exit 0 after 652 s
+osc slow_fastpassives: bias_start_ns=12.806, fmin_ghz=18.372, fmax_ghz=22.42, overlap_pct=351.54, step_mhz_min=168.51, step_mhz_max=253.13, kvco_bottom_ghz_per_v=1.2154..1.8492, kvco_top_ghz_per_v=1.1373..1.7933, kvco_window_ghz_per_v=1.1764..1.8213, kvco_spread_pct=3.3205, amp_code=0, amp_v=0.45888..0.52534, amp_error_pct=-8.2243, amp_unset_bands=0, drift_pct=1.4067..1.7193, thin_ox_vmax=1.2254, 
+row channel_low, met on the schematic: 18.3716 GHz (at most 19.44) at slow_fastpassives
+row channel_high, met on the schematic: 22.4196 GHz (at least 20.16) at slow_fastpassives
+row band_overlap, met on the schematic: 351.539 % of band step (at least 30) at slow_fastpassives
+exit 0 after 1336 s
 ```
 
 ## pfd-fast_hot_low
@@ -84,7 +84,7 @@ exit 0 after 652 s
 pfd fast temp=125.0 vcc=1.425 vdd=1.14: dead_zone_up_ps=77.5, dead_zone_dn_ps=76.53, skew_ps=0.48, charge_lead_fc=13.03, charge_lag_fc=-15.93, act_set=1
 row fpump_sign_lead, met on the schematic: 13.03 fC (at least 1, at most 100) at fast temp=125.0 vcc=1.425 vdd=1.14
 row fpump_sign_lag, met on the schematic: -15.93 fC (at least -100, at most -1) at fast temp=125.0 vcc=1.425 vdd=1.14
-exit 0 after 69 s
+exit 0 after 1792 s
 ```
 
 ## pfd-fast_slowpassives
@@ -93,7 +93,7 @@ exit 0 after 69 s
 pfd fast_slowpassives: dead_zone_up_ps=59.53, dead_zone_dn_ps=58.73, skew_ps=0.4, charge_lead_fc=8.23, charge_lag_fc=-7.96, act_set=1
 row fpump_sign_lead, met on the schematic: 8.23 fC (at least 1, at most 100) at fast_slowpassives
 row fpump_sign_lag, met on the schematic: -7.96 fC (at least -100, at most -1) at fast_slowpassives
-exit 0 after 72 s
+exit 0 after 1794 s
 ```
 
 ## pfd-slow_cold
@@ -102,7 +102,7 @@ exit 0 after 72 s
 pfd slow temp=-40.0: dead_zone_up_ps=108.62, dead_zone_dn_ps=108.43, skew_ps=0.1, charge_lead_fc=5.28, charge_lag_fc=-6.12, act_set=1
 row fpump_sign_lead, met on the schematic: 5.28 fC (at least 1, at most 100) at slow temp=-40.0
 row fpump_sign_lag, met on the schematic: -6.12 fC (at least -100, at most -1) at slow temp=-40.0
-exit 0 after 64 s
+exit 0 after 1852 s
 ```
 
 ## pfd-slow_fastpassives
@@ -111,7 +111,7 @@ exit 0 after 64 s
 pfd slow_fastpassives: dead_zone_up_ps=111.45, dead_zone_dn_ps=112.43, skew_ps=-0.49, charge_lead_fc=12.9, charge_lag_fc=-14.97, act_set=1
 row fpump_sign_lead, met on the schematic: 12.9 fC (at least 1, at most 100) at slow_fastpassives
 row fpump_sign_lag, met on the schematic: -14.97 fC (at least -100, at most -1) at slow_fastpassives
-exit 0 after 66 s
+exit 0 after 1782 s
 ```
 
 ## tb_pulser-fast_hot_low
@@ -120,7 +120,7 @@ exit 0 after 66 s
 tb_pulser fast temp=125.0 vdd=1.14: samp_fall4=1.571e-11, samp_fall5=1.571e-11, samp_fall_ps=15.71, rise3=3.8948e-09, rise5=6.6725e-09, pulse_fall3=4.5205e-09, pulse_fall4=5.9094e-09, tp_ratio=0.45054
 row pump_window, met on the schematic: 0.450536 (at least 0.4, at most 0.5) at fast temp=125.0 vdd=1.14
 row sampling_edge, met on the schematic: 15.71 ps (at most 25) at fast temp=125.0 vdd=1.14
-exit 0 after 63 s
+exit 0 after 163 s
 ```
 
 ## tb_pulser-fast_slowpassives
@@ -129,7 +129,7 @@ exit 0 after 63 s
 tb_pulser fast_slowpassives: samp_fall4=1.122e-11, samp_fall5=1.1225e-11, samp_fall_ps=11.225, rise3=3.8056e-09, rise5=6.5833e-09, pulse_fall3=4.4477e-09, pulse_fall4=5.8366e-09, tp_ratio=0.46234
 row pump_window, met on the schematic: 0.46234 (at least 0.4, at most 0.5) at fast_slowpassives
 row sampling_edge, met on the schematic: 11.2253 ps (at most 25) at fast_slowpassives
-exit 0 after 46 s
+exit 0 after 489 s
 ```
 
 ## tb_pulser-slow_cold
@@ -138,7 +138,7 @@ exit 0 after 46 s
 tb_pulser slow temp=-40.0: samp_fall4=1.7767e-11, samp_fall5=1.7774e-11, samp_fall_ps=17.774, rise3=4.0803e-09, rise5=6.8581e-09, pulse_fall3=4.6896e-09, pulse_fall4=6.0785e-09, tp_ratio=0.43871
 row pump_window, met on the schematic: 0.438712 (at least 0.4, at most 0.5) at slow temp=-40.0
 row sampling_edge, met on the schematic: 17.7738 ps (at most 25) at slow temp=-40.0
-exit 0 after 56 s
+exit 0 after 243 s
 ```
 
 ## tb_pulser-slow_fastpassives
@@ -147,7 +147,7 @@ exit 0 after 56 s
 tb_pulser slow_fastpassives: samp_fall4=2.1123e-11, samp_fall5=2.1123e-11, samp_fall_ps=21.123, rise3=4.1052e-09, rise5=6.883e-09, pulse_fall3=4.7072e-09, pulse_fall4=6.0961e-09, tp_ratio=0.43342
 row pump_window, met on the schematic: 0.433419 (at least 0.4, at most 0.5) at slow_fastpassives
 row sampling_edge, met on the schematic: 21.1232 ps (at most 25) at slow_fastpassives
-exit 0 after 50 s
+exit 0 after 168 s
 ```
 
 ## tb_sampler-fast_hot_low
@@ -155,7 +155,7 @@ exit 0 after 50 s
 ```
 tb_sampler fast temp=125.0 vdd=1.14: flat=-10.385, corner=7.6751e+10, track_bw_ghz=76.751, load_step_ff=0.062322, c_track_ff=16.822
 row load_step, met on the schematic: 0.0623222 fF (at most 0.15) at fast temp=125.0 vdd=1.14
-exit 0 after 50 s
+exit 0 after 1617 s
 ```
 
 ## tb_sampler-fast_slowpassives
@@ -163,7 +163,7 @@ exit 0 after 50 s
 ```
 tb_sampler fast_slowpassives: flat=-9.4031, corner=1.0475e+11, track_bw_ghz=104.75, load_step_ff=0.083866, c_track_ff=19.505
 row load_step, met on the schematic: 0.0838663 fF (at most 0.15) at fast_slowpassives
-exit 0 after 35 s
+exit 0 after 1626 s
 ```
 
 ## tb_sampler-slow_cold
@@ -171,7 +171,7 @@ exit 0 after 35 s
 ```
 tb_sampler slow temp=-40.0: flat=-9.4421, corner=7.2797e+10, track_bw_ghz=72.797, load_step_ff=0.07352, c_track_ff=19.341
 row load_step, met on the schematic: 0.0735198 fF (at most 0.15) at slow temp=-40.0
-exit 0 after 32 s
+exit 0 after 1629 s
 ```
 
 ## tb_sampler-slow_fastpassives
@@ -179,7 +179,7 @@ exit 0 after 32 s
 ```
 tb_sampler slow_fastpassives: flat=-10.456, corner=6.5466e+10, track_bw_ghz=65.466, load_step_ff=0.057617, c_track_ff=16.784
 row load_step, met on the schematic: 0.0576169 fF (at most 0.15) at slow_fastpassives
-exit 0 after 29 s
+exit 0 after 1617 s
 ```
 
 ## tb_sspump-fast_hot_low
@@ -187,7 +187,7 @@ exit 0 after 29 s
 ```
 tb_sspump fast temp=125.0 vdd=1.14: current=-4.3697e-07..7.1272e-11, leak_na=0.071272, offset_ua=-0.43697
 row hold_leak, met on the schematic: 0.0712715 nA (at most 0.5) at fast temp=125.0 vdd=1.14
-exit 0 after 127 s
+exit 0 after 317 s
 ```
 
 ## tb_sspump-fast_slowpassives
@@ -195,7 +195,7 @@ exit 0 after 127 s
 ```
 tb_sspump fast_slowpassives temp=125: current=-4.8107e-07..7.9769e-11, leak_na=0.079769, offset_ua=-0.48107
 row hold_leak, met on the schematic: 0.0797687 nA (at most 0.5) at fast_slowpassives temp=125
-exit 0 after 129 s
+exit 0 after 308 s
 ```
 
 ## tb_sspump-slow_cold
@@ -203,7 +203,7 @@ exit 0 after 129 s
 ```
 tb_sspump slow temp=-40.0: current=-3.034e-07..-3.0795e-13, leak_na=0.00098976, offset_ua=-0.3034
 row hold_leak, met on the schematic: 0.000989757 nA (at most 0.5) at slow temp=-40.0
-exit 0 after 73 s
+exit 0 after 333 s
 ```
 
 ## tb_sspump-slow_fastpassives
@@ -211,5 +211,5 @@ exit 0 after 73 s
 ```
 tb_sspump slow_fastpassives temp=125: current=-8.3885e-08..4.9249e-11, leak_na=0.049249, offset_ua=-0.083885
 row hold_leak, met on the schematic: 0.0492486 nA (at most 0.5) at slow_fastpassives temp=125
-exit 0 after 78 s
+exit 0 after 307 s
 ```
