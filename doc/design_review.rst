@@ -227,7 +227,9 @@ architecture; each row names the run that now covers it.
      - The specification's two-run form at every corner: a settling run with the
        behavioural oscillator and dividers, and three short whole-transistor runs read
        by their differences.
-     - ``loop`` bench's run time in the README, CI's wall time.
+     - ``loop`` bench's run time in the README, CI's wall time. Open: with the model
+       bench running through at slow and fast, CI now runs past 60 minutes (README,
+       Run time).
    * - L6
      - The loop ran at a 2 ps step, which moves the oscillator by about 0.5 %, while its
        fits used 1 ps.

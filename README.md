@@ -36,8 +36,11 @@ drawn yet), and the model rows come from the behavioural loop fitted to those
 benches at the corner. The run column names the bench (`make BENCH CORNER=...`).
 Jitter is an estimate from simulated sensitivities and device noise. CI judges
 every row below at tt, slow and fast except where the row says otherwise; what is
-not met is listed with its reason in `signoff/pending`. The figures are those of
-the last CI run on a clean clone unless a note says otherwise.
+not met is listed with its reason in `signoff/pending`. The osc, spur, model, loop,
+logic and fpath figures come from runs on the present blocks (`signoff sim` of each
+bench, and the spur bench of the last clean-clone CI run); the pfd, divider and
+block-bench figures, whose blocks did not change with the bank, are those of the
+CI run before.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -45,7 +48,7 @@ the last CI run on a clean clone unless a note says otherwise.
 | channel_high, band 15 at the window top | ≥ 20.16 GHz | 22.21 | 21.02 | 23.40 | `osc`, transistors |
 | band_overlap | ≥ 30 % of a step | 369 | 244 | 488 | `osc`, transistors |
 | dead_zone_up, dead_zone_down, 20 mismatch samples | 40 to 150 ps | 72.6 to 85.7 (20 samples) | 111.4, 112.4 | 59.5, 58.7 | `pfd`, transistors |
-| ref_spur (stretch ≤ −45 dBc) | ≤ −40 dBc | −116.0 | −123.6 | −107.6 | `spur`, transistors with the oscillator's Kvco |
+| ref_spur (stretch ≤ −45 dBc) | ≤ −40 dBc | −116.3 | −123.0 | −107.8 | `spur`, transistors with the oscillator's Kvco |
 | bandwidth, both channels, window ends, ramp ends | 3 to 6 MHz | 3.98 to 4.75 | 4.44 to 5.17 | 2.41 to 4.85 (1) | `model` |
 | phase_margin, same cases | ≥ 55° | 59.3 to 59.5 | 58.2 to 59.2 | 50.9 to 59.1 (1) | `model` |
 | jitter, 10 kHz to 100 MHz (estimate) | ≤ 1 ps rms | 0.157 | 0.213 | 0.129 | `model` |
@@ -54,6 +57,7 @@ the last CI run on a clean clone unless a note says otherwise.
 | relock at 125 °C (stretch ≤ 0.5 µs) | ≤ 1 µs | 0.367 | 0.322 | 0.367 | `model` at 125 °C |
 | lock_typical_count, lock_count | 0 | 0 | 0 | 0 | `loop`, settling run |
 | lock_typical_wander, lock_wander | ≤ 2 ps | 1.153 | 1.152 | 1.207 | `loop`, settling run |
+| lock_typical_count, lock_typical_wander, every block on transistors (outside CI) | 0, ≤ 2 ps | 0, 0.730 | | | `make loop-whole`, 250 ns |
 | model_agreement | ≤ 20 % | 2.27 | 13.37 | 2.97 | `loop`, transistor runs against the model |
 | power, locked | ≤ 70 mW | 53.27 | (45.6) | (61.7) | `loop`, transistor runs |
 | logic_bench failures, logic_cases | 0, ≥ 6 | 0, 14 | | | `logic`, RTL around the model |
@@ -79,8 +83,8 @@ The specification's other figures, from the same runs:
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Kss at the oscillator's amplitude, trim 8 | 0.696 µA/rad | 0.760 | 0.875 | `spur` |
-| Kvco at the lock point | 1.45 GHz/V | 1.41 | 1.67 | `spur` |
+| Kss at the oscillator's amplitude, trim 8 | 0.667 µA/rad | 0.751 | 0.934 | `spur` |
+| Kvco at the lock point | 1.42 GHz/V | 1.51 | 1.60 | `spur` |
 | Kvco across the window, every band | ±0.9 % | ±3.3 % | ±10.5 % (open) | `osc` |
 | Amplitude after calibration, from its target | −4.6 % | −5.7 % | +8.9 % (open) | `osc` |
 | Sampler track bandwidth | 88.4 GHz | 60.9 GHz (3.1 × carrier) | 112.4 GHz | `tb_sampler` |
@@ -115,32 +119,37 @@ step, `model_error_pct`. Every loop run, the oscillator fit and the presets use 
 2 ps time step.
 
 The whole-transistor settling run (`make loop-whole`, 250 ns at tt, outside CI)
-last ran before the sub-sampling path and the oscillator were resized for review
-finding L1: it locked with count 0 and a wander of 2.08 ps, a miss, in 85 minutes
-of wall time. It has not been run on the present blocks.
+closes the loop with every block on transistors, the oscillator and dividers too,
+from 7.3 ps off the lock point. On the present blocks it gave count_error 0, a
+wander of 0.730 ps over the last 20 reference cycles (limit 2 ps), 53.49 mW, and
+ended 1.32 ps from the settling run's lock point; it took 126.8 minutes of wall
+time on one core while up to twelve other simulations shared the 8 cores (85
+minutes on a quieter machine in an earlier run, which on the blocks before review
+finding L1 gave a wander of 2.08 ps).
 
 ## Run time
 
-Wall minutes of each bench in the last CI run on a clean clone, with eight benches
-at once on 8 cores (CPU minutes where marked):
+Wall minutes of each bench in the last clean-clone CI run on the present blocks,
+with eight benches at once on 8 cores (each command bench runs up to four ngspice
+runs of its own, so the cores are oversubscribed):
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| `osc` (two runs at once) | 10.6 | 12.2 | 12.2 |
-| `pfd` (20 samples at tt, one run a corner elsewhere) | about 1 a sample | 1 | 1 |
-| `divider` (CPU) | 8.1 | 7.8 | 8.7 |
-| `spur` | about 8 | about 8 | about 12 |
-| `loop` (up to four runs at once) | 18.7 (37.3 CPU) | 19.8 (39.5 CPU) | 23.0 (48.9 CPU) |
-| `model` (two runs at once) | 18.0 | 2.3 (stops) | 2.6 (stops) |
-| `model` at 125 °C | 4.5 on a quiet machine | 23.9 | 22.6 |
+| `osc` (two runs at once) | 25.3 | 27.4 | 29.3 |
+| `pfd` (20 samples at tt, one run a corner elsewhere) | about 2 a sample | | |
+| `spur` | about 15 | about 17 | about 18 |
+| `model` (two runs at once) | 34.4 | 35.4 | 36.2 |
+| `loop` (up to four runs at once) | over 25 | over 25 | over 25 |
 | `fpath` (outside CI; wall, twelve runs on 8 cores) | 31.4 | 32.6 | 34.1 |
+| `make loop-whole` (outside CI, one core on a loaded machine) | 126.8 | | |
 
-That CI run took 61 minutes: 44 for the benches, 13 for three planted faults, and
-the rest for the unit tests and the sampler, pulser and sspump configurations. It
-is at the 60-minute limit, so the two faults that rerun a whole bench (the filter and
-controller slips) now stand outside CI, which saves about 13 minutes (an estimate;
-the configuration without them has not been timed). The loop and model benches are
-the largest parts and the first to shorten.
+That CI run goes well past the 60-minute limit: once the model bench ran through at
+slow and fast (it stopped at the band search before the bank was widened), the
+model, loop and osc benches at three corners take more than 8 cores can give in an
+hour, and the model bench ran past half of its 60-minute limit. The previous CI
+run, with the model stopping at slow and fast, took 37 minutes. Shortening the
+model, loop and osc benches is the next work; until then `.ci/run` does not meet
+the 60-minute budget.
 
 ## Set-up and use
 

@@ -325,7 +325,8 @@ small). Fix: a node set for the bias cell.
 degeneration resistor was tried at 75, 50 (0.801 uA/rad) and 59 kohm (0.757 uA/rad on
 the oscillator of that day); the oscillator's amplitude then moved, and 59 kohm now
 gives 0.696. Kss is also 26 % higher at fast than at tt, and gm R1 moves +15 to
-+19 % from tt. Still open.
++19 % from tt. With the widened bank the spur bench reads 0.667 at tt (band 6) and
+the model bench 0.745 (band 7 at its calibrated amplitude). Still open.
 
 ## Model and controller
 
@@ -373,6 +374,13 @@ The 125 C relock run takes 7.2.
 52 s on a quiet core, ran past a 600 s wall-clock limit with eight benches at once.
 Fix: no bench script limits an ngspice run by seconds; signoff's own time limit
 per bench still stops a hung run.
+
+**CI ran well past 60 minutes once the bank was widened** (clean clone, eight
+benches at once on 8 cores). Cause: the model bench no longer stops at the band
+search at slow and fast, so it runs through at all three corners (34 to 36 minutes
+each under load, past half of its limit), beside the loop (three corners, four
+ngspice runs each) and osc benches (25 to 29 minutes). The previous CI run took 37
+minutes. Still open: the model, loop and osc benches must be shortened.
 
 **A channel lies beyond the bank at slow and fast** (`model` bench). The controller's
 band search runs at mid-window with amplitude code 4, and there band 15 runs at
