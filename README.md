@@ -146,7 +146,7 @@ runs of its own, so the cores are oversubscribed):
 That CI run goes well past the 60-minute limit: once the model bench ran through at
 slow and fast (it stopped at the band search before the bank was widened), the
 model, loop and osc benches at three corners take more than 8 cores can give in an
-hour, and the model bench ran past half of its 60-minute limit. The benches' limits
+hour, and the model bench ran past half of the 60-minute limit it had then. The benches' limits
 (`minutes` in `signoff/jersamp.toml`) are set at about twice these loaded times so
 that the load alone does not stop a bench. The previous CI
 run, with the model stopping at slow and fast, took 37 minutes. Shortening the
