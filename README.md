@@ -139,7 +139,7 @@ runs of its own, so the cores are oversubscribed):
 | `pfd` (20 samples at tt, one run a corner elsewhere) | about 2 a sample | | |
 | `spur` | about 15 | about 17 | about 18 |
 | `model` (two runs at once) | 34.4 | 35.4 | 36.2 |
-| `loop` (up to four runs at once) | over 25 | over 25 | over 25 |
+| `loop` (up to four runs at once) | 29.5 | 32.4 | 33.0 |
 | `fpath` (outside CI; wall, twelve runs on 8 cores) | 31.4 | 32.6 | 34.1 |
 | `make loop-whole` (outside CI, one core on a loaded machine) | 126.8 | | |
 
