@@ -143,7 +143,9 @@ runs of its own, so the cores are oversubscribed):
 | `fpath` (outside CI; wall, twelve runs on 8 cores) | 31.4 | 32.6 | 34.1 |
 | `make loop-whole` (outside CI, one core on a loaded machine) | 126.8 | | |
 
-That CI run goes well past the 60-minute limit: once the model bench ran through at
+That CI run's jersamp sign-off alone took 85 minutes (5075 s), well past the
+60-minute limit, and the divider bench at tt was stopped by the 30-minute limit it
+had then, so that run ended SIGNOFF FAIL; every other row was met or listed. Once the model bench ran through at
 slow and fast (it stopped at the band search before the bank was widened), the
 model, loop and osc benches at three corners take more than 8 cores can give in an
 hour, and the model bench ran past half of the 60-minute limit it had then. The benches' limits
