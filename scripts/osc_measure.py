@@ -298,8 +298,8 @@ def _startup_lines():
     reaches 90 percent within about 20 ns at every corner, so en waits 40 ns. The step
     is limited to 5 ps: with 20 ps the run stopped on a time step too small at the
     reference HBT as en switched the low-band tail segments on at fast, 125 C and low
-    supplies (10 ps got through there). Band 0 at code 0 starts slowest: at slow and -40 C it swings 0.06 V 1 ns
-    after the kick, band 15 0.17 V."""
+    supplies (10 ps got through there). Band 0 at code 0 starts slowest: at slow and
+    -40 C it swings 0.06 V 1 ns after the kick, band 15 0.17 V."""
     lines = [
         "* start-up from the supply ramp",
         "setplot $results",

@@ -119,7 +119,7 @@ step, `model_error_pct`. Every loop run, the oscillator fit and the presets use 
 2 ps time step.
 
 The whole-transistor settling run (`make loop-whole`, 250 ns at tt, outside CI)
-closes the loop with every block on transistors, the oscillator and dividers too,
+closes the loop with every block's schematic on transistors, the oscillator and dividers too,
 from 7.3 ps off the lock point. On the present blocks it gave count_error 0, a
 wander of 0.730 ps over the last 20 reference cycles (limit 2 ps), 53.49 mW, and
 ended 1.32 ps from the settling run's lock point; it took 126.8 minutes of wall

@@ -178,6 +178,13 @@ Tried: segments resized to 14, 21 and 28 units (fixed tt), a ladder fed from vdd
 (slow worsened to -8.7 %), a ladder feed with a quarter PTAT share (slow fixed, fast
 worse). Still open.
 
+**The osc bench's start-up run stopped at fast, 125 C and low supplies** (crossing
+run, schematic) with a time step too small at the reference HBT as en came up,
+once the low-band tail segments grew from 7 and 3 to 10 and 4 units; the old
+segments got through. Cause: the 20 ps step limit across en's 0.1 ns edge (10 ps
+and 5 ps both got through, as did gear integration). Fix: the start-up run is
+limited to 5 ps steps.
+
 **The oscillator's start-up check fails at slow and -40 C**: the tank swings 0.061 V
 1.3 ns after the kick at band 15, code 0. Still open.
 
@@ -396,11 +403,12 @@ segments grew from 7 and 3 to 10 and 4 units, since the coil's parallel loss fal
 with the square of the frequency (band 0 at slow and 125 C needed code 7 and still
 read 0.476 V against 0.5 V with the old segments). At mid-window the bank now runs
 18.09 to 21.52 GHz at tt, 17.00 to 20.49 at slow and 19.32 to 22.67 at fast (`osc`
-bench); steps grew to 181 to 301 MHz, larger at the top as the frequency's cube.
+bench, schematic); steps grew to 181 to 301 MHz, larger at the top as the frequency's cube.
 
 **Kvco falls at the window top at fast** to 0.76 to 0.79 GHz/V at 1.01 V, against
 1.34 to 1.46 at 0.25 V, which gives 2.41 to 2.99 MHz and 50.9 to 54.6 deg there
-(`model` bench, both channels, both temperatures; tt and slow meet both rows).
+(`model` bench on schematic gains, both channels, both temperatures; tt and slow
+meet both rows).
 Cause: the varactor ladder's top tap is 1.145 V at fast and -40 C against 1.218 V at
 tt (its PTAT share shrinks when cold), while the window's top is 0.06 V higher
 (vdd - 0.25 V), so the top segment has finished switching before the window ends:
