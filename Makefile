@@ -20,10 +20,15 @@ test: unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
+# Every configuration at once, each into its own log, printed in turn: the block
+# configurations' benches run one after another and would leave the cores idle.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+	@mkdir -p build; pids=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; set -- $$pids; for config in $(CONFIGS); do \
+		wait $$1 || status=1; shift; \
+		echo "== signoff run $$config"; cat build/signoff-$$(basename $$config .toml).log; \
 	done; exit $$status
 
 # benches, one corner

@@ -52,14 +52,15 @@ option numdgt=7
 let tref = 1/720e6
 
 * Run the coarse pass from -250 ps to +220 ps in 10 ps steps; the first three
-* cycles settle. A 10 ps maximum step moves the dead zone by under 0.3 ps
-* against a 1 ps step.
+* cycles settle. A 10 ps maximum step moved the dead zone by under 0.3 ps against
+* a 1 ps step; 20 ps moves it by up to 2 ps against 10 ps (one step of the fine
+* passes; tt nominal and samples 1, 7 and 14) and takes 35 to 45 % less time.
 let coarse_start = -250e-12
 let coarse_step = 10e-12
 alterparam offset_start = $&coarse_start
 alterparam offset_step = $&coarse_step
 reset
-tran 1p 68.2n 0 10p
+tran 1p 68.2n 0 20p
 wrdata pfd_coarse.txt v(ref) v(div) i(vprobe) v(act) v(act_clr) v(vdd)
 
 * Find the last quiet offset before pump charge on each side, on a 1 ps grid.
@@ -105,13 +106,13 @@ set fine_dn_start = "$&fine_dn"
 alterparam offset_start = $fine_up_start
 alterparam offset_step = 2e-12
 reset
-tran 1p 13.6n 0 10p
+tran 1p 13.6n 0 20p
 wrdata pfd_fine_up.txt v(ref) v(div) i(vprobe) v(act) v(act_clr) v(vdd)
 
 alterparam offset_start = $fine_dn_start
 alterparam offset_step = -2e-12
 reset
-tran 1p 13.6n 0 10p
+tran 1p 13.6n 0 20p
 wrdata pfd_fine_dn.txt v(ref) v(div) i(vprobe) v(act) v(act_clr) v(vdd)
 .endc
 .end

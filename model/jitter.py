@@ -33,9 +33,9 @@ BAND_LOW, BAND_HIGH = 10e3, 100e6
 NOTE = ("estimate from .noise at the cycle's bias points and the oscillator's impulse "
         "sensitivity (schematic); ngspice has no periodic noise analysis")
 
-# Oscillator kicks. Sixteen kicks fit four harmonics with room to spare and keep the
-# kicked run near 20 ns, and eight pinned phases resolve the noise along the cycle.
-KICKS = 16
+# Oscillator kicks. Twenty kicks fit four harmonics with room to spare in a 23 ns
+# kicked run, and eight pinned phases resolve the noise along the cycle.
+KICKS = 20
 KICK_START = 2.5e-9
 KICK_SPACING = 1.0e-9
 KICK_CHARGE = 5e-15

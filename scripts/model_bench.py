@@ -461,7 +461,7 @@ xactload actload act vdd 0 sg13g2_inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p 68.2n 0 10p
+tran 1p 68.2n 0 20p
 wrdata pfd.txt v(ref) v(div) i(vprobe) v(act) v(act_clr) v(vdd)
 .endc
 .end
