@@ -54,7 +54,7 @@ let tref = 1/720e6
 * Run the coarse pass from -250 ps to +220 ps in 10 ps steps; the first three
 * cycles settle. A 10 ps maximum step moved the dead zone by under 0.3 ps against
 * a 1 ps step; 20 ps moves it by up to 2 ps against 10 ps (one step of the fine
-* passes; tt nominal and samples 1, 7 and 14) and takes 35 to 45 % less time.
+* passes; tt nominal and samples 1, 7 and 14) in 55 to 70 % of the time.
 let coarse_start = -250e-12
 let coarse_step = 10e-12
 alterparam offset_start = $&coarse_start

@@ -77,6 +77,10 @@ ALIGN = 16.5e-9
 # next sample is still ahead.
 FORK_SHARE = 0.4
 RUN_CYCLES = 10
+# A forked run ends this share of a cycle after its last counted reference edge, which
+# falls 1 - FORK_SHARE after the fork: room for the oscillator edge and div_out's edge
+# that follow it.
+RUN_TAIL = 0.2
 PHASE_STEP = 5e-12
 DRIFT_LIMIT = 3e6
 LOCK_POLLS = 150
@@ -914,7 +918,8 @@ class Bench:
                   "VDD": self.vdd, "REF_DELAY": f"{delay:.6e}", "HALF": f"{TREF / 2 - 50e-12:.6e}",
                   "TREF": f"{TREF:.6e}", "RELEASE": f"{released:.6e}",
                   "RELEASE_END": f"{released + 50e-12:.6e}",
-                  "TSTOP": f"{align['fork'] + (RUN_CYCLES + 1.6) * TREF:.6e}", "RUN": run}
+                  "TSTOP": f"{align['fork'] + (RUN_CYCLES + 1 - FORK_SHARE + RUN_TAIL) * TREF:.6e}",
+                  "RUN": run}
         return fill((ROOT / "benches" / "loop_run.sp").read_text(), fields)
 
     def read_run(self, run):

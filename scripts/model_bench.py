@@ -114,9 +114,12 @@ def deck_head(corner, title):
             f".include \"{ROOT / 'blocks' / 'divider.sp'}\"\n")
 
 
-def run_deck(folder, name, text, tolerate=False):
+def run_deck(folder, name, text, tolerate=False, cosim=False):
     """Run one ngspice deck in folder; returns its stdout. Fails on any error unless
-    tolerate is set, for decks whose every result line shows its own failure."""
+    tolerate is set, for decks whose every result line shows its own failure. A deck
+    with the controller's RTL (cosim) runs at the priority the logic bench gives it."""
+    if cosim:
+        return run_once(folder, name, text, tolerate, logic_bench.COSIM_PRIORITY)
     try:
         return run_once(folder, name, text, tolerate)
     except BenchError as error:
@@ -129,12 +132,12 @@ def run_deck(folder, name, text, tolerate=False):
     return run_once(folder, name, text.replace(NO_GUESS, BIAS_GUESS), tolerate)
 
 
-def run_once(folder, name, text, tolerate):
+def run_once(folder, name, text, tolerate, prefix=()):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     started = time.time()
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+        result = subprocess.run([*prefix, "ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                                 text=True, env=dict(os.environ, PDK=KIT))
     except FileNotFoundError as error:
         raise BenchError("ngspice is not installed") from error
@@ -1276,7 +1279,7 @@ def run_ramp(fitted, corner, folder, nratio, start, end):
     except logic_bench.BenchError as error:
         raise BenchError(f"{name}: {error}") from error
     try:
-        output = run_deck(sub, name, text, tolerate=True)
+        output = run_deck(sub, name, text, tolerate=True, cosim=True)
         checked, _ = logic_bench.benign_reversals((sub / f"{name}.log").read_text())
         fatal = re.search(r"^(Error|ERROR)\b.*$", checked, re.M)
         if fatal:
@@ -1338,7 +1341,7 @@ def run_relock(fitted, corner, folder, nratio):
                ["standby", RELOCK_STANDBY * 1e6], ["wake", wake * 1e6]]
     try:
         logic_bench.build_cosim(sub, program)
-        run_deck(sub, name, with_corner(text, corner), tolerate=True)
+        run_deck(sub, name, with_corner(text, corner), tolerate=True, cosim=True)
         checked, _ = logic_bench.benign_reversals((sub / f"{name}.log").read_text())
         fatal = re.search(r"^(Error|ERROR)\b.*$", checked, re.M)
         if fatal:

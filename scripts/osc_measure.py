@@ -18,7 +18,7 @@ from scripts.waveform import WaveformError, read_wrdata  # noqa: E402
 
 BANDS = 16
 COLUMNS = ("kind", "band", "code", "vc", "temp", "freq", "amp", "hi", "ivco", "ibuf", "oxide")
-PROBE, WINDOW, DRIFT = 0, 1, 2
+PROBE, WINDOW, DRIFT, REFERENCE = 0, 1, 2, 3
 DRIFT_BANDS = (0, BANDS - 1)
 DRIFT_TEMPS = (-40.0, 125.0)
 TARGET_V = 0.5
@@ -64,6 +64,17 @@ STARTUP_STOP_NS = 43.5
 STARTUP_READ_NS = 0.5
 STARTUP_BAND = 0
 STARTUP_MIN_UA = 150.0
+
+# Time step. Every run steps at 2 ps, as the loop does, in 60 % of the time 1 ps takes.
+# The trapezoidal rule runs an LC tank slow by a known amount, f_h = atan(pi f h) / (pi h),
+# 0.43 % at 18 GHz and 2 ps: 2 ps runs of band 0 at tt read 0.305 % at 17.66 GHz and
+# 0.332 % at 18.51 GHz below 1 ps runs, as the rule gives, and amplitudes within 0.25 %.
+# Every frequency is therefore taken back to a zero step, f = tan(pi f_h h) / (pi h), and
+# each share runs its first band at mid-window once more at 1 ps: taken back the same
+# way, it must agree with its 2 ps twin within WARP_TOLERANCE.
+STEP_PS = 2.0
+REFERENCE_STEP_PS = 1.0
+WARP_TOLERANCE = 2e-4
 
 # Thin-oxide stress: pairs of nodes whose difference is watched in every run
 OXIDE = [("v(vdd)", None)]
@@ -200,7 +211,7 @@ def _band_lines(band):
     lines += _set_bits("vb", "bandnow", 4)
     lines += ["alter vvc dc = $wcentre", "option temp = $tcorner"]
     lines += _set_bits("va", "codenow", 3) + [
-        "delete all", f"stop when time > {WINDOW_NS}n", f"tran 0.1p {stop_ns:.2f}n 0 1p",
+        "delete all", f"stop when time > {WINDOW_NS}n", f"tran 0.1p {stop_ns:.2f}n 0 {STEP_PS:g}p",
         "set run = $curplot", "setplot $results", f"let tnow = {WINDOW_NS * 1e-9:.4e}"]
     lines += _measure(WINDOW_SPAN_NS, WINDOW_PERIODS) + _keep()
     lines += _advance(FIRST_NS - WINDOW_NS) + _measure() + _store(PROBE, "$wcentre")
@@ -266,12 +277,23 @@ def _band_lines(band):
     return lines
 
 
-def _single_run(length_ns):
+def _single_run(length_ns, step_ps=STEP_PS):
     """A run of length_ns from the operating point, left as $run with tnow at its end.
     The 0.1 ps print step only shortens the first time step: with 1 ps the first step
     failed to converge at the window bottom at tt in low codes."""
-    return ["delete all", f"tran 0.1p {length_ns}n 0 1p", "set run = $curplot",
+    return ["delete all", f"tran 0.1p {length_ns}n 0 {step_ps:g}p", "set run = $curplot",
             "setplot $results", f"let tnow = {length_ns * 1e-9:.4e}"]
+
+
+def _reference_lines(band):
+    """The band at its calibrated code and mid-window once more, at the reference step."""
+    lines = [f"* step reference of band {band}", "setplot $results", f"let bandnow = {band}",
+             f"let codenow = calcode[{band}]"]
+    lines += _set_bits("vb", "bandnow", 4) + _set_bits("va", "codenow", 3)
+    lines += ["alter vvc dc = $wcentre"] + _single_run(WINDOW_NS, REFERENCE_STEP_PS)
+    lines += _measure(WINDOW_SPAN_NS, WINDOW_PERIODS) + _store(REFERENCE, "$wcentre")
+    lines += _oxide_store() + ["destroy $run"]
+    return lines
 
 
 def _drift_lines(band):
@@ -347,6 +369,7 @@ def control_text(bands, drift=(), startup=False, start_code=START_CODES[0]):
               f"let startcode = {int(start_code)}"]
     for band in bands:
         lines += _band_lines(band)
+    lines += _reference_lines(bands[0])
     for band in drift:
         lines += _drift_lines(band)
 
@@ -465,9 +488,47 @@ def load_points(path):
     if failed.size:
         raise MeasureError(f"runs {failed.tolist()} measured no oscillation")
     kinds = set(np.rint(data["kind"]).astype(int).tolist())
-    if not kinds <= {PROBE, WINDOW, DRIFT}:
-        raise MeasureError(f"unknown run kinds {sorted(kinds - {PROBE, WINDOW, DRIFT})}")
+    known = {PROBE, WINDOW, DRIFT, REFERENCE}
+    if not kinds <= known:
+        raise MeasureError(f"unknown run kinds {sorted(kinds - known)}")
     return data
+
+
+def unstepped(ghz, step_ps):
+    """Frequency at a zero step of a tank that the trapezoidal rule ran at ghz."""
+    h = step_ps * 1e-12
+    phase = np.pi * np.asarray(ghz, dtype=float) * 1e9 * h
+    if np.any(phase <= 0) or np.any(phase >= np.pi / 2):
+        raise MeasureError(f"no zero-step frequency for {ghz} GHz at {step_ps:g} ps")
+    return np.tan(phase) / (np.pi * h) / 1e9
+
+
+def stepped(ghz, step_ps):
+    """Frequency that the trapezoidal rule gives at step_ps for a tank at ghz."""
+    h = step_ps * 1e-12
+    return np.arctan(np.pi * np.asarray(ghz, dtype=float) * 1e9 * h) / (np.pi * h) / 1e9
+
+
+def step_corrected(data):
+    """The table with every frequency at a zero step, after checking each 1 ps reference
+    run against the 2 ps window run of its band, code and control voltage."""
+    kinds = np.rint(data["kind"]).astype(int)
+    reference = np.nonzero(kinds == REFERENCE)[0]
+    if reference.size == 0:
+        raise MeasureError("the table holds no reference run to check the step against")
+    step = np.where(kinds == REFERENCE, REFERENCE_STEP_PS, STEP_PS)
+    ghz = unstepped(data["freq"], step)
+    for row in reference:
+        twins = _rows(data, WINDOW, int(round(data["band"][row])))
+        twins = twins[(np.rint(data["code"][twins]) == np.rint(data["code"][row]))
+                      & (np.abs(data["vc"][twins] - data["vc"][row]) < 1e-6)]
+        if twins.size != 1:
+            raise MeasureError(f"reference run {row} has {twins.size} window runs to compare with")
+        gap = ghz[twins[0]] / ghz[row] - 1
+        if abs(gap) > WARP_TOLERANCE:
+            raise MeasureError(f"band {data['band'][row]:g}: the {STEP_PS:g} ps run, taken to a zero "
+                               f"step, is {gap * 100:+.3f} % off the {REFERENCE_STEP_PS:g} ps run")
+    return {**data, "freq": ghz}
 
 
 def _rows(data, kind, band=None):
@@ -602,7 +663,7 @@ def main(argv):
     try:
         if args.points:
             print(f"reading {args.points}", file=sys.stderr)
-            print_figures(figures(load_points(args.points)))
+            print_figures(figures(step_corrected(load_points(args.points))))
             return 0
         if not args.header or not args.netlist:
             print("osc_measure: give --header and --netlist, or set SIGNOFF_HEADER and "
@@ -611,7 +672,7 @@ def main(argv):
         print(f"running the oscillator bench in {args.workdir}", file=sys.stderr, flush=True)
         path, start_ns = run_bench(args.workdir, args.header, args.netlist,
                                    max(1, min(args.parallel, len(SHARES))))
-        print_figures(figures(load_points(path)), start_ns)
+        print_figures(figures(step_corrected(load_points(path))), start_ns)
     except MeasureError as error:
         print(f"osc_measure: {error}", file=sys.stderr)
         return 1

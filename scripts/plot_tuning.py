@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from scripts.osc_measure import MeasureError, band_grid, load_points  # noqa: E402
+from scripts.osc_measure import MeasureError, band_grid, load_points, step_corrected  # noqa: E402
 
 CHANNELS_GHZ = (19.44, 20.16)
 
@@ -46,7 +46,7 @@ def main(argv):
     args = parser.parse_args(argv[1:])
     print(f"reading {args.points}")
     try:
-        points = load_points(args.points)
+        points = step_corrected(load_points(args.points))
         os.makedirs(os.path.dirname(args.output) or ".", exist_ok=True)
         plot(points, args.output, args.title)
     except MeasureError as error:

@@ -19,8 +19,17 @@ def linear_bands(base=18.0, step=0.2, kvco=1.5):
             for v in (BOTTOM, CENTRE, TOP)}
 
 
-def table(grid, codes=None, amplitudes=None, drift=None):
-    """Runs as the bench writes them: two probes, two window ends, then drift runs."""
+def reference_row(grid, band, code, shift=0.0):
+    """The 1 ps reference run of a band at mid-window, as the trapezoidal rule would run
+    the 2 ps window run's zero-step frequency, moved by shift (a share)."""
+    true = osc_measure.unstepped(grid[(band, CENTRE)], osc_measure.STEP_PS)
+    ghz = osc_measure.stepped(true, osc_measure.REFERENCE_STEP_PS) * (1 + shift)
+    return [3, band, code, CENTRE, 27, float(ghz), 0.5, 0, 3, 6, 1.2]
+
+
+def table(grid, codes=None, amplitudes=None, drift=None, references=(0, 8)):
+    """Runs as the bench writes them: two probes, two window ends, then drift runs, and
+    a step reference run of each share's first band."""
     codes = codes or [3] * 16
     amplitudes = amplitudes or [0.5] * 16
     drift = drift or {(0, -40): 18.5, (0, 125): 18.3, (15, -40): 22.0, (15, 125): 21.7}
@@ -36,6 +45,7 @@ def table(grid, codes=None, amplitudes=None, drift=None):
         for celsius in (-40, 125):
             if (k, celsius) in drift:
                 rows.append([2, k, code, CENTRE, celsius, drift[(k, celsius)], 0.5, 0, 3, 6, 1.2])
+    rows += [reference_row(grid, band, codes[band]) for band in references]
     return [[index] + row for index, row in enumerate(rows)]
 
 
@@ -257,7 +267,11 @@ class OscMeasureTest(unittest.TestCase):
     def test_window_ends_start_from_their_own_operating_point(self):
         print("one band: a calibration run and a fresh run at each window end")
         text = osc_measure.control_text((4,))
-        self.assertEqual(text.count("tran 0.1p "), 4)
+        # three at 2 ps and the share's one step reference at 1 ps
+        self.assertEqual(text.count("tran 0.1p "), 5)
+        self.assertEqual(text.count("tran 0.1p 0.95n 0 1p"), 1)
+        self.assertEqual(text.count(" 0 2p\n"), 4)
+        self.assertLess(text.index("echo band 4 done"), text.index("* step reference of band 4"))
         self.assertEqual(text.count("resume"), 3)
         bottom = text.index("alter vvc dc = $wbot")
         centre = text.index("alter vvc dc = $wcentre", bottom)
@@ -299,6 +313,45 @@ class OscMeasureTest(unittest.TestCase):
         self.assertIn("let startamp = 0", part)
         self.assertIn(f"tran 5p {osc_measure.STARTUP_STOP_NS}n", part)
         self.assertGreaterEqual(osc_measure.STARTUP_STOP_NS - osc_measure.STARTUP_KICK_NS, 3.0)
+
+    def test_trapezoidal_step_known_answer(self):
+        print("step: 2 ps runs an 18 GHz tank 0.43 % slow; 2 ps and 1 ps runs agree at zero step")
+        slow = 1 - osc_measure.stepped(18.0, 2.0) / 18.0
+        self.assertGreater(slow, 0.0042)
+        self.assertLess(slow, 0.0044)
+        self.assertAlmostEqual(float(osc_measure.unstepped(osc_measure.stepped(21.3, 2.0), 2.0)),
+                               21.3, places=9)
+        # band 0 at tt, mid-window: 18.031184 GHz at 2 ps and 18.088228 GHz at 1 ps
+        at_two = float(osc_measure.unstepped(18.031184, 2.0))
+        at_one = float(osc_measure.unstepped(18.088228, 1.0))
+        self.assertLess(abs(at_two / at_one - 1), 1e-4)
+        self.assertGreater(at_two, 18.088228)
+        with self.assertRaises(osc_measure.MeasureError):
+            osc_measure.unstepped(-1.0, 2.0)
+
+    def test_step_correction_is_checked_against_its_reference(self):
+        print("step: frequencies rise to zero step; a reference off by 0.05 % or missing fails")
+        self.write(table(linear_bands()))
+        data = osc_measure.step_corrected(osc_measure.load_points(self.path))
+        result = osc_measure.figures(data)
+        self.assertAlmostEqual(result["fmin_ghz"][0], float(osc_measure.unstepped(18.0, 2.0)), places=9)
+        self.assertGreater(result["fmin_ghz"][0], 18.07)
+        for shifts in ((0.0, 5e-4), (5e-4, 0.0), (0.0, -5e-4)):
+            rows = table(linear_bands(), references=())
+            rows += [[len(rows) + index] + reference_row(linear_bands(), band, 3, shift)
+                     for index, (band, shift) in enumerate(zip((0, 8), shifts))]
+            self.write(rows)
+            with self.assertRaises(osc_measure.MeasureError):
+                osc_measure.step_corrected(osc_measure.load_points(self.path))
+        self.write(table(linear_bands(), references=()))
+        with self.assertRaises(osc_measure.MeasureError):
+            osc_measure.step_corrected(osc_measure.load_points(self.path))
+        # a reference whose code has no window run to compare with
+        rows = table(linear_bands(), references=())
+        rows.append([len(rows)] + reference_row(linear_bands(), 0, 5))
+        self.write(rows)
+        with self.assertRaises(osc_measure.MeasureError):
+            osc_measure.step_corrected(osc_measure.load_points(self.path))
 
     def test_gain_uses_the_centre_window_run(self):
         print("the centre point comes from its own run, not from the calibration probes")

@@ -383,11 +383,28 @@ Fix: no bench script limits an ngspice run by seconds; signoff's own time limit
 per bench still stops a hung run.
 
 **CI ran well past 60 minutes once the bank was widened** (clean clone, eight
-benches at once on 8 cores). Cause: the model bench no longer stops at the band
-search at slow and fast, so it runs through at all three corners (34 to 36 minutes
-each under load, past half of its limit), beside the loop (three corners, four
-ngspice runs each) and osc benches (25 to 29 minutes). The previous CI run took 37
-minutes. Still open: the model, loop and osc benches must be shortened.
+benches at once on 8 cores; 74 minutes twice). Cause: the model bench no longer stops
+at the band search at slow and fast, so it runs through at all three corners, and the
+benches at tt alone came to about 500 CPU minutes against the 480 that 8 cores give in
+an hour (osc 23, pfd 44 for 21 runs, divider 11, spur 7, model 44 with its 125 C run,
+loop 51, logic 33, the three block configurations 13). Three more causes showed
+in the timing: (1) the controller's co-simulation: ngspice and Icarus hand over at
+every digital event, most of them div_out's edges, and on a loaded machine each
+hand-over waits for a time slice, so 30 us of a ramp run took 305 s of wall and 29 s
+of CPU beside CI's benches, and 14 s of both at a raised priority; the logic bench
+and the model's ramps held their slots for most of the hour; (2) the block
+configurations ran one after another behind jersamp's, 15 minutes with the cores
+mostly idle; (3) signoff starts a bench's runs in the order of the rows, so the
+loop, logic and divider benches start last. Fix: co-simulation runs start through
+`nice -n -10` (the system may refuse; they then run at the usual priority); every
+configuration's sign-off runs at once; the osc bench steps at 2 ps (60 % of the
+time) with every frequency taken back to a zero step by the trapezoidal rule's known
+slowing, checked against a 1 ps run of each share's first band (2 ps runs of band 0
+at tt read 0.305 % at 17.66 GHz and 0.332 % at 18.51 GHz below 1 ps runs, as the
+rule gives, amplitudes within 0.25 %); the PFD runs step at up to 20 ps (the dead
+zone moves by up to 2 ps, one step of its fine passes, in 55 to 70 % of the time);
+the loop bench's forked runs end 0.2 of a cycle after their last counted reference
+edge, not 1 cycle.
 
 **A channel lies beyond the bank at slow and fast** (`model` bench). The controller's
 band search runs at mid-window with amplitude code 4, and there band 15 runs at
