@@ -234,8 +234,10 @@ architecture; each row names the run that now covers it.
      - The loop ran at a 2 ps step, which moves the oscillator by about 0.5 %, while its
        fits used 1 ps.
      - likely miss, model agreement
-     - One step (2 ps) for every loop run, its presets and its oscillator fit.
-     - ``loop`` bench (``model_error_pct``).
+     - One step (2 ps) for every loop run, its presets and its oscillator fit. The
+       ``osc`` bench also runs at 2 ps and takes its frequencies to a zero step by the
+       trapezoidal rule's slowing of a tank, checked in each run against a 1 ps run.
+     - ``loop`` bench (``model_error_pct``); ``osc`` bench's 1 ps reference check.
    * - V1
      - At 0.85 uA/rad the crossover is 4.7 MHz, and one chord at mid-window cannot see
        Kvco's ±12 % across the window.

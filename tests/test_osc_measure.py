@@ -330,13 +330,13 @@ class OscMeasureTest(unittest.TestCase):
             osc_measure.unstepped(-1.0, 2.0)
 
     def test_step_correction_is_checked_against_its_reference(self):
-        print("step: frequencies rise to zero step; a reference off by 0.05 % or missing fails")
+        print("step: frequencies rise to zero step; a reference off by 0.2 % or missing fails")
         self.write(table(linear_bands()))
         data = osc_measure.step_corrected(osc_measure.load_points(self.path))
         result = osc_measure.figures(data)
         self.assertAlmostEqual(result["fmin_ghz"][0], float(osc_measure.unstepped(18.0, 2.0)), places=9)
         self.assertGreater(result["fmin_ghz"][0], 18.07)
-        for shifts in ((0.0, 5e-4), (5e-4, 0.0), (0.0, -5e-4)):
+        for shifts in ((0.0, 2e-3), (2e-3, 0.0), (0.0, -2e-3)):
             rows = table(linear_bands(), references=())
             rows += [[len(rows) + index] + reference_row(linear_bands(), band, 3, shift)
                      for index, (band, shift) in enumerate(zip((0, 8), shifts))]

@@ -116,7 +116,11 @@ cycles: with sspump held, with +e and with −e of phase error. Their difference
 give the correction (its sign is `correction_sign`), the divider's ratio
 (`divider_error`), the power and, against the model's response to the same phase
 step, `model_error_pct`. Every loop run, the oscillator fit and the presets use one
-2 ps time step.
+2 ps time step. The `osc` bench also steps at 2 ps and takes every frequency to a
+zero step by the trapezoidal rule's known slowing of a tank, f = tan(π f₂ h)/(π h),
+which each run checks against a 1 ps run of one band in each half of the bank (within
+0.1 %, a third of the correction); the `model`
+bench's oscillator runs step at 1 ps.
 
 The whole-transistor settling run (`make loop-whole`, 250 ns at tt, outside CI)
 closes the loop with every block's schematic on transistors, the oscillator and dividers too,
