@@ -33,7 +33,10 @@ CHANNELS = (27, 28)
 COLD, HOT = -40.0, 125.0
 SURVEY_CODE = 4
 TRIM_START = 8
-LANES = int(os.environ.get("MODEL_BENCH_LANES", "2"))
+# Four runs at once: in CI the loop bench's runs start only when the model bench's
+# main runs end (signoff starts runs in the order of the rows), and on two lanes these
+# held their slots for 28 to 30 of CI's minutes.
+LANES = int(os.environ.get("MODEL_BENCH_LANES", "4"))
 MODE = os.environ.get("MODEL_BENCH_MODE", "full")
 MODES = ("full", "loop_gain")
 KIT = "ihp-sg13g2"

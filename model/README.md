@@ -151,7 +151,7 @@ other error.
 ## Fitting at a corner
 
 `scripts/model_bench.py` (the `model` bench) measures every block on
-transistors through the corner's header and netlist, two ngspice runs at a time
+transistors through the corner's header and netlist, four ngspice runs at a time
 by default (`MODEL_BENCH_LANES`) with the runs on the way to the loop first, and
 fits the model from them. No result is kept between runs.
 
