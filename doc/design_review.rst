@@ -49,8 +49,9 @@ Plan review
      - Band 0 at the window bottom at or below 18.2 GHz and band 15 at the window top at or
        above 21.6 GHz at typical, step about 1 %. The first bank met that at the window ends
        but not at mid-window, where the search runs; the present bank (larger units, no
-       centring capacitor) reaches 17.66 and 22.21 GHz at the window ends and 18.09 to
-       21.52 GHz at mid-window at tt, steps 181 to 282 MHz.
+       centring capacitor) reaches 17.68 and 22.24 GHz at the window ends and 18.11 to
+       21.55 GHz at mid-window at tt, steps 182 to 285 MHz (CI, 2 ps runs taken to a
+       zero step).
      - ``osc`` bench at every corner (``channel_low``, ``channel_high``, ``band_overlap``)
        and at the crossings (``make crossings``); ``model`` bench band search at mid-window
        for both channels at every corner.
@@ -227,9 +228,9 @@ architecture; each row names the run that now covers it.
      - The specification's two-run form at every corner: a settling run with the
        behavioural oscillator and dividers, and three short whole-transistor runs read
        by their differences.
-     - ``loop`` bench's run time in the README, CI's wall time. Open: with the model
-       bench running through at slow and fast, CI now runs past 60 minutes (README,
-       Run time).
+     - ``loop`` bench's run time in the README, CI's wall time (README, Run time):
+       58.1 minutes on a clean clone of commit d54de4c (jersamp's spec
+       runs 56.4), every configuration SIGNOFF OPEN with only listed rows.
    * - L6
      - The loop ran at a 2 ps step, which moves the oscillator by about 0.5 %, while its
        fits used 1 ps.

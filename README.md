@@ -36,22 +36,21 @@ drawn yet), and the model rows come from the behavioural loop fitted to those
 benches at the corner. The run column names the bench (`make BENCH CORNER=...`).
 Jitter is an estimate from simulated sensitivities and device noise. CI judges
 every row below at tt, slow and fast except where the row says otherwise; what is
-not met is listed with its reason in `signoff/pending`. The osc, spur, model, loop,
-logic and fpath figures come from runs on the present blocks (`signoff sim` of each
-bench, and the spur bench of the last clean-clone CI run); the pfd, divider and
-block-bench figures, whose blocks did not change with the bank, are those of the
-CI run before.
+not met is listed with its reason in `signoff/pending`. Every figure of a row judged
+in CI comes from the clean-clone CI run of commit 71c489a (the benches have not
+changed since, only the model bench's number of runs at once); the fpath and
+loop-whole figures come from their make targets on the present blocks.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| channel_low, band 0 at the window bottom | ≤ 19.44 GHz | 17.66 | 16.67 | 18.74 | `osc`, transistors |
-| channel_high, band 15 at the window top | ≥ 20.16 GHz | 22.21 | 21.02 | 23.40 | `osc`, transistors |
-| band_overlap | ≥ 30 % of a step | 369 | 244 | 488 | `osc`, transistors |
-| dead_zone_up, dead_zone_down, 20 mismatch samples | 40 to 150 ps | 72.6 to 85.7 (20 samples) | 111.4, 112.4 | 59.5, 58.7 | `pfd`, transistors |
+| channel_low, band 0 at the window bottom | ≤ 19.44 GHz | 17.68 | 16.69 | 18.76 | `osc`, transistors |
+| channel_high, band 15 at the window top | ≥ 20.16 GHz | 22.24 | 21.07 | 23.44 | `osc`, transistors |
+| band_overlap | ≥ 30 % of a step | 367 | 244 | 486 | `osc`, transistors |
+| dead_zone_up, dead_zone_down, 20 mismatch samples | 40 to 150 ps | 73.9 to 88.6 (20 samples) | 112.6, 112.4 | 61.5, 61.5 | `pfd`, transistors |
 | ref_spur (stretch ≤ −45 dBc) | ≤ −40 dBc | −116.3 | −123.0 | −107.8 | `spur`, transistors with the oscillator's Kvco |
 | bandwidth, both channels, window ends, ramp ends | 3 to 6 MHz | 3.98 to 4.75 | 4.44 to 5.17 | 2.41 to 4.85 (1) | `model` |
 | phase_margin, same cases | ≥ 55° | 59.3 to 59.5 | 58.2 to 59.2 | 50.9 to 59.1 (1) | `model` |
-| jitter, 10 kHz to 100 MHz (estimate) | ≤ 1 ps rms | 0.157 | 0.213 | 0.129 | `model` |
+| jitter, 10 kHz to 100 MHz (estimate) | ≤ 1 ps rms | 0.157 | 0.212 | 0.129 | `model` |
 | ramp_band_switches, 200 µs ramps | 0 | 0 | 0 | 0 | `model` |
 | ramp_phase_error | ≤ 2 ps | 0.39 to 0.45 | 0.45 to 0.56 | 0.32 to 0.57 | `model` |
 | relock at 125 °C (stretch ≤ 0.5 µs) | ≤ 1 µs | 0.367 | 0.322 | 0.367 | `model` at 125 °C |
@@ -64,7 +63,7 @@ CI run before.
 | logic_reset, unknown outputs after reset | 0 | 0 | | | `reset`, Icarus |
 | route, setup and hold slack | 0, ≥ 0 ns | not built | | | controller's flow |
 | divider_ratio, N = 27 and 28, one step each way | 0 | 0 | 0 | 0 | `divider`, transistors |
-| fpump_sign_lead, fpump_sign_lag, 200 ps offset | 1 to 100 fC, −100 to −1 fC | +9.6 to +10.9, −12.1 (20 samples) | +10.5, −12.1 | +9.8, −10.0 | `pfd`, transistors |
+| fpump_sign_lead, fpump_sign_lag, 200 ps offset | 1 to 100 fC, −100 to −1 fC | +9.63, −10.67 | +10.58, −12.06 | +9.87, −10.21 | `pfd`, transistors |
 | fpath_count_top, fpath_sign_top (outside CI) | 0, ≥ 5 mV | 0, 15.40 | 0, 12.94 | 0, 18.67 | `make fpath`, transistors |
 | load_step (sampler) | ≤ 0.15 fF | 0.073 | 0.068 | 0.069 | `tb_sampler`, transistors |
 | pump_window, sampling_edge (pulser) | 0.4 to 0.5, ≤ 25 ps | 0.451, 14.9 | 0.433, 21.1 | 0.463, 11.2 | `tb_pulser`, transistors |
@@ -85,11 +84,11 @@ The specification's other figures, from the same runs:
 |---|---|---|---|---|
 | Kss at the oscillator's amplitude, trim 8 | 0.667 µA/rad | 0.751 | 0.934 | `spur` |
 | Kvco at the lock point | 1.42 GHz/V | 1.51 | 1.60 | `spur` |
-| Kvco across the window, every band | ±0.9 % | ±3.3 % | ±10.5 % (open) | `osc` |
-| Amplitude after calibration, from its target | −4.6 % | −5.7 % | +8.9 % (open) | `osc` |
+| Kvco across the window, every band | ±1.6 % | ±4.1 % | ±10.7 % (open) | `osc` |
+| Amplitude after calibration, from its target | −4.5 % | −5.8 % | +9.0 % (open) | `osc` |
 | Sampler track bandwidth | 88.4 GHz | 60.9 GHz (3.1 × carrier) | 112.4 GHz | `tb_sampler` |
 | Highest voltage on a thin-oxide device | 1.20 V | 1.22 V | 1.26 V | `osc` |
-| Bank at mid-window, band 0 to band 15 | 18.09 to 21.52 GHz | 17.00 to 20.49 | 19.32 to 22.67 | `osc` |
+| Bank at mid-window, band 0 to band 15 | 18.11 to 21.55 GHz | 17.02 to 20.53 | 19.34 to 22.71 | `osc` |
 | Kss in the model, trim 8, calibrated amplitude | 0.745 µA/rad | 0.639 | 0.897 | `model` |
 
 The block benches were also run once outside CI at the crossings (slow process at
@@ -133,31 +132,39 @@ finding L1 gave a wander of 2.08 ps).
 
 ## Run time
 
-Wall minutes of each bench in the last clean-clone CI run on the present blocks,
-with eight benches at once on 8 cores (each command bench runs up to four ngspice
-runs of its own, so the cores are oversubscribed):
+`.ci/run` runs the four sign-off configurations at once on 8 cores. signoff starts a
+configuration's runs in the order of its rows, eight at a time, and the command
+benches run up to four ngspice runs of their own, so the cores are oversubscribed
+for most of the hour. Wall minutes of each bench in the clean-clone CI run of commit
+d54de4c, which took 58.1 minutes in all:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| `osc` (two runs at once) | 25.3 | 27.4 | 29.3 |
-| `pfd` (20 samples at tt, one run a corner elsewhere) | about 2 a sample | | |
-| `spur` | about 15 | about 17 | about 18 |
-| `model` (two runs at once) | 34.4 | 35.4 | 36.2 |
-| `loop` (up to four runs at once) | 29.5 | 32.4 | 33.0 |
-| `fpath` (outside CI; wall, twelve runs on 8 cores) | 31.4 | 32.6 | 34.1 |
+| `osc` | 13.9 | 16.8 | 18.0 |
+| `spur` | 13.1 | 15.5 | 22.3 |
+| `model`, main run | 21.0 | 23.8 | 23.5 |
+| `model`, 125 °C relock run | 27.6 | 28.9 | 28.0 |
+| `loop` | 20.5 | 22.6 | 22.7 |
+| `divider` | 18.2 | 11.6 | 10.3 |
+| `pfd`, nominal | 1.4 | 1.4 | 1.2 |
+| `pfd`, 20 samples at tt | 0.9 to 3.3 each | | |
+| `logic` (14 cases, four at once) | 23.2 | | |
+| `fpath` (outside CI; twelve runs on 8 cores) | 31.4 | 32.6 | 34.1 |
 | `make loop-whole` (outside CI, one core on a loaded machine) | 126.8 | | |
 
-That CI run's jersamp sign-off alone took 85 minutes (5075 s), well past the
-60-minute limit, and the divider bench at tt was stopped by the 30-minute limit it
-had then, so that run ended SIGNOFF FAIL; every other row was met or listed. Once the model bench ran through at
-slow and fast (it stopped at the band search before the bank was widened), the
-model, loop and osc benches at three corners take more than 8 cores can give in an
-hour, and the model bench ran past half of the 60-minute limit it had then. The benches' limits
-(`minutes` in `signoff/jersamp.toml`) are set at about twice these loaded times so
-that the load alone does not stop a bench. The previous CI
-run, with the model stopping at slow and fast, took 37 minutes. Shortening the
-model, loop and osc benches is the next work; until then `.ci/run` does not meet
-the 60-minute budget.
+The loop bench used 46.09, 46.43, 54.78 CPU minutes of ngspice at tt, slow and fast, the
+divider bench 7.6, 8.5, 9.5. The block configurations (`tb_pulser`, `tb_sampler`,
+`tb_sspump`) take 2 to 7 minutes each beside jersamp's.
+
+Four changes brought CI from 74 minutes to this (`doc/failures.md`): the controller's
+co-simulation runs start at a raised priority, since each of their many hand-overs
+between ngspice and Icarus waited for a time slice on a loaded machine (30 us of a
+ramp: 305 s of wall, 14 s raised); the four configurations run at once instead of
+one after another; the osc bench steps at 2 ps with its frequencies taken to a zero
+step against a 1 ps reference; the PFD runs step at up to 20 ps. The loop, logic and
+divider benches start last, because their rows come last, so the model bench's main
+runs, which hold their slots until the loop's can start, run four ngspice runs at
+once.
 
 ## Set-up and use
 

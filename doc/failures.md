@@ -407,7 +407,11 @@ osc bench at slow, where the pairs agree within 0.035 % and 0.055 % (0.006 % at 
 allows 0.1 %, a third of the correction; the PFD runs step at up to 20 ps (the dead
 zone moves by up to 2 ps, one step of its fine passes, in 55 to 70 % of the time);
 the loop bench's forked runs end 0.2 of a cycle after their last counted reference
-edge, not 1 cycle.
+edge, not 1 cycle. CI then took 63 minutes: the model bench's main runs held their
+slots for 28 to 44 minutes (its fast run's jitter estimate waited beside the raised
+co-simulation runs), so the loop's runs started after 29 minutes and the divider's,
+whose row comes last, after 44. The model bench now runs four ngspice runs at once.
+The next clean-clone CI run (commit d54de4c) took 58.1 minutes.
 
 **A channel lies beyond the bank at slow and fast** (`model` bench). The controller's
 band search runs at mid-window with amplitude code 4, and there band 15 runs at
@@ -452,4 +456,5 @@ the plan's -100 (estimate). Cause: low-frequency noise of the bias block's devic
 reaches the vco tail through its mirror, and the tail's filter acts only above
 160 MHz. A lower filter corner on the tail's mirror line was tried, but its power-up
 bypass stopped the bias from starting at slow (see the oscillator above), and it was
-removed. Still open.
+removed. On the present blocks the estimate reads -96.8 dBc/Hz at tt, -93.6 at
+slow and -97.9 at fast (model bench in CI). Still open.
