@@ -1,19 +1,24 @@
 #!/usr/bin/env python3
-"""Sub-sampling path figures from the spur bench's runs on the oscillator's tank"""
+"""Reference spur and sub-sampling gain on the oscillator's own tank"""
 
 import argparse
+import json
 import math
-import re
+import os
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from scripts import osc_cal  # noqa: E402
 from scripts.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 FREF = 720e6
+NRATIO = 27
 WINDOW = (2, 6)
 BEAT_WINDOW = (1, 5)
 SETTLING_RATIO = 0.9
@@ -23,6 +28,36 @@ CURRENT = "i(vmeter)"
 CALIBRATED_AMPLITUDE = 0.5
 COLUMNS = ("time", CURRENT, "v(vs_p)", "v(vs_n)", "v(samp)", "v(pulse)", "v(ref_in)", "v(vctrl)",
            "v(tank_p)", "v(tank_n)")
+EXTRA_COLUMNS = ("i(vr1)", "v(vdd)")
+
+PRESETS = ROOT / "benches" / "loop_presets.json"
+TRIM_UNTIL_PRESET = 8
+CONTROL_WINDOW = (0.25, 0.89)
+
+# Every run steps at 2 ps, as the loop bench does, so Kvco, the lock point and Kss hold
+# at the loop's own step.
+STEP = 2e-12
+
+# Kvco comes from a chord 50 mV either side of the preset's vctrl. Each tuning run is
+# read over its second reference cycle, where the tank's swing has come down from the
+# kick and its frequency lies within about 1 MHz of the settled value (it starts about
+# 12 MHz high). A whole cycle lets the fit take out the sampler's pull at the reference
+# rate.
+CHORD = 0.05
+TUNE_FROM = 1 / FREF
+TUNE_STOP = 2 / FREF + 20e-12
+
+# The beat run's reference sits a quarter cycle a period off the channel's 27th.
+BEAT_RATIO = 27.25
+BEAT_CYCLES = 5.5
+
+# The fine runs hold six reference cycles; the pump's mirrors settle over the first two.
+FINE_CYCLES = 6
+HARMONICS = (1, 2)
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 def window_mean(t, v, t0, t1):
@@ -277,19 +312,7 @@ def plan(beat, step=FINE_STEP):
     return {"fosc": beat.fosc, "fref": fref, "delay_m": delays[0], "delay_p": delays[1]}
 
 
-def plan_script(result):
-    """ngspice script that sets the fine runs' reference and delays."""
-    return "\n".join([
-        "*ng_script",
-        f"set fosc_v = {result['fosc']:.10g}",
-        f"set fref_v = {result['fref']:.10g}",
-        f"set delay_m = {result['delay_m']:.6g}",
-        f"set delay_p = {result['delay_p']:.6g}",
-        "set planned = 1",
-        ""])
-
-
-def figures(coarse, fine, fref=FREF, kvco=None, r1=None, window=WINDOW):
+def figures(coarse, fine, fref=FREF, r1=None, window=WINDOW):
     """All figures from phase runs alone, every one live at the carrier's 27th; returns
     (figures, errors)."""
     runs, errors = [], []
@@ -300,10 +323,10 @@ def figures(coarse, fine, fref=FREF, kvco=None, r1=None, window=WINDOW):
             errors.append(f"{path}: {error}")
     if errors:
         return {}, errors
-    return measure(runs, None, fref, kvco, r1)
+    return measure(runs, None, fref, r1)
 
 
-def beat_figures(beat, fine, fref, beat_fref, kvco=None, r1=None, window=WINDOW):
+def beat_figures(beat, fine, fref, beat_fref, r1=None, window=WINDOW):
     """All figures from the beat run and the two fine runs; returns (figures, errors)."""
     runs, errors, swept = [], [], None
     try:
@@ -317,10 +340,10 @@ def beat_figures(beat, fine, fref, beat_fref, kvco=None, r1=None, window=WINDOW)
             errors.append(f"{path}: {error}")
     if errors:
         return {}, errors
-    return measure(runs, swept, fref, kvco, r1)
+    return measure(runs, swept, fref, r1)
 
 
-def measure(runs, swept, fref, kvco, r1):
+def measure(runs, swept, fref, r1):
     """Figures from the live runs at the carrier's 27th and, if given, the beat run's
     samples, which join the held sinusoid only."""
     tref = 1 / fref
@@ -382,16 +405,6 @@ def measure(runs, swept, fref, kvco, r1):
     def offset():
         return wrap(lock["phase"] - lock["zero"]) / (2 * np.pi * carrier()) * 1e12
 
-    def ripple():
-        nearest = sorted(runs, key=lambda run: abs(run.held - lock["level"]))[:2]
-        first, second = nearest
-        if first.held == second.held:
-            raise ValueError("two runs with the same held difference")
-        share = (lock["level"] - first.held) / (second.held - first.held)
-        phasors = [tone(run.data["time"], run.data["v(vctrl)"], fref, *run.window)
-                   for run in nearest]
-        return abs(phasors[0] + share * (phasors[1] - phasors[0])) * 1e3
-
     attempt("tank_amp_v", tank)
     attempt("amp_v", held)
     if "held" in lock:
@@ -399,7 +412,6 @@ def measure(runs, swept, fref, kvco, r1):
     attempt("tp_ratio", pulse_ratio)
     if "phase" in lock:
         attempt("lock_delay_ps", delay)
-        attempt("ripple_mv", ripple)
         attempt("static_offset_ps", offset)
     if "amp_v" in results and "tank_amp_v" in results:
         results["held_share"] = results["amp_v"] / results["tank_amp_v"]
@@ -409,103 +421,346 @@ def measure(runs, swept, fref, kvco, r1):
     if r1 is not None and all(name in results for name in ("kss_ua_per_rad", "amp_v", "tp_ratio")):
         results["gm_r1"] = (results["kss_ua_per_rad"] * 1e-6 * r1
                             / (results["amp_v"] * results["tp_ratio"]))
-    if kvco is not None and "ripple_mv" in results:
-        def spur():
-            if kvco <= 0:
-                raise ValueError("Kvco must be positive")
-            return 20 * math.log10(kvco * results["ripple_mv"] * 1e-3 / (2 * fref))
-        attempt("ref_spur_dbc", spur)
     return results, errors
 
 
-def deck_header(text, netlist="cells.spice"):
-    """Corner lines of a run deck: everything above its include of the cell netlist."""
-    include = re.compile(r'^\.include\s+"?' + re.escape(netlist) + r'"?\s*$', re.IGNORECASE)
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        if include.match(line.strip()):
-            header = [line for line in lines[:index] if line.strip()]
-            if not any(line.lower().startswith(".lib") for line in header):
-                raise ValueError("the deck's header holds no model library")
-            return "\n".join(header) + "\n"
-    raise ValueError(f"the deck does not include {netlist}")
+def zero_crossings(t, v, t0, t1):
+    """Rising and falling zero crossings of v inside [t0, t1] in time order, and a flag
+    that marks the falling ones."""
+    rises = crossings(t, v, 0.0, "rise")
+    falls = crossings(t, v, 0.0, "fall")
+    times = np.concatenate((rises, falls))
+    falling = np.concatenate((np.zeros(rises.size, dtype=bool), np.ones(falls.size, dtype=bool)))
+    order = np.argsort(times, kind="stable")
+    times, falling = times[order], falling[order]
+    inside = (times >= t0) & (times <= t1)
+    times, falling = times[inside], falling[inside]
+    if times.size < 16:
+        raise WaveformError("fewer than 16 zero crossings inside the window")
+    if np.any(falling[1:] == falling[:-1]):
+        raise WaveformError("the zero crossings do not alternate between rising and falling")
+    return times, falling
 
 
-def control_script(result):
-    """ngspice script that sets the calibration as variables for the deck to source."""
-    return "\n".join([
-        "*ng_script",
-        f"set amp_v = {int(result['code'])}",
-        f"set cal_peak_v = {result['amp_v']:.6g}",
-        f"set cal_freq_ghz = {result['freq_ghz']:.6g}",
-        f"set cal_hi = {1 if result['amp_hi'] else 0}",
-        ""])
+def phase_tones(times, falling, fref, t0, t1, harmonics=HARMONICS):
+    """Carrier and excess-phase tones of a train of zero crossings.
+
+    The crossing times are fitted to a line in their half-cycle count, a step for the
+    falling ones, and a cosine and a sine at each harmonic of fref. A crossing that comes
+    late is a lagging phase, so each tone is the peak phasor P of the excess phase,
+    phi(t) = Re(P exp(j 2 pi h fref t)) in radians.
+    """
+    periods = (t1 - t0) * fref
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise WaveformError("the crossing window must hold whole reference periods")
+    times = np.asarray(times, dtype=float)
+    falling = np.asarray(falling, dtype=bool)
+    if times.shape != falling.shape:
+        raise WaveformError("one edge flag is needed for every crossing")
+    count = np.arange(times.size, dtype=float)
+    columns = [np.ones_like(times), count, falling.astype(float)]
+    for harmonic in harmonics:
+        angle = 2 * np.pi * harmonic * fref * times
+        columns += [np.cos(angle), np.sin(angle)]
+    basis = np.column_stack(columns)
+    if times.size < 4 * basis.shape[1]:
+        raise WaveformError("too few crossings for the phase fit")
+    origin = times[0]
+    coefficients, *_ = np.linalg.lstsq(basis, times - origin, rcond=None)
+    if not coefficients[1] > 0:
+        raise WaveformError("the crossings do not advance in time")
+    fosc = 0.5 / coefficients[1]
+    tones = {}
+    for index, harmonic in enumerate(harmonics):
+        cosine, sine = coefficients[3 + 2 * index], coefficients[4 + 2 * index]
+        tones[harmonic] = complex(-2 * np.pi * fosc * (cosine - 1j * sine))
+    residual = times - origin - basis @ coefficients
+    return {"fosc": float(fosc), "tones": tones,
+            "residual_s": float(np.sqrt(np.mean(residual ** 2)))}
 
 
-def calibrate_main(argv):
-    """Amplitude calibration of the spur bench's oscillator, as the controller runs it."""
-    parser = argparse.ArgumentParser(prog="spur.py calibrate", description=calibrate_main.__doc__)
-    parser.add_argument("--deck", required=True, help="the running deck, for its corner lines")
-    parser.add_argument("--netlist", required=True, help="the cell netlist that the deck includes")
-    parser.add_argument("--band", type=int, required=True)
-    parser.add_argument("--vctrl", type=float, required=True)
-    parser.add_argument("--script", required=True, help="ngspice script to write")
-    args = parser.parse_args(argv)
-    print(f"spur: calibrating the amplitude in band {args.band} at {args.vctrl:.4g} V",
-          file=sys.stderr)
-    script = Path(args.script)
-    script.unlink(missing_ok=True)
+def tank_tones(data, fref, t0, t1):
+    """Phase tones of the differential tank, both edges, over [t0, t1]."""
+    tank = data["v(tank_p)"] - data["v(tank_n)"]
+    times, falling = zero_crossings(data["time"], tank, t0, t1)
+    return phase_tones(times, falling, fref, t0, t1)
+
+
+def sideband_dbc(beta):
+    """Narrow-band PM: each sideband of a peak phase deviation beta is beta / 2."""
+    if not beta > 0:
+        raise ValueError("no phase modulation to express in dBc")
+    return 20 * math.log10(beta / 2)
+
+
+def spur_figures(runs, fref, kvco):
+    """Both spur paths from the live fine runs, each share the larger of the runs.
+
+    The direct share is the tank's own phase tone at fref. The ripple share is the filter
+    node's fundamental times Kvco, a peak phase of Kvco V / fref. The two are summed as
+    magnitudes, a bound on their sum at any relative phase.
+    """
+    if not kvco > 0:
+        raise ValueError("Kvco must be positive")
+    if len(runs) < 1:
+        raise ValueError("no fine run to read the spur from")
+    direct, second, ripple = [], [], []
+    for run in runs:
+        fit = tank_tones(run.data, fref, *run.window)
+        direct.append(abs(fit["tones"][1]))
+        second.append(abs(fit["tones"][2]))
+        ripple.append(abs(tone(run.data["time"], run.data["v(vctrl)"], fref, *run.window)))
+    beta_direct = max(direct)
+    beta_ripple = kvco * max(ripple) / fref
+    return {"spur_direct_dbc": sideband_dbc(beta_direct),
+            "spur_direct_2fref_dbc": sideband_dbc(max(second)),
+            "ripple_mv": max(ripple) * 1e3,
+            "spur_ripple_dbc": sideband_dbc(beta_ripple),
+            "ref_spur_dbc": sideband_dbc(beta_direct + beta_ripple)}
+
+
+def all_figures(beat, fine, fref, beat_fref, kvco, r1=None, window=WINDOW):
+    """Sub-sampling figures and both spur shares from the beat and fine runs; returns
+    (figures, errors)."""
+    results, errors = beat_figures(beat, fine, fref, beat_fref, r1, window)
+    if errors:
+        return results, errors
     try:
-        header = deck_header(Path(args.deck).read_text(), Path(args.netlist).name)
-        folder = script.parent.resolve() / "spur_cal"
-        folder.mkdir(parents=True, exist_ok=True)
-        header_path = folder / "header.sp"
-        header_path.write_text(header)
-        result = osc_cal.calibrate(header_path, Path(args.netlist).resolve(), args.band,
-                                   args.vctrl, workdir=folder)
-    except (OSError, ValueError, osc_cal.CalibrationError) as error:
-        print(f"spur: calibration failed: {error}", file=sys.stderr)
-        return 1
-    for step in result["steps"]:
-        print(f"spur: code {step['code']}: {step['amp_v']:.4f} V, amp_hi {int(step['amp_hi'])}",
-              file=sys.stderr)
-    script.write_text(control_script(result))
-    return 0
-
-
-def plan_main(argv):
-    """Reference and delays of the fine runs from the beat run."""
-    parser = argparse.ArgumentParser(prog="spur.py plan", description=plan_main.__doc__)
-    parser.add_argument("--beat", required=True, help="the beat run's wrdata file")
-    parser.add_argument("--beat-fref", type=float, required=True, help="its reference in Hz")
-    parser.add_argument("--script", required=True, help="ngspice script to write")
-    args = parser.parse_args(argv)
-    print("spur: placing the fine runs from the beat run", file=sys.stderr)
-    script = Path(args.script)
-    script.unlink(missing_ok=True)
-    try:
-        result = plan(Beat(args.beat, args.beat_fref))
+        runs = [Run(path, 1 / fref, window) for path in fine]
+        results.update(spur_figures(runs, fref, kvco))
     except (WaveformError, ValueError) as error:
-        print(f"spur: no plan: {error}", file=sys.stderr)
+        errors.append(f"spur: {error}")
+    return results, errors
+
+
+def read_presets(path, corner, nratio=NRATIO):
+    """Band, amplitude code, trim code and lock vctrl of one corner and channel."""
+    try:
+        table = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read the presets in {path}: {error}") from error
+    key = f"{corner} {nratio}"
+    entry = table.get(key) if isinstance(table, dict) else None
+    if not isinstance(entry, dict):
+        raise BenchError(f"{Path(path).name} holds no presets for {key!r}")
+    preset = {"band": entry.get("band"), "amp": entry.get("amp"),
+              "trim": entry.get("trim", TRIM_UNTIL_PRESET), "vctrl": entry.get("vctrl")}
+    for name, top in (("band", 15), ("amp", 7), ("trim", 15)):
+        value = preset[name]
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top:
+            raise BenchError(f"preset {key!r}: {name} {value!r} is not a code from 0 to {top}")
+    value = preset["vctrl"]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise BenchError(f"preset {key!r}: vctrl {value!r} is not a voltage")
+    low, high = CONTROL_WINDOW
+    if not low <= value <= high:
+        raise BenchError(f"preset {key!r}: vctrl {value} V lies outside the control window "
+                         f"{low} to {high} V")
+    preset["vctrl"] = float(value)
+    return preset
+
+
+def tuning_frequency(data, fref=FREF, start=TUNE_FROM):
+    """Carrier of a held run over one reference cycle from start."""
+    stop = start + 1 / fref
+    if data["time"][-1] < stop:
+        raise WaveformError(f"the run ends at {data['time'][-1]:.4g} s, before {stop:.4g} s")
+    return tank_tones(data, fref, start, stop)["fosc"]
+
+
+def lock_point(levels, frequencies, fchannel=NRATIO * FREF, window=CONTROL_WINDOW):
+    """Kvco (Hz/V) of a chord and the vctrl where it reaches the channel, which must lie
+    inside the control window."""
+    if len(levels) != 2 or len(frequencies) != 2:
+        raise BenchError("the chord needs exactly two tuning runs")
+    (low, f_low), (high, f_high) = sorted(zip(levels, frequencies))
+    if not high > low:
+        raise BenchError("the tuning runs sit at one vctrl")
+    kvco = (f_high - f_low) / (high - low)
+    if not kvco > 1e8:
+        raise BenchError(f"the oscillator does not tune: {kvco / 1e9:.3g} GHz/V between "
+                         f"{low} and {high} V")
+    vlock = low + (fchannel - f_low) / kvco
+    if not window[0] <= vlock <= window[1]:
+        raise BenchError(f"the channel lies at vctrl {vlock:.3f} V, outside the control window "
+                         f"{window[0]} to {window[1]} V, so the preset no longer holds")
+    return kvco, vlock
+
+
+class Bench:
+    """The bench's runs at one corner, at the corner's preset codes."""
+
+    def __init__(self, folder, header, netlist, corner, presets=PRESETS):
+        self.folder = Path(folder).resolve()
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        for name, path in (("header", self.header), ("netlist", self.netlist)):
+            if not path.is_file():
+                raise BenchError(f"the {name} {path} is missing")
+        self.corner = corner
+        self.preset = read_presets(presets, corner)
+        self.template = (ROOT / "benches" / "spur.sp").read_text()
+        self.cpu_seconds = 0.0
+
+    def deck_text(self, runs):
+        """One deck for the runs in order; the first sets the deck's parameters and each
+        later one alters them and resets."""
+        first = runs[0]["params"]
+        fields = {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT,
+                  "BAND": self.preset["band"], "AMP": self.preset["amp"],
+                  "TRIM": self.preset["trim"], "FREF": f"{first['fref']:.10g}",
+                  "DELAY": f"{first['delay']:.6g}", "HELD": first["held"],
+                  "VTUNE": f"{first['vtune']:.6g}"}
+        lines = []
+        for index, run in enumerate(runs):
+            if index:
+                for name, value in run["params"].items():
+                    lines.append(f"alterparam {name} = {value:.10g}")
+                lines.append("reset")
+            lines += [f"tran {STEP:.3g} {run['stop']:.6g} 0 {STEP:.3g}",
+                      f"wrdata {run['name']}.txt " + " ".join(COLUMNS[1:] + EXTRA_COLUMNS),
+                      "destroy all"]
+        text = self.template
+        for name, value in {**fields, "RUNS": "\n".join(lines)}.items():
+            text = text.replace(f"@{name}@", str(value))
+        return text
+
+    def simulate(self, name, runs):
+        """Run one deck and return each run's data, checked to its stop time."""
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(self.deck_text(runs))
+        for run in runs:
+            (self.folder / f"{run['name']}.txt").unlink(missing_ok=True)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                    capture_output=True, text=True,
+                                    env=osc_cal.spice_environment())
+        except FileNotFoundError as error:
+            raise BenchError("ngspice is not installed") from error
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.cpu_seconds += seconds
+        output = result.stdout + result.stderr
+        log = self.folder / f"{name}.log"
+        log.write_text(output)
+        if result.returncode != 0:
+            raise BenchError(f"ngspice exited with {result.returncode} in {name} (see {log})")
+        if "spur runs done" not in result.stdout:
+            raise BenchError(f"{name} stopped before its end (see {log})")
+        for line in output.splitlines():
+            lowered = line.strip().lower()
+            if lowered.startswith("error") or "timestep too small" in lowered \
+                    or "aborted" in lowered:
+                raise BenchError(f"{name}: {line.strip()}")
+        loaded = []
+        for run in runs:
+            data = load(self.folder / f"{run['name']}.txt")
+            missing = [column for column in EXTRA_COLUMNS if column not in data]
+            if missing:
+                raise BenchError(f"{run['name']} lacks {', '.join(missing)}")
+            if data["time"][-1] < run["stop"] - STEP:
+                raise BenchError(f"{run['name']} ended at {data['time'][-1]:.4g} s, "
+                                 f"short of {run['stop']:.4g} s")
+            loaded.append(data)
+        print(f"spur: {name} took {seconds / 60:.2f} CPU minutes", file=sys.stderr, flush=True)
+        return loaded
+
+    def run(self):
+        preset = self.preset
+        print(f"spur: {self.corner} at band {preset['band']}, amplitude code {preset['amp']}, "
+              f"trim {preset['trim']}, preset vctrl {preset['vctrl']:.4f} V",
+              file=sys.stderr, flush=True)
+
+        # Kvco and lock point from two held runs either side of the preset
+        levels = [round(preset["vctrl"] - CHORD, 4), round(preset["vctrl"] + CHORD, 4)]
+        tuning = [{"name": f"spur_tune_{index}", "stop": TUNE_STOP,
+                   "params": {"vtune": level, "held": 1, "fref": FREF, "delay": 0.0}}
+                  for index, level in enumerate(levels)]
+        data = self.simulate("spur_tune", tuning)
+        try:
+            frequencies = [tuning_frequency(run) for run in data]
+        except WaveformError as error:
+            raise BenchError(f"tuning runs: {error}") from error
+        print("spur: " + ", ".join(f"{f / 1e9:.5f} GHz at {v:.4f} V"
+                                   for f, v in zip(frequencies, levels)),
+              file=sys.stderr, flush=True)
+        kvco, vlock = lock_point(levels, frequencies)
+        r1 = 1 / abs(float(np.mean(data[0]["i(vr1)"])))
+        print(f"spur: channel at vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.4f} GHz/V",
+              file=sys.stderr, flush=True)
+
+        # beat run at the lock point, then the fine runs it places
+        beat_fref = NRATIO * FREF / BEAT_RATIO
+        beat = {"name": "spur_beat", "stop": BEAT_CYCLES / beat_fref,
+                "params": {"vtune": vlock, "held": 0, "fref": beat_fref, "delay": 0.0}}
+        self.simulate("spur_beat", [beat])
+        try:
+            placed = plan(Beat(self.folder / "spur_beat.txt", beat_fref))
+        except (WaveformError, ValueError) as error:
+            raise BenchError(f"the beat run placed no fine run: {error}") from error
+        print(f"spur: carrier {placed['fosc'] / 1e9:.5f} GHz at the lock point, reference "
+              f"{placed['fref'] / 1e6:.4f} MHz", file=sys.stderr, flush=True)
+        fine = [{"name": f"spur_fine_{side}", "stop": FINE_CYCLES / placed["fref"] + STEP,
+                 "params": {"vtune": vlock, "held": 0, "fref": placed["fref"],
+                            "delay": placed[f"delay_{side}"]}}
+                for side in ("m", "p")]
+        self.simulate("spur_fine", fine)
+
+        # figures
+        results, errors = all_figures(self.folder / "spur_beat.txt",
+                                      [self.folder / f"{run['name']}.txt" for run in fine],
+                                      placed["fref"], beat_fref, kvco, r1)
+        figures = {"band": preset["band"], "amp_code": preset["amp"], "trim_code": preset["trim"],
+                   "preset_vctrl_v": preset["vctrl"], "lock_vctrl_v": vlock,
+                   "kvco_lock_ghz_per_v": kvco / 1e9, "carrier_ghz": placed["fosc"] / 1e9,
+                   **results, "ngspice_cpu_min": self.cpu_seconds / 60}
+        return figures, errors
+
+
+def print_figures(results):
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+def bench_main(argv):
+    """Run the spur bench at one corner, at its preset codes."""
+    parser = argparse.ArgumentParser(prog="spur.py bench", description=bench_main.__doc__)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--presets", default=str(PRESETS), help="the loop presets file")
+    args = parser.parse_args(argv)
+    if not (args.header and args.netlist and args.corner):
+        print("spur: give --header, --netlist and --corner, or run under signoff",
+              file=sys.stderr)
+        return 2
+    try:
+        folder = Path(args.workdir)
+        folder.mkdir(parents=True, exist_ok=True)
+        osc_cal.prepare_init(folder.resolve())
+        results, errors = Bench(folder, args.header, args.netlist, args.corner,
+                                args.presets).run()
+    except (BenchError, osc_cal.CalibrationError, OSError) as error:
+        print(f"spur: {error}", file=sys.stderr)
         return 1
-    print(f"spur: carrier {result['fosc']:.6g} Hz, delays {result['delay_m']:.4g} and "
-          f"{result['delay_p']:.4g} s", file=sys.stderr)
-    script.write_text(plan_script(result))
-    return 0
+    print_figures(results)
+    for error in errors:
+        print(f"spur: failed {error}", file=sys.stderr)
+    return 1 if errors else 0
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    if argv[:1] == ["calibrate"]:
-        return calibrate_main(argv[1:])
-    if argv[:1] == ["plan"]:
-        return plan_main(argv[1:])
-    parser = argparse.ArgumentParser(description=__doc__)
+    if argv[:1] == ["bench"]:
+        return bench_main(argv[1:])
+    parser = argparse.ArgumentParser(description="Figures from the spur bench's run files")
     parser.add_argument("--fref", type=float, default=FREF,
                         help="reference frequency of the fine runs in Hz")
     parser.add_argument("--beat-fref", type=float, required=True,
                         help="reference frequency of the beat run in Hz")
-    parser.add_argument("--kvco", type=float, help="oscillator gain in Hz/V at the channel")
+    parser.add_argument("--kvco", type=float, help="oscillator gain in Hz/V at the lock point")
     parser.add_argument("--r1", type=float, help="R1 at the corner in ohm")
     parser.add_argument("--beat", required=True, help="the beat run")
     parser.add_argument("--fine", nargs=2, required=True, help="two runs either side of the lock")
@@ -517,15 +772,14 @@ def main(argv=None):
         print("spur: the fine runs must be two different files", file=sys.stderr)
         return 1
     if args.kvco is None:
-        print("spur: no Kvco, so no reference spur", file=sys.stderr)
+        print("spur: no Kvco, so no ripple share", file=sys.stderr)
         return 1
     if not 0 <= args.window[0] < args.window[1]:
         print("spur: the window must run forward from cycle 0 or later", file=sys.stderr)
         return 1
-    results, errors = beat_figures(args.beat, args.fine, args.fref, args.beat_fref, args.kvco,
-                                   args.r1, tuple(args.window))
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    results, errors = all_figures(args.beat, args.fine, args.fref, args.beat_fref, args.kvco,
+                                  args.r1, tuple(args.window))
+    print_figures(results)
     for error in errors:
         print(f"spur: failed {error}", file=sys.stderr)
     return 1 if errors else 0

@@ -3,6 +3,7 @@
 import io
 import math
 import os
+import shutil
 import tempfile
 import unittest
 from contextlib import redirect_stderr, redirect_stdout
@@ -44,8 +45,10 @@ def sample_phase(tank_phase):
 SETTLE = 0.7
 
 
-def synthetic_run(tank_phase, gain=GAIN, fref=FREF, cycles=6.1, settle=SETTLE):
-    """Columns of a spur run with known figures; the tank is sin(2 pi FOSC t + tank_phase).
+def synthetic_run(tank_phase, gain=GAIN, fref=FREF, cycles=6.1, settle=SETTLE, beta=0.0,
+                  psi=0.0, ripple=RIPPLE):
+    """Columns of a spur run with known figures; the tank is sin(2 pi FOSC t + tank_phase)
+    with a phase tone beta cos(2 pi fref t + psi).
 
     With fref off FOSC / 27 each cycle samples another phase. The pump current approaches
     its running value by the factor settle each cycle.
@@ -62,7 +65,8 @@ def synthetic_run(tank_phase, gain=GAIN, fref=FREF, cycles=6.1, settle=SETTLE):
     # the current line crosses zero at the held level of the lock, on the rising side
     slope = gain / (HELD * math.cos(LOCK))
     current = -slope * (held - HELD * math.sin(LOCK)) * (1 - settle ** np.floor(t / tref + 1))
-    tank = TANK * np.sin(2 * np.pi * FOSC * t + tank_phase)
+    tank = TANK * np.sin(2 * np.pi * FOSC * t + tank_phase
+                         + beta * np.cos(2 * np.pi * fref * t + psi))
     ref_fall = tref / 2 - 10e-12
     return {
         "time": t,
@@ -72,7 +76,7 @@ def synthetic_run(tank_phase, gain=GAIN, fref=FREF, cycles=6.1, settle=SETTLE):
         "v(samp)": 1.2 - square(t, ref_fall + SAMP_DELAY, tref / 2, tref),
         "v(pulse)": square(t, ref_fall + SAMP_DELAY + 40e-12, DUTY * tref, tref),
         "v(ref_in)": 1.2 - square(t, ref_fall, tref / 2, tref),
-        "v(vctrl)": 0.6 + 1e5 * t + RIPPLE * np.sin(2 * np.pi * t / tref + 0.7),
+        "v(vctrl)": 0.6 + 1e5 * t + ripple * np.sin(2 * np.pi * t / tref + 0.7),
         "v(tank_p)": 1.5 + 0.5 * tank,
         "v(tank_n)": 1.5 - 0.5 * tank,
     }
@@ -103,7 +107,7 @@ class RunFiles(unittest.TestCase):
 class FigureTest(RunFiles):
     def test_known_figures(self):
         print("measuring synthetic runs with known figures")
-        results, errors = spur.beat_figures(*self.runs(), FREF, BEAT_FREF, kvco=KVCO, r1=R1)
+        results, errors = spur.all_figures(*self.runs(), FREF, BEAT_FREF, KVCO, r1=R1)
         self.assertEqual(errors, [])
         self.assertAlmostEqual(results["kss_ua_per_rad"], GAIN * 1e6, places=2)
         self.assertAlmostEqual(results["amp_v"], HELD, places=3)
@@ -113,8 +117,8 @@ class FigureTest(RunFiles):
         delay = SAMP_DELAY - LOCK / (2 * np.pi * FOSC)
         self.assertAlmostEqual(results["lock_delay_ps"], delay * 1e12, places=0)
         self.assertAlmostEqual(results["ripple_mv"], RIPPLE * 1e3, places=2)
-        spur_dbc = 20 * math.log10(KVCO * RIPPLE / (2 * FREF))
-        self.assertAlmostEqual(results["ref_spur_dbc"], spur_dbc, places=1)
+        ripple_dbc = 20 * math.log10(KVCO * RIPPLE / (2 * FREF))
+        self.assertAlmostEqual(results["spur_ripple_dbc"], ripple_dbc, places=1)
         self.assertAlmostEqual(results["gm_r1"], GAIN * R1 / (HELD * DUTY), places=2)
         self.assertAlmostEqual(results["kss_cal_ua_per_rad"], GAIN * 1e6 * 0.5 / TANK, places=2)
         # the held difference rises through zero at a phase of 0, LOCK before the lock
@@ -125,7 +129,7 @@ class FigureTest(RunFiles):
         print("measuring live phase runs without a beat run")
         paths = [self.write(synthetic_run(phase_for(LOCK + step))) for step in (0.2, 2.2, 4.2)]
         for order in (paths, paths[::-1]):
-            results, errors = spur.figures(order, [], FREF, kvco=KVCO)
+            results, errors = spur.figures(order, [], FREF)
             self.assertEqual(errors, [])
             self.assertAlmostEqual(results["kss_ua_per_rad"], GAIN * 1e6, places=2)
             self.assertAlmostEqual(results["amp_v"], HELD, places=3)
@@ -133,7 +137,7 @@ class FigureTest(RunFiles):
     def test_fine_runs_either_order(self):
         print("reading the fine runs in either order")
         for steps in ((-0.2, 0.1), (0.1, -0.2)):
-            results, errors = spur.beat_figures(*self.runs(steps=steps), FREF, BEAT_FREF, kvco=KVCO)
+            results, errors = spur.all_figures(*self.runs(steps=steps), FREF, BEAT_FREF, KVCO)
             self.assertEqual(errors, [])
             self.assertAlmostEqual(results["kss_ua_per_rad"], GAIN * 1e6, places=2)
             self.assertAlmostEqual(results["ripple_mv"], RIPPLE * 1e3, places=2)
@@ -141,11 +145,10 @@ class FigureTest(RunFiles):
     def test_window_sets_the_cycles(self):
         print("fitting the settling over the bench's four-cycle window")
         for window in ((2, 6), (2, 5)):
-            results, errors = spur.beat_figures(*self.runs(), FREF, BEAT_FREF, kvco=KVCO,
-                                           window=window)
+            results, errors = spur.beat_figures(*self.runs(), FREF, BEAT_FREF, window=window)
             self.assertEqual(errors, [])
             self.assertAlmostEqual(results["kss_ua_per_rad"], GAIN * 1e6, places=2)
-        results, errors = spur.beat_figures(*self.runs(), FREF, BEAT_FREF, kvco=KVCO, window=(4, 7))
+        results, errors = spur.beat_figures(*self.runs(), FREF, BEAT_FREF, window=(4, 7))
         self.assertTrue(errors)
 
     def test_backward_window_exits_nonzero(self):
@@ -158,16 +161,15 @@ class FigureTest(RunFiles):
         self.assertEqual(output.getvalue(), "")
 
     def test_wrong_sign_gives_no_gain(self):
-        results, errors = spur.beat_figures(*self.runs(gain=-GAIN), FREF, BEAT_FREF, kvco=KVCO)
+        results, errors = spur.beat_figures(*self.runs(gain=-GAIN), FREF, BEAT_FREF)
         self.assertNotIn("kss_ua_per_rad", results)
         self.assertNotIn("lock_delay_ps", results)
-        self.assertNotIn("ref_spur_dbc", results)
         self.assertTrue(any("kss_ua_per_rad" in error for error in errors))
 
     def test_missing_column_fails(self):
         beat, fine = self.runs()
         beat = self.write(synthetic_run(0.0, fref=BEAT_FREF, cycles=5.5), drop="v(tank_n)")
-        results, errors = spur.beat_figures(beat, fine, FREF, BEAT_FREF, kvco=KVCO)
+        results, errors = spur.all_figures(beat, fine, FREF, BEAT_FREF, KVCO)
         self.assertEqual(results, {})
         self.assertTrue(errors)
 
@@ -197,7 +199,8 @@ class FigureTest(RunFiles):
             self.assertEqual(spur.main(argv), 0)
         lines = dict(line.split(" = ") for line in output.getvalue().splitlines())
         self.assertAlmostEqual(float(lines["kss_ua_per_rad"]), GAIN * 1e6, places=2)
-        self.assertIn("ref_spur_dbc", lines)
+        for name in ("ref_spur_dbc", "spur_direct_dbc", "spur_ripple_dbc"):
+            self.assertIn(name, lines)
 
 
 class PlanTest(RunFiles):
@@ -218,20 +221,194 @@ class PlanTest(RunFiles):
             phase = 2 * np.pi * FOSC * fall + phase_for(1.0)
             self.assertAlmostEqual(spur.wrap(phase - target), 0.0, places=2)
 
-    def test_plan_script_and_failure(self):
-        text = spur.plan_script({"fosc": 19.44e9, "fref": 720e6, "delay_m": 1e-12,
-                                 "delay_p": 6e-12})
-        self.assertIn("set planned = 1", text.splitlines())
-        self.assertIn("set delay_p = 6e-12", text.splitlines())
-        folder = tempfile.mkdtemp()
-        script = os.path.join(folder, "plan.ng")
-        with open(script, "w") as handle:
-            handle.write("set planned = 1\n")
+    def test_plan_needs_the_pulse(self):
         beat = self.write(synthetic_run(0.0, fref=BEAT_FREF, cycles=5.5), drop="v(pulse)")
-        with redirect_stderr(io.StringIO()):
-            self.assertEqual(spur.main(["plan", "--beat", beat, "--beat-fref", str(BEAT_FREF),
-                                        "--script", script]), 1)
-        self.assertFalse(os.path.exists(script))
+        with self.assertRaises(WaveformError):
+            spur.Beat(beat, BEAT_FREF)
+
+
+def crossing_train(beta, psi, fosc=FOSC, fref=FREF, cycles=4, theta=0.3):
+    """Zero crossings of sin(2 pi fosc t + theta + beta cos(2 pi fref t + psi)), solved
+    exactly, and the flag of the falling ones."""
+    count = np.arange(int(2 * fosc * cycles / fref))
+    times = (count * np.pi - theta) / (2 * np.pi * fosc)
+    for _ in range(20):
+        phase = 2 * np.pi * fosc * times + theta + beta * np.cos(2 * np.pi * fref * times + psi)
+        slope = 2 * np.pi * fosc - beta * 2 * np.pi * fref * np.sin(2 * np.pi * fref * times + psi)
+        times = times - (phase - count * np.pi) / slope
+    return times, count % 2 == 1
+
+
+class CrossingTest(unittest.TestCase):
+    def test_known_tone(self):
+        print("fitting a crossing train with a known phase tone")
+        for beta, psi in ((4e-3, 0.6), (8e-3, 0.6), (4e-3, 0.6 + np.pi), (2e-3, -2.0)):
+            times, falling = crossing_train(beta, psi)
+            fit = spur.phase_tones(times, falling, FREF, 0, 4 * TREF)
+            tone = fit["tones"][1]
+            self.assertAlmostEqual(abs(tone) / beta, 1.0, places=4)
+            self.assertAlmostEqual(spur.wrap(np.angle(tone) - psi), 0.0, places=3)
+            self.assertAlmostEqual(fit["fosc"] / FOSC, 1.0, places=7)
+            self.assertLess(abs(fit["tones"][2]), 1e-3 * beta)
+
+    def test_swapped_sign_is_caught(self):
+        times, falling = crossing_train(4e-3, 0.6)
+        tone = spur.phase_tones(times, falling, FREF, 0, 4 * TREF)["tones"][1]
+        times, falling = crossing_train(-4e-3, 0.6)
+        flipped = spur.phase_tones(times, falling, FREF, 0, 4 * TREF)["tones"][1]
+        self.assertAlmostEqual(abs(tone + flipped) / abs(tone), 0.0, places=4)
+        self.assertGreater(tone.real, 0)
+
+    def test_sideband_is_half_the_deviation(self):
+        print("turning a phase deviation into dBc")
+        self.assertAlmostEqual(spur.sideband_dbc(2e-3), -60.0)
+        self.assertAlmostEqual(spur.sideband_dbc(2e-2), -40.0)
+        with self.assertRaises(ValueError):
+            spur.sideband_dbc(0.0)
+
+    def test_both_edges_with_an_offset(self):
+        print("fitting both edges of a tank with a DC offset")
+        t = np.arange(0, 5 * TREF, 1e-12)
+        beta, psi = 5e-3, 1.1
+        tank = 0.02 + np.sin(2 * np.pi * FOSC * t + beta * np.cos(2 * np.pi * FREF * t + psi))
+        times, falling = spur.zero_crossings(t, tank, TREF, 5 * TREF)
+        edges = int(np.count_nonzero(falling)) - int(np.count_nonzero(~falling))
+        self.assertLessEqual(abs(edges), 1)
+        fit = spur.phase_tones(times, falling, FREF, TREF, 5 * TREF)
+        self.assertAlmostEqual(abs(fit["tones"][1]) / beta, 1.0, places=2)
+        self.assertAlmostEqual(spur.wrap(np.angle(fit["tones"][1]) - psi), 0.0, places=2)
+
+    def test_garbled_crossings_fail(self):
+        t = np.arange(0, 2 * TREF, 1e-12)
+        with self.assertRaises(WaveformError):
+            spur.zero_crossings(t, np.full_like(t, 0.3), 0, 2 * TREF)
+        times, falling = crossing_train(4e-3, 0.6)
+        with self.assertRaises(WaveformError):
+            spur.phase_tones(times, falling, FREF, 0, 3.5 * TREF)
+        with self.assertRaises(WaveformError):
+            spur.phase_tones(times[:10], falling[:10], FREF, 0, TREF)
+        with self.assertRaises(WaveformError):
+            spur.phase_tones(times[::-1], falling, FREF, 0, 4 * TREF)
+
+
+class SpurTest(RunFiles):
+    def fine(self, beta, ripple=RIPPLE, step=0.3):
+        return spur.Run(self.write(synthetic_run(phase_for(LOCK + step), beta=beta, psi=0.4,
+                                                 ripple=ripple)), TREF)
+
+    def test_direct_and_ripple_shares(self):
+        print("reading both spur paths from fine runs")
+        beta = 6e-3
+        results = spur.spur_figures([self.fine(beta), self.fine(beta, step=-0.3)], FREF, KVCO)
+        self.assertAlmostEqual(results["spur_direct_dbc"], 20 * math.log10(beta / 2), places=1)
+        ripple = KVCO * RIPPLE / FREF
+        self.assertAlmostEqual(results["spur_ripple_dbc"], 20 * math.log10(ripple / 2), places=1)
+        self.assertAlmostEqual(results["ripple_mv"], RIPPLE * 1e3, places=3)
+        summed = 20 * math.log10((beta + ripple) / 2)
+        self.assertAlmostEqual(results["ref_spur_dbc"], summed, places=1)
+        self.assertLess(results["spur_direct_2fref_dbc"], -90)
+
+    def test_larger_run_wins_in_either_order(self):
+        print("picking the larger spur of the two fine runs in either order")
+        runs = [self.fine(2e-3, ripple=4e-3, step=-0.3), self.fine(5e-3, ripple=1e-3)]
+        for order in (runs, runs[::-1]):
+            results = spur.spur_figures(order, FREF, KVCO)
+            self.assertAlmostEqual(results["spur_direct_dbc"], 20 * math.log10(2.5e-3), places=1)
+            self.assertAlmostEqual(results["ripple_mv"], 4.0, places=3)
+
+    def test_spur_needs_kvco_and_runs(self):
+        with self.assertRaises(ValueError):
+            spur.spur_figures([self.fine(2e-3)], FREF, 0.0)
+        with self.assertRaises(ValueError):
+            spur.spur_figures([], FREF, KVCO)
+
+
+class LockPointTest(unittest.TestCase):
+    def test_chord_either_order(self):
+        print("finding the lock point from a chord in either order")
+        levels, frequencies = [0.55, 0.65], [19.41e9, 19.56e9]
+        for order in ((0, 1), (1, 0)):
+            kvco, vlock = spur.lock_point([levels[i] for i in order],
+                                          [frequencies[i] for i in order])
+            self.assertAlmostEqual(kvco / 1.5e9, 1.0)
+            self.assertAlmostEqual(vlock, 0.57)
+
+    def test_channel_outside_the_window_fails(self):
+        with self.assertRaises(spur.BenchError):
+            spur.lock_point([0.80, 0.90], [19.20e9, 19.35e9])
+        with self.assertRaises(spur.BenchError):
+            spur.lock_point([0.30, 0.40], [19.60e9, 19.75e9])
+        with self.assertRaises(spur.BenchError):
+            spur.lock_point([0.55, 0.65], [19.56e9, 19.41e9])
+        with self.assertRaises(spur.BenchError):
+            spur.lock_point([0.55], [19.41e9])
+
+
+class PresetTest(unittest.TestCase):
+    def write(self, text):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(lambda: shutil.rmtree(folder))
+        path = os.path.join(folder, "presets.json")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_reads_the_corner(self):
+        print("reading the corner's presets")
+        path = self.write('{"tt 27": {"band": 7, "amp": 0, "vctrl": 0.621},'
+                          ' "slow 27": {"band": 11, "amp": 1, "trim": 9, "vctrl": 0.6878}}')
+        self.assertEqual(spur.read_presets(path, "tt"),
+                         {"band": 7, "amp": 0, "trim": 8, "vctrl": 0.621})
+        self.assertEqual(spur.read_presets(path, "slow")["trim"], 9)
+
+    def test_missing_or_garbled_presets_fail(self):
+        cases = ['{"tt 27": {"band": 7, "amp": 0, "vctrl": 0.621}}',
+                 '{"fast 27": {"band": 7, "amp": 0, "vctrl": 0.621',
+                 '{"fast 27": {"band": "7", "amp": 0, "vctrl": 0.621}}',
+                 '{"fast 27": {"band": 16, "amp": 0, "vctrl": 0.621}}',
+                 '{"fast 27": {"band": 7, "vctrl": 0.621}}',
+                 '{"fast 27": {"band": 7, "amp": 0}}',
+                 '{"fast 27": {"band": 7, "amp": 0, "vctrl": 0.95}}']
+        for text in cases:
+            with self.assertRaises(spur.BenchError):
+                spur.read_presets(self.write(text), "fast")
+        with self.assertRaises(spur.BenchError):
+            spur.read_presets("/nonexistent/presets.json", "fast")
+
+    def test_committed_presets_hold_every_corner(self):
+        for corner in ("tt", "slow", "fast"):
+            preset = spur.read_presets(spur.PRESETS, corner)
+            self.assertTrue(0.25 <= preset["vctrl"] <= 0.89)
+
+
+class DeckTest(unittest.TestCase):
+    def test_deck_fills_every_field(self):
+        print("writing a two-run deck")
+        folder = tempfile.mkdtemp()
+        self.addCleanup(lambda: shutil.rmtree(folder))
+        for name in ("header.sp", "cells.spice"):
+            with open(os.path.join(folder, name), "w") as handle:
+                handle.write("* empty\n")
+        bench = spur.Bench(folder, os.path.join(folder, "header.sp"),
+                           os.path.join(folder, "cells.spice"), "tt")
+        runs = [{"name": f"tune_{index}", "stop": 2.2e-9,
+                 "params": {"vtune": level, "held": 1, "fref": FREF, "delay": 0.0}}
+                for index, level in enumerate((0.571, 0.671))]
+        text = bench.deck_text(runs)
+        self.assertNotIn("@", text)
+        lines = text.splitlines()
+        self.assertIn(".param band=7 ampcode=0 trimcode=8", lines)
+        self.assertIn(".param fref=720000000 delay=0 edge=50p held=1 vtune=0.571", lines)
+        self.assertIn("alterparam vtune = 0.671", lines)
+        self.assertEqual(lines.count("reset"), 1)
+        self.assertEqual(sum(line.startswith("wrdata tune_") for line in lines), 2)
+
+    def test_missing_netlist_fails(self):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(lambda: shutil.rmtree(folder))
+        with self.assertRaises(spur.BenchError):
+            spur.Bench(folder, os.path.join(folder, "header.sp"),
+                       os.path.join(folder, "cells.spice"), "tt")
 
 
 class PartTest(unittest.TestCase):
@@ -333,53 +510,6 @@ class PartTest(unittest.TestCase):
     def test_wrap(self):
         self.assertAlmostEqual(spur.wrap(2 * math.pi + 0.3), 0.3)
         self.assertAlmostEqual(spur.wrap(-2 * math.pi - 0.3), -0.3)
-
-
-class CalibrationTest(unittest.TestCase):
-    DECK = """* run at tt, 1.2 V, 27 C
-.lib /kit/models/cornerMOSlv.lib mos_tt
-.temp 27
-.param vdd=1.2
-.include cells.spice
-vvdd vdd 0 {vdd}
-"""
-
-    def test_header_stops_at_the_netlist(self):
-        print("reading the corner lines of a run deck")
-        header = spur.deck_header(self.DECK)
-        self.assertIn(".lib /kit/models/cornerMOSlv.lib mos_tt", header)
-        self.assertIn(".param vdd=1.2", header)
-        self.assertNotIn("cells.spice", header)
-        self.assertNotIn("vvdd", header)
-
-    def test_header_needs_netlist_and_models(self):
-        with self.assertRaises(ValueError):
-            spur.deck_header(self.DECK.replace(".include cells.spice", ""))
-        with self.assertRaises(ValueError):
-            spur.deck_header(self.DECK.replace(".lib", "*lib"))
-
-    def test_script_sets_the_code(self):
-        print("writing the calibration for the deck")
-        text = spur.control_script({"code": 3, "amp_v": 0.512, "freq_ghz": 19.3,
-                                    "amp_hi": True})
-        lines = text.splitlines()
-        self.assertEqual(lines[0], "*ng_script")
-        self.assertIn("set amp_v = 3", lines)
-        self.assertIn("set cal_hi = 1", lines)
-        low = spur.control_script({"code": 7, "amp_v": 0.41, "freq_ghz": 19.3, "amp_hi": False})
-        self.assertIn("set cal_hi = 0", low.splitlines())
-
-    def test_missing_deck_writes_nothing(self):
-        folder = tempfile.mkdtemp()
-        script = os.path.join(folder, "cal.ng")
-        with open(script, "w") as handle:
-            handle.write("set amp_v = 5\n")
-        argv = ["calibrate", "--deck", os.path.join(folder, "none.sp"), "--netlist",
-                os.path.join(folder, "cells.spice"), "--band", "6", "--vctrl", "0.6",
-                "--script", script]
-        with redirect_stderr(io.StringIO()):
-            self.assertEqual(spur.main(argv), 1)
-        self.assertFalse(os.path.exists(script))
 
 
 if __name__ == "__main__":

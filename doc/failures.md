@@ -458,3 +458,22 @@ reaches the vco tail through its mirror, and the tail's filter acts only above
 bypass stopped the bias from starting at slow (see the oscillator above), and it was
 removed. On the present blocks the estimate reads -96.8 dBc/Hz at tt, -93.6 at
 slow and -97.9 at fast (model bench in CI). Still open.
+
+## Reference spur bench
+
+**The spur figure left out the direct path** (review finding C4). The bench took only
+the 720 MHz ripple on vctrl times Kvco, about -116 dBc at tt, while the sampler's and
+pulser's switching at the reference rate modulates the tank's phase directly. Fix: the
+bench fits the tank's zero crossings in its fine runs to a line and tones at the
+reference rate and prints both paths summed. The direct path reads about -52 dBc at tt
+and sets the figure at every corner.
+
+**The bench measured another band than the controller picks** (band 6 at tt against
+band 7), because it told the corners apart by the coil scale and calibrated the
+amplitude itself. Fix: band, amplitude code and lock vctrl come from the loop presets,
+and a preset whose channel no longer lies inside the control window fails the bench.
+
+**The tuning runs read the carrier about 5 MHz high**, because the kick starts the
+tank about 10 % above its settled swing and the frequency comes down with it over the
+first two reference cycles. The lock vctrl then came out about 4 mV low. Fix: the
+tuning runs are read over their second reference cycle.
