@@ -45,7 +45,8 @@ cw_pulse pulse 0 5f
 * oscillator at the preset band and amplitude code
 * Its control input is held by vtune, so the tank's phase modulation at the reference
 * rate in a live run is the sampler's and pulser's direct path alone. The ripple path
-* is taken from the filter node and the measured Kvco.
+* is taken from the filter node and the measured Kvco. That node lacks the varactors'
+* load, so its ripple reads a little high.
 vvtune vtune 0 {vtune}
 vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}

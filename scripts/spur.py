@@ -39,10 +39,9 @@ CONTROL_WINDOW = (0.25, 0.89)
 STEP = 2e-12
 
 # Kvco comes from a chord 50 mV either side of the preset's vctrl. Each tuning run is
-# read over its second reference cycle, where the tank's swing has come down from the
-# kick and its frequency lies within about 1 MHz of the settled value (it starts about
-# 12 MHz high). A whole cycle lets the fit take out the sampler's pull at the reference
-# rate.
+# read over its second reference cycle, because the kick leaves the tank's swing about
+# 10 % high and its frequency about 12 MHz high, which falls to about 2 MHz by then. A
+# whole cycle lets the fit take out the sampler's pull at the reference rate.
 CHORD = 0.05
 TUNE_FROM = 1 / FREF
 TUNE_STOP = 2 / FREF + 20e-12

@@ -473,7 +473,10 @@ band 7), because it told the corners apart by the coil scale and calibrated the
 amplitude itself. Fix: band, amplitude code and lock vctrl come from the loop presets,
 and a preset whose channel no longer lies inside the control window fails the bench.
 
-**The tuning runs read the carrier about 5 MHz high**, because the kick starts the
+**The tuning runs read the carrier 2 to 3 MHz high**, because the kick starts the
 tank about 10 % above its settled swing and the frequency comes down with it over the
-first two reference cycles. The lock vctrl then came out about 4 mV low. Fix: the
-tuning runs are read over their second reference cycle.
+first two reference cycles, so the lock vctrl came out about 2 mV low. Fix: the tuning
+runs are read over their second reference cycle. The live runs still find the carrier
+2 to 5 MHz below the channel at that vctrl, because the sampler pulls the tank with the
+sampling phase, so the fine runs take their reference from the beat run's carrier
+(719.81 to 719.92 MHz).
