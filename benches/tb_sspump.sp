@@ -1,4 +1,4 @@
-Sub-sampling pump: held leakage across the control window, offset at zero input
+Sub-sampling pump: held leakage, step response and offset
 .include $ROOT/blocks/refbuf.sp
 .include $ROOT/blocks/pulser.sp
 .include $ROOT/blocks/sampler.sp
@@ -7,7 +7,8 @@ Sub-sampling pump: held leakage across the control window, offset at zero input
 * The guess for the flat bias cell, as in the osc bench, lets the operating point
 * converge at slow and -40 C.
 .nodeset v(xbias.va)=0.65 v(xbias.vb)=0.65 v(xbias.pg)={vtank-0.65}
-.param tref={1/720e6} edge=50p amplitude=0.25 fosc={27*720e6} vtank=1.5 held=1 level=0.6
+.param tref={1/720e6} edge=50p amplitude=0.25 fosc={27*720e6} vtank=1.5 held=0 level=0.57
+.param phase_a=0 phase_b=0 first=2 second=100 third=200
 
 * supplies and bias
 vvdd vdd 0 {vdd}
@@ -30,19 +31,30 @@ cw_samp samp 0 5f
 cw_samp_b samp_b 0 5f
 cw_pulse pulse 0 5f
 
+* tank phase in radians, stepped early in the track half of cycles first, second and third
+vphase phase 0 pwl(0 {phase_a} {(first+0.15)*tref} {phase_a} {(first+0.25)*tref} {phase_b}
++ {(second+0.15)*tref} {phase_b} {(second+0.25)*tref} {phase_a} {(third+0.15)*tref} {phase_a}
++ {(third+0.25)*tref} {phase_b})
+
 * sampler on a tank at the oscillator's amplitude, 0.25 V a side, through 150 ohm
-vtp tpsrc 0 sin({vtank} {amplitude} {fosc})
-vtn tnsrc 0 sin({vtank} {-amplitude} {fosc})
+btp tpsrc 0 v = {vtank} + {amplitude}*sin(6.283185307*{fosc}*time + v(phase))
+btn tnsrc 0 v = {vtank} - {amplitude}*sin(6.283185307*{fosc}*time + v(phase))
 rtp tpsrc tank_p 150
 rtn tnsrc tank_n 150
 xsampler tank_p tank_n samp samp_b vs_p vs_n vdd 0 sampler
 cw_vs_p vs_p 0 0.5f
 cw_vs_n vs_n 0 0.5f
 
-* design under test at trim code 15, every output unit on, into vctrl held by a source
-vtrim0 trim0 0 {vdd}
-vtrim1 trim1 0 {vdd}
-vtrim2 trim2 0 {vdd}
+* held difference while pulse is high, for the phase search only
+* The gate is a steep tanh, not a step, because a step in these probes stops the DC
+* sweep converging.
+bgate gate 0 v = 0.5 + 0.5*tanh(40*(v(pulse) - {vdd/2}))
+bheld heldgate 0 v = v(gate)*(v(vs_p) - v(vs_n))
+
+* design under test into vctrl held by a source, trim code 8
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
 vtrim3 trim3 0 {vdd}
 vhold hold 0 {held*vdd}
 xdut vs_p vs_n pulse hold trim0 trim1 trim2 trim3 vctrl ibias_ss vdd 0 sspump
@@ -51,58 +63,73 @@ vctrl vctrl 0 {level}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* held leakage at trim code 15 across the control window
+echo "tb_sspump: held leakage, code 15, vctrl 0.25 to 0.89 V"
+alterparam held = 1
+reset
 op
 let vddv = v(vdd)
-let window = vddv - 0.5
-let mid = vddv/2
-set window_v = "$&window"
-set mid_v = "$&mid"
-
-* held: mean current over the third and fourth reference cycles at both ends of the
-* window and its middle; the leakage runs monotonic across it, so an end is the worst
-set worst_v = -1
-set count_v = 0
-foreach share 0 0.5 1
-  let point = 0.25 + $share*$window_v
-  set point_v = "$&point"
-  alterparam held = 1
-  alterparam level = $point_v
-  reset
-  tran 2p 5.6n 0 2p
-  let current = 1
-  meas tran current avg i(vctrl) from=2.7778n to=5.5556n
-  if abs(current) lt 1
-    let na = 1e9*abs(current)
-    let worst = max($worst_v, na)
-    let count = $count_v + 1
-    set worst_v = "$&worst"
-    set count_v = "$&count"
-    echo "held at $point_v V: $&na nA"
-  else
-    echo "held current not measured at $point_v V"
-  end
-end
-if $count_v eq 3
-  echo "leak_na = $worst_v"
+alter vtrim0 dc = $&vddv
+alter vtrim1 dc = $&vddv
+alter vtrim2 dc = $&vddv
+dc vctrl 0.25 0.89 0.02
+let leak = abs(i(vctrl))
+let points = length(leak)
+if points eq 33
+  let worst = 1e9*vecmax(leak)
+  echo "leak_na = $&worst"
 else
-  echo "held leakage measured at $count_v of 3 levels"
+  echo "tb_sspump: held leakage swept at $&points of 33 levels"
 end
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0
 
-* live at zero input: the quiet tank leaves vs_p equal to vs_n. The pump's tail nodes
-* settle with a time constant near 7 ns after the first pulses, so the mean is taken
-* over the 13th to 16th reference cycles.
+* find the tank phase whose sample crosses zero, from samples at 0 and pi/2
+echo "tb_sspump: phase search"
 alterparam held = 0
-alterparam amplitude = 0
-alterparam level = $mid_v
+alterparam phase_a = 0
+alterparam phase_b = 1.5707963
+alterparam first = 2
 reset
-tran 2p 22.3n 0 2p
-let current = 1
-meas tran current avg i(vctrl) from=16.6667n to=22.2222n
-if abs(current) lt 1
-  let ua = 1e6*current
-  echo "offset_ua = $&ua"
+tran 2p 4.7222n 0 2p
+let held1 = 1
+let held2 = 1
+let duty1 = 0
+let duty2 = 0
+meas tran held1 avg v(heldgate) from=1.8056n to=3.1944n
+meas tran duty1 avg v(gate) from=1.8056n to=3.1944n
+meas tran held2 avg v(heldgate) from=3.1944n to=4.5833n
+meas tran duty2 avg v(gate) from=3.1944n to=4.5833n
+if duty1 gt 0.2 & duty2 gt 0.2
+  let sine = held1/duty1
+  let cosine = held2/duty2
+  let angle = atan(sine/cosine)
+  if cosine lt 0
+    let angle = angle + 3.14159265
+  end
+  let centre = -angle
+  let lower = centre - 0.25
+  let upper = centre + 0.25
+  echo "tb_sspump: held $&sine V at 0 rad and $&cosine V at pi/2, zero at $&centre rad"
+  set lower_v = "$&lower"
+  set upper_v = "$&upper"
+
+* step the held sample from -0.25 to +0.25 rad about the zero and back
+  echo "tb_sspump: step response, code 8"
+  alterparam phase_a = $lower_v
+  alterparam phase_b = $upper_v
+  alterparam first = 7
+  alterparam second = 15
+  alterparam third = 200
+  reset
+  tran 2p 32.778n 0 2p
+  wrdata sspump_step.txt v(pulse) i(vctrl) v(vs_p) v(vs_n) v(phase)
 else
-  echo "offset not measured"
+  echo "tb_sspump: no pulse in the phase search"
 end
 .endc
 .end

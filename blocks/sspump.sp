@@ -57,22 +57,27 @@ xmplc pl vcp plk vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32
 * degenerated PMOS pair, 2 to 4 uA a side
 * A PMOS pair takes the 0.2 V hold level with 0.4 V left for its tail at 1.14 V.
 * 16 units a tail
-xmt1 s1 pl vdd vdd sg13_lv_pmos w=1u l=2u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmt2 s2 pl vdd vdd sg13_lv_pmos w=1u l=2u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 1u/0.15u keeps the gate near 1.5 fF against the 8 fF hold capacitor
-xmp1 d1 gp s1 vdd sg13_lv_pmos w=1u l=0.15u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp2 d2 gn s2 vdd sg13_lv_pmos w=1u l=0.15u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmt1 t1 pl vdd vdd sg13_lv_pmos w=1u l=2u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmt2 t2 pl vdd vdd sg13_lv_pmos w=1u l=2u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The tail cascodes hold the tail drains at the output sources' level, so the tails
+* carry exactly the current that the fixed output source expects. Uncascoded, their
+* extra 0.2 V of drain voltage put 1.5 % more current in the pair and 45 nA of offset.
+xmt1c s1 vcp t1 vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmt2c s2 vcp t2 vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* 2u/0.2u: 4.9 mV of offset against about 0.13 V of held signal, for 1.2 fF of gate.
+* The extra gm makes up the charge that the larger gate shares with the hold node.
+xmp1 d1 gp s1 vdd sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp2 d2 gn s2 vdd sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 59 kohm and the pair's own 1/gm, from the constant-gm bias, set the gain, so gm tracks R1;
 * it puts Kss near 0.75 uA/rad at trim code 8 on the oscillator's calibrated amplitude
 xrd s1 s2 vss rppd w=0.5u l=112.9u
 * cascoded diode loads, 16 units; d1 only balances the pair
-* 0.3u/1.5u units run 2.5 times denser than 0.5u/1u ones in a smaller gate area. Their
-* higher V_GS leaves more room for the unit's drain and a saturated cascode above it,
-* and the diode node stays as fast as before; 0.15u/4u units gave more room still but
-* slowed the diode node to about 10 reference cycles.
-xmd1 d1k d1 vss vss sg13_lv_nmos w=0.3u l=1.5u m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The diode node sits inside the loop, and its pole scales as 1/L^2 at a fixed
+* inversion level. 0.3u/1u units put it near 65 MHz at typical and 55 MHz at slow,
+* where 1.5 um units gave 35 and 28 MHz and cost the loop 6 to 11 deg of margin.
+xmd1 d1k d1 vss vss sg13_lv_nmos w=0.3u l=1u m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmd1c d1 vcn d1k vss sg13_lv_nmos w=0.25u l=1u m=16 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xmd2 d2k d2 vss vss sg13_lv_nmos w=0.3u l=1.5u m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmd2 d2k d2 vss vss sg13_lv_nmos w=0.3u l=1u m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmd2c d2 vcn d2k vss sg13_lv_nmos w=0.25u l=1u m=16 as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
 * output, sink of I2 against a fixed source of It / 2
@@ -80,15 +85,15 @@ xmd2c d2 vcn d2k vss sg13_lv_nmos w=0.25u l=1u m=16 as=0.085p ad=0.085p ps=1.18u
 * 0.68 at code 0, 1.00 at code 8 and 1.28 at code 15, 4 % of the code-8 gain a step
 * Each NMOS group has its own cascode of one 0.25u/1u unit per mirror unit, as the
 * diode has, so every group's drains sit at the diode's own d2k whatever the code.
-xmkf kf d2 vss vss sg13_lv_nmos w=0.3u l=1.5u m=17 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmkf kf d2 vss vss sg13_lv_nmos w=0.3u l=1u m=17 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmkfc o vcn kf vss sg13_lv_nmos w=0.25u l=1u m=17 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xmk0 k0 g0 vss vss sg13_lv_nmos w=0.3u l=1.5u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmk0 k0 g0 vss vss sg13_lv_nmos w=0.3u l=1u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmk0c o c0 k0 vss sg13_lv_nmos w=0.25u l=1u m=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xmk1 k1 g1 vss vss sg13_lv_nmos w=0.3u l=1.5u m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmk1 k1 g1 vss vss sg13_lv_nmos w=0.3u l=1u m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmk1c o c1 k1 vss sg13_lv_nmos w=0.25u l=1u m=2 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xmk2 k2 g2 vss vss sg13_lv_nmos w=0.3u l=1.5u m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmk2 k2 g2 vss vss sg13_lv_nmos w=0.3u l=1u m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmk2c o c2 k2 vss sg13_lv_nmos w=0.25u l=1u m=4 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xmk3 k3 g3 vss vss sg13_lv_nmos w=0.3u l=1.5u m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmk3 k3 g3 vss vss sg13_lv_nmos w=0.3u l=1u m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmk3c o c3 k3 vss sg13_lv_nmos w=0.25u l=1u m=8 as=0.085p ad=0.085p ps=1.18u pd=1.18u
 xmqf kp pl vdd vdd sg13_lv_pmos w=1u l=2u m=17 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmq0 kp h0 vdd vdd sg13_lv_pmos w=1u l=2u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -138,11 +143,12 @@ xsu3 h3 trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u p
 xmqc o vcp kp vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * low-voltage cascode bias
-* Long, starved diodes (0.3u/5.6u and 0.3u/8u at 0.3 uA) sit about 0.12 V above the
-* cascodes' own V_GS, which leaves the unit devices that much drain voltage and keeps
-* 0.25 V compliance.
+* Long, starved 0.3u/8u diodes at 0.3 uA sit about 0.12 V above the cascodes' own
+* V_GS, which leaves the unit devices that much drain voltage and keeps 0.25 V
+* compliance. The NMOS units get 0.11 V, clear of the weak-inversion knee, so the
+* output cascode's lower V_GS at a high vctrl moves their current little.
 xmvn vcn pl vdd vdd sg13_lv_pmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvnd vcn vcn vss vss sg13_lv_nmos w=0.3u l=5.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmvnd vcn vcn vss vss sg13_lv_nmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmvp vcp ibias vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmvpd vcp vcp vdd vdd sg13_lv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
