@@ -8,7 +8,7 @@ Sub-sampling pump: held leakage, step response and offset
 * converge at slow and -40 C.
 .nodeset v(xbias.va)=0.65 v(xbias.vb)=0.65 v(xbias.pg)={vtank-0.65}
 .param tref={1/720e6} edge=50p amplitude=0.25 fosc={27*720e6} vtank=1.5 held=0 level=0.57
-.param phase_a=0 phase_b=0 first=2 second=100 third=200
+.param phase_a=0 phase_b=0 first=2 second=100 third=200 low_bits=0
 
 * supplies and bias
 vvdd vdd 0 {vdd}
@@ -51,10 +51,10 @@ cw_vs_n vs_n 0 0.5f
 bgate gate 0 v = 0.5 + 0.5*tanh(40*(v(pulse) - {vdd/2}))
 bheld heldgate 0 v = v(gate)*(v(vs_p) - v(vs_n))
 
-* design under test into vctrl held by a source, trim code 8
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
+* design under test into vctrl held by a source, trim code 8 or 15
+vtrim0 trim0 0 {low_bits*vdd}
+vtrim1 trim1 0 {low_bits*vdd}
+vtrim2 trim2 0 {low_bits*vdd}
 vtrim3 trim3 0 {vdd}
 vhold hold 0 {held*vdd}
 xdut vs_p vs_n pulse hold trim0 trim1 trim2 trim3 vctrl ibias_ss vdd 0 sspump
@@ -66,27 +66,38 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* held leakage at trim code 15 across the control window
-echo "tb_sspump: held leakage, code 15, vctrl 0.25 to 0.89 V"
+* held leakage at trim code 15, mean over the third and fourth reference cycles at
+* both ends of the control window and its middle. A DC sweep does not converge here
+* at 27 C, and the leakage runs monotonic across the window, so an end is the worst.
+echo "tb_sspump: held leakage, code 15"
 alterparam held = 1
-reset
-op
-let vddv = v(vdd)
-alter vtrim0 dc = $&vddv
-alter vtrim1 dc = $&vddv
-alter vtrim2 dc = $&vddv
-dc vctrl 0.25 0.89 0.02
-let leak = abs(i(vctrl))
-let points = length(leak)
-if points eq 33
-  let worst = 1e9*vecmax(leak)
-  echo "leak_na = $&worst"
-else
-  echo "tb_sspump: held leakage swept at $&points of 33 levels"
+alterparam low_bits = 1
+set worst_v = -1
+set count_v = 0
+foreach point_v 0.25 0.57 0.89
+  alterparam level = $point_v
+  reset
+  tran 2p 5.6n 0 2p
+  let current = 1
+  meas tran current avg i(vctrl) from=2.7778n to=5.5556n
+  if abs(current) lt 1
+    let na = 1e9*abs(current)
+    let worst = max($worst_v, na)
+    let count = $count_v + 1
+    set worst_v = "$&worst"
+    set count_v = "$&count"
+    echo "tb_sspump: held at $point_v V, $&na nA"
+  else
+    echo "tb_sspump: held current not measured at $point_v V"
+  end
 end
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0
+if $count_v eq 3
+  echo "leak_na = $worst_v"
+else
+  echo "tb_sspump: held leakage measured at $count_v of 3 levels"
+end
+alterparam low_bits = 0
+alterparam level = 0.57
 
 * find the tank phase whose sample crosses zero, from samples at 0 and pi/2
 echo "tb_sspump: phase search"

@@ -68,9 +68,9 @@ xmt2c s2 vcp t2 vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.
 * The extra gm makes up the charge that the larger gate shares with the hold node.
 xmp1 d1 gp s1 vdd sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp2 d2 gn s2 vdd sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 59 kohm and the pair's own 1/gm, from the constant-gm bias, set the gain, so gm tracks R1;
+* 49 kohm and the pair's own 1/gm, from the constant-gm bias, set the gain, so gm tracks R1;
 * it puts Kss near 0.75 uA/rad at trim code 8 on the oscillator's calibrated amplitude
-xrd s1 s2 vss rppd w=0.5u l=112.9u
+xrd s1 s2 vss rppd w=0.5u l=93u
 * cascoded diode loads, 16 units; d1 only balances the pair
 * The diode node sits inside the loop, and its pole scales as 1/L^2 at a fixed
 * inversion level. 0.3u/1u units put it near 65 MHz at typical and 55 MHz at slow,

@@ -458,3 +458,26 @@ reaches the vco tail through its mirror, and the tail's filter acts only above
 bypass stopped the bias from starting at slow (see the oscillator above), and it was
 removed. On the present blocks the estimate reads -96.8 dBc/Hz at tt, -93.6 at
 slow and -97.9 at fast (model bench in CI). Still open.
+
+## Sub-sampling pump and loop filter
+
+**The pump's output followed a step of the held sample with a pole near 35 MHz at
+typical and 28 MHz at slow** (continuous step of the held difference, schematic), from
+the 1.5 um NMOS diode and mirror units. The uncascoded tails added about 1.5 % of
+current to the pair, which gave -97 nA of offset at typical. Fix: 1 um mirror units,
+PMOS cascodes on the tails, and a longer cascode-bias diode that gives the NMOS units
+0.11 V of drain voltage. The pole rose to 65 MHz at typical and 51 MHz at slow, and
+the DC offset fell to -31 nA at 27 C.
+
+**The offset is still too large against the 0.15 rule.** The mirror that carries the
+signal also carries the full bias current, so its mismatch sets the offset, and in
+weak inversion that offset grows as the square root of the pole times the bias
+current. Shorter units for the pole raise it. The pair was widened to 2u/0.2u (4.9 mV
+against about 0.13 V of held signal), but the NMOS mirror alone is near 0.13 uA (one
+sigma, kit mismatch figures) against a peak signal of about 0.75 uA. Still open: a
+signal path with no mirror (a folded cascode from the pair into vctrl, with the trim
+applied to scaled pair slices) would leave only large DC current sources and the pair.
+
+**The held-leakage DC sweep did not converge at 27 C** (tb_sspump), so each point fell
+back to a transient operating point and the run took over five CPU minutes. Fix: the
+leakage is read from three short transients, as before.
