@@ -73,8 +73,9 @@ xmp2 d2 gn s2 vdd sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrd s1 s2 vss rppd w=0.5u l=93u
 * cascoded diode loads, 16 units; d1 only balances the pair
 * The diode node sits inside the loop, and its pole scales as 1/L^2 at a fixed
-* inversion level. 0.3u/1u units put it near 65 MHz at typical and 55 MHz at slow,
-* where 1.5 um units gave 35 and 28 MHz and cost the loop 6 to 11 deg of margin.
+* inversion level. 0.3u/1u units put it near 63 MHz at typical and 51 MHz at slow
+* for a step held at the input, where 1.5 um units gave 35 and 28 MHz and cost the
+* loop 6 to 11 deg of margin.
 xmd1 d1k d1 vss vss sg13_lv_nmos w=0.3u l=1u m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmd1c d1 vcn d1k vss sg13_lv_nmos w=0.25u l=1u m=16 as=0.085p ad=0.085p ps=1.18u pd=1.18u
 xmd2 d2k d2 vss vss sg13_lv_nmos w=0.3u l=1u m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -466,15 +466,19 @@ typical and 28 MHz at slow** (continuous step of the held difference, schematic)
 the 1.5 um NMOS diode and mirror units. The uncascoded tails added about 1.5 % of
 current to the pair, which gave -97 nA of offset at typical. Fix: 1 um mirror units,
 PMOS cascodes on the tails, and a longer cascode-bias diode that gives the NMOS units
-0.11 V of drain voltage. The pole rose to 65 MHz at typical and 51 MHz at slow, and
-the DC offset fell to -31 nA at 27 C.
+0.11 V of drain voltage. The pole rose to 63 MHz at typical and 51 MHz at slow, and
+the DC offset fell to -31 nA at 27 C. The degeneration resistor went from 59 to
+49 kohm, which brings back the gain that the larger pair's gate takes from the hold
+node.
 
 **The offset is still too large against the 0.15 rule.** The mirror that carries the
 signal also carries the full bias current, so its mismatch sets the offset, and in
 weak inversion that offset grows as the square root of the pole times the bias
 current. Shorter units for the pole raise it. The pair was widened to 2u/0.2u (4.9 mV
 against about 0.13 V of held signal), but the NMOS mirror alone is near 0.13 uA (one
-sigma, kit mismatch figures) against a peak signal of about 0.75 uA. Still open: a
+sigma, kit mismatch figures) against a peak signal of about 0.75 uA. Nine mismatch
+samples at typical gave offset ratios from 0.004 to 0.32 (tb_sspump, seeds 1 to 9,
+0.31 at seed 4 and 0.32 at seed 9) against 0.044 without mismatch. Still open: a
 signal path with no mirror (a folded cascode from the pair into vctrl, with the trim
 applied to scaled pair slices) would leave only large DC current sources and the pair.
 
