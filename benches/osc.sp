@@ -26,7 +26,7 @@ vvccamp vccamp 0 pwl(0 {rampfrom*vcc} 1n {vcc})
 
 * controls, set again for every run
 ven en 0 pwl(0 {rampfrom*vdd} {enat} {rampfrom*vdd} {enat+0.1n} {vdd})
-vvc vctrl 0 0.6
+vvc vctrl 0 dc 0.6 ac 1
 vb0 band0 0 0
 vb1 band1 0 0
 vb2 band2 0 0

@@ -37,7 +37,11 @@ xcsu vdd su cap_cmim w=6u l=6u
 
 * CMOS outputs, 20 uA each into the receiver's NMOS diode
 xmss ibias_ss vp vdd vdd sg13_lv_pmos w=10u l=0.25u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmff ibias_ff vp vdd vdd sg13_lv_pmos w=10u l=0.25u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* fpump's feed is a copy of the flat HBT branch instead, because its preset ladder copies
+* the varactor ladder's I R. An NMOS with its gate on vdd sits between the vcc PMOS and
+* fpump's diode at about 0.3 V, so neither device sees more than about 0.9 V.
+xmff ffc pg vcc vcc sg13_lv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmffc ffc vdd ibias_ff vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * flat HBT core, 20 uA a branch
 * Both branches carry the same current and the amplifier holds va = vb, so the branch

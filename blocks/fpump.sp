@@ -76,15 +76,26 @@ xholdp pout hold vctrl pout sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68
 xguardn pout hold guard vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xguardp pout holdb guard vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* preset ladder of eight 5 kohm rppd segments (19 squares each), taps at 3/8, 4/8 and 5/8 of vdd
-xr1 vdd ladder7 vss rppd w=1u l=19u
-xr2 ladder7 ladder6 vss rppd w=1u l=19u
-xr3 ladder6 taphi vss rppd w=1u l=19u
-xr4 taphi mid vss rppd w=1u l=19u
-xr5 mid taplo vss rppd w=1u l=19u
-xr6 taplo ladder2 vss rppd w=1u l=19u
-xr7 ladder2 ladder1 vss rppd w=1u l=19u
-xr8 ladder1 vss vss rppd w=1u l=19u
+* preset ladder
+* ibias is the flat HBT current, so a fixed share of it down rppd gives taps that copy the
+* varactor ladder's I R over process, temperature and supply, as the window does. A
+* divider of vdd would move the presets 5 percent with the supply.
+* The copy runs in weak inversion like the bias diode, where its drain voltage moves its
+* current, so a cascode holds that drain near the diode's own V_GS at any vdd.
+xmprc prc ibias vss vss sg13_lv_nmos w=5u l=2u m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmprk prd prk prc vss sg13_lv_nmos w=5u l=0.5u m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmprd prd prd vdd vdd sg13_lv_pmos w=20u l=2u m=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* cascode bias, 5 uA from pbias into a bias unit and a cascode unit in series
+xmpkp prk pbias vdd vdd sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmpkc prk prk prb vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmpkb prb prb vss vss sg13_lv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* six units of the 20 uA diode, 60 uA
+xmpre taphi prd vdd vdd sg13_lv_pmos w=20u l=2u m=6 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* 2.3, 2.3 and 6.5 kohm: taps at 0.72, 0.57 and 0.42 V at typical
+xr3 taphi mid vss rppd w=1u l=8.8u
+xr2 mid taplo vss rppd w=1u l=8.8u
+xr1 taplo vss vss rppd w=1u l=24.8u
+cw_taphi taphi vss 5f
 
 * dump divider of two 20 kohm rppd (76 squares each), kept off the ladder so the
 * up and dn mismatch current does not move the preset taps

@@ -79,61 +79,91 @@ xrb2 base_n nbb vss rppd w=0.5u l=9.35u
 cw_tail tail vss 5f ; wire
 
 * varactor bias ladder
-* A share of a copy of the reference runs down a ladder that ends on an NMOS diode of
-* the varactors' own kind, so every tap follows their threshold over process and
-* temperature, and the resistor corner cancels against the bias block's. The top tap
-* may sit above vdd, so the ladder is fed from vcc.
-* The copy runs at half the reference's density, so about a quarter of it is PTAT and
-* the top tap climbs 0.18 V above the diode from -40 to 125 C. With a flat
-* copy the upper half of the window had 12 percent less gain than the lower half at
-* 125 C and 8 percent more at -40 C. Its base sits on ibias, ahead of the tail filter,
-* whose drop from the tail's base current would take 16 percent off it.
-xqls lpd ibias els vss npn13G2 Nx=2
-* 132 ohm: about VT ln 2 plus the reference switch's 5 mV at the 185 uA it carries
-xrls els vss vss rppd w=2.5u l=1u
-xmlpd lpd lpd vcc vcc sg13_lv_pmos w=5u l=0.5u m=17 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* 5/17 of the copy, 59 uA at 27 C; wide, so the feed keeps its current with 0.13 V
-* across it at slow, -40 C and low vcc
-xmlps vtop lpd vcc vcc sg13_lv_pmos w=5u l=0.5u m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* taps 1.2, 0.98 and 0.74 V at typical, 0.78 V above the diode at most
-xrl0 vtop vt0 vss rppd w=0.5u l=7.5u
-xrl1 vt0 vt1 vss rppd w=0.5u l=8.2u
-xrl2 vt1 vnd vss rppd w=0.5u l=10.6u
-xmnd vnd vnd vss vss sg13_lv_nmos w=10u l=0.13u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xcdtop vtop vss cap_cmim w=12.9u l=12.9u
-xcdv0 vt0 vss cap_cmim w=12.9u l=12.9u
-xcdv1 vt1 vss cap_cmim w=12.9u l=12.9u
+* A copy of the reference at the reference's own density carries the flat HBT current,
+* and PMOS mirrors on vcc feed two strings, one for each varactor gate length. Each
+* string ends on an NMOS diode of its segments' own length, so the taps follow their
+* threshold over process, and the I R above each diode is rppd against the bias
+* block's rppd, so the resistor corner cancels. The diodes run at a low density, where
+* V_GS falls faster with temperature than the varactors' C-V midpoint; the taps then
+* lower the varactor capacitance when hot by about as much as the core and the bank
+* raise it. fpump's presets copy this I R, so they follow the window.
+* The copy's base sits on ibias, ahead of the tail filter, whose drop from the tail's
+* base current would take 16 percent off it.
+xqls lpd ibias els vss npn13G2 Nx=1
+* 25 ohm, the reference switch's 5 mV at 200 uA
+xrls els vss vss rppd w=13.2u l=1u
+* 18 units of 11 uA; 1u long, so the outputs lose little current at the low V_SD of a cold,
+* slow corner on low vcc
+xmlpd lpd lpd vcc vcc sg13_lv_pmos w=10u l=1u m=18 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+cw_lpd lpd vcc 5f ; wire
+
+* string for the two 0.13 um segments, 5 units (56 uA)
+* Wide units keep the feed saturated with 0.2 V across it at slow, -40 C and low vcc.
+xmla vtap3 lpd vcc vcc sg13_lv_pmos w=10u l=1u m=5 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrla3 vtap3 vtap2 vss rppd w=0.5u l=7.13u
+xrla2 vtap2 vdn13 vss rppd w=0.5u l=17.85u
+* 5.6 uA/um on 1 um fingers like the varactors, whose narrow-width threshold it copies
+xmdn13 vdn13 vdn13 vss vss sg13_lv_nmos w=1u l=0.13u m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* string for the two 0.25 um segments, 3 units (33 uA)
+xmlb vtap4 lpd vcc vcc sg13_lv_pmos w=10u l=1u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrlb4 vtap4 vrh vss rhigh w=0.5u l=1.7u
+xrlb3 vrh vtap1 vss rppd w=0.5u l=25.9u
+xrlb1 vtap1 vdn25 vss rppd w=0.5u l=17.2u
+* 2.5 um fingers like the segments' own
+xmdn25 vdn25 vdn25 vss vss sg13_lv_nmos w=2.5u l=0.25u m=10 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+
+* tap decoupling, about 0.25 pF each
+xcdt1 vtap1 vss cap_cmim w=12.9u l=12.9u
+xcdt2 vtap2 vss cap_cmim w=12.9u l=12.9u
+xcdt3 vtap3 vss cap_cmim w=12.9u l=12.9u
+xcdt4 vtap4 vss cap_cmim w=12.9u l=12.9u
 
 * varactor segments
-* Each side's gate is AC coupled from the tank and biased through 10 kohm. Source,
-* drain and bulk sit on vctrl in an isolated p-well (nBuLay, n-well ring on vdd), so
-* the oxide only ever sees gate to vctrl.
-* The top segment uses 0.25 um gates: its lower threshold reaches the window top
-* from the top tap.
-* 14 x 1u/0.25u, 71 fF at most a side; 285 fF coupling is 4.0 times that
-* Two units moved from the top segment to the lowest one, because the upper half of
-* the window was 10 to 16 percent steeper than the lower half at typical.
-xcv0p tank_p gp0 cap_cmim w=13.74u l=13.74u
-xcv0n tank_n gn0 cap_cmim w=13.74u l=13.74u
-xrg0p gp0 vtop vss rppd w=0.5u l=18.96u
-xrg0n gn0 vtop vss rppd w=0.5u l=18.96u
-xmv0p vctrl gp0 vctrl vctrl sg13_lv_nmos w=1u l=0.25u m=14 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmv0n vctrl gn0 vctrl vctrl sg13_lv_nmos w=1u l=0.25u m=14 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 21 x 1u/0.13u, 61 fF at most a side; 255 fF coupling is 4.2 times that
-xcv1p tank_p gp1 cap_cmim w=12.99u l=12.99u
-xcv1n tank_n gn1 cap_cmim w=12.99u l=12.99u
-xrg1p gp1 vt0 vss rppd w=0.5u l=18.96u
-xrg1n gn1 vt0 vss rppd w=0.5u l=18.96u
-xmv1p vctrl gp1 vctrl vctrl sg13_lv_nmos w=1u l=0.13u m=21 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmv1n vctrl gn1 vctrl vctrl sg13_lv_nmos w=1u l=0.13u m=21 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 28 x 1u/0.13u, 82 fF at most a side; 333 fF coupling is 4.1 times that
-xcv2p tank_p gp2 cap_cmim w=14.83u l=14.83u
-xcv2n tank_n gn2 cap_cmim w=14.83u l=14.83u
-xrg2p gp2 vt1 vss rppd w=0.5u l=18.96u
-xrg2n gn2 vt1 vss rppd w=0.5u l=18.96u
-xmv2p vctrl gp2 vctrl vctrl sg13_lv_nmos w=1u l=0.13u m=28 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmv2n vctrl gn2 vctrl vctrl sg13_lv_nmos w=1u l=0.13u m=28 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Each side's gate is AC coupled from the tank and biased from its tap through 10 kohm.
+* Source, drain and bulk sit on vctrl in one isolated p-well, so the oxide only ever
+* sees gate to vctrl. Segment k is half switched near vctrl = tap k less its threshold:
+* 0.25, 0.40, 0.63 and 0.77 V at typical. The top segment sits inside the window end
+* because its tap cannot rise further under vcc at slow and -40 C, and its 0.25 um
+* gates give it the lower threshold. Every coupling cap is 4 times its varactor.
+* segment 1, 5 x 2.5u/0.25u, 51 fF at most a side
+xcv1p tank_p gp1 cap_cmim w=11.55u l=11.55u
+xcv1n tank_n gn1 cap_cmim w=11.55u l=11.55u
+xrg1p gp1 vtap1 vss rppd w=0.5u l=18.96u
+xrg1n gn1 vtap1 vss rppd w=0.5u l=18.96u
+xmv1p vctrl gp1 vctrl vctrl sg13_lv_nmos w=2.5u l=0.25u m=5 rfmode=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmv1n vctrl gn1 vctrl vctrl sg13_lv_nmos w=2.5u l=0.25u m=5 rfmode=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* segment 2, 22 x 1u/0.13u, 64 fF
+xcv2p tank_p gp2 cap_cmim w=12.99u l=12.99u
+xcv2n tank_n gn2 cap_cmim w=12.99u l=12.99u
+xrg2p gp2 vtap2 vss rppd w=0.5u l=18.96u
+xrg2n gn2 vtap2 vss rppd w=0.5u l=18.96u
+xmv2p vctrl gp2 vctrl vctrl sg13_lv_nmos w=1u l=0.13u m=22 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmv2n vctrl gn2 vctrl vctrl sg13_lv_nmos w=1u l=0.13u m=22 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* segment 3, 17 x 1u/0.13u, 49 fF
+xcv3p tank_p gp3 cap_cmim w=11.41u l=11.41u
+xcv3n tank_n gn3 cap_cmim w=11.41u l=11.41u
+xrg3p gp3 vtap3 vss rppd w=0.5u l=18.96u
+xrg3n gn3 vtap3 vss rppd w=0.5u l=18.96u
+xmv3p vctrl gp3 vctrl vctrl sg13_lv_nmos w=1u l=0.13u m=17 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmv3n vctrl gn3 vctrl vctrl sg13_lv_nmos w=1u l=0.13u m=17 rfmode=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* segment 4, 6 x 2.5u/0.25u, 61 fF
+xcv4p tank_p gp4 cap_cmim w=12.68u l=12.68u
+xcv4n tank_n gn4 cap_cmim w=12.68u l=12.68u
+xrg4p gp4 vtap4 vss rppd w=0.5u l=18.96u
+xrg4n gn4 vtap4 vss rppd w=0.5u l=18.96u
+xmv4p vctrl gp4 vctrl vctrl sg13_lv_nmos w=2.5u l=0.25u m=6 rfmode=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmv4n vctrl gn4 vctrl vctrl sg13_lv_nmos w=2.5u l=0.25u m=6 rfmode=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 cw_vctrl vctrl vss 10f ; wire
+
+* varactor well
+* The 172 gates and their p-taps fill a 13.9 um square p-well, drawn as the kit's
+* isolbox of 16 um. Its n-ring sits on vdd through a 4 MHz low-pass, because the
+* well's 0.2 pF to the ring would otherwise carry supply ripple straight onto vctrl.
+xiso vctrl nring vss isolbox w=16u l=16u
+* 20 kohm and 2 pF; the ring draws only the well's leakage
+xrring vdd nring vss rppd w=0.5u l=38.19u
+xcring nring vss cap_cmim w=36.5u l=36.5u
 
 * bank switch-node bias rails
 * An open switch's nodes sit at vhi (0.5 vdd) and a closed one's at vlo (0.08 vdd):

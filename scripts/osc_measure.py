@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from scripts import osc_cal  # noqa: E402
-from scripts.waveform import WaveformError, read_wrdata  # noqa: E402
+from scripts.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 BANDS = 16
 COLUMNS = ("kind", "band", "code", "vc", "temp", "freq", "amp", "hi", "ivco", "ibuf", "oxide")
@@ -23,6 +23,20 @@ DRIFT_BANDS = (0, BANDS - 1)
 DRIFT_TEMPS = (-40.0, 125.0)
 TARGET_V = 0.5
 CODES = 8
+
+# Control window at every corner and supply: its ends, the fpump presets mid - 0.15 V
+# and mid + 0.15 V, and its middle. The gain at each end is the chord between the end
+# and the preset beside it; the controller sets trim from the chord between the two
+# presets, so flatness is every quarter chord against that one.
+WINDOW_VOLTS = (0.25, 0.42, 0.57, 0.72, 0.89)
+CENTRE = 2
+WINDOW_EDGES = (0, len(WINDOW_VOLTS) - 1)
+TRIM_CHORD = (1, 3)
+
+# Window rule, each side: half-window x Kvco >= (step/2 + 2 counts + drift) x 1.2
+COUNT_GHZ = 0.0095
+RULE_COUNTS = 2
+RULE_FACTOR = 1.2
 
 # Each process runs half of the bank; the first also runs band 0's drift and the
 # start-up from the supply ramp, the second band 15's drift. A share's first band
@@ -81,7 +95,7 @@ WARP_TOLERANCE = 1e-3
 
 # Thin-oxide stress: pairs of nodes whose difference is watched in every run
 OXIDE = [("v(vdd)", None)]
-OXIDE += [(f"v(xvco.{gate}{k})", "v(vctrl)") for k in range(3) for gate in ("gp", "gn")]
+OXIDE += [(f"v(xvco.{gate}{k})", "v(vctrl)") for k in range(1, 5) for gate in ("gp", "gn")]
 for k in range(4):
     OXIDE += [(f"v(xvco.kd{k})", f"v(xvco.sw{k})"), (f"v(xvco.ks{k})", f"v(xvco.sw{k})"),
               (f"v(xvco.kd{k})", f"v(xvco.ks{k})"), (f"v(xvco.kd{k})", None),
@@ -166,6 +180,17 @@ def _measure(span_ns=PROBE_SPAN_NS, periods=PROBE_PERIODS, read_ns=READ_NS):
 MEASURED = ("celsius", "period", "vdpeak", "margin", "icore", "ifollow")
 
 
+def wave_name(band):
+    return f"wave_b{band}.txt"
+
+
+def _wave(band):
+    """Write the run's tank and output differences, for the output's fundamental."""
+    return ["setplot $run", "let vtank = v(tank_p) - v(tank_n)",
+            "let vout = v(out_p) - v(out_n)", f"wrdata {wave_name(band)} vtank vout",
+            "setplot $results"]
+
+
 def _keep():
     """Copy the last measurement into the results plot, to be stored later."""
     return [f"let keep_{name} = {{$run}}.{name}" for name in MEASURED]
@@ -216,7 +241,7 @@ def _band_lines(band):
     lines += _set_bits("va", "codenow", 3) + [
         "delete all", f"stop when time > {WINDOW_NS}n", f"tran 0.1p {stop_ns:.2f}n 0 {STEP_PS:g}p",
         "set run = $curplot", "setplot $results", f"let tnow = {WINDOW_NS * 1e-9:.4e}"]
-    lines += _measure(WINDOW_SPAN_NS, WINDOW_PERIODS) + _keep()
+    lines += _measure(WINDOW_SPAN_NS, WINDOW_PERIODS) + _keep() + _wave(band)
     lines += _advance(FIRST_NS - WINDOW_NS) + _measure() + _store(PROBE, "$wcentre")
     down = _set_bits("va", "codenow", 3) + _advance(DOWN_NS) + _measure() + \
         _store(PROBE, "$wcentre")
@@ -267,14 +292,18 @@ def _band_lines(band):
     lines += _oxide_store() + ["destroy $run"]
     lines += _set_bits("va", "codenow", 3)
 
-    def window_run(edge):
-        return [f"alter vvc dc = {edge}"] + _single_run(WINDOW_NS) + \
-            _measure(WINDOW_SPAN_NS, WINDOW_PERIODS) + _store(WINDOW, edge) + \
-            _oxide_store() + ["destroy $run"]
+    def window_run(volts):
+        lines = [f"alter vvc dc = {volts:g}"] + _single_run(WINDOW_NS) + \
+            _measure(WINDOW_SPAN_NS, WINDOW_PERIODS) + _store(WINDOW, f"{volts:g}")
+        if volts == WINDOW_VOLTS[CENTRE]:
+            lines += _wave(band)
+        return lines + _oxide_store() + ["destroy $run"]
 
-    lines += window_run("$wbot")
-    lines += ["if reuse lt 0.5"] + [" " + line for line in window_run("$wcentre")] + ["end"]
-    lines += window_run("$wtop")
+    for index, volts in enumerate(WINDOW_VOLTS):
+        if index == CENTRE:
+            lines += ["if reuse lt 0.5"] + [" " + line for line in window_run(volts)] + ["end"]
+        else:
+            lines += window_run(volts)
     lines += ["let startcode = found", f"echo band {band} done, code $&found",
               "alter vvc dc = $wcentre"]
     return lines
@@ -354,16 +383,26 @@ def _startup_lines():
     ]
 
 
-def control_text(bands, drift=(), startup=False, start_code=START_CODES[0]):
-    """ngspice control section for one process: its bands in order, then the drift of
-    the listed bands, then the start-up run."""
+LOAD_HZ = 10e6
+
+
+def _load_lines():
+    """Small-signal capacitance from vctrl at mid-window, at the operating point."""
+    return [f"alter vvc dc = {WINDOW_VOLTS[CENTRE]:g}", f"ac lin 1 {LOAD_HZ / 1e6:g}meg {LOAD_HZ / 1e6:g}meg",
+            f"let cload = abs(imag(i(vvc))) / (2 * pi * {LOAD_HZ:g})",
+            "echo vctrl_load $&cload", "destroy all"]
+
+
+def control_text(bands, drift=(), startup=False, start_code=START_CODES[0], load=False):
+    """ngspice control section for one process: the load on vctrl if asked, its bands
+    in order, then the drift of the listed bands, then the start-up run."""
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=7",
              "op", "let vddop = v(vdd)", "let tnow = v(tsense)", 'set vddv = "$&vddop"',
-             'set tcorner = "$&tnow"', "let edge = 0.25", 'set wbot = "$&edge"',
-             "let edge = vddop - 0.25", 'set wtop = "$&edge"', "let edge = vddop / 2",
-             'set wcentre = "$&edge"', "destroy all",
-             "setplot new", "set results = $curplot", "let size = 160"]
+             'set tcorner = "$&tnow"', f"set wcentre = {WINDOW_VOLTS[CENTRE]:g}", "destroy all"]
+    if load:
+        lines += _load_lines()
+    lines += ["setplot new", "set results = $curplot", "let size = 200"]
     for name, fill in (("kind", -1), ("band", -1), ("code", -1), ("vc", -1), ("temp", -1000),
                        ("freq", -1), ("amp", -1), ("hi", -1), ("ivco", -1), ("ibuf", -1),
                        ("oxide", -1), ("rowband", -1)):
@@ -391,21 +430,22 @@ def control_text(bands, drift=(), startup=False, start_code=START_CODES[0]):
 
 
 def write_deck(path, header, netlist, bands, drift=(), startup=False,
-               start_code=START_CODES[0]):
+               start_code=START_CODES[0], load=False):
     text = "\n".join(["Oscillator bench share", f".include {header}", f".include {netlist}",
-                      osc_cal.circuit_text(), control_text(bands, drift, startup, start_code)])
+                      osc_cal.circuit_text(),
+                      control_text(bands, drift, startup, start_code, load)])
     Path(path).write_text(text)
 
 
 # ---------------------------------------------------------------- runs
 
-def run_share(folder, header, netlist, index, bands, drift, startup):
+def run_share(folder, header, netlist, index, bands, drift, startup, load):
     """Run one process's share in its own folder; returns its points path and output."""
     share = Path(folder) / f"share{index}"
     share.mkdir(parents=True, exist_ok=True)
     osc_cal.prepare_init(share)
     write_deck(share / "osc.sp", Path(header).resolve(), Path(netlist).resolve(), bands,
-               drift, startup, START_CODES[index])
+               drift, startup, START_CODES[index], load)
     started = time.time()
     try:
         run = subprocess.run(["ngspice", "-b", "osc.sp"], cwd=share, capture_output=True,
@@ -459,19 +499,99 @@ def startup_figure(text):
     return tbias * 1e9 - 1
 
 
+def load_figure(text):
+    """vctrl_load_ff from the load run's echo line."""
+    lines = [line.split() for line in text.splitlines() if line.startswith("vctrl_load ")]
+    if len(lines) != 1 or len(lines[0]) != 2:
+        raise MeasureError("the load run reported no result")
+    try:
+        farads = float(lines[0][1])
+    except ValueError as error:
+        raise MeasureError(f"unparsed load line: {' '.join(lines[0])}") from error
+    if not 0 < farads < 1e-10:
+        raise MeasureError(f"the load on vctrl reads {farads:g} F")
+    return farads * 1e15
+
+
+def fundamental(time, reference, signal, periods=WINDOW_PERIODS):
+    """Peak amplitude of signal's fundamental over the last whole periods of reference,
+    which sets the frequency and the span (rising zero crossings, interpolated)."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size != signal.size or np.any(np.diff(time) <= 0):
+        raise MeasureError("a waveform's time does not rise or its columns differ")
+    try:
+        edges = crossings(time, reference, 0.0, "rise")
+    except WaveformError as error:
+        raise MeasureError(str(error)) from error
+    if edges.size < periods + 1:
+        raise MeasureError(f"a waveform holds {max(edges.size - 1, 0)} whole periods, "
+                           f"not {periods}")
+    start, stop = edges[-periods - 1], edges[-1]
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside],
+                             [np.interp(stop, time, signal)]))
+    phase = 2 * np.pi * periods * (span - start) / (stop - start)
+    cosine = np.trapezoid(values * np.cos(phase), span)
+    sine = np.trapezoid(values * np.sin(phase), span)
+    return 2 * np.hypot(cosine, sine) / (stop - start)
+
+
+def swing_table(folders, output):
+    """Fundamentals of the tank and output differences of each band's centre run."""
+    rows = []
+    for band in range(BANDS):
+        paths = [Path(folder) / wave_name(band) for folder in folders
+                 if (Path(folder) / wave_name(band)).is_file()]
+        if len(paths) != 1:
+            raise MeasureError(f"band {band} has {len(paths)} output waveforms, not 1")
+        try:
+            wave = read_wrdata(paths[0])
+        except WaveformError as error:
+            raise MeasureError(str(error)) from error
+        if not {"time", "vtank", "vout"} <= set(wave):
+            raise MeasureError(f"{paths[0]} lacks time, vtank or vout")
+        rows.append((band, fundamental(wave["time"], wave["vtank"], wave["vtank"]),
+                     fundamental(wave["time"], wave["vtank"], wave["vout"])))
+    with open(output, "w") as handle:
+        handle.write(" band tank_v out_v\n")
+        for band, tank, out in rows:
+            handle.write(f" {band:d} {tank:.7e} {out:.7e}\n")
+    return output
+
+
+def load_swings(path):
+    """The swing table, checked: one row a band with positive fundamentals."""
+    try:
+        data = read_wrdata(path)
+    except WaveformError as error:
+        raise MeasureError(str(error)) from error
+    if not {"band", "tank_v", "out_v"} <= set(data):
+        raise MeasureError(f"{path} lacks band, tank_v or out_v")
+    if sorted(np.rint(data["band"]).astype(int).tolist()) != list(range(BANDS)):
+        raise MeasureError(f"{path} does not hold every band once")
+    if np.any(data["tank_v"] <= 0) or np.any(data["out_v"] <= 0):
+        raise MeasureError(f"{path} holds a band with no swing")
+    order = np.argsort(data["band"])
+    return {name: data[name][order] for name in ("tank_v", "out_v")}
+
+
 def run_bench(folder, header, netlist, parallel=2):
-    """Run the shares at once and return the merged table's path and bias_start_ns."""
+    """Run the shares at once; returns the merged table's path, the swing table's path,
+    bias_start_ns and vctrl_load_ff."""
     jobs = []
     for index, bands in enumerate(SHARES):
         drift = tuple(band for band in DRIFT_BANDS if band in bands)
-        jobs.append((index, bands, drift, index == 0))
+        jobs.append((index, bands, drift, index == 0, index == 1))
     with concurrent.futures.ThreadPoolExecutor(max_workers=parallel) as pool:
         futures = [pool.submit(run_share, folder, header, netlist, *job) for job in jobs]
         results = [future.result() for future in futures]
     output = Path(folder) / "osc_points.txt"
     merge_points([path for path, _ in results], output)
-    start = startup_figure("\n".join(text for _, text in results))
-    return output, start
+    swings = swing_table([path.parent for path, _ in results], Path(folder) / "osc_swing.txt")
+    text = "\n".join(text for _, text in results)
+    return output, swings, startup_figure(text), load_figure(text)
 
 
 # ---------------------------------------------------------------- figures
@@ -547,8 +667,9 @@ def calibration(data):
     table = []
     for band in range(BANDS):
         window = _rows(data, WINDOW, band)
-        if window.size != 3:
-            raise MeasureError(f"band {band} has {window.size} window runs, not 3")
+        if window.size != len(WINDOW_VOLTS):
+            raise MeasureError(f"band {band} has {window.size} window runs, "
+                               f"not {len(WINDOW_VOLTS)}")
         codes = np.rint(data["code"][window]).astype(int)
         if codes[0] != codes[1]:
             raise MeasureError(f"band {band} ran its window at codes {codes.tolist()}")
@@ -575,45 +696,51 @@ def calibration(data):
 
 
 def band_grid(data, table=None):
-    """Control voltages and frequencies (GHz): bottom, centre and top of each band."""
+    """Control voltages and frequencies (GHz) of each band at the window points."""
     table = calibration(data) if table is None else table
-    volts = np.zeros((BANDS, 3))
-    ghz = np.zeros((BANDS, 3))
+    volts = np.zeros((BANDS, len(WINDOW_VOLTS)))
+    ghz = np.zeros((BANDS, len(WINDOW_VOLTS)))
     for band, entry in enumerate(table):
         rows = list(entry["window"])
         volts[band] = data["vc"][rows]
         ghz[band] = data["freq"][rows]
-    if np.any(np.diff(volts, axis=1) <= 0) or np.ptp(volts, axis=0).max() > 1e-6:
-        raise MeasureError("bands were not run at the same three control voltages")
+    if np.any(np.abs(volts - np.array(WINDOW_VOLTS)) > 1e-6):
+        raise MeasureError("bands were not run at the window points")
     return volts, ghz
 
 
-def figures(data):
+def figures(data, swings):
     """Every figure the bench prints, as name -> list of values."""
     table = calibration(data)
     volts, ghz = band_grid(data, table)
+    bottom, top = WINDOW_EDGES
 
-    # reach at the window ends
-    result = {"fmin_ghz": [ghz[0, 0]], "fmax_ghz": [ghz[-1, -1]]}
+    # reach at the window ends and the bank at mid-window
+    result = {"fmin_ghz": [ghz[0, bottom]], "fmax_ghz": [ghz[-1, top]],
+              "mid_fmin_ghz": [ghz[0, CENTRE]], "mid_fmax_ghz": [ghz[-1, CENTRE]]}
 
     # band steps and overlap
     steps = np.mean(ghz[1:] - ghz[:-1], axis=1)
     if np.any(steps <= 0):
         low = int(np.argmin(steps))
         raise MeasureError(f"band {low + 1} is not above band {low}")
-    overlap = ghz[:-1, -1] - ghz[1:, 0]
+    overlap = ghz[:-1, top] - ghz[1:, bottom]
     result["overlap_pct"] = [float(np.min(100 * overlap / steps))]
     result["step_mhz_min"] = [float(np.min(steps)) * 1e3]
     result["step_mhz_max"] = [float(np.max(steps)) * 1e3]
 
-    # gain on each half of the window and its spread
-    slopes = np.diff(ghz, axis=1) / np.diff(volts, axis=1)
-    result["kvco_bottom_ghz_per_v"] = [float(k) for k in slopes[:, 0]]
-    result["kvco_top_ghz_per_v"] = [float(k) for k in slopes[:, 1]]
-    chord = (ghz[:, 2] - ghz[:, 0]) / (volts[:, 2] - volts[:, 0])
-    result["kvco_window_ghz_per_v"] = [float(k) for k in chord]
-    spread = np.abs(slopes[:, 1] - slopes[:, 0]) / (slopes[:, 1] + slopes[:, 0])
-    result["kvco_spread_pct"] = [float(np.max(spread)) * 100]
+    # gain at each end, the trim chord and flatness against it
+    chords = np.diff(ghz, axis=1) / np.diff(volts, axis=1)
+    low, high = TRIM_CHORD
+    trim = (ghz[:, high] - ghz[:, low]) / (volts[:, high] - volts[:, low])
+    if np.any(trim <= 0):
+        raise MeasureError(f"band {int(np.argmin(trim))} does not tune up with vctrl")
+    result["kvco_bottom_ghz_per_v"] = [float(k) for k in chords[:, 0]]
+    result["kvco_top_ghz_per_v"] = [float(k) for k in chords[:, -1]]
+    result["kvco_trim_ghz_per_v"] = [float(k) for k in trim]
+    deviation = 100 * (chords / trim[:, None] - 1)
+    worst = np.unravel_index(np.argmax(np.abs(deviation)), deviation.shape)
+    result["kvco_flatness_pct"] = [float(deviation[worst])]
 
     # calibrated amplitude
     amplitude = np.array([data["amp"][entry["centre"]] for entry in table])
@@ -636,6 +763,19 @@ def figures(data):
         drift.append(100 * abs(ends[0] - ends[1]) / np.mean(ends))
     result["drift_pct"] = drift
 
+    # window rule per side, each band's step taken as the larger to its neighbours
+    gaps = ghz[1:, CENTRE] - ghz[:-1, CENTRE]
+    step = np.maximum(np.concatenate((gaps[:1], gaps)), np.concatenate((gaps, gaps[-1:])))
+    need = RULE_FACTOR * (step / 2 + RULE_COUNTS * COUNT_GHZ
+                          + max(drift) / 100 * ghz[:, CENTRE])
+    result["window_margin_bottom_mhz"] = [float(np.min(ghz[:, CENTRE] - ghz[:, bottom] - need)) * 1e3]
+    result["window_margin_top_mhz"] = [float(np.min(ghz[:, top] - ghz[:, CENTRE] - need)) * 1e3]
+
+    # output drive into the tripler at the calibrated amplitude
+    weakest = int(np.argmin(swings["out_v"]))
+    result["out_swing_v"] = [float(swings["out_v"][weakest])]
+    result["out_tank_ratio"] = [float(swings["out_v"][weakest] / swings["tank_v"][weakest])]
+
     # oxide stress and supply currents at the calibrated codes
     window = _rows(data, WINDOW)
     if np.any(data["oxide"] <= 0):
@@ -646,9 +786,11 @@ def figures(data):
     return result
 
 
-def print_figures(result, start_ns=None):
+def print_figures(result, start_ns=None, load_ff=None):
     if start_ns is not None:
         print(f"bias_start_ns = {start_ns:.6g}")
+    if load_ff is not None:
+        print(f"vctrl_load_ff = {load_ff:.6g}")
     for name, values in result.items():
         for value in values:
             print(f"{name} = {value:.6g}")
@@ -657,7 +799,8 @@ def print_figures(result, start_ns=None):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("points", nargs="?",
-                        help="measure an existing osc_points.txt instead of running the bench")
+                        help="measure an existing osc_points.txt, with the osc_swing.txt "
+                        "beside it, instead of running the bench")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -666,16 +809,19 @@ def main(argv):
     try:
         if args.points:
             print(f"reading {args.points}", file=sys.stderr)
-            print_figures(figures(step_corrected(load_points(args.points))))
+            swings = load_swings(Path(args.points).parent / "osc_swing.txt")
+            print_figures(figures(step_corrected(load_points(args.points)), swings))
             return 0
         if not args.header or not args.netlist:
             print("osc_measure: give --header and --netlist, or set SIGNOFF_HEADER and "
                   "SIGNOFF_NETLIST", file=sys.stderr)
             return 2
         print(f"running the oscillator bench in {args.workdir}", file=sys.stderr, flush=True)
-        path, start_ns = run_bench(args.workdir, args.header, args.netlist,
-                                   max(1, min(args.parallel, len(SHARES))))
-        print_figures(figures(step_corrected(load_points(path))), start_ns)
+        path, swing_path, start_ns, load_ff = run_bench(
+            args.workdir, args.header, args.netlist, max(1, min(args.parallel, len(SHARES))))
+        print("measuring the runs", file=sys.stderr, flush=True)
+        print_figures(figures(step_corrected(load_points(path)), load_swings(swing_path)),
+                      start_ns, load_ff)
     except MeasureError as error:
         print(f"osc_measure: {error}", file=sys.stderr)
         return 1

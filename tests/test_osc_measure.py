@@ -6,17 +6,24 @@ import os
 import tempfile
 import unittest
 
+import numpy as np
+
 from scripts import osc_measure
 
 NAMES = ("point", "kind", "band", "code", "vc", "temp", "freq", "amp", "hi", "ivco", "ibuf",
          "oxide")
-BOTTOM, CENTRE, TOP = 0.25, 0.6, 0.95
+VOLTS = osc_measure.WINDOW_VOLTS
+BOTTOM, CENTRE, TOP = VOLTS[0], VOLTS[osc_measure.CENTRE], VOLTS[-1]
 
 
 def linear_bands(base=18.0, step=0.2, kvco=1.5):
     """Band k at vctrl v runs at base + k step + kvco (v - 0.25) GHz."""
-    return {(k, v): base + k * step + kvco * (v - BOTTOM) for k in range(16)
-            for v in (BOTTOM, CENTRE, TOP)}
+    return {(k, v): base + k * step + kvco * (v - BOTTOM) for k in range(16) for v in VOLTS}
+
+
+def swings(out=None, tank=None):
+    """Swing table values: the tank at 0.5 V and the output at 0.3 V in every band."""
+    return {"tank_v": np.array(tank or [0.5] * 16), "out_v": np.array(out or [0.3] * 16)}
 
 
 def reference_row(grid, band, code, shift=0.0):
@@ -40,7 +47,7 @@ def table(grid, codes=None, amplitudes=None, drift=None, references=(0, 8)):
         if code > 0:
             rows.append([0, k, code - 1, CENTRE, 27, centre, amplitudes[k] * 0.89, 0, 3, 6, 1.2])
         rows.append([0, k, code, CENTRE, 27, centre, amplitudes[k], 1, 3, 6, 1.2])
-        for v in (BOTTOM, CENTRE, TOP):
+        for v in VOLTS:
             rows.append([1, k, code, v, 27, grid[(k, v)], 0.5, 0, 3, 6, 1.2])
         for celsius in (-40, 125):
             if (k, celsius) in drift:
@@ -64,24 +71,34 @@ class OscMeasureTest(unittest.TestCase):
             for row in rows:
                 handle.write(" " + "  ".join(f"{value:.7e}" for value in row) + "\n")
 
-    def measure(self, rows):
+    def measure(self, rows, swing=None):
         self.write(rows)
-        return osc_measure.figures(osc_measure.load_points(self.path))
+        return osc_measure.figures(osc_measure.load_points(self.path), swing or swings())
+
+    def write_swings(self, out=None):
+        with open(os.path.join(self.folder.name, "osc_swing.txt"), "w") as handle:
+            handle.write(" band tank_v out_v\n")
+            for band in range(16):
+                handle.write(f" {band} 0.5 {out[band] if out else 0.3}\n")
 
     def test_known_linear_bands(self):
         print("linear bands: reach, step, gain, overlap")
         result = self.measure(table(linear_bands()))
         self.assertAlmostEqual(result["fmin_ghz"][0], 18.0, places=6)
-        self.assertAlmostEqual(result["fmax_ghz"][0], 18.0 + 3.0 + 1.05, places=6)
+        self.assertAlmostEqual(result["fmax_ghz"][0], 18.0 + 3.0 + 0.96, places=6)
+        self.assertAlmostEqual(result["mid_fmin_ghz"][0], 18.0 + 0.48, places=6)
+        self.assertAlmostEqual(result["mid_fmax_ghz"][0], 21.0 + 0.48, places=6)
         self.assertAlmostEqual(result["step_mhz_min"][0], 200.0, places=3)
         self.assertAlmostEqual(result["step_mhz_max"][0], 200.0, places=3)
         self.assertEqual(len(result["kvco_bottom_ghz_per_v"]), 16)
         for kvco in (result["kvco_bottom_ghz_per_v"] + result["kvco_top_ghz_per_v"]
-                     + result["kvco_window_ghz_per_v"]):
+                     + result["kvco_trim_ghz_per_v"]):
             self.assertAlmostEqual(kvco, 1.5, places=6)
-        self.assertAlmostEqual(result["kvco_spread_pct"][0], 0.0, places=6)
-        # top of band k (1.05 GHz up) less bottom of band k+1 (0.2 GHz up), over 0.2 GHz
-        self.assertAlmostEqual(result["overlap_pct"][0], 425.0, places=3)
+        self.assertAlmostEqual(result["kvco_flatness_pct"][0], 0.0, places=6)
+        # top of band k (0.96 GHz up) less bottom of band k+1 (0.2 GHz up), over 0.2 GHz
+        self.assertAlmostEqual(result["overlap_pct"][0], 380.0, places=3)
+        self.assertAlmostEqual(result["out_swing_v"][0], 0.3, places=9)
+        self.assertAlmostEqual(result["out_tank_ratio"][0], 0.6, places=9)
 
     def test_amplitude_and_codes(self):
         print("calibrated codes and amplitudes, worst error of either sign")
@@ -115,28 +132,61 @@ class OscMeasureTest(unittest.TestCase):
     def test_gap_gives_negative_overlap(self):
         print("bands that do not meet give a negative overlap")
         result = self.measure(table(linear_bands(step=1.5)))
-        # 1.05 GHz of reach against a 1.5 GHz step leaves a 0.45 GHz gap
-        self.assertAlmostEqual(result["overlap_pct"][0], -30.0, places=3)
+        # 0.96 GHz of reach against a 1.5 GHz step leaves a 0.54 GHz gap
+        self.assertAlmostEqual(result["overlap_pct"][0], -36.0, places=3)
 
     def test_worst_overlap_either_end(self):
         print("smallest overlap found low and high in the bank")
         for narrow in (2, 12):
             grid = linear_bands()
             for k in range(narrow + 1, 16):
-                for v in (BOTTOM, CENTRE, TOP):
+                for v in VOLTS:
                     grid[(k, v)] += 0.5
             result = self.measure(table(grid))
-            self.assertAlmostEqual(result["overlap_pct"][0], 100 * (1.05 - 0.7) / 0.7, places=3)
+            self.assertAlmostEqual(result["overlap_pct"][0], 100 * (0.96 - 0.7) / 0.7, places=3)
             self.assertAlmostEqual(result["step_mhz_max"][0], 700.0, places=3)
 
-    def test_worst_spread_either_end(self):
-        print("largest gain spread found low and high in the bank, either half")
-        for bent, volts, change in ((1, TOP, 0.07), (14, BOTTOM, 0.07)):
+    def test_worst_flatness_either_end_either_sign(self):
+        print("flatness: the worst quarter chord against the trim chord, low and high bands")
+        for bent, volts, change in ((1, TOP, 0.017), (14, BOTTOM, 0.017), (3, TOP, -0.017),
+                                    (12, BOTTOM, -0.017)):
             grid = linear_bands()
             grid[(bent, volts)] += change if volts == TOP else -change
             result = self.measure(table(grid))
-            # one half at 1.7 GHz/V against 1.5: 0.2 / 3.2
-            self.assertAlmostEqual(result["kvco_spread_pct"][0], 100 * 0.2 / 3.2, places=4)
+            # the end chord moves by 0.1 GHz/V against a 1.5 GHz/V trim chord
+            expected = 100 * 0.1 / 1.5 * (1 if change > 0 else -1)
+            self.assertAlmostEqual(result["kvco_flatness_pct"][0], expected, places=4)
+            ends = result["kvco_top_ghz_per_v" if volts == TOP else "kvco_bottom_ghz_per_v"]
+            self.assertAlmostEqual(ends[bent], 1.5 + 0.1 * (1 if change > 0 else -1), places=6)
+
+    def test_window_rule_margin(self):
+        print("window rule: each side's span less 1.2 (step/2 + 2 counts + drift)")
+        result = self.measure(table(linear_bands()))
+        # drift 0.3 GHz of 21.85 is the larger; band 15 at 21.48 GHz needs the most
+        drift = 0.3 / 21.85
+        need = 1.2 * (0.1 + 2 * 0.0095 + drift * (18.0 + 3.0 + 0.48))
+        self.assertAlmostEqual(result["window_margin_bottom_mhz"][0], (0.48 - need) * 1e3,
+                               places=4)
+        self.assertAlmostEqual(result["window_margin_top_mhz"][0], (0.48 - need) * 1e3,
+                               places=4)
+        # a weaker top half in one band shows on that side only
+        grid = linear_bands()
+        grid[(15, TOP)] -= 0.1
+        result = self.measure(table(grid))
+        self.assertAlmostEqual(result["window_margin_top_mhz"][0], (0.38 - need) * 1e3,
+                               places=4)
+        self.assertAlmostEqual(result["window_margin_bottom_mhz"][0], (0.48 - need) * 1e3,
+                               places=4)
+
+    def test_weakest_output_either_end(self):
+        print("output drive: the smallest fundamental over the bands, low or high")
+        for weak in (0, 15):
+            out = [0.3] * 16
+            out[weak] = 0.24
+            out[7] = 0.4
+            result = self.measure(table(linear_bands()), swings(out))
+            self.assertAlmostEqual(result["out_swing_v"][0], 0.24, places=9)
+            self.assertAlmostEqual(result["out_tank_ratio"][0], 0.48, places=9)
 
     def test_unset_code_seven_is_counted(self):
         print("a band that never sets amp_hi stays at code 7 and is counted")
@@ -174,7 +224,7 @@ class OscMeasureTest(unittest.TestCase):
     def test_swapped_bands_are_refused(self):
         print("a bank that steps down must fail")
         grid = linear_bands()
-        for v in (BOTTOM, CENTRE, TOP):
+        for v in VOLTS:
             grid[(3, v)], grid[(4, v)] = grid[(4, v)], grid[(3, v)]
         with self.assertRaises(osc_measure.MeasureError):
             self.measure(table(grid))
@@ -182,7 +232,7 @@ class OscMeasureTest(unittest.TestCase):
     def test_short_missing_and_garbled_files(self):
         print("short, missing and garbled tables must fail")
         with self.assertRaises(osc_measure.MeasureError):
-            self.measure(table(linear_bands())[:60])
+            self.measure(table(linear_bands())[:90])
         with self.assertRaises(osc_measure.MeasureError):
             osc_measure.load_points(self.path + ".none")
         self.write(table(linear_bands()))
@@ -197,20 +247,29 @@ class OscMeasureTest(unittest.TestCase):
     def test_main_prints_every_figure(self):
         print("main prints name = number lines and exits 0")
         self.write(table(linear_bands()))
+        self.write_swings()
         output = io.StringIO()
         with contextlib.redirect_stdout(output):
             status = osc_measure.main(["osc_measure", self.path])
         self.assertEqual(status, 0)
         names = [line.split(" = ")[0] for line in output.getvalue().splitlines()]
-        for name in ("kvco_bottom_ghz_per_v", "kvco_top_ghz_per_v", "kvco_window_ghz_per_v",
+        for name in ("kvco_bottom_ghz_per_v", "kvco_top_ghz_per_v", "kvco_trim_ghz_per_v",
                      "amp_v", "amp_code"):
             self.assertEqual(names.count(name), 16)
         self.assertEqual(names.count("drift_pct"), 2)
-        for name in ("fmin_ghz", "fmax_ghz", "overlap_pct", "kvco_spread_pct", "step_mhz_min",
-                     "step_mhz_max", "amp_error_pct", "amp_unset_bands", "thin_ox_vmax",
-                     "vco_ma", "oscbuf_ma"):
+        for name in ("fmin_ghz", "fmax_ghz", "mid_fmin_ghz", "mid_fmax_ghz", "overlap_pct",
+                     "kvco_flatness_pct", "step_mhz_min", "step_mhz_max", "amp_error_pct",
+                     "amp_unset_bands", "thin_ox_vmax", "vco_ma", "oscbuf_ma",
+                     "window_margin_bottom_mhz", "window_margin_top_mhz", "out_swing_v",
+                     "out_tank_ratio"):
             self.assertEqual(names.count(name), 1)
         self.write(table(linear_bands())[:10])
+        with contextlib.redirect_stdout(io.StringIO()), \
+                contextlib.redirect_stderr(io.StringIO()):
+            self.assertEqual(osc_measure.main(["osc_measure", self.path]), 1)
+        # the swing table must stand beside the points
+        self.write(table(linear_bands()))
+        os.remove(os.path.join(self.folder.name, "osc_swing.txt"))
         with contextlib.redirect_stdout(io.StringIO()), \
                 contextlib.redirect_stderr(io.StringIO()):
             self.assertEqual(osc_measure.main(["osc_measure", self.path]), 1)
@@ -264,30 +323,36 @@ class OscMeasureTest(unittest.TestCase):
             if line.strip().startswith("let "):
                 self.assertNotIn(">", line)
 
-    def test_window_ends_start_from_their_own_operating_point(self):
-        print("one band: a calibration run and a fresh run at each window end")
+    def test_window_points_start_from_their_own_operating_point(self):
+        print("one band: a calibration run and a fresh run at each window point")
         text = osc_measure.control_text((4,))
-        # three at 2 ps and the share's one step reference at 1 ps
-        self.assertEqual(text.count("tran 0.1p "), 5)
+        # the probe, five window runs (the centre only when the code moved) and the
+        # share's one step reference at 1 ps
+        self.assertEqual(text.count("tran 0.1p "), 7)
         self.assertEqual(text.count("tran 0.1p 0.95n 0 1p"), 1)
-        self.assertEqual(text.count(" 0 2p\n"), 4)
+        self.assertEqual(text.count(" 0 2p\n"), 6)
         self.assertLess(text.index("echo band 4 done"), text.index("* step reference of band 4"))
         self.assertEqual(text.count("resume"), 3)
-        bottom = text.index("alter vvc dc = $wbot")
-        centre = text.index("alter vvc dc = $wcentre", bottom)
-        top = text.index("alter vvc dc = $wtop")
-        self.assertLess(bottom, centre)
-        self.assertLess(centre, top)
-        self.assertIn("tran 0.1p ", text[bottom:centre])
-        self.assertIn("tran 0.1p ", text[top:])
-        # the centre's own run only when the search moved off the code it started at
-        self.assertIn("if reuse lt 0.5", text[bottom:centre])
-        self.assertIn("if reuse gt 0.5", text[:bottom])
+        places = [text.index(f"alter vvc dc = {volts:g}\n") for volts in VOLTS]
+        self.assertEqual(places, sorted(places))
+        for place in places:
+            self.assertIn("tran 0.1p ", text[place:place + 200])
+        centre = places[osc_measure.CENTRE]
+        self.assertIn("if reuse lt 0.5", text[places[1]:centre])
+        self.assertIn("if reuse gt 0.5", text[:places[0]])
         # the calibration run stops at the window length first, then at the probe
         first = text.index("tran 0.1p ")
         self.assertIn(f"stop when time > {osc_measure.WINDOW_NS}n", text[first - 80:first])
         # the detector decision reads the comparator inputs, not a stale amp_hi
         self.assertIn("v(xampdet.peak) - v(xampdet.ref)", text)
+        # the output wave is written by the kept centre point and by the centre's own run
+        self.assertEqual(text.count("wrdata wave_b4.txt vtank vout"), 2)
+        self.assertLess(text.index("wrdata wave_b4.txt"), text.index("resume"))
+        self.assertIn("wrdata wave_b4.txt", text[centre:places[3]])
+        # the window is fixed, not a share of vdd
+        self.assertNotIn("vddop - 0.25", text)
+        self.assertNotIn("vctrl_load", text)
+        self.assertEqual(osc_measure.control_text((4,), load=True).count("echo vctrl_load"), 1)
 
     def test_search_starts_at_the_share_code_then_follows(self):
         print("the first band starts at the share's code, later ones at the code found")
@@ -333,7 +398,7 @@ class OscMeasureTest(unittest.TestCase):
         print("step: frequencies rise to zero step; a reference off by 0.2 % or missing fails")
         self.write(table(linear_bands()))
         data = osc_measure.step_corrected(osc_measure.load_points(self.path))
-        result = osc_measure.figures(data)
+        result = osc_measure.figures(data, swings())
         self.assertAlmostEqual(result["fmin_ghz"][0], float(osc_measure.unstepped(18.0, 2.0)), places=9)
         self.assertGreater(result["fmin_ghz"][0], 18.07)
         for shifts in ((0.0, 2e-3), (2e-3, 0.0), (0.0, -2e-3)):
@@ -360,7 +425,7 @@ class OscMeasureTest(unittest.TestCase):
             if row[1] == 0:
                 row[6] += 0.4
         result = self.measure(rows)
-        self.assertAlmostEqual(result["kvco_spread_pct"][0], 0.0, places=6)
+        self.assertAlmostEqual(result["kvco_flatness_pct"][0], 0.0, places=6)
         self.assertAlmostEqual(result["kvco_bottom_ghz_per_v"][3], 1.5, places=6)
 
     def test_missing_oxide_reading_is_refused(self):
@@ -369,6 +434,69 @@ class OscMeasureTest(unittest.TestCase):
         rows[5][11] = -1
         with self.assertRaises(osc_measure.MeasureError):
             self.measure(rows)
+
+
+    def test_fundamental_known_answer(self):
+        print("fundamental: 0.3 V among harmonics and offset on uneven steps, over whole periods")
+        hertz = 20.16e9
+        steps = np.random.default_rng(5).uniform(0.5e-12, 2.5e-12, 600)
+        time = np.concatenate(([0.0], np.cumsum(steps)))
+        tank = 0.5 * np.sin(2 * np.pi * hertz * time)
+        out = (0.3 * np.sin(2 * np.pi * hertz * time + 0.7)
+               + 0.06 * np.sin(4 * np.pi * hertz * time) + 0.02 * np.cos(6 * np.pi * hertz * time)
+               + 0.05)
+        self.assertAlmostEqual(osc_measure.fundamental(time, tank, out), 0.3, delta=0.003)
+        self.assertAlmostEqual(osc_measure.fundamental(time, tank, tank), 0.5, delta=0.005)
+        # a reference at half the output's rate sees no fundamental in it
+        half = 0.5 * np.sin(np.pi * hertz * time)
+        self.assertLess(osc_measure.fundamental(time, half, out, periods=2), 0.01)
+        with self.assertRaises(osc_measure.MeasureError):
+            osc_measure.fundamental(time[:30], tank[:30], out[:30])
+        with self.assertRaises(osc_measure.MeasureError):
+            osc_measure.fundamental(time[::-1], tank, out)
+
+    def test_swing_table_from_waves(self):
+        print("swing table: one wave a band; a missing, doubled or garbled wave fails")
+        hertz = 19.44e9
+        time = np.arange(0, 0.95e-9, 1e-12)
+        folders = [os.path.join(self.folder.name, f"share{index}") for index in (0, 1)]
+        for index, folder in enumerate(folders):
+            os.makedirs(folder)
+            for band in range(8 * index, 8 * index + 8):
+                tank = 0.5 * np.sin(2 * np.pi * hertz * time)
+                out = (0.2 + 0.01 * band) * np.sin(2 * np.pi * hertz * time - 1.0)
+                with open(os.path.join(folder, osc_measure.wave_name(band)), "w") as handle:
+                    handle.write(" time vtank vout\n")
+                    for row in zip(time, tank, out):
+                        handle.write(" " + " ".join(f"{value:.7e}" for value in row) + "\n")
+        path = os.path.join(self.folder.name, "osc_swing.txt")
+        osc_measure.swing_table(folders, path)
+        table = osc_measure.load_swings(path)
+        self.assertAlmostEqual(table["out_v"][0], 0.2, delta=0.002)
+        self.assertAlmostEqual(table["out_v"][15], 0.35, delta=0.003)
+        self.assertAlmostEqual(table["tank_v"][9], 0.5, delta=0.005)
+        os.remove(os.path.join(folders[1], osc_measure.wave_name(12)))
+        with self.assertRaises(osc_measure.MeasureError):
+            osc_measure.swing_table(folders, path)
+        with open(os.path.join(folders[1], osc_measure.wave_name(12)), "w") as handle:
+            handle.write(" time vtank vout\n 0 0 garbled\n")
+        with self.assertRaises(osc_measure.MeasureError):
+            osc_measure.swing_table(folders, path)
+        with open(path, "w") as handle:
+            handle.write(" band tank_v out_v\n" + "".join(f" {b} 0.5 0.3\n" for b in range(15)))
+        with self.assertRaises(osc_measure.MeasureError):
+            osc_measure.load_swings(path)
+        with self.assertRaises(osc_measure.MeasureError):
+            osc_measure.load_swings(path + ".none")
+
+    def test_load_figure(self):
+        print("vctrl load: farads to fF; a missing, doubled or garbled line fails")
+        self.assertAlmostEqual(osc_measure.load_figure("x\nvctrl_load 4.585E-13\n"), 458.5,
+                               places=6)
+        for text in ("", "vctrl_load\n", "vctrl_load nonsense\n", "vctrl_load -1e-13\n",
+                     "vctrl_load 4e-13\nvctrl_load 4e-13\n"):
+            with self.assertRaises(osc_measure.MeasureError):
+                osc_measure.load_figure(text)
 
 
 if __name__ == "__main__":
