@@ -80,13 +80,13 @@ cw_tail tail vss 5f ; wire
 
 * varactor bias ladder
 * A copy of the reference at the reference's own density carries the flat HBT current,
-* and PMOS mirrors on vcc feed two strings, one for each varactor gate length. Each
-* string ends on an NMOS diode of its segments' own length, so the taps follow their
-* threshold over process, and the I R above each diode is rppd against the bias
-* block's rppd, so the resistor corner cancels. The diodes run at a low density, where
-* V_GS falls faster with temperature than the varactors' C-V midpoint; the taps then
-* lower the varactor capacitance when hot by about as much as the core and the bank
-* raise it. fpump's presets copy this I R, so they follow the window.
+* and PMOS mirrors on vcc feed two strings, one for each varactor kind. Each string
+* ends on an NMOS diode of its segments' own length and finger width, so the taps
+* follow their threshold over process, and its I R is rppd against the bias block's
+* rppd, so the resistor corner cancels. fpump's presets copy this I R.
+* The diodes run near 1.4 uA/um, where V_GS falls faster with temperature than the
+* varactors' C-V midpoint. The taps then take some capacitance off when hot, against
+* the capacitance that the core and the tank's loads gain.
 * The copy's base sits on ibias, ahead of the tail filter, whose drop from the tail's
 * base current would take 16 percent off it.
 xqls lpd ibias els vss npn13G2 Nx=1
@@ -97,15 +97,17 @@ xrls els vss vss rppd w=13.2u l=1u
 xmlpd lpd lpd vcc vcc sg13_lv_pmos w=10u l=1u m=18 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 cw_lpd lpd vcc 5f ; wire
 
-* string for the two 0.13 um segments, 5 units (56 uA)
-* Wide units keep the feed saturated with 0.2 V across it at slow, -40 C and low vcc.
+* string for segments 2 and 3 (0.13 um), 5 units (56 uA)
 xmla vtap3 lpd vcc vcc sg13_lv_pmos w=10u l=1u m=5 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xrla3 vtap3 vtap2 vss rppd w=0.5u l=7.13u
 xrla2 vtap2 vdn13 vss rppd w=0.5u l=17.85u
-* 5.6 uA/um on 1 um fingers like the varactors, whose narrow-width threshold it copies
+* 1 um fingers like the segments', whose narrow-width threshold it copies
 xmdn13 vdn13 vdn13 vss vss sg13_lv_nmos w=1u l=0.13u m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* string for the two 0.25 um segments, 3 units (33 uA)
+* string for segments 1 and 4 (0.25 um), 3 units (33 uA)
+* The 1.7u rhigh cancels the rise of the string's I R with temperature, so the top
+* segment's midpoint stays within about 10 mV of 0.87 V from -40 to 125 C. Left to rise,
+* it steepened the top of the window when cold.
 xmlb vtap4 lpd vcc vcc sg13_lv_pmos w=10u l=1u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xrlb4 vtap4 vrh vss rhigh w=0.5u l=1.7u
 xrlb3 vrh vtap1 vss rppd w=0.5u l=25.9u
@@ -123,9 +125,10 @@ xcdt4 vtap4 vss cap_cmim w=12.9u l=12.9u
 * Each side's gate is AC coupled from the tank and biased from its tap through 10 kohm.
 * Source, drain and bulk sit on vctrl in one isolated p-well, so the oxide only ever
 * sees gate to vctrl. Segment k is half switched near vctrl = tap k less its threshold:
-* 0.25, 0.40, 0.63 and 0.77 V at typical. The top segment sits inside the window end
-* because its tap cannot rise further under vcc at slow and -40 C, and its 0.25 um
-* gates give it the lower threshold. Every coupling cap is 4 times its varactor.
+* 0.24, 0.45, 0.67 and 0.87 V at typical, from taps of 0.64, 0.95, 1.17 and 1.27 V. The
+* outer segments use 0.25 um gates on 2.5 um fingers, whose lower threshold lets the top
+* tap stay 0.2 V under vcc at slow and whose larger tuning ratio keeps the fixed
+* capacitance down. Every coupling cap is 4 times its varactor.
 * segment 1, 5 x 2.5u/0.25u, 51 fF at most a side
 xcv1p tank_p gp1 cap_cmim w=11.55u l=11.55u
 xcv1n tank_n gn1 cap_cmim w=11.55u l=11.55u

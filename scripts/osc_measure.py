@@ -366,6 +366,10 @@ def _startup_lines():
 
     # set the codes after reset, which puts every source back to its netlist value
     lines += ["let startband = " + str(STARTUP_BAND)] + _set_bits("vb", "startband", 4)
+
+    # raise vctrl over the wait for en, ahead of the varactor well's ring, which its
+    # 40 ns filter brings up from vdd; the filter caps hold vctrl lower still on silicon
+    lines += [f"alter @vvc[pwl] = [ 0 0 {STARTUP_EN_NS:g}n {WINDOW_VOLTS[CENTRE]:g} ]"]
     lines += ["let startamp = 0"] + _set_bits("va", "startamp", 3)
     return lines + [
         "delete all",
