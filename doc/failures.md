@@ -458,3 +458,43 @@ reaches the vco tail through its mirror, and the tail's filter acts only above
 bypass stopped the bias from starting at slow (see the oscillator above), and it was
 removed. On the present blocks the estimate reads -96.8 dBc/Hz at tt, -93.6 at
 slow and -97.9 at fast (model bench in CI). Still open.
+
+## Varactor ladder, control window and presets
+
+**The oscillator drifted 1.4 to 2.1 % from -40 to 125 C** at fixed code and vctrl
+(`osc` bench, crossings). Cause: the ladder's copy of the reference ran at half its
+density, so part of its current was PTAT and the taps rose 0.19 V over the diode across
+the range. Fix: the copy runs at the reference's own density on the flat HBT current,
+and each string ends on a diode at about 1.4 uA/um, whose V_GS falls faster with
+temperature than the varactors' C-V midpoint. Drift is 0.78 to 0.85 % at tt, 0.70 to
+0.91 % at slow and 0.76 to 0.78 % at fast (bands 0 and 15, `osc` bench, schematic).
+
+**Four 0.13 um segments cut the bank's top by 4 percent.** The first four-segment
+ladder, all on 0.13 um gates but the top one, carried so much fixed capacitance that
+band 15 at mid-window fell from 21.55 to 20.57 GHz at tt and to 19.75 GHz at slow,
+under the 20.16 GHz channel. Fix: the two outer segments use 0.25 um gates on 2.5 um
+fingers, which tune 2.8 times their minimum capacitance against 1.9 times for 0.13 um.
+
+**The top quarter of the window follows temperature.** With the top segment half
+used at 0.87 V, the chord from 0.72 to 0.89 V moves against the trim chord from
+about -14 % hot to +10 % cold, because the 0.25 um C-V curve's peak slope grows from
+10 to 17 fF/V from 125 to -40 C. With 6 fingers in the top segment the `osc` bench
+reads a flatness of 3.4 % at tt, -13.8 % at slow (top chord 1.055 GHz/V on band 0,
+under the 1.15 floor) and +9.4 % at fast, against +-6 %. Tried: the top segment at 5,
+3, 7 and 6 fingers, which moves every corner together; the strings' diodes at the
+varactors' own temperature slope; a short rhigh that holds the top segment's midpoint
+within 10 mV over temperature (kept, small effect). Still open. The top midpoint would
+have to fall about 0.6 mV/K against its threshold, and an rhigh share large enough
+for that moves it the other way with the resistor corner at slow and fast.
+
+**The start-up run stopped with a time step too small** in oscbuf once the varactor
+well was drawn. Cause: the bench held vctrl at 0.57 V from the first picosecond while
+the well's ring rose from vdd through its 40 ns filter, so the isolbox junction was
+forward biased, which its model does not cover. On silicon vctrl rises through the
+filter's 34 pF far more slowly than the ring. Fix: the start-up run raises vctrl over
+the 40 ns before en.
+
+**fpump's presets read 18 percent high and moved 2.3 percent with a 5 percent supply
+step** in their first form on the flat current. Cause: the NMOS copy of the bias diode
+runs in weak inversion, where its drain voltage (vdd less a PMOS V_SG) sets part of its
+current. Fix: the copy is cascoded from a replica of the diode and the cascode.
