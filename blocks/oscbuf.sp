@@ -2,19 +2,36 @@
 .subckt oscbuf tank_p tank_n out_p out_n en ibias vcc vss
 
 * reference diode
-* Nx=2 unit at 100 uA keeps ibias near 0.8 V, inside the bias block's compliance
-xqref ibias ibias eref vss npn13G2 Nx=2
-* The block has no vdd, so en gates the emitters directly. The reference carries the
-* same switch as one sink unit to keep the mirror ratio across corners.
+* Nx=1 at 100 uA keeps ibias near 0.8 V, inside the bias block's compliance
+xqref ibias ibias eref vss npn13G2 Nx=1
+* The block has no vdd, so en gates every emitter directly. Each HBT of the current
+* chain carries the same switch per 100 or 217 uA to keep the ratios across corners.
 * 3.33u/0.13u: 15 mV at 100 uA
 xmref eref en vss vss sg13_lv_nmos w=3.33u l=0.13u as=1.133p ad=1.133p ps=7.347u pd=7.347u
 
+* current gain to the sink density
+* The sinks run at 650 uA per emitter unit, so their reference must too. The 100 uA
+* input is doubled by xqmid and raised 3.25 times by the PMOS mirror into xqhd.
+xqmid mirror ibias emid vss npn13G2 Nx=2
+xmmid emid en vss vss sg13_lv_nmos w=3.33u l=0.13u m=2 as=1.133p ad=1.133p ps=7.347u pd=7.347u
+* 10u/0.5u: 0.6 V gate drive at 50 uA a unit, so 0.5 V of drain headroom at vcc 1.425 V
+* leaves the output in saturation
+xmpd mirror mirror vcc vcc sg13_lv_pmos w=10u l=0.5u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmpo sinkref mirror vcc vcc sg13_lv_pmos w=10u l=0.5u m=13 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xqhd sinkref sinkref ehd vss npn13G2 Nx=1
+xmhd ehd en vss vss sg13_lv_nmos w=3.33u l=0.13u m=3 as=1.133p ad=1.133p ps=7.347u pd=7.347u
+cw_mirror mirror vss 3f ; wire
+cw_sinkref sinkref vss 8f ; wire to both sinks
+* 0.5 pF holds the sinks' base line against the second harmonic that their base-collector
+* capacitance couples in, which raised their mean current by 12 percent
+xcsink sinkref vss cap_cmim w=18.2u l=18.2u
+
 * current sinks
-* 30 times the reference's area a side, 3 mA each: enough to pull 100 fF down at
-* 20 GHz with 0.25 V of swing. Six Nx=10 devices keep the substrate capacitance on
-* the emitter near 50 fF, where thirty small ones would hang 0.6 pF there.
-xqsp emit_p ibias esp vss npn13G2 Nx=10 m=6
-xqsn emit_n ibias esn vss npn13G2 Nx=10 m=6
+* One Nx=10 device a side, ten times xqhd at its density: 6.4 mA at tt, 5.5 mA at slow.
+* Few large devices keep the collector-substrate capacitance off the emitter node,
+* because each device adds about 8 fF of substrate branch whatever its size.
+xqsp emit_p sinkref esp vss npn13G2 Nx=10
+xqsn emit_n sinkref esn vss npn13G2 Nx=10
 xmsp esp en vss vss sg13_lv_nmos w=3.33u l=0.13u m=30 as=1.133p ad=1.133p ps=7.347u pd=7.347u
 xmsn esn en vss vss sg13_lv_nmos w=3.33u l=0.13u m=30 as=1.133p ad=1.133p ps=7.347u pd=7.347u
 
