@@ -458,3 +458,20 @@ reaches the vco tail through its mirror, and the tail's filter acts only above
 bypass stopped the bias from starting at slow (see the oscillator above), and it was
 removed. On the present blocks the estimate reads -96.8 dBc/Hz at tt, -93.6 at
 slow and -97.9 at fast (model bench in CI). Still open.
+
+## Output buffer
+
+**The followers cut off on every falling edge**, and the tripler got 0.23 to 0.27 V
+differential of a 0.47 to 0.50 V tank at tt, with 19 to 24 % second harmonic at the
+emitter (schematic, the osc bench's circuit at bands 0, 8 and 15 at their calibrated
+codes). Cause: 3 mA a side on six Nx=10 sinks at about 50 uA a unit. The six devices
+put 145 fF of collector capacitance on the emitter node, which held 250 fF in all.
+Fix: one Nx=10 sink a side at 6.4 mA, whose reference is raised to the sink's
+density by an HBT and PMOS current-gain chain, and 1.5 pF output coupling. The node
+now holds 146 fF at tt, the tripler gets 0.41 to 0.53 V at every corner, and the
+follower keeps at least 0.97 mA (slow, band 15 at the window top).
+
+**Runs started from the supply ramp read the sinks 12 % high** (7.1 against 6.4 mA at
+tt) 4 ns after the kick. Cause: the chain's HBTs heat with time constants near 5 ns,
+so the mirror ratios settle about 20 ns after en. Fix: the swing is read from the
+operating point, and the ramp runs end 20 ns after en.
