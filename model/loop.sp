@@ -12,18 +12,24 @@ Jersamp behavioural loop
 .param phase_step_ps=0 phase_step_time=1
 
 * oscillator tuning, amplitude and the detector's threshold
-.param famp=0 amp_code_cal=4 vmid={vdd/2}
+.param famp=0 amp_code_cal=4
+
+* control window and the fpump presets
+.param vmid=0.57 window_low=0.25 window_high=0.89 preset_step=0.15
 
 .param amp_cal=0.5 amp_step=0.12 amp_tc=0 amp_target={amp_cal*(1-amp_step/2)}
 .param start_time=5n
 
-* sub-sampling path: average current per rad at amp_cal and trim code 8, clip level
+* sub-sampling path: average current per rad at amp_cal and the fitted trim, clip level,
+* and sspump's step response: a share pump_slow follows by pump_ratio a reference cycle,
+* after pump_delay from the sample
 .param kss=0.75u iclip=2u tp_share=0.45
 .param pulser_delay=400p pulser_tc=0
+.param pump_slow=0 pump_ratio=0.5 pump_delay=0
 
 * frequency path
 .param iup=50u idn=50u dz_up=70p dz_dn=70p min_up=1p min_dn=1p pfd_reset=100p
-.param rpreset=10k preset_step={vdd/8}
+.param rpreset=10k
 
 * divider and clk90
 .param div_delay=150p div_tc=0
@@ -69,7 +75,7 @@ calive alive 0 1p
 
 * tuning law, GHz
 ntune vctrl band ampcode temp alive freq tunemod
-.model tunemod tuning f0={f0} vmid={vdd/2} xlow={0.25-vdd/2} xhigh={vdd/2-0.25} tc={tc}
+.model tunemod tuning f0={f0} vmid={vmid} xlow={window_low-vmid} xhigh={window_high-vmid} tc={tc}
 + famp={famp} amp_code_cal={amp_code_cal} fshift={fshift_mhz*1e-3}
 + @TUNING@
 
@@ -95,7 +101,18 @@ bperr perr 0 v=1e12*(v(phase) - 2*pi*floor(v(phase)/(2*pi) + 0.5))/(2*pi*f0)
 * sampler and sspump: gm vs for Tp each cycle, clipped
 @GATE@
 bkss kssnow 0 v=kss*v(ampl)/amp_cal*@TRIM_GAIN@
-bss 0 vctrl i=-(v(ss_hold_a)<0.5)*(time<ss_fail)*v(gate)/tp_share * iclip*tanh(v(kssnow)*sin(v(phase))/iclip)
+
+* Detector current in uA as a node voltage. The delay is carried as a first-order lag
+* of the same time constant, which gives the same phase below a tenth of the reference,
+* so no delay line sets the time step.
+bdet detin 0 v=1e6*iclip*tanh(v(kssnow)*sin(v(phase))/iclip)
+.param tau_delay={max(pump_delay, 1p)} tau_slow={tref/ln(1/pump_ratio)}
+rdetf detin detfast 1meg
+cdetf detfast 0 {tau_delay/1meg}
+rdets detfast detslow 1meg
+cdets detslow 0 {tau_slow/1meg}
+.ic v(detfast)=0 v(detslow)=0
+bss 0 vctrl i=-(v(ss_hold_a)<0.5)*(time<ss_fail)*v(gate)/tp_share * 1e-6*((1-pump_slow)*v(detfast) + pump_slow*v(detslow))
 
 * digital levels
 vone onelevel 0 1

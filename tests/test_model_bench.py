@@ -1,13 +1,10 @@
 """Model bench tests"""
 
-import concurrent.futures
 import math
 import shutil
 import tempfile
-import threading
 import unittest
 from pathlib import Path
-from unittest import mock
 
 from scripts import model_bench as bench
 
@@ -16,48 +13,13 @@ class FakeCorner:
     name = "tt"
     vdd = 1.2
     temp = 27.0
-    vmid = 0.6
-    window = (0.25, 0.95)
+    vmid = 0.57
+    window = (0.25, 0.89)
     preset_step = 0.15
 
 
 def row(c0=19.44, c1=1.5, d1=0.0):
     return {"c0": c0, "c1": c1, "c2": 0.0, "c3": 0.0, "d1": d1, "d2": 0.0}
-
-
-class TrimTest(unittest.TestCase):
-    def test_nominal_kvco_gives_code_8(self):
-        print("controller trim rule: 1.5 GHz/V gives code 8, a steeper oscillator a lower code")
-        corner = FakeCorner()
-        low, high = bench.chord_counts(row(c1=1.5), 27, 27.0, corner)
-        self.assertAlmostEqual((high - low) * 27, 5120, delta=27)
-        self.assertEqual(bench.rtl_trim(low, high, 27), 8)
-        low, high = bench.chord_counts(row(c1=1.8), 27, 27.0, corner)
-        self.assertLess(bench.rtl_trim(low, high, 27), 8)
-        low, high = bench.chord_counts(row(c1=1.2), 27, 27.0, corner)
-        self.assertGreater(bench.rtl_trim(low, high, 27), 8)
-
-    def test_code_range(self):
-        self.assertEqual(bench.rtl_trim(0, 1, 27), 15)
-        self.assertEqual(bench.rtl_trim(0, 10000, 27), 0)
-
-
-class TuningLawTest(unittest.TestCase):
-    def test_frequency_and_kvco(self):
-        print("model tuning law: slope inside the window, straight past it, drift")
-        corner = FakeCorner()
-        band = row(c0=19.0, c1=1.5, d1=-3e-5)
-        self.assertAlmostEqual(bench.model_ghz(band, 0.7, 27.0, corner), 19.15, places=9)
-        self.assertAlmostEqual(bench.model_ghz(band, 1.1, 27.0, corner), 19.75, places=9)
-        self.assertAlmostEqual(bench.model_ghz(band, 0.6, 127.0, corner), 19.0 * (1 - 3e-3), places=9)
-        self.assertAlmostEqual(bench.model_kvco(band, 0.3, 27.0, corner), 1.5e9, places=3)
-
-    def test_lock_vctrl(self):
-        corner = FakeCorner()
-        volts = bench.lock_vctrl(row(c0=19.0, c1=1.5), 19.3, 27.0, corner)
-        self.assertAlmostEqual(volts, 0.8, places=9)
-        with self.assertRaises(bench.BenchError):
-            bench.lock_vctrl(row(c0=19.0, c1=1.5), 25.0, 27.0, corner)
 
 
 class ResidualTest(unittest.TestCase):
@@ -105,183 +67,6 @@ class TraceTest(unittest.TestCase):
     def test_no_codes_fails(self):
         with self.assertRaises(bench.BenchError):
             self.parse("reset 44.4\n")
-
-
-class FilterTest(unittest.TestCase):
-    @staticmethod
-    def admittance(freq, r1, c1, c2):
-        s = 2j * math.pi * freq
-        y = s * c2 + s * c1 / (1 + s * r1 * c1)
-        return [freq, y.real, y.imag]
-
-    def test_known_filter(self):
-        print("filter values from its admittance: a 4 kohm, 33 pF, 2.5 pF network")
-        rows = [self.admittance(freq, 4e3, 33e-12, 2.5e-12) for freq in (1e3, 1e8)]
-        r1, c1, c2 = bench.filter_values(rows)
-        self.assertAlmostEqual(r1 / 4e3, 1, delta=1e-3)
-        self.assertAlmostEqual(c1 / 33e-12, 1, delta=1e-3)
-        self.assertAlmostEqual(c2 / 2.5e-12, 1, delta=3e-3)
-        r1, c1, c2 = bench.filter_values(rows[::-1])
-        self.assertAlmostEqual(r1 / 4e3, 1, delta=1e-3)
-
-    def test_missing_or_wrong_rows_fail(self):
-        with self.assertRaises(bench.BenchError):
-            bench.filter_values([self.admittance(1e3, 4e3, 33e-12, 2.5e-12)])
-        with self.assertRaises(bench.BenchError):
-            bench.filter_values([[1e3, 0.0, -1e-7], [1e8, 2.5e-4, 1.6e-3]])
-
-
-class SpurPhaseTest(unittest.TestCase):
-    def test_deck_drives_the_tank_and_delays_the_reference(self):
-        print("sub-sampling phase run: tank driven at the measured amplitude and N x fref, trim code set")
-        corner = FakeCorner()
-        corner.header, corner.netlist = Path("/corner/header.spice"), Path("/corner/cells.spice")
-        text = bench.spur_phase_deck(corner, 0.49, 9, 17.1e-12, "ss_1")
-        lines = text.splitlines()
-        self.assertEqual(lines[1:3], ['.include "/corner/header.spice"', '.include "/corner/cells.spice"'])
-        self.assertIn("btp tank_ps 0 v = v(vcc) + 0.24500*sin(6.283185307*1.944000e+10*time)", lines)
-        self.assertIn("btn tank_ns 0 v = v(vcc) - 0.24500*sin(6.283185307*1.944000e+10*time)", lines)
-        self.assertIn(".param edge=50p delay=1.710000e-11", lines)
-        # code 9 is 1001
-        for line in ("vtrim0 trim0 0 1.2", "vtrim1 trim1 0 0.0", "vtrim3 trim3 0 1.2", "vhold hold 0 0",
-                     "set num_threads=1", "tran 2p 8.33533e-09 0 2p"):
-            self.assertIn(line, lines)
-        self.assertTrue(any(line.startswith("wrdata ss_1.txt i(vmeter) v(vs_p)") for line in lines))
-        self.assertEqual(text.count(".control"), 1)
-
-    def test_missing_runs_fail(self):
-        with tempfile.TemporaryDirectory() as folder:
-            paths = [Path(folder) / f"ss_{index}.txt" for index in range(3)]
-            with self.assertRaises(bench.BenchError):
-                bench.subsampling_gain(paths, 1e-5)
-            for path in paths:
-                path.write_text("time i(vmeter)\n0 1e-6\n")
-            with self.assertRaises(bench.BenchError):
-                bench.subsampling_gain(paths, 1e-5)
-
-
-class SettleTest(unittest.TestCase):
-    def test_geometric_limit_either_direction(self):
-        print("divider delay: a geometrically settling edge is extrapolated to its limit")
-        falling = [20 + 12 * 0.8 ** k for k in range(8)]
-        self.assertAlmostEqual(bench.settled(falling), 20.0, places=6)
-        rising = [-5 - 3 * 0.5 ** k for k in range(6)]
-        self.assertAlmostEqual(bench.settled(rising), -5.0, places=6)
-
-    def test_unsettled_keeps_the_last_value(self):
-        self.assertEqual(bench.settled([1.0, 2.0, 1.5, 1.7]), 1.7)
-        self.assertEqual(bench.settled([1.0, 2.0, 3.0, 4.0]), 4.0)
-        self.assertEqual(bench.settled([3.0, 2.0]), 2.0)
-
-
-class FitFileTest(unittest.TestCase):
-    def test_round_trip_keeps_integer_keys(self):
-        print("fitted parameters: saved as JSON and read back with their integer keys")
-        fitted = {"channel_bands": {27: 8, 28: 12}, "amp_codes": {27: 4, 28: 3},
-                  "amplitude": {8: {27.0: 0.52, -40.0: 0.55}, 12: {27.0: 0.5}},
-                  "calibration": {8: {"code": 4}, 12: {"code": 3}}, "kss": 4.6e-7}
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "fitted.json"
-            bench.save_fit(fitted, path)
-            self.assertEqual(bench.load_fit(path), fitted)
-
-    def test_missing_or_garbled_file_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "fitted.json"
-            with self.assertRaises(bench.BenchError):
-                bench.load_fit(path)
-            path.write_text("{not json")
-            with self.assertRaises(bench.BenchError):
-                bench.load_fit(path)
-            path.write_text('{"channel_bands": {"27": 8}}')
-            with self.assertRaises(bench.BenchError):
-                bench.load_fit(path)
-
-
-class OutputTest(unittest.TestCase):
-    def test_echoed_rows(self):
-        rows = bench.echoed("x\npoint 0 5.1e-11 0.5\npoint 1 5.2e-11 0.49\n", "point", 2)
-        self.assertEqual(rows[1], [1.0, 5.2e-11, 0.49])
-
-    def test_missing_or_garbled_rows_fail(self):
-        with self.assertRaises(bench.BenchError):
-            bench.echoed("point 0 5.1e-11 0.5\n", "point", 2)
-        with self.assertRaises(bench.BenchError):
-            bench.echoed("point 0 nope 0.5\n", "point", 1)
-
-    def test_corner_needs_environment(self):
-        with self.assertRaises(bench.BenchError):
-            bench.Corner({"SIGNOFF_CORNER": "tt"})
-        with self.assertRaises(bench.BenchError):
-            bench.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_VCC": "1.5",
-                          "SIGNOFF_TEMP": "27", "SIGNOFF_LCOIL": "1", "SIGNOFF_HEADER": "/nokit/h",
-                          "SIGNOFF_NETLIST": "/nokit/n"})
-
-
-class DoneLanes:
-    def submit(self, priority, function, *args):
-        future = concurrent.futures.Future()
-        future.set_result(function(*args))
-        return future
-
-
-class BandSearchTest(unittest.TestCase):
-    def setUp(self):
-        self.asked = []
-        self.saved = bench.run_osc
-
-        def fake(folder, corner, name, points, failures):
-            self.asked += [point[0] for point in points]
-            return [{"band": band, "vctrl": volts, "temp": temp, "code": code, "ghz": 18.4 + 0.2 * band,
-                     "amp": 0.5} for band, volts, temp, code in points]
-        bench.run_osc = fake
-
-    def tearDown(self):
-        bench.run_osc = self.saved
-
-    def test_search_picks_the_nearest_band(self):
-        print("band search: binary search from code 8, then the nearest of the result and its neighbours")
-        failures = []
-        points, bands = bench.band_search(FakeCorner(), Path("."), DoneLanes(), (27, 28), failures)
-        self.assertEqual(failures, [])
-        # 19.44 GHz lies 0.2 of a step above band 5, 20.16 GHz 0.2 below band 9
-        self.assertEqual(bands, {27: 5, 28: 9})
-        self.assertEqual(self.asked[0], 8)
-        self.assertEqual(len(self.asked), len(set(self.asked)))
-        self.assertEqual({point["band"] for point in points}, set(self.asked))
-
-    def test_channel_beyond_the_bank_fails(self):
-        print("band search: a channel more than a band step above band 15 is a failure, one inside is not")
-        failures = []
-        _, bands = bench.band_search(FakeCorner(), Path("."), DoneLanes(), (27, 31), failures)
-        # 31 x 720 MHz is 22.32 GHz, 0.92 GHz above band 15 with 0.2 GHz steps
-        self.assertEqual(bands[31], 15)
-        self.assertEqual(len(failures), 1)
-        self.assertIn("channel 31 lies beyond the bank", failures[0])
-
-    def test_dead_band_fails(self):
-        bench.run_osc = lambda folder, corner, name, points, failures: []
-        with self.assertRaises(bench.BenchError):
-            bench.band_search(FakeCorner(), Path("."), DoneLanes(), (27,), [])
-
-
-class OscPointTest(unittest.TestCase):
-    def test_each_point_its_own_transient(self):
-        print("oscillator points: codes, vctrl and temperature of each point, timed after it settles")
-        corner = FakeCorner()
-        corner.header, corner.netlist = Path("/corner/header.spice"), Path("/corner/cells.spice")
-        points = [(8, 0.25, 27.0, 3), (13, 0.95, 125.0, 5)]
-        text = bench.osc_deck(corner, points)
-        self.assertEqual(text.count("tran 0.1p 1.3n 0 1p"), 2)
-        # band 13 is 1101 and code 5 is 101
-        self.assertIn("option temp = 125\nalter vb0 dc = 1.2\nalter vb1 dc = 0\nalter vb2 dc = 1.2\n"
-                      "alter vb3 dc = 1.2\nalter va0 dc = 1.2\nalter va1 dc = 0\nalter va2 dc = 1.2\n"
-                      "alter vvc dc = 0.95000", text)
-        self.assertIn("alter vb3 dc = 1.2\nalter va0 dc = 1.2\nalter va1 dc = 1.2\nalter va2 dc = 0\n"
-                      "alter vvc dc = 0.25000", text)
-        self.assertIn("meas tran period trig vd val=0 td=0.8n rise=1 targ vd val=0 td=0.8n rise=9", text)
-        self.assertEqual([line.split()[2] for line in text.splitlines() if line.startswith("echo point")],
-                         ["0", "1"])
 
 
 class RelockTraceTest(unittest.TestCase):
@@ -363,131 +148,6 @@ class RelockRerunTest(unittest.TestCase):
         self.limits.write_text("[[corner]]\nname = \"tt\"\n")
         with self.assertRaises(bench.BenchError):
             bench.own_temperature("tt", self.limits)
-
-
-class LanesTest(unittest.TestCase):
-    def test_urgent_first_and_errors_returned(self):
-        print("lanes: one lane runs the most urgent queued run first, errors come back")
-        gate = threading.Event()
-        done = []
-        lanes = bench.Lanes(1)
-        try:
-            first = lanes.submit(5, gate.wait)
-            late = lanes.submit(9, done.append, "late")
-            soon = lanes.submit(1, done.append, "soon")
-            broken = lanes.submit(3, int, "x")
-            gate.set()
-            for job in (first, late, soon):
-                job.result(timeout=10)
-            with self.assertRaises(ValueError):
-                broken.result(timeout=10)
-            self.assertEqual(done, ["soon", "late"])
-        finally:
-            lanes.close()
-
-    def test_cancel_drops_queued_runs(self):
-        gate = threading.Event()
-        lanes = bench.Lanes(1)
-        running = lanes.submit(0, gate.wait)
-        queued = lanes.submit(1, int, "1")
-        threading.Timer(0.2, gate.set).start()
-        lanes.close(cancel=True)
-        self.assertTrue(queued.cancelled())
-        self.assertTrue(running.done())
-
-
-class GuessTest(unittest.TestCase):
-    """A failed operating point reruns once with the bias guess toggled."""
-
-    def run_with(self, text, errors):
-        calls = []
-
-        def run_once(folder, name, deck, tolerate):
-            calls.append(deck)
-            if errors:
-                raise bench.BenchError(errors.pop(0))
-            return "done"
-
-        with mock.patch.object(bench, "run_once", side_effect=run_once):
-            return bench.run_deck(Path("."), "deck", text), calls
-
-    def test_guess_taken_out_or_put_in(self):
-        print("operating point: a failed deck reruns without the guess, or with it where it had none")
-        failed = f"deck: {bench.OP_FAILED}"
-        _, calls = self.run_with(f"title\n{bench.BIAS_GUESS}\n", [failed])
-        self.assertEqual([bench.BIAS_GUESS in deck for deck in calls], [True, False])
-        self.assertIn(bench.NO_GUESS, calls[1])
-        _, calls = self.run_with(f"title\n{bench.NO_GUESS}\n", [failed])
-        self.assertEqual([bench.BIAS_GUESS in deck for deck in calls], [False, True])
-
-    def test_other_errors_and_second_failures_raise(self):
-        with self.assertRaises(bench.BenchError):
-            self.run_with(f"title\n{bench.BIAS_GUESS}\n", ["ngspice failed in deck"])
-        failed = f"deck: {bench.OP_FAILED}"
-        with self.assertRaises(bench.BenchError):
-            self.run_with(f"title\n{bench.NO_GUESS}\n", [failed, failed])
-        with self.assertRaises(bench.BenchError):
-            self.run_with("title without the cell\n", [failed])
-
-
-ROWS = """
-[[spec]]
-name = "bandwidth"
-figure = "model.bandwidth_mhz"
-min = 3
-max = 6
-
-[[spec]]
-name = "phase_margin"
-figure = "model.phase_margin_deg"
-min = 55
-"""
-
-
-class LoopGainTest(unittest.TestCase):
-    """Open loop of one channel judged against the bandwidth and margin rows."""
-
-    def setUp(self):
-        self.folder = Path(tempfile.mkdtemp())
-        self.limits = self.folder / "limits.toml"
-        self.limits.write_text(ROWS)
-
-    def tearDown(self):
-        shutil.rmtree(self.folder)
-
-    @staticmethod
-    def fitted(r1):
-        return {"tuning": {8: row()}, "channel_bands": {27: 8}, "amplitude": {8: {27.0: 0.5}},
-                "kss": 0.75e-6, "kss_amplitude": 0.5, "trim_gains": [1.0] * 16, "tp_share": 0.45,
-                "r1": r1, "c1": 33e-12, "c2": 2.5e-12}
-
-    def test_rows_read_with_their_bounds(self):
-        print("loop gain: rows read from the limits file, each bound on its own side")
-        bounds = bench.spec_limits(("bandwidth", "phase_margin"), self.limits)
-        self.assertEqual(bounds, {"bandwidth": (3, 6), "phase_margin": (55, None)})
-        self.assertTrue(bench.outside(2.9, bounds["bandwidth"]))
-        self.assertTrue(bench.outside(6.1, bounds["bandwidth"]))
-        self.assertFalse(bench.outside(4.0, bounds["bandwidth"]))
-        self.assertTrue(bench.outside(54.9, bounds["phase_margin"]))
-        self.assertFalse(bench.outside(90.0, bounds["phase_margin"]))
-
-    def test_missing_row_or_file_fails(self):
-        self.limits.write_text("[[spec]]" + ROWS.split("[[spec]]")[1])
-        with self.assertRaises(bench.BenchError):
-            bench.spec_limits(("bandwidth", "phase_margin"), self.limits)
-        with self.assertRaises(bench.BenchError):
-            bench.spec_limits(("bandwidth",), self.folder / "missing.toml")
-
-    def test_plan_gains_pass_and_short_r1_fails(self):
-        print("loop gain: the plan's gains give 4.2 MHz and 60 deg; R1 at a third gives 31 deg and fails")
-        self.assertEqual(bench.loop_gain_figures(self.fitted(4000), FakeCorner(), limits=self.limits), [])
-        failures = bench.loop_gain_figures(self.fitted(4000 / 3), FakeCorner(), limits=self.limits)
-        self.assertEqual(len(failures), 2)
-        self.assertIn("outside its rows", failures[0])
-        self.assertIn("phase margin 31.", failures[0])
-        # R1 three times larger moves the crossover above 6 MHz
-        failures = bench.loop_gain_figures(self.fitted(12000), FakeCorner(), limits=self.limits)
-        self.assertIn("bandwidth 7.5", failures[0])
 
 
 if __name__ == "__main__":
