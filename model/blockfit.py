@@ -47,7 +47,7 @@ CHORD_NOMINAL = 5120
 LANES_VARIABLE = "JERSAMP_LANES"
 DEFAULT_LANES = 2
 
-BLOCKS = ("search", "calibration", "window", "drift", "ends", "chord", "subsampling", "pump",
+BLOCKS = ("search", "calibration", "window", "drift", "ends", "chord", "lock", "subsampling", "pump",
           "trim", "pfd", "leakage", "pulser", "divider", "filter", "vctrl_load")
 
 
@@ -262,13 +262,15 @@ def copy_spiceinit(folder):
 # Each point takes its own transient from the operating point. A step of vctrl within
 # a run would show too little tuning for about 2 ns, because the varactor gates follow
 # it through their bias resistors, and a band step settles through the bank's 20 kohm.
-# The first 0.8 ns settle from the 100 fC kick, then 8 cycles are timed. The first
-# step is 0.1 ps, because a 1 ps first step from the operating point can abort at the
-# bottom of the window.
-OSC_FROM_NS = 0.8
-OSC_STOP_NS = 1.3
-OSC_CYCLES = 8
+# The first 0.3 ns settle from the 100 fC kick, then 5 cycles are timed: against 0.8 ns
+# and 8 cycles this moved Kvco by 0.7 % and the amplitude by 1 % at typical, in 63 % of
+# the time. The first step is 0.1 ps, because a 1 ps first step from the operating point
+# can abort at the bottom of the window.
+OSC_FROM_NS = 0.3
+OSC_STOP_NS = 0.67
+OSC_CYCLES = 5
 OSC_STEP = 1e-12
+LOCK_SPREAD = 0.03
 
 
 def osc_deck(corner, points, step=OSC_STEP):
@@ -324,26 +326,41 @@ def run_calibration(folder, corner, band):
     return result
 
 
-def vctrl_load_deck(corner, band, code, vctrl):
-    """Capacitance on vctrl at the operating point: the varactors and their well."""
+def vctrl_load_deck(corner, points):
+    """Capacitance on vctrl at the operating point of each (band, code, vctrl, temp): the
+    varactors and their well, as 'vctrlload' lines."""
     lines = ["Load on vctrl", f".include {corner.header}", f".include {corner.netlist}",
-             osc_cal.circuit_text(), ".control", "set num_threads=1"]
-    for prefix, value, width in (("vb", band, 4), ("va", code, 3)):
-        for bit, level in enumerate(bits(value, width)):
-            lines.append(f"alter {prefix}{bit} dc = {level * corner.vdd:g}")
-    lines += [f"alter vvc dc = {vctrl:.5f}", "alter vvc ac = 1",
-              "ac lin 1 1meg 1meg",
-              "let load = imag(-i(vvc)) / (2 * pi * 1e6)",
-              "let conductance = real(-i(vvc))",
-              "echo vctrlload $&load $&conductance"]
+             osc_cal.circuit_text(), ".control", "set num_threads=1", "alter vvc ac = 1"]
+    for index, (band, code, vctrl, temp) in enumerate(points):
+        lines.append(f"option temp = {temp:g}")
+        for prefix, value, width in (("vb", band, 4), ("va", code, 3)):
+            for bit, level in enumerate(bits(value, width)):
+                lines.append(f"alter {prefix}{bit} dc = {level * corner.vdd:g}")
+        lines += [f"alter vvc dc = {vctrl:.5f}",
+                  "ac lin 1 1meg 1meg",
+                  "let load = imag(-i(vvc)) / (2 * pi * 1e6)",
+                  f"echo vctrlload {index} $&load",
+                  "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def vctrl_load(output):
-    load, _ = echoed(output, "vctrlload", 1)[0]
-    if not 0 < load < 5e-12:
-        raise BenchError(f"the load on vctrl reads {load * 1e15:.1f} fF")
-    return load
+def vctrl_loads(output, points):
+    """[band, temp, vctrl, farads] of each point."""
+    rows = echoed(output, "vctrlload", len(points))
+    loads = []
+    for (band, _, vctrl, temp), (_, load) in zip(points, rows):
+        if not 0 < load < 5e-12:
+            raise BenchError(f"the load on vctrl reads {load * 1e15:.1f} fF in band {band} at {vctrl:.3f} V")
+        loads.append([band, temp, vctrl, load])
+    return loads
+
+
+def load_at(fitted, band, temp, vctrl):
+    """Load on vctrl measured nearest to (temp, vctrl) in band."""
+    rows = [row for row in fitted["vctrl_loads"] if row[0] == band]
+    if not rows:
+        raise BenchError(f"no load on vctrl was measured in band {band}")
+    return min(rows, key=lambda row: (abs(row[1] - temp), abs(row[2] - vctrl)))[3]
 
 
 # ---------------------------------------------------------------- sub-sampling path
@@ -470,29 +487,33 @@ def subsampling_gain(paths, settled_gain, fref=FREF):
             "lock_delay_ps": results.get("lock_delay_ps"), "static_offset_ps": results.get("static_offset_ps")}
 
 
-# Pump step: the sampler sees a DC difference across its inputs, which steps in the
-# middle of a hold half, so the held sample steps at the next sampling edge exactly as
-# in the loop. Two runs step it up and down from zero, and their half-difference
-# cancels the pump's own settling from the operating point.
-PUMP_STEP_V = 0.02
-PUMP_SETTLE_CYCLES = 3
-PUMP_CYCLES = 18
+# Pump step: the sampler's inputs are AC coupled, so the tank carries a square wave at
+# the reference rate whose high half spans the sampling edge (0.55 to 1.05 of a cycle
+# after the reference rise, the edge lying near 0.8), and its amplitude steps while the
+# sampler tracks. The held sample then steps at the next sampling edge exactly as in the
+# loop, and the run needs no carrier-rate time step. Two runs step it up and down from
+# zero, and their half-difference cancels the pump's own settling from the operating point.
+PUMP_STEP_V = 0.04
+PUMP_SETTLE_CYCLES = 2
+PUMP_CYCLES = 14
 PUMP_COLUMNS = ("i(vmeter)", "v(vs_p)", "v(vs_n)", "v(samp)", "v(pulse)", "v(ref_in)")
 
 
 def pump_step_deck(corner, trim, vctrl, step_v, name):
-    """Sampler and sspump on a DC tank difference that steps by step_v, vctrl held."""
-    when = (PUMP_SETTLE_CYCLES + 0.75) * TREF
-    stop = (PUMP_SETTLE_CYCLES + PUMP_CYCLES + 0.6) * TREF
-    half = step_v / 2
+    """Sampler and sspump on a tank square wave whose amplitude steps by step_v, vctrl held."""
+    when = (PUMP_SETTLE_CYCLES + 0.3) * TREF
+    stop = (PUMP_SETTLE_CYCLES + PUMP_CYCLES + 0.9) * TREF
+    edge = 50e-12
     return deck_head(corner, "Pump response to a step of the held sample") + f"""
 .options method=trap rshunt=1e12 itl1=1000
 .param edge=50p delay=0
 {BIAS_LINES}
 {REFERENCE_LINES}
-* tank at its DC level with a difference that steps in 20 ps
-vtp tank_ps 0 pwl(0 {{vcc}} {when:.6e} {{vcc}} {when + 20e-12:.6e} {{vcc+{half:.5f}}})
-vtn tank_ns 0 pwl(0 {{vcc}} {when:.6e} {{vcc}} {when + 20e-12:.6e} {{vcc-{half:.5f}}})
+* tank at its DC level with a square wave across it, its amplitude stepped in 20 ps
+vsquare square 0 pulse(-1 1 {0.55 * TREF - edge / 2:.6e} {edge:.1e} {edge:.1e} {TREF / 2 - edge:.6e} {TREF:.6e})
+vgain gain 0 pwl(0 0 {when:.6e} 0 {when + 20e-12:.6e} 1)
+btp tank_ps 0 v = v(vcc) + {step_v / 2:.5f}*v(gain)*v(square)
+btn tank_ns 0 v = v(vcc) - {step_v / 2:.5f}*v(gain)*v(square)
 rtp tank_ps tank_p {TANK_SOURCE}
 rtn tank_ns tank_n {TANK_SOURCE}
 cw_tank_p tank_p 0 8f
@@ -526,39 +547,65 @@ def run_pump_step(folder, corner, trim, vctrl, sign):
 
 
 def cycle_charges(time_axis, current, edges):
-    """Charge of current between successive edges, and its centroid after each edge."""
-    charges, centroids = [], []
+    """Charge of current between successive edges."""
+    charges = []
     for start, stop in zip(edges[:-1], edges[1:]):
         grid = np.concatenate(([start], time_axis[(time_axis > start) & (time_axis < stop)], [stop]))
-        values = np.interp(grid, time_axis, current)
-        charge = float(np.trapezoid(values, grid))
-        charges.append(charge)
-        centroids.append(float(np.trapezoid(values * (grid - start), grid) / charge) if charge else math.nan)
-    return np.array(charges), np.array(centroids)
+        charges.append(float(np.trapezoid(np.interp(grid, time_axis, current), grid)))
+    return np.array(charges)
 
 
-def step_fit(charges, ratios=np.linspace(0.0, 0.98, 99)):
-    """Settled value q, slow share s and ratio r of q (1 - s r^n), by least squares."""
+def step_shares(cycles, ratio, lag):
+    """Mean of a unit step (fast) and of a unit first-order approach by ratio a cycle
+    (slow) over each cycle after a start delayed by lag cycles."""
+    fast, slow = [], []
+    pole = math.log(1 / ratio) if ratio > 0 else math.inf
+    for n in range(cycles):
+        start, stop = max(n, lag), n + 1
+        if stop <= start:
+            fast.append(0.0)
+            slow.append(0.0)
+            continue
+        fast.append(stop - start)
+        if math.isinf(pole):
+            slow.append(stop - start)
+        else:
+            slow.append(stop - start - (math.exp(-pole * (start - lag)) - math.exp(-pole * (stop - lag))) / pole)
+    return np.array(fast), np.array(slow)
+
+
+def step_fit(charges, ratios=np.linspace(0.02, 0.98, 49), lags=np.linspace(0.0, 1.5, 76)):
+    """Settled charge q, slow share s, its ratio r a cycle and the delay d in cycles of
+    q ((1 - s) u(n - d) + s (1 - r^(n - d))), each cycle's mean, by least squares."""
     charges = np.asarray(charges, dtype=float)
-    if charges.size < 5 or not np.all(np.isfinite(charges)):
-        raise BenchError("the pump step needs five or more finite cycles")
+    if charges.size < 6 or not np.all(np.isfinite(charges)):
+        raise BenchError("the pump step needs six or more finite cycles")
     best = None
-    index = np.arange(charges.size)
     for ratio in ratios:
-        basis = np.column_stack((np.ones(charges.size), ratio ** index))
-        solution, *_ = np.linalg.lstsq(basis, charges, rcond=None)
-        residual = float(np.sum((basis @ solution - charges) ** 2))
-        if best is None or residual < best[0]:
-            best = (residual, solution, float(ratio))
-    _, (settled, tail), ratio = best
+        for lag in lags:
+            basis = np.column_stack(step_shares(charges.size, ratio, lag))
+            solution, *_ = np.linalg.lstsq(basis, charges, rcond=None)
+
+            # Keep both parts of one sign: a fast part against the slow one fits the same
+            # cycle charges with another delay, and describes no pump.
+            if solution[0] * solution[1] < 0:
+                column = 1 if abs(solution[1]) > abs(solution[0]) else 0
+                single, *_ = np.linalg.lstsq(basis[:, [column]], charges, rcond=None)
+                solution = np.zeros(2)
+                solution[column] = single[0]
+            residual = float(np.sum((basis @ solution - charges) ** 2))
+            if best is None or residual < best[0]:
+                best = (residual, solution, float(ratio), float(lag))
+    _, (fast, slow), ratio, lag = best
+    settled = fast + slow
     if settled == 0:
         raise BenchError("the pump step settles to no charge")
-    return float(settled), float(-tail / settled), ratio
+    return float(settled), float(slow / settled), ratio, lag
 
 
 def pump_response(path_up, path_down, vdd, fref=FREF):
     """Settled gain (mean A per V of held difference), the slow part's share and its
-    ratio per cycle, and the delay from the sampling edge to the current's centroid."""
+    ratio a cycle, and the delay from the sampling edge to the current's start."""
     tref = 1 / fref
     runs = []
     for path in (path_up, path_down):
@@ -569,19 +616,21 @@ def pump_response(path_up, path_down, vdd, fref=FREF):
         runs.append(data)
     up, down = runs
     falls = crossings(up["time"], up["v(samp)"], vdd / 2, "fall")
-    step_at = (PUMP_SETTLE_CYCLES + 0.75) * tref
+    step_at = (PUMP_SETTLE_CYCLES + 0.3) * tref
     falls = falls[falls > step_at]
-    if falls.size < 6:
+    share = (falls % tref) / tref
+    if np.any((share < 0.6) | (share > 0.99)):
+        raise BenchError(f"the sampling edge falls {np.max(share):.2f} of a cycle after the reference rise, "
+                         f"outside the tank's high half")
+    if falls.size < 8:
         raise BenchError(f"the pump step has {falls.size} sampling edges after the step")
     grid = up["time"]
-    current = (np.interp(grid, up["time"], up["i(vmeter)"])
-               - np.interp(grid, down["time"], down["i(vmeter)"])) / 2
-    held = (np.interp(grid, up["time"], up["v(vs_p)"] - up["v(vs_n)"])
-            - np.interp(grid, down["time"], down["v(vs_p)"] - down["v(vs_n)"])) / 2
-    charges, centroids = cycle_charges(grid, current, falls)
+    current = (up["i(vmeter)"] - np.interp(grid, down["time"], down["i(vmeter)"])) / 2
+    held = (up["v(vs_p)"] - up["v(vs_n)"] - np.interp(grid, down["time"], down["v(vs_p)"] - down["v(vs_n)"])) / 2
+    charges = cycle_charges(grid, current, falls)
 
     # The current leaves vctrl for a rising held difference, so the charge is negative
-    settled, slow_share, ratio = step_fit(-charges)
+    settled, slow_share, ratio, lag = step_fit(-charges)
     samples = np.interp(falls + 0.3 * tref, grid, held)
     step = float(np.median(samples[-4:]))
     if not step > 0:
@@ -589,11 +638,8 @@ def pump_response(path_up, path_down, vdd, fref=FREF):
     gain = settled / tref / step
     if not gain > 0:
         raise BenchError("the pump's settled current does not fall with the held difference")
-    last = centroids[-4:]
-    if not np.all(np.isfinite(last)):
-        raise BenchError("the pump current has no centroid in its last cycles")
     return {"pump_gain": gain, "pump_slow": min(max(slow_share, 0.0), 1.0), "pump_ratio": ratio,
-            "pump_delay": float(np.mean(last)), "pump_held_step": step,
+            "pump_delay": lag * tref, "pump_held_step": step,
             "pump_charges": [float(-value) for value in charges]}
 
 
@@ -1123,16 +1169,23 @@ def measure_blocks(corner, folder, fitted, lanes, blocks, presets, channels, log
         if "ends" in blocks:
             for temp in (COLD, HOT):
                 groups.append((f"osc_band{band}_{temp:g}C", [(band, volts, temp, code) for volts in end_points(corner)]))
-        if "chord" in blocks and corner.temp not in (COLD, HOT):
+        if "chord" in blocks and not ("ends" in blocks and corner.temp in (COLD, HOT)):
             groups.append((f"osc_band{band}_chord", [(band, volts, corner.temp, code) for volts in chord_points(corner)]))
+        if "lock" in blocks:
+            groups.append((f"osc_band{band}_lock", [(band, round(lock[n] + side * LOCK_SPREAD, 4), corner.temp, code)
+                                                    for side in (-1, 1)]))
         if "drift" in blocks:
             groups.append((f"osc_band{band}_drift", [(band, corner.vmid, temp, code) for temp in temps
                                                      if temp != corner.temp]))
         osc_jobs += [lanes.submit(0 if n == first else 2, run_osc, folder, corner, name, points, failures)
                      for name, points in groups if points]
+    load_points = []
     if "vctrl_load" in blocks:
-        jobs["vctrl_load"] = lanes.submit(2, run_deck, folder, "vctrl_load",
-                                          vctrl_load_deck(corner, bands[first], codes[first], lock[first]))
+        for n in channels:
+            load_points.append((bands[n], codes[n], lock[n], corner.temp))
+            if "ends" in blocks:
+                load_points += [(bands[n], codes[n], volts, temp) for temp in (COLD, HOT) for volts in corner.window]
+        jobs["vctrl_load"] = lanes.submit(2, run_deck, folder, "vctrl_load", vctrl_load_deck(corner, load_points))
 
     # sub-sampling phases at N = 27, a third of a carrier period apart, on a tank driven
     # at the amplitude of the channel's band at mid-window
@@ -1196,7 +1249,8 @@ def measure_blocks(corner, folder, fitted, lanes, blocks, presets, channels, log
         worst, pumps, level = leak_values(echoed(jobs["leakage"].result(), "leak"))
         fitted.update(leak_na=worst * 1e9, leak_pumps_na=pumps * 1e9, leak_vctrl=level)
     if "vctrl_load" in blocks:
-        fitted["vctrl_load"] = vctrl_load(jobs["vctrl_load"].result())
+        fitted["vctrl_loads"] = vctrl_loads(jobs["vctrl_load"].result(), load_points)
+        fitted["vctrl_load"] = fitted["vctrl_loads"][0][3]
 
     # delays against temperature
     if "pulser" in blocks:

@@ -25,6 +25,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import loop_budget  # noqa: E402
 from scripts.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 DECKS = ROOT / "model" / "noise"
@@ -276,32 +277,34 @@ def stage_timing(spectra, steps, current, freq, white_frequency=WHITE_FREQUENCY)
 
 # Loop
 
-def filter_impedance(omega, r1, c1, c2):
-    branch = r1 + 1 / (1j * omega * c1)
-    return 1 / (1 / branch + 1j * omega * c2)
+PUMP_KEYS = ("delay", "slow_share", "slow_ratio")
 
 
 def open_loop(freq, loop):
+    """The budget's open loop, with the pump's response and delay where the loop has them."""
     omega = 2 * math.pi * np.asarray(freq, dtype=float)
-    return (loop["kss"] * filter_impedance(omega, loop["r1"], loop["c1"], loop["c2"])
-            * 2 * math.pi * loop["kvco"] / (1j * omega))
+    terms = {key: loop[key] for key in PUMP_KEYS if key in loop}
+    return loop_budget.open_loop(omega, loop["kss"], loop["kvco"], loop["r1"], loop["c1"], loop["c2"], **terms)
 
 
 def shaped_spectra(freq, loop, parts):
     """Output phase density (rad^2/Hz) of each source: the oscillator through 1/(1+G), the
     detector sources through G/(1+G) after referring their current to phase by Kss, and
-    the filter's open-circuit voltage through 2 pi Kvco / (s (1+G))."""
+    the filter's open-circuit voltage through 2 pi Kvco / (s (1+G)). The pumps' own noise
+    enters after sspump's response, so it is referred through that response too."""
     gain = open_loop(freq, loop)
     low_pass = np.abs(gain / (1 + gain)) ** 2
     high_pass = np.abs(1 / (1 + gain)) ** 2
     omega = 2 * math.pi * np.asarray(freq, dtype=float)
     kss2 = loop["kss"] ** 2
+    response = np.abs(loop_budget.pump_response(omega, loop.get("slow_share", 0.0),
+                                                 loop.get("slow_ratio", 0.0))) ** 2
     return {
         "osc": parts["osc"] * high_pass,
         "reference": parts["reference"] * low_pass,
         "sampler": parts["sampler_current"] / kss2 * low_pass,
-        "sspump": parts["sspump_current"] / kss2 * low_pass,
-        "fpump": parts["fpump_current"] / kss2 * low_pass,
+        "sspump": parts["sspump_current"] / kss2 / response * low_pass,
+        "fpump": parts["fpump_current"] / kss2 / response * low_pass,
         "filter": parts["filter_voltage"] * (2 * math.pi * loop["kvco"] / omega) ** 2 * high_pass,
     }
 

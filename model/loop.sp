@@ -102,17 +102,18 @@ bperr perr 0 v=1e12*(v(phase) - 2*pi*floor(v(phase)/(2*pi) + 0.5))/(2*pi*f0)
 @GATE@
 bkss kssnow 0 v=kss*v(ampl)/amp_cal*@TRIM_GAIN@
 
-* Detector current in uA as a node voltage. The delay is carried as a first-order lag
-* of the same time constant, which gives the same phase below a tenth of the reference,
-* so no delay line sets the time step.
-bdet detin 0 v=1e6*iclip*tanh(v(kssnow)*sin(v(phase))/iclip)
+* Detector current in uA as a node voltage, gated as sspump's input is. The pump's
+* output follows it continuously, so only the input carries the gate. The delay is a
+* first-order lag of the same time constant, which gives the same phase below a tenth
+* of the reference, so no delay line sets the time step.
+bdet detin 0 v=(v(ss_hold_a)<0.5)*(time<ss_fail)*v(gate)/tp_share * 1e6*iclip*tanh(v(kssnow)*sin(v(phase))/iclip)
 .param tau_delay={max(pump_delay, 1p)} tau_slow={tref/ln(1/pump_ratio)}
 rdetf detin detfast 1meg
 cdetf detfast 0 {tau_delay/1meg}
 rdets detfast detslow 1meg
 cdets detslow 0 {tau_slow/1meg}
 .ic v(detfast)=0 v(detslow)=0
-bss 0 vctrl i=-(v(ss_hold_a)<0.5)*(time<ss_fail)*v(gate)/tp_share * 1e-6*((1-pump_slow)*v(detfast) + pump_slow*v(detslow))
+bss 0 vctrl i=-(v(ss_hold_a)<0.5)*1e-6*((1-pump_slow)*v(detfast) + pump_slow*v(detslow))
 
 * digital levels
 vone onelevel 0 1

@@ -1,12 +1,15 @@
 """Shared block fit tests"""
 
 import concurrent.futures
+import json
 import math
 import tempfile
 import threading
 import unittest
 from pathlib import Path
 from unittest import mock
+
+import numpy as np
 
 from model import blockfit as bench
 
@@ -224,14 +227,14 @@ class OscPointTest(unittest.TestCase):
         corner.header, corner.netlist = Path("/corner/header.spice"), Path("/corner/cells.spice")
         points = [(8, 0.25, 27.0, 3), (13, 0.95, 125.0, 5)]
         text = bench.osc_deck(corner, points)
-        self.assertEqual(text.count("tran 0.1p 1.3n 0 1p"), 2)
+        self.assertEqual(text.count("tran 0.1p 0.67n 0 1p"), 2)
         # band 13 is 1101 and code 5 is 101
         self.assertIn("option temp = 125\nalter vb0 dc = 1.2\nalter vb1 dc = 0\nalter vb2 dc = 1.2\n"
                       "alter vb3 dc = 1.2\nalter va0 dc = 1.2\nalter va1 dc = 0\nalter va2 dc = 1.2\n"
                       "alter vvc dc = 0.95000", text)
         self.assertIn("alter vb3 dc = 1.2\nalter va0 dc = 1.2\nalter va1 dc = 1.2\nalter va2 dc = 0\n"
                       "alter vvc dc = 0.25000", text)
-        self.assertIn("meas tran period trig vd val=0 td=0.8n rise=1 targ vd val=0 td=0.8n rise=9", text)
+        self.assertIn("meas tran period trig vd val=0 td=0.3n rise=1 targ vd val=0 td=0.3n rise=6", text)
         self.assertEqual([line.split()[2] for line in text.splitlines() if line.startswith("echo point")],
                          ["0", "1"])
 
@@ -299,6 +302,159 @@ class GuessTest(unittest.TestCase):
             self.run_with(f"title\n{bench.NO_GUESS}\n", [failed, failed])
         with self.assertRaises(bench.BenchError):
             self.run_with("title without the cell\n", [failed])
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    Path(path).write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row)
+                                                          for row in rows) + "\n")
+
+
+class StepFitTest(unittest.TestCase):
+    def synthetic(self, settled, slow, ratio, lag, cycles=14):
+        fast, slow_part = bench.step_shares(cycles, ratio, lag)
+        return settled * ((1 - slow) * fast + slow * slow_part)
+
+    def test_known_steps_recovered(self):
+        print("pump step fit: settled charge, slow share, ratio and delay of known steps")
+        for slow, ratio, lag in ((1.0, 0.68, 0.48), (0.3, 0.8, 0.2), (0.6, 0.5, 0.9)):
+            charges = self.synthetic(1e-16, slow, ratio, lag)
+            settled, share, found, delay = bench.step_fit(charges)
+            self.assertAlmostEqual(settled / 1e-16, 1, delta=0.01)
+            self.assertAlmostEqual(share, slow, delta=0.02)
+            self.assertAlmostEqual(found, ratio, delta=0.011)
+            self.assertAlmostEqual(delay, lag, delta=0.021)
+
+    def test_slower_step_reads_a_larger_ratio(self):
+        quick = bench.step_fit(self.synthetic(1e-16, 1.0, 0.5, 0.3))[2]
+        slow = bench.step_fit(self.synthetic(1e-16, 1.0, 0.8, 0.3))[2]
+        self.assertLess(quick, slow)
+
+    def test_short_or_garbled_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.step_fit([1.0, 2.0, 3.0])
+        with self.assertRaises(bench.BenchError):
+            bench.step_fit([1.0, 2.0, float("nan"), 3.0, 3.0, 3.0])
+        with self.assertRaises(bench.BenchError):
+            bench.step_fit([0.0] * 10)
+
+
+class PumpResponseTest(unittest.TestCase):
+    """Two synthetic runs: sampling edges at 0.826 of each cycle, a held step of +-15 mV
+    and a pump current that follows it with one pole after a delay."""
+
+    def runs(self, folder, gain=5e-6, ratio=0.7, lag=0.5, falls_at=0.826):
+        tref = 1 / 720e6
+        time_axis = np.linspace(0, (bench.PUMP_SETTLE_CYCLES + bench.PUMP_CYCLES + 0.9) * tref, 40001)
+        first = (bench.PUMP_SETTLE_CYCLES + falls_at) * tref
+        phase = (time_axis / tref) % 1
+        samp = np.where((phase > falls_at - 0.6) & (phase < falls_at), 1.2, 0.0)
+        pole = math.log(1 / ratio) / tref
+        start = first + lag * tref
+        response = np.where(time_axis > start, 1 - np.exp(-pole * np.clip(time_axis - start, 0, None)), 0.0)
+        paths = []
+        for sign in (1, -1):
+            held = np.where(time_axis > first, sign * 0.015, 0.0)
+            current = 1e-9 - sign * gain * 0.015 * response
+            path = Path(folder) / f"pump_{sign}.txt"
+            write_columns(path, {"time": time_axis, "i(vmeter)": current, "v(vs_p)": 0.3 + held / 2,
+                                 "v(vs_n)": 0.3 - held / 2, "v(samp)": samp, "v(pulse)": 1.2 - samp,
+                                 "v(ref_in)": samp})
+            paths.append(path)
+        return paths
+
+    def test_gain_ratio_and_delay(self):
+        print("pump step: 5 uA/V settled, ratio 0.7 a cycle, delay half a cycle, from the odd part")
+        with tempfile.TemporaryDirectory() as folder:
+            result = bench.pump_response(*self.runs(folder), 1.2)
+        self.assertAlmostEqual(result["pump_gain"] / 5e-6, 1, delta=0.03)
+        self.assertAlmostEqual(result["pump_ratio"], 0.7, delta=0.021)
+        self.assertAlmostEqual(result["pump_delay"] * 720e6, 0.5, delta=0.04)
+        self.assertGreater(result["pump_slow"], 0.95)
+
+    def test_runs_in_the_wrong_order_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            up, down = self.runs(folder)
+            with self.assertRaises(bench.BenchError):
+                bench.pump_response(down, up, 1.2)
+
+    def test_late_sampling_edge_or_missing_column_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(bench.BenchError):
+                bench.pump_response(*self.runs(folder, falls_at=0.5), 1.2)
+            up, down = self.runs(folder)
+            Path(down).write_text("time i(vmeter)\n0 0\n1e-9 0\n")
+            with self.assertRaises(bench.BenchError):
+                bench.pump_response(up, down, 1.2)
+
+
+class PresetsTest(unittest.TestCase):
+    GOOD = {"generator": "scripts/presets.py", "tt 27": {"band": 7, "amp": 1, "trim": 8, "vctrl": 0.62}}
+
+    def read(self, table):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "presets.json"
+            path.write_text(json.dumps(table) if isinstance(table, dict) else table)
+            return bench.read_presets(path)
+
+    def test_entries_by_corner_and_channel(self):
+        print("presets: read by corner and channel, the generator line left out")
+        presets = self.read(self.GOOD)
+        self.assertEqual(bench.preset_for(presets, "tt", 27)["band"], 7)
+        with self.assertRaises(bench.BenchError):
+            bench.preset_for(presets, "tt", 28)
+
+    def test_missing_field_generator_or_garbled_file_fails(self):
+        with self.assertRaises(bench.BenchError):
+            self.read({"generator": "x", "tt 27": {"band": 7, "amp": 1, "vctrl": 0.6}})
+        with self.assertRaises(bench.BenchError):
+            self.read({"tt 27": self.GOOD["tt 27"]})
+        with self.assertRaises(bench.BenchError):
+            self.read({"generator": "x", "tt": self.GOOD["tt 27"]})
+        with self.assertRaises(bench.BenchError):
+            self.read("{ not json")
+        with self.assertRaises(bench.BenchError):
+            bench.read_presets(Path("/nonexistent/presets.json"))
+
+
+class ControllerTrimTest(unittest.TestCase):
+    def test_nominal_and_steeper_slopes(self):
+        print("controller trim about the new window middle: 1.5 GHz/V gives code 8, steeper a lower code")
+        self.assertEqual(bench.controller_trim(1.5e9, 0.62, 27), 8)
+        self.assertLess(bench.controller_trim(1.7e9, 0.62, 27), 8)
+        self.assertGreater(bench.controller_trim(1.3e9, 0.62, 27), 8)
+
+
+class LeakTest(unittest.TestCase):
+    def test_worst_point_either_order(self):
+        print("held leakage: the largest magnitude over the window, signed, in either order")
+        rows = [[0.25, 1e-10, 2e-11], [0.57, -3e-10, 1e-11], [0.89, 2e-10, 5e-11]]
+        self.assertEqual(bench.leak_values(rows), (-3e-10, 1e-11, 0.57))
+        self.assertEqual(bench.leak_values(rows[::-1]), (-3e-10, 1e-11, 0.57))
+
+    def test_sweep_short_of_the_window_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.leak_values([[0.25, 1e-10, 0.0], [0.6, 1e-10, 0.0]])
+
+
+class LoadTest(unittest.TestCase):
+    def test_loads_read_and_nearest_taken(self):
+        print("load on vctrl: each point read, the nearest temperature and voltage taken")
+        points = [(7, 1, 0.25, -40.0), (7, 1, 0.89, 125.0)]
+        loads = bench.vctrl_loads("vctrlload 0 3.1e-13\nvctrlload 1 3.4e-13\n", points)
+        fitted = {"vctrl_loads": loads}
+        self.assertEqual(bench.load_at(fitted, 7, -40.0, 0.3), 3.1e-13)
+        self.assertEqual(bench.load_at(fitted, 7, 125.0, 0.8), 3.4e-13)
+        with self.assertRaises(bench.BenchError):
+            bench.load_at(fitted, 8, 27.0, 0.5)
+
+    def test_missing_or_unphysical_load_fails(self):
+        points = [(7, 1, 0.25, -40.0), (7, 1, 0.89, 125.0)]
+        with self.assertRaises(bench.BenchError):
+            bench.vctrl_loads("vctrlload 0 3.1e-13\n", points)
+        with self.assertRaises(bench.BenchError):
+            bench.vctrl_loads("vctrlload 0 3.1e-13\nvctrlload 1 -2e-13\n", points)
 
 
 if __name__ == "__main__":
