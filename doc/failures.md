@@ -458,3 +458,29 @@ reaches the vco tail through its mirror, and the tail's filter acts only above
 bypass stopped the bias from starting at slow (see the oscillator above), and it was
 removed. On the present blocks the estimate reads -96.8 dBc/Hz at tt, -93.6 at
 slow and -97.9 at fast (model bench in CI). Still open.
+
+## Block fit, budget and noise benches
+
+**sspump's step read from a DC step across the tank faded to nothing**: the held
+sample fell from 5.2 mV to 0.1 mV within six cycles, because the sampler's inputs
+are AC coupled. Fix: the step run drives a square wave at the reference rate whose
+high half spans the sampling edge, and steps its amplitude.
+
+**The fit of that step had two answers of equal residual** at typical, a delay of
+1.04 cycles with a 13 % fast part, or 0.32 cycles with a fast part of -13 %. Fix:
+both parts keep one sign, since a negative fast part describes no pump.
+
+**The budget bench took 11.4 CPU minutes at typical** against the 3 it should take,
+mostly in 26 oscillator points of about 10 s each. Each point now settles for 0.3 ns
+and times five cycles, which moved Kvco by 0.7 % and the amplitude by 1 % against
+0.8 ns and eight cycles. A 2 ps step was also tried and moved Kvco at the window
+bottom by 2.2 %, so it was not kept. The bench now takes 5.1 to 6.7 CPU minutes a
+corner on a loaded machine. Still over its target.
+
+**Phase margin misses at every corner on the present blocks**: 47.96 to 52.02 deg at
+tt, 43.09 to 51.35 at slow and 48.71 to 51.49 at fast (budget bench, schematic
+gains), with bandwidth met at 3.30 to 5.89 MHz. Cause: sspump's output starts about
+a reference cycle after the sample and follows with one pole at 41, 31 and 55 MHz,
+and the filter's C2 of 2.3 to 2.8 pF takes 0.21 to 0.41 pF more from the varactors
+and their well. The sspump and filter are being changed for it (a pole above
+40 MHz, the filter sized on C2 with the load). Still open.

@@ -4,8 +4,9 @@ The model is the closed loop in ngspice with the oscillator reduced to its
 excess phase theta against f0 = N x 720 MHz. Its time step follows the divider's
 edges, not the carrier, so a 400 us cold start with the controller's RTL in the
 loop takes about two and a half minutes. Every gain, delay and drift in it comes
-from the block benches at the corner, which `scripts/model_bench.py` runs and
-fits before it uses the model.
+from block runs at the corner, which `model/blockfit.py` makes and fits for each
+bench that uses the model: `scripts/budget_bench.py`, `scripts/noise_bench.py`,
+`scripts/model_bench.py` and the loop bench.
 
 | File | Contents |
 |---|---|
@@ -15,8 +16,9 @@ fits before it uses the model.
 | loop.sp | template of the closed loop |
 | ctrl_cosim.sp | the controller's RTL in Icarus through d_cosim |
 | loop_model.py | compiles the Verilog-A, fills the template, static controller levels |
+| blockfit.py | block runs at the corner, their fit and the model's equations |
 | fit.py | fits of the block measurements into model parameters |
-| loop_budget.py | open-loop gain, crossover and phase margin |
+| loop_budget.py | open-loop gain with sspump's response and delay, crossover and phase margin |
 | jitter.py, noise/ | jitter estimate from .noise and the oscillator's impulse sensitivity |
 | standin.sp | the early stand-in loop used to size the filter (`make standin`) |
 
@@ -54,10 +56,13 @@ idtmod and absdelay but gives wrong results with them.
 oscillator, the sampler and sspump, the PFD with its dead zone and reset delay,
 fpump with hold and presets, the divider with restart and steps, clk90, the
 amplitude detector, the filter with its leakage, and the temperature as the
-node `temp` in degrees C. The sampler and sspump give
--iclip tanh(Kss sin(theta)/iclip) on average, as Tp-long pulses when the deck is
-rendered with `pulsed=True` and as a steady current otherwise. Lock is at
-theta = 0, and `perr` carries the phase error in ps.
+node `temp` in degrees C. The sampler gives -iclip tanh(Kss sin(theta)/iclip) on
+average, gated in Tp-long pulses when the deck is rendered with `pulsed=True` and
+steady otherwise. sspump's output follows that input as it does on transistors: a
+share `pump_slow` through one pole of `pump_ratio` a reference cycle, the rest at
+once, both after `pump_delay`. The delay is a first-order lag of the same time
+constant, which has the same phase below a tenth of the reference and sets no time
+step. Lock is at theta = 0, and `perr` carries the phase error in ps.
 
 The divider divides by 16 + p, with p read from the controller's code, and
 follows theta through its slip. While the divider is held in restart the slip
@@ -101,7 +106,7 @@ converts only the codes, osc_en, ss_hold and the presets into analog levels.
 | step, step_dir | in | a rise of step slips the divider one oscillator cycle (N + 1 when step_dir is high) at the next ref fall |
 | osc_en, div_en, div_rst | in | oscillator on; divider released on the first ref rise with div_en high and div_rst low; div_en also enables the PFD |
 | ss_hold, ff_hold | in | pumps held |
-| preset0, preset1 | in | 01 mid-window, 10 mid - vdd/8, 11 mid + vdd/8 |
+| preset0, preset1 | in | 01 mid-window (0.57 V), 10 mid - 0.15 V, 11 mid + 0.15 V |
 | act_clr | in | clears act |
 | clk90 | out | reference / 8 |
 | act | out | sticky flag of any up or dn pulse beyond the dead zone |
@@ -119,6 +124,8 @@ The analog div_out waveform is the node `div_wave`.
 | fshift_mhz | 0 | shifts every band, for a channel beyond every band or a band edge case |
 | amp_scale | 1 | scales the amplitude, for a case where no code reaches amp_hi |
 | amp_cal, amp_code_cal | 0.5, 4 | amplitude at the calibrated code, and that code |
+| vmid, window_low, window_high, preset_step | 0.57, 0.25, 0.89, 0.15 | control window and the fpump presets |
+| pump_slow, pump_ratio, pump_delay | 0, 0.5, 0 | sspump's step response: slow share, its ratio a cycle, delay after the sample |
 | osc_stop | 1 (s) | time at which the oscillator stops |
 | ss_fail | 1 (s) | time at which sspump stops giving current |
 | lock_offset_ps | 0 | moves div_out against the sub-sampling lock point |
@@ -150,145 +157,165 @@ other error.
 
 ## Fitting at a corner
 
-`scripts/model_bench.py` (the `model` bench) measures every block on
-transistors through the corner's header and netlist, four ngspice runs at a time
-by default (`MODEL_BENCH_LANES`) with the runs on the way to the loop first, and
-fits the model from them. No result is kept between runs.
+`model/blockfit.py` runs the block decks on transistors through the corner's
+header and netlist and fits them. Each bench asks only for the blocks it needs, by
+name, and takes the bands, amplitude codes, trims and lock voltages from
+`benches/presets.json` unless it asks for the search and the calibration itself.
+The runs share `JERSAMP_LANES` lanes (2 by default), the runs on the way to the
+first channel's figures first. No result is kept between benches.
 
-| Measurement | Deck | Model parameters |
+| Block | Runs | Fitted |
 |---|---|---|
-| the controller's band search at mid-window and amplitude code 4: a binary search from code 8, then the result and its neighbours | osc_bandN_search | the channel bands as the search picks them, the bank |
-| amplitude code stepped up from 0 until amp_hi, at mid-window (scripts/osc_cal.py) | cal_bN | amplitude code and amplitude |
-| each channel band at its calibrated code at the window ends, mid and mid +- vdd/8 | osc_bandN | c0 to c3, amplitude |
-| the channel bands at mid-window at the other ends of -40 to 125 C | osc_-40C, osc_125C | d1, d2, amplitude drift |
-| refbuf, pulser, sampler and sspump (live, trim 8) on a tank driven at the N = 27 band's amplitude through 150 ohm a side, at 27 x 720 MHz, three reference phases a third of a carrier period apart, read by scripts/spur.py over cycles 3 to 6 | ss_* | kss at the tank's amplitude, iclip, tp_share |
-| sspump's static gain at every trim code | gm | trim gains, the settled gain of kss |
-| PFD and fpump with div slipping 10 ps a cycle | pfd | iup, idn, dz_up, dz_dn, min_up, min_dn |
-| both pumps held at 125 C across the window | leak | leak_na (worst point, signed) |
-| refbuf and pulser at -40 C, the corner's temperature and 125 C | pulser | pulser_delay, pulser_tc |
-| divider on a driven tank at -40 and 125 C, 14 ns at 4 ps, its edge extrapolated as it settles | divider_* | div_delay, div_tc |
-| loop filter's admittance at 1 kHz and 100 MHz | filter | r1, c1, c2 |
+| search | the controller's band search at mid-window and amplitude code 4: a binary search from code 8, then the result and its neighbours | channel_bands |
+| calibration | amplitude code stepped up from 0 until amp_hi at mid-window (scripts/osc_cal.py) | amp_codes, calibration |
+| window | each channel band at its code at 0.25, 0.42, 0.57, 0.72 and 0.89 V | tuning, amplitude |
+| drift | the channel bands at mid-window at the other ends of -40 to 125 C | d1, d2, amplitude drift |
+| ends | each channel band at 0.25, 0.42, 0.72 and 0.89 V at -40 and 125 C | curves, points |
+| chord | each channel band at 0.42 and 0.72 V at the corner's temperature | points |
+| lock | each channel band 30 mV either side of its lock vctrl | points |
+| subsampling | refbuf, pulser, sampler and sspump (live, at the preset trim) on a tank driven at the N = 27 band's amplitude through 150 ohm a side, at 27 x 720 MHz, three reference phases a third of a carrier period apart, read by scripts/spur.py over cycles 3 to 6 | kss at the tank's amplitude, iclip, tp_share |
+| pump | the same chain on a square wave across the tank at the reference rate whose amplitude steps up in one run and down in the other | pump_gain, pump_slow, pump_ratio, pump_delay |
+| trim | sspump's static gain at every trim code | trim_gains (against the preset trim) |
+| pfd | PFD and fpump with div slipping 10 ps a cycle | iup, idn, dz_up, dz_dn, min_up, min_dn |
+| leakage | the oscillator in standby (en low, codes kept) with both pumps held on vctrl at 125 C across the window | leak_na (worst point, signed), leak_pumps_na |
+| pulser | refbuf and pulser at -40 C, the corner's temperature and 125 C | pulser_delay, pulser_tc |
+| divider | divider on a driven tank, 14 ns at 4 ps, its edge extrapolated as it settles | div_delay, div_tc |
+| filter | loop filter's admittance at 1 kHz and 100 MHz | r1, c1, c2 |
+| vctrl_load | the osc bench's circuit at its operating point, AC on vctrl at 1 MHz, at each lock vctrl and, with ends, at both window ends at -40 and 125 C | vctrl_load, vctrl_loads |
 
-The band search applies the controller's test for a channel beyond the bank (the
-winner further from the channel than the larger step to its neighbours) and fails
-the run when it holds, because the controller would then set cal_fail. The ramps
-shift every band so that the channel lies at the worst search residual, so they
-alone would not show it.
+Each oscillator point is a run of its own on the osc bench's circuit, which settles
+for 0.3 ns after a 100 fC kick and times five cycles. Note that vctrl cannot be
+stepped within a run, because the varactor gates follow a step through their bias
+resistors for about 2 ns.
 
-Each oscillator point is a run of its own on the osc bench's circuit, timed over
-8 cycles after 0.8 ns. Note that vctrl cannot be stepped within a run, because the
-varactor gates follow a step through their bias resistors for about 2 ns and
-the frequency shows too little tuning until then.
-
-The sub-sampling runs drive the tank rather than run the oscillator, which
-takes a third of the time. The held difference settles within three reference
-cycles, but sspump's output takes tens of cycles to reach its static gain (Kss
-read over cycles 3 to 6 at typical is 0.44 uA/rad, over 6 to 8 it is 0.56 and
-still rising). The bench therefore reads the held sinusoid and the lock point
-from the runs and replaces the slope of the pump current against the held
-difference by the gm deck's static gain times Tp/Tref. Over every window from
-cycles 3 to 5 to cycles 6 to 8 this gives 0.62 uA/rad within 1.5 %.
-
-The sub-sampling runs use a 2 ps step and the divider runs a 4 ps step. Against
-1 ps and 2 ps runs at typical these gave the same Kss, tank amplitude and lock
-point within 0.2 % and the same divider edge within 0.1 ps, in half and a third
-of the time.
+The sub-sampling runs drive the tank rather than run the oscillator, which takes
+a third of the time. They give the held sinusoid and the lock point, and Kss is
+the slope of the held difference against phase at lock times the pump's settled
+gain from the step runs. The step runs drive a square wave because the sampler's
+inputs are AC coupled, so a DC step across the tank decays from the held sample
+within a few cycles. The square wave's high half spans 0.55 to 1.05 of a cycle
+after the reference rise, and the bench fails if a sampling edge falls outside it.
+Their half-difference removes sspump's own settling from the operating point, and
+the charge of each cycle after the step is fitted to a fast part and a slow part
+with one delay. At typical sspump's output starts about a reference cycle after
+the sample and then follows with one pole near 41 MHz, with little fast part.
 
 The bias cell's operating point needs the osc bench's guess (`.nodeset`) in some
-decks and fails with it in others, which has changed with the cell. A deck whose
-operating point fails is run once more with the guess taken out, or put in where
-it had none. The divider deck starts without it, because with the cell as it
-stands the guess fails there and the failed try costs half a minute. The fitted parameters are written to
-`model_runs/fitted.json`, and `load_fit()` reads them back. Kss scales with the
-amplitude in the model, so the amplitude at each temperature sets the gain
-there. The amplitude code is calibrated once, at the corner's temperature, and
-held through the ramps.
+decks and fails with it in others. A deck whose operating point fails is run once
+more with the guess taken out, or put in where it had none.
 
-The bench then prints, from the model's own equations, the crossover and phase
-margin of G(s) = Kss Z(s) 2 pi Kvco / s with the delay from the sampling edge to
-the centre of the pump pulse, for each channel, each ramp start (trim set by the
-controller's rule from the chord counts at that temperature), each ramp end and
-each window end. It runs the jitter estimate of `model/jitter.py` at the lock
-codes of channel 27 and prints its report lines, runs the four 200 us ramps with
-the controller's RTL in the loop (written codes and resume, then 50 us in lock
-before the ramp), and prints `runtime_min`. A failed run is listed on stderr and
-the bench exits with 1, after printing every figure it has.
-
-## Relock
-
-The `relock_us` rows ask for a second run of the bench at 125 C at each corner.
-That run measures only what the relock needs, at 125 C and for channel 27: the
-band search, the calibration, the band across the window, the sub-sampling gain,
-the pumps, the leakage, the filter and the delays. It then runs the model with
-the RTL: written codes and resume, standby at 60 us, wake 100 us later with the
-codes and vctrl held (vctrl droops by the measured leakage), and prints
-`relock_us`, the time from the clk90 edge that takes the wake to locked. The run
-ends 3 us after the wake, and a loop that has not locked by then prints 3 and
-fails.
-
-At the slow corner, whose own temperature is 125 C, signoff still runs the 125 C
-condition apart, in a folder whose name ends in `_temp_125`. The bench takes that
-folder name to mean the relock run, so the corner's own run does not repeat.
-
-## Loop gain alone
-
-With `MODEL_BENCH_MODE=loop_gain` (or `--mode loop_gain`) the bench measures only
-the open loop of channel 27 at the corner's temperature: the band search, that
-band across the window at the search's amplitude code 4, the sub-sampling gain,
-sspump's trim law and the filter. It prints `bandwidth_mhz` and
-`phase_margin_deg` at both window ends and exits with 1, saying `outside its
-rows`, when either lies outside the bandwidth and phase_margin rows of the
-specification's limits file. It takes about four CPU minutes at typical, so it
-is a quick check of the loop gain while you work:
-
-    MODEL_BENCH_MODE=loop_gain make model
-
-Note that signoff then reports the ramp, jitter and relock rows as not measured.
-
-The bench stops with an error when the band search finds a channel beyond the
-bank (the controller would set cal_fail there), because there is then no lock to
-model.
-
-Other benches call the same functions:
+The API that other benches use:
 
 ```python
-from scripts import model_bench
-corner = model_bench.Corner(os.environ)
-lanes = model_bench.Lanes(3)
-fitted = model_bench.measure(corner, run_folder, lanes)
-time, phase_error_ps = model_bench.phase_step_response(fitted, corner, run_folder, nratio=27,
-                                                       error_ps=5.0, stop=20 / 720e6, step=2e-12)
+from model import blockfit
+corner = blockfit.Corner(os.environ)
+presets = blockfit.read_presets(blockfit.PRESETS)
+entry = {27: blockfit.preset_for(presets, corner.name, 27)}
+lanes = blockfit.Lanes(blockfit.lane_count())
+fitted = blockfit.measure(corner, folder, lanes, ("window", "subsampling", "pump", "trim", "pulser",
+                                                  "filter", "vctrl_load"), entry, (27,))
+params = blockfit.model_params(fitted, corner, 27, amplitude=0.447)
+time, phase_error_ps = blockfit.phase_step_response(fitted, corner, folder, nratio=27, error_ps=5.0,
+                                                    stop=12 / 720e6, step=2e-12, amplitude=0.447)
 lanes.close()
 ```
 
-`phase_step_response` starts the model in Locked at the channel's lock vctrl,
-with the calibrated amplitude code, the trim that the controller sets at the
-corner's temperature and sspump pulsed, error_ps off its lock point (theta =
-2 pi f0 x error_ps, so a positive error is a leading oscillator). It returns the
-phase error in ps at every time point, with the largest step given.
+`model_params` gives the parameters of `loop.sp` for one channel, with C2 taken as
+the filter's C2 plus the load on vctrl and Kss scaled to `amplitude` when it is
+given, so a bench can set the model to the amplitude its own deck shows.
+`phase_step_response` starts the model in Locked with fpump held, at the channel's
+lock vctrl (or `vctrl`), the calibrated amplitude code and the trim that the
+controller sets at the corner's temperature, with sspump pulsed, error_ps off its
+lock point (a positive error is a leading oscillator). It returns the phase error
+in ps at every time point, with the largest step given. `controller_trim(kvco,
+vctrl, nratio)` gives the trim that the controller sets for an oscillator on the
+channel at vctrl, and `kss_at`, `c2_effective` and `pump_terms` give the budget's
+gains. `save_fit` and `load_fit` keep a fit as JSON.
+
+## Presets
+
+`scripts/presets.py` (`make presets CORNER=...`) finds at one corner what the
+controller picks and each channel's lock vctrl, and merges the corner's entries
+into `benches/presets.json`, keeping the other corners. The band comes from the
+search, the amplitude code from the step up until amp_hi, and the trim from the
+two chord counts at 0.42 and 0.72 V over 4 W, as rtl/jersamp_ctrl.sv does. These
+use a 1 ps step. The lock vctrl is found at the loop's 2 ps step, which moves the
+oscillator by about 0.5 %, from two runs 30 mV either side of the 1 ps estimate.
+
+| Field | Meaning |
+|---|---|
+| band, amp, trim | the controller's codes |
+| vctrl | lock vctrl at a 2 ps step (`vctrl_step_ps`) |
+| amplitude | tank amplitude (differential peak) at the code, mid-window, 1 ps |
+| kvco_ghz_v, chord_counts | the chord's slope and its two counts |
+| temp | the corner's temperature |
+
+Rerun the generator at a corner when a block changes. The budget bench tells you
+when a preset no longer holds.
+
+## Budget
+
+`scripts/budget_bench.py` (the `budget` bench) checks each preset with one run
+and measures the gains it needs at the corner: ends, chord, subsampling, pump,
+trim, filter and vctrl_load. The checks are these:
+
+| Preset | Check |
+|---|---|
+| band | the band and its neighbours at mid-window and code 4: the nearest to the channel must be the preset band |
+| amp | the preset code and the one below at mid-window: amp_hi high at the code and low below it |
+| trim | the chord counts at the corner's temperature give the preset trim by the controller's rule |
+
+It then prints `bandwidth_mhz` and `phase_margin_deg` of G(s) = Kss H(s)
+exp(-s delay) Z(s) 2 pi Kvco / s for every case: each channel, trim as the
+controller sets it at the corner's temperature, at -40 C and at 125 C, each end
+of the temperature range, and each window end. H(s) is sspump's measured
+response, Z(s) uses C2 plus the load on vctrl at that point, Kss is scaled to the
+tank's amplitude there, and Kvco is the slope of a cubic through the four points
+at that temperature. A comment line names the lowest and highest loop gains, the
+two ends of the gain spread. Each figure is from the model: the linear loop on
+gains measured on the schematic.
+
+## Noise
+
+`scripts/noise_bench.py` (the `noise` bench) measures lock, subsampling, pump,
+filter and vctrl_load for N = 27 and runs the jitter estimate of `jitter.py` at the
+preset codes and lock vctrl: `.noise` at the cycle's bias points and 20 charge
+kicks for the oscillator's impulse sensitivity. The spectra are shaped by the
+budget's loop, and the pumps' own noise is referred through sspump's response. It
+prints `jitter_ps`, each source's share and the oscillator's phase noise, all
+estimates, and leaves the spectra in `noise_runs/spectra.json`, from which
+`scripts/plot_noise.py` draws the phase noise by source.
+
+## Ramps and relock
+
+`scripts/model_bench.py` (the `model` bench) takes the codes from the presets,
+measures window, drift, subsampling, pump, trim, pfd, leakage, pulser, divider,
+filter and vctrl_load, and runs the four 200 us ramps with the controller's RTL in
+the loop: both channels, both directions, each shifted so that the channel sits at
+the band search's worst residual. Each writes the codes and resumes, and the ramp
+starts 30 us later, once the RTL has locked (23 us after resume in every run). It
+prints `ramp_band_switches` and `ramp_phase_error_ps`.
+
+The `relock_us` rows ask for a second run of the bench at 125 C at each corner.
+That run measures the blocks at 125 C for channel 27, with the corner's presets as
+the held codes. It then runs the model with the RTL: written codes and resume,
+standby at 60 us, wake 100 us later with the codes and vctrl held (vctrl droops by
+the measured leakage of everything on vctrl), and prints `relock_us`, the time from
+the clk90 edge that takes the wake to locked. The run ends 3 us after the wake, and
+a loop that has not locked by then prints 3 and fails. At the slow corner, whose
+own temperature is 125 C, signoff still runs the 125 C condition apart, in a folder
+whose name ends in `_temp_125`. The bench takes that folder name to mean the relock
+run, so the corner's own run does not repeat.
 
 ## Run time
 
 In Locked and in Search the model takes about two time points a reference
 cycle, one just past each div_out edge. Digital events that feed no analog node
 cost no time point. Each pump pulse while fpump is live adds a few. With the RTL
-in the loop a 400 us cold start takes 140 to 160 s on one core, and the 14 cases
-of the logic bench take under 7 minutes on three.
+in the loop a 400 us cold start takes 140 to 160 s on one core.
 
 Keep the largest step at 1 ns. Shorter steps only add time points, and longer
 ones must stay below the RTL's output delay.
 
-The model bench spends most of its time on transistors and in the ramps. At
-typical on two lanes a main run took 22.5 CPU minutes and 12.4 minutes of wall
-time: the block measurements about 11.5 CPU minutes, the jitter estimate 4.6
-(its reference noise alone 1.7) and the four ramps 1.6 to 1.9 minutes each. The
-largest block items are the nine search points (12 s each), the window runs of
-the two channel bands (about 55 s each), the two divider runs (60 to 90 s), the
-PFD run (70 s), the three sub-sampling runs (about 70 s together) and the
-amplitude calibrations (35 to 50 s a band). The ramps keep their 50 us before the
-ramp although the RTL locked 23 us after resume in every run, because a second
-count window would take it to 45.5 us, and the ramp itself lasts 200 us at about
-two time points a reference cycle. On one lane of a fully loaded machine the slow and
-fast runs took 20 to 22 CPU minutes before their last ramps, and each ramp took 3
-to 4.3 CPU minutes there. The relock run at 125 C took 7.4 minutes on one lane at
-typical, of which the relock itself took 66 s and the divider 102 s.
+Each bench prints `cpu_min`, the CPU minutes of its ngspice runs, and
+`runtime_min`.
