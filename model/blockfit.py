@@ -47,8 +47,8 @@ CHORD_NOMINAL = 5120
 LANES_VARIABLE = "JERSAMP_LANES"
 DEFAULT_LANES = 2
 
-BLOCKS = ("search", "calibration", "window", "drift", "ends", "chord", "lock", "subsampling", "pump",
-          "trim", "pfd", "leakage", "pulser", "divider", "filter", "vctrl_load")
+BLOCKS = ("search", "calibration", "window", "neighbours", "drift", "ends", "chord", "lock", "subsampling",
+          "pump", "trim", "pfd", "leakage", "pulser", "divider", "filter", "vctrl_load")
 
 
 class BenchError(RuntimeError):
@@ -1166,6 +1166,9 @@ def measure_blocks(corner, folder, fitted, lanes, blocks, presets, channels, log
         groups = []
         if "window" in blocks:
             groups.append((f"osc_band{band}", [(band, volts, corner.temp, code) for volts in window_points(corner)]))
+        if "neighbours" in blocks:
+            near = sorted({min(max(band + step, 0), 15) for step in (-1, 1)} - {band})
+            groups.append((f"osc_band{band}_neighbours", [(other, corner.vmid, corner.temp, code) for other in near]))
         if "ends" in blocks:
             for temp in (COLD, HOT):
                 groups.append((f"osc_band{band}_{temp:g}C", [(band, volts, temp, code) for volts in end_points(corner)]))

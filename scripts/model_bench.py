@@ -27,7 +27,8 @@ LIMITS = ROOT / "signoff" / "jersamp.limits.toml"
 RELOCK_TEMP = 125.0
 BLOCKS = ("window", "drift", "subsampling", "pump", "trim", "pfd", "leakage", "pulser", "divider",
           "filter", "vctrl_load")
-RELOCK_BLOCKS = tuple(block for block in BLOCKS if block != "drift")
+# The relock run measures one channel, so the bands either side give the bank its shape
+RELOCK_BLOCKS = tuple(block for block in BLOCKS if block != "drift") + ("neighbours",)
 
 
 def own_temperature(name, limits=LIMITS):
