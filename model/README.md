@@ -169,6 +169,7 @@ first channel's figures first. No result is kept between benches.
 | search | the controller's band search at mid-window and amplitude code 4: a binary search from code 8, then the result and its neighbours | channel_bands |
 | calibration | amplitude code stepped up from 0 until amp_hi at mid-window (scripts/osc_cal.py) | amp_codes, calibration |
 | window | each channel band at its code at 0.25, 0.42, 0.57, 0.72 and 0.89 V | tuning, amplitude |
+| neighbours | the bands either side of each channel band at mid-window | c0 of those bands |
 | drift | the channel bands at mid-window at the other ends of -40 to 125 C | d1, d2, amplitude drift |
 | ends | each channel band at 0.25, 0.42, 0.72 and 0.89 V at -40 and 125 C | curves, points |
 | chord | each channel band at 0.42 and 0.72 V at the corner's temperature | points |
@@ -297,8 +298,8 @@ starts 30 us later, once the RTL has locked (23 us after resume in every run). I
 prints `ramp_band_switches` and `ramp_phase_error_ps`.
 
 The `relock_us` rows ask for a second run of the bench at 125 C at each corner.
-That run measures the blocks at 125 C for channel 27, with the corner's presets as
-the held codes. It then runs the model with the RTL: written codes and resume,
+That run measures the blocks at 125 C for channel 27 and the bands either side of
+its band, with the corner's presets as the held codes. It then runs the model with the RTL: written codes and resume,
 standby at 60 us, wake 100 us later with the codes and vctrl held (vctrl droops by
 the measured leakage of everything on vctrl), and prints `relock_us`, the time from
 the clk90 edge that takes the wake to locked. The run ends 3 us after the wake, and
