@@ -207,7 +207,8 @@ def run_relock(fitted, corner, folder, nratio):
     copy_spiceinit(sub)
     osdi = loop_model.compile_models(sub)
     band = fitted["channel_bands"][nratio]
-    trim = trim_at(fitted, nratio, corner.temp, corner)
+    # The held codes are the presets', set by a cold start at the corner's own temperature
+    trim = fitted["trims"][nratio]
     code = fitted["amp_codes"][nratio]
     wake = RELOCK_STANDBY + RELOCK_HELD
     stop = wake + RELOCK_AFTER
