@@ -314,6 +314,11 @@ def ramp_figures(fitted, corner, folder, lanes):
               f"lost {result['unlocked']} times", flush=True)
         if not result["locked"]:
             failures.append(f"{result['name']}: the controller was not in Locked when the ramp began")
+        low, high = result["vctrl"]
+        if low < corner.window[0] or high > corner.window[1]:
+            print(f"# {result['name']}: vctrl leaves the control window ({corner.window[0]:g} to "
+                  f"{corner.window[1]:g} V), where the pumps lose their compliance, which the model "
+                  f"does not limit", flush=True)
         print(f"ramp_band_switches = {result['switches']}")
         print(f"ramp_phase_error_ps = {result['peak_ps']:.4f}", flush=True)
     return failures
