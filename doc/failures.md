@@ -484,3 +484,17 @@ a reference cycle after the sample and follows with one pole at 41, 31 and 55 MH
 and the filter's C2 of 2.3 to 2.8 pF takes 0.21 to 0.41 pF more from the varactors
 and their well. The sspump and filter are being changed for it (a pole above
 40 MHz, the filter sized on C2 with the load). Still open.
+
+**The held leakage on vctrl is 2.43 nA at tt and 0.59 nA at slow** (125 C, worst at
+0.25 V, model bench), against the plan's 0.5 nA, once the leakage run holds the
+oscillator in standby on vctrl beside both held pumps. The pumps carry 0.09 and
+0.06 nA of it. Cause: the varactors' gate oxide, about 1 V across it at the window
+bottom, leaks into vctrl. Over 100 us of standby on 36 pF that is 6.7 mV at tt;
+relock still meets its row (0.322 us at tt, 0.356 us at slow). Still open on the
+oscillator's side.
+
+**The ramps at slow drive vctrl to 0.243 and 0.916 V**, outside the 0.25 to 0.89 V
+window, while the rows pass (no band switch, 0.42 to 0.46 ps). Cause: the channel
+bands drift about -105 ppm/C, 1.7 % over the ramp against the plan's 1 %, and the
+model's pumps have no compliance limit, so nothing in the model stops at the window
+edge. The bench now says so beside each ramp. Still open on the oscillator's side.
