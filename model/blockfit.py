@@ -1389,9 +1389,17 @@ def pump_terms(fitted):
             "slow_ratio": fitted["pump_ratio"], "fref": FREF}
 
 
+# Blocks a bench may leave out, whose parameters then keep the template's values
+OPTIONAL = ("iup", "idn", "dz_up", "dz_dn", "min_up", "min_dn", "div_delay", "div_tc", "pulser_tc", "leak_na")
+
+
 def model_params(fitted, corner, nratio, amplitude=None):
     """Parameters of model/loop.sp for a channel; amplitude (differential peak, V) sets
-    the oscillator's amplitude and Kss with it in place of the fitted one."""
+    the oscillator's amplitude and Kss with it in place of the fitted one. The frequency
+    path, the divider and the leakage keep the template's values where a bench did not
+    measure them."""
+    defaults = loop_model.template_defaults()
+    optional = {name: fitted.get(name, defaults.get(name, 0.0)) for name in OPTIONAL}
     band = fitted["channel_bands"][nratio]
     amp = amplitude_at(fitted, band, corner.temp) if amplitude is None else float(amplitude)
     temps = sorted(fitted["amplitude"][band])
@@ -1405,14 +1413,9 @@ def model_params(fitted, corner, nratio, amplitude=None):
         "amp_cal": amp, "amp_tc": amp_tc, "amp_code_cal": fitted["amp_codes"][nratio],
         "kss": fitted["kss"] * amp / fitted["kss_amplitude"], "iclip": min(fitted["iclip"], 1.0),
         "tp_share": fitted["tp_share"], "pulser_delay": fitted["pulser_delay"],
-        "pulser_tc": fitted.get("pulser_tc", 0.0),
         "pump_slow": fitted["pump_slow"], "pump_ratio": min(max(fitted["pump_ratio"], 1e-3), 0.999),
-        "pump_delay": fitted["pump_delay"],
-        "iup": fitted["iup"], "idn": fitted["idn"], "dz_up": fitted["dz_up"], "dz_dn": fitted["dz_dn"],
-        "min_up": fitted["min_up"], "min_dn": fitted["min_dn"],
-        "div_delay": fitted["div_delay"], "div_tc": fitted.get("div_tc", 0.0),
-        "leak_na": fitted.get("leak_na", 0.0), "r1": fitted["r1"], "c1": fitted["c1"],
-        "c2": c2_effective(fitted),
+        "pump_delay": fitted["pump_delay"], "r1": fitted["r1"], "c1": fitted["c1"],
+        "c2": c2_effective(fitted), **optional,
     }
 
 

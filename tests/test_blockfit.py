@@ -457,5 +457,31 @@ class LoadTest(unittest.TestCase):
             bench.vctrl_loads("vctrlload 0 3.1e-13\nvctrlload 1 -2e-13\n", points)
 
 
+
+class ParamsTest(unittest.TestCase):
+    @staticmethod
+    def fitted():
+        return {"channel_bands": {27: 7}, "amp_codes": {27: 1}, "amplitude": {7: {27.0: 0.5}},
+                "kss": 0.75e-6, "kss_amplitude": 0.5, "iclip": 2e-6, "tp_share": 0.45,
+                "pulser_delay": 4.5e-10, "pump_slow": 0.9, "pump_ratio": 0.7, "pump_delay": 1.4e-9,
+                "r1": 3.9e3, "c1": 34e-12, "c2": 1.0e-12, "vctrl_load": 0.3e-12}
+
+    def test_amplitude_sets_kss_and_load_joins_c2(self):
+        print("model parameters: Kss follows the amplitude given, C2 takes the load on vctrl")
+        params = bench.model_params(self.fitted(), FakeCorner(), 27, amplitude=0.45)
+        self.assertAlmostEqual(params["kss"], 0.75e-6 * 0.9, delta=1e-15)
+        self.assertAlmostEqual(params["amp_cal"], 0.45)
+        self.assertAlmostEqual(params["c2"], 1.3e-12, delta=1e-18)
+        self.assertEqual((params["vmid"], params["window_low"], params["window_high"]), (0.57, 0.25, 0.89))
+
+    def test_unmeasured_paths_keep_the_template(self):
+        params = bench.model_params(self.fitted(), FakeCorner(), 27)
+        self.assertEqual(params["iup"], bench.loop_model.template_defaults()["iup"])
+        fitted = dict(self.fitted(), iup=4e-5)
+        self.assertEqual(bench.model_params(fitted, FakeCorner(), 27)["iup"], 4e-5)
+        with self.assertRaises(KeyError):
+            bench.model_params({key: value for key, value in self.fitted().items() if key != "pump_slow"},
+                               FakeCorner(), 27)
+
 if __name__ == "__main__":
     unittest.main()
