@@ -213,8 +213,8 @@ corner = blockfit.Corner(os.environ)
 presets = blockfit.read_presets(blockfit.PRESETS)
 entry = {27: blockfit.preset_for(presets, corner.name, 27)}
 lanes = blockfit.Lanes(blockfit.lane_count())
-fitted = blockfit.measure(corner, folder, lanes, ("window", "subsampling", "pump", "trim", "pulser",
-                                                  "filter", "vctrl_load"), entry, (27,))
+fitted = blockfit.measure(corner, folder, lanes, ("window", "neighbours", "subsampling", "pump", "trim",
+                                                  "pulser", "filter", "vctrl_load"), entry, (27,))
 params = blockfit.model_params(fitted, corner, 27, amplitude=0.447)
 time, phase_error_ps = blockfit.phase_step_response(fitted, corner, folder, nratio=27, error_ps=5.0,
                                                     stop=12 / 720e6, step=2e-12, amplitude=0.447)
@@ -223,7 +223,10 @@ lanes.close()
 
 `model_params` gives the parameters of `loop.sp` for one channel, with C2 taken as
 the filter's C2 plus the load on vctrl and Kss scaled to `amplitude` when it is
-given, so a bench can set the model to the amplitude its own deck shows.
+given, so a bench can set the model to the amplitude its own deck shows. The
+frequency path, the divider and the leakage keep the template's values where the
+bench did not ask for pfd, divider or leakage. A bench that fits one channel asks
+for neighbours as well, because the bank table needs two bands or more.
 `phase_step_response` starts the model in Locked with fpump held, at the channel's
 lock vctrl (or `vctrl`), the calibrated amplitude code and the trim that the
 controller sets at the corner's temperature, with sspump pulsed, error_ps off its
