@@ -1249,8 +1249,10 @@ def measure_blocks(corner, folder, fitted, lanes, blocks, presets, channels, log
         r1, c1, c2 = filter_values(echoed(jobs["filter"].result(), "filter", 2))
         fitted.update(r1=r1, c1=c1, c2=c2)
     if "leakage" in blocks:
-        worst, pumps, level = leak_values(echoed(jobs["leakage"].result(), "leak"))
-        fitted.update(leak_na=worst * 1e9, leak_pumps_na=pumps * 1e9, leak_vctrl=level)
+        rows = echoed(jobs["leakage"].result(), "leak")
+        worst, pumps, level = leak_values(rows)
+        fitted.update(leak_na=worst * 1e9, leak_pumps_na=pumps * 1e9, leak_vctrl=level,
+                      leak_table=[[row[0], row[1] * 1e9] for row in rows])
     if "vctrl_load" in blocks:
         fitted["vctrl_loads"] = vctrl_loads(jobs["vctrl_load"].result(), load_points)
         fitted["vctrl_load"] = fitted["vctrl_loads"][0][3]

@@ -208,8 +208,9 @@ bff 0 vctrl i=iup*v(upa) - idn*v(dna)
 * fpump presets: 01 mid, 10 mid - step, 11 mid + step
 bpre 0 vctrl i=((v(preset0_a)>0.5) || (v(preset1_a)>0.5)) * (vmid + preset_step*(v(preset1_a)>0.5)*(2*(v(preset0_a)>0.5)-1) - v(vctrl))/rpreset
 
-* leakage out of vctrl, doubling every 10 C, scaled to 125 C
-bleak vctrl 0 i=leak_sign*leak_na*1e-9*pow(2, (v(temp)-125)/10)
+* leakage out of vctrl in nA at 125 C, doubling every 10 C: leak_na, or the measured
+* leakage against vctrl, held at its ends
+bleak vctrl 0 i=leak_sign*@LEAK@*1e-9*pow(2, (v(temp)-125)/10)
 
 * filter
 r1 vctrl nz {r1}

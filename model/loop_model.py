@@ -154,7 +154,19 @@ def trim_card(gains):
     return f"pwl(v(trimcode), {points})"
 
 
-def render(params, tuning, controller, run, osdi, pulsed=False, trim_gains=None):
+def leak_card(table):
+    """Leakage out of vctrl in nA against vctrl, from [vctrl, nA] rows, held at the ends."""
+    rows = sorted((float(volts), float(value)) for volts, value in table)
+    if len(rows) < 2 or len({volts for volts, _ in rows}) != len(rows):
+        raise ModelError("the leakage table needs two or more distinct voltages")
+    if not all(math.isfinite(value) for row in rows for value in row):
+        raise ModelError("the leakage table holds a value that is not finite")
+    low, high = rows[0][0], rows[-1][0]
+    points = ", ".join(f"{volts:.4f}, {value:.6g}" for volts, value in rows)
+    return f"pwl(min(max(v(vctrl), {low:.4f}), {high:.4f}), {points})"
+
+
+def render(params, tuning, controller, run, osdi, pulsed=False, trim_gains=None, leak_table=None):
     """Whole deck text from the template."""
     text = TEMPLATE.read_text()
     text = set_params(text, params)
@@ -165,6 +177,7 @@ def render(params, tuning, controller, run, osdi, pulsed=False, trim_gains=None)
     text = text.replace("@GATE@", gate_lines(values, pulsed))
     text = text.replace("@TUNING@", tuning_card(tuning))
     text = text.replace("@TRIM_GAIN@", trim_card(trim_gains or plan_trim_gains()))
+    text = text.replace("@LEAK@", "leak_na" if leak_table is None else leak_card(leak_table))
     marker = "* @CONTROLLER@"
     if text.count(marker) != 1:
         raise ModelError("the template lacks its controller marker")

@@ -53,7 +53,7 @@ def relock_rerun(corner, folder, limits=LIMITS):
     if corner.temp != RELOCK_TEMP:
         return False
     return own_temperature(corner.name, limits) != RELOCK_TEMP or \
-        Path(folder).name.endswith(f"_temp_{RELOCK_TEMP:g}")
+        re.search(rf"_temp_{RELOCK_TEMP:g}(\.0+)?$", Path(folder).name) is not None
 
 
 RAMP_SETTLE = 30e-6
@@ -94,7 +94,7 @@ def ramp_deck(fitted, corner, nratio, start, end, osdi):
         "echo ramp $&perr_max $&perr_min $&vctrl_low $&vctrl_high",
     ])
     text = loop_model.render(params, fitted["tuning"], f'.include "{COSIM}"', run, osdi,
-                             trim_gains=fitted["trim_gains"])
+                             trim_gains=fitted["trim_gains"], leak_table=fitted.get("leak_table"))
     return with_corner(text, corner), band
 
 
@@ -216,7 +216,7 @@ def run_relock(fitted, corner, folder, nratio):
     params["vctrl_start"] = lock_vctrl(band_row(fitted, band), nratio * FREF / 1e9, corner.temp, corner)
     run = f"tran 100p {stop:.4e} 0 {logic_bench.TMAX} uic"
     text = loop_model.render(params, fitted["tuning"], f'.include "{COSIM}"', run, osdi,
-                             trim_gains=fitted["trim_gains"])
+                             trim_gains=fitted["trim_gains"], leak_table=fitted.get("leak_table"))
     program = [["channel", nratio - 16], ["codes", band, code, trim], ["resume"],
                ["standby", RELOCK_STANDBY * 1e6], ["wake", wake * 1e6]]
     try:

@@ -139,6 +139,8 @@ class RelockRerunTest(unittest.TestCase):
         self.assertFalse(bench.relock_rerun(self.corner("tt", 27.0), self.folder / "tt", self.limits))
         self.assertFalse(bench.relock_rerun(self.corner("slow", 125.0), self.folder / "slow", self.limits))
         self.assertTrue(bench.relock_rerun(self.corner("slow", 125.0), self.folder / "slow_temp_125", self.limits))
+        self.assertTrue(bench.relock_rerun(self.corner("slow", 125.0), self.folder / "slow_temp_125.0", self.limits))
+        self.assertFalse(bench.relock_rerun(self.corner("slow", 125.0), self.folder / "slow_temp_1250", self.limits))
 
     def test_unknown_corner_or_file_fails(self):
         with self.assertRaises(bench.BenchError):

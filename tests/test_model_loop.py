@@ -91,5 +91,26 @@ class RenderTest(unittest.TestCase):
         self.assertEqual(len(re.findall(r"\* @CONTROLLER@", text)), 1)
 
 
+
+class LeakTableTest(unittest.TestCase):
+    def test_table_against_vctrl_held_at_its_ends(self):
+        print("leakage against vctrl: a table in nA, clamped to the measured range, or leak_na alone")
+        card = loop_model.leak_card([[0.89, 0.02], [0.25, -9.08], [0.57, -1.18]])
+        self.assertEqual(card, "pwl(min(max(v(vctrl), 0.2500), 0.8900), 0.2500, -9.08, 0.5700, -1.18, 0.8900, 0.02)")
+        controller = loop_model.static_controller(loop_model.locked_levels(5, 4, 8, 27))
+        text = loop_model.render({}, loop_model.default_tuning(), controller, "op", osdi_paths(),
+                                 leak_table=[[0.25, -9.08], [0.89, 0.02]])
+        self.assertIn("bleak vctrl 0 i=leak_sign*pwl(min(max(v(vctrl), 0.2500), 0.8900)", text)
+        plain = loop_model.render({}, loop_model.default_tuning(), controller, "op", osdi_paths())
+        self.assertIn("bleak vctrl 0 i=leak_sign*leak_na*1e-9", plain)
+
+    def test_short_or_garbled_table_fails(self):
+        with self.assertRaises(loop_model.ModelError):
+            loop_model.leak_card([[0.25, 1.0]])
+        with self.assertRaises(loop_model.ModelError):
+            loop_model.leak_card([[0.25, 1.0], [0.25, 2.0]])
+        with self.assertRaises(loop_model.ModelError):
+            loop_model.leak_card([[0.25, 1.0], [0.5, float("nan")]])
+
 if __name__ == "__main__":
     unittest.main()
