@@ -130,7 +130,7 @@ The analog div_out waveform is the node `div_wave`.
 | ss_fail | 1 (s) | time at which sspump stops giving current |
 | lock_offset_ps | 0 | moves div_out against the sub-sampling lock point |
 | restart_phase | 0.3 | fraction of an oscillator cycle from the released ref edge to the divider's first count |
-| leak_na, leak_sign | 0, 1 | leakage out of vctrl at 125 C, doubling every 10 C |
+| leak_na, leak_sign | 0, 1 | leakage out of vctrl at 125 C, doubling every 10 C; `render(leak_table=...)` puts a table against vctrl in its place |
 | temp_start, temp_end, ramp_start, ramp_time | 27, 27, 1 s, 200 us | temperature ramp |
 | vctrl_start, theta_start | 0.6, 0 | initial filter voltage and phase |
 | phase_step_ps, phase_step_time | 0, 1 s | phase step injected into theta |
@@ -178,7 +178,7 @@ first channel's figures first. No result is kept between benches.
 | pump | the same chain on a square wave across the tank at the reference rate whose amplitude steps up in one run and down in the other | pump_gain, pump_slow, pump_ratio, pump_delay |
 | trim | sspump's static gain at every trim code | trim_gains (against the preset trim) |
 | pfd | PFD and fpump with div slipping 10 ps a cycle | iup, idn, dz_up, dz_dn, min_up, min_dn |
-| leakage | the oscillator in standby (en low, codes kept) with both pumps held on vctrl at 125 C across the window | leak_na (worst point, signed), leak_pumps_na |
+| leakage | the oscillator in standby (en low, codes kept) with both pumps held on vctrl at 125 C across the window | leak_table against vctrl, leak_na (worst point, signed), leak_pumps_na |
 | pulser | refbuf and pulser at -40 C, the corner's temperature and 125 C | pulser_delay, pulser_tc |
 | divider | divider on a driven tank, 14 ns at 4 ps, its edge extrapolated as it settles | div_delay, div_tc |
 | filter | loop filter's admittance at 1 kHz and 100 MHz | r1, c1, c2 |
@@ -304,7 +304,8 @@ The `relock_us` rows ask for a second run of the bench at 125 C at each corner.
 That run measures the blocks at 125 C for channel 27 and the bands either side of
 its band, with the corner's presets as the held codes. It then runs the model with the RTL: written codes and resume,
 standby at 60 us, wake 100 us later with the codes and vctrl held (vctrl droops by
-the measured leakage of everything on vctrl), and prints `relock_us`, the time from
+the leakage of everything on vctrl, measured across the window and taken at the
+voltage vctrl is held at), and prints `relock_us`, the time from
 the clk90 edge that takes the wake to locked. The run ends 3 us after the wake, and
 a loop that has not locked by then prints 3 and fails. At the slow corner, whose
 own temperature is 125 C, signoff still runs the 125 C condition apart, in a folder
