@@ -498,3 +498,12 @@ window, while the rows pass (no band switch, 0.42 to 0.46 ps). Cause: the channe
 bands drift about -105 ppm/C, 1.7 % over the ramp against the plan's 1 %, and the
 model's pumps have no compliance limit, so nothing in the model stops at the window
 edge. The bench now says so beside each ramp. Still open on the oscillator's side.
+
+**Relock at fast and 125 C did not lock within 3 us** once the leakage run counted the
+varactors. The model integrated the window's worst point, 9.08 nA at 0.25 V, as a
+constant, while the channel is held near 0.87 V, where the sweep reads about 0.05 nA.
+vctrl then moved 28 mV in 100 us, about 33 MHz, beyond the sub-sampling loop's
+pull-in, and the controller fell back to Acquire. Fix: the model integrates the swept
+leakage at the voltage vctrl is held at. Relock at fast now takes 0.322 us. A channel
+held near the window bottom at fast would still see about 9 nA. Still open on the
+oscillator's side.
