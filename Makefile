@@ -5,8 +5,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all loop test unit signoff osc pfd divider spur fpath model logic reset \
-        tb_sampler tb_pulser tb_sspump loop-whole presets crossings standin budget plots clean
+.PHONY: all loop test unit signoff osc pfd divider spur budget noise fpath model logic reset \
+        tb_sampler tb_pulser tb_sspump loop-whole presets crossings standin plots plot-runs clean
 
 all: loop
 
@@ -32,7 +32,7 @@ signoff:
 	done; exit $$status
 
 # benches, one corner
-osc pfd divider spur model:
+osc pfd divider spur budget noise model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # whole-top frequency path, outside CI (17 to 21 CPU minutes a corner)
@@ -53,23 +53,32 @@ tb_sspump:
 loop-whole:
 	signoff sim benches/loop_calibrate.toml whole --corner tt --out build/loop_whole
 
-# loop presets for one corner (rewrites benches/loop_presets.json)
+# loop presets for one corner (rewrites that corner's entries in benches/presets.json)
 presets:
-	signoff sim benches/loop_calibrate.toml presets --corner $(CORNER)
+	signoff sim benches/presets.toml presets --corner $(CORNER)
 
 # shortest block benches at the crossings, outside CI; logs in build/crossings, results in doc/crossings.md
 crossings:
 	bash scripts/crossings.sh
 
-# behavioural stand-in loop and loop budget
+# behavioural stand-in loop
 standin:
 	mkdir -p build/model && cp model/standin.sp build/model/ && cd build/model && ngspice -b standin.sp
 
-budget:
-	$(PYTHON) model/loop_budget.py
-
+# committed plots, each drawn from a named run folder and naming it
+OSC_RUN ?= build/osc_tt
+LOOP_RUN ?= build/loop_tt
+NOISE_RUN ?= build/noise_tt
 plots:
-	$(PYTHON) scripts/plot_lock.py build/signoff/jersamp.sim.loop/spec/loop/tt/settle doc/plots/lock_transient.png
+	$(PYTHON) scripts/plot_tuning.py $(OSC_RUN)/spec/osc/tt/osc_points.txt --output doc/plots/tuning_curves.png --title "Bands 0 to 15, osc bench, tt, schematic, run $(OSC_RUN)"
+	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/spec/loop/tt/settle doc/plots/lock_transient.png --title "settling run (schematic, behavioural oscillator), tt, N = 27, run $(LOOP_RUN)"
+	$(PYTHON) scripts/plot_noise.py $(NOISE_RUN)/spec/noise/tt doc/plots/phase_noise.png
+
+# the runs the plots are drawn from
+plot-runs:
+	signoff sim $(CONFIG) osc --corner tt --out $(OSC_RUN)
+	signoff sim $(CONFIG) loop --corner tt --out $(LOOP_RUN)
+	signoff sim $(CONFIG) noise --corner tt --out $(NOISE_RUN)
 
 clean:
 	rm -rf build

@@ -30,8 +30,7 @@ COLUMNS = ("time", CURRENT, "v(vs_p)", "v(vs_n)", "v(samp)", "v(pulse)", "v(ref_
            "v(tank_p)", "v(tank_n)")
 EXTRA_COLUMNS = ("i(vr1)", "v(vdd)")
 
-PRESETS = ROOT / "benches" / "loop_presets.json"
-TRIM_UNTIL_PRESET = 8
+PRESETS = ROOT / "benches" / "presets.json"
 CONTROL_WINDOW = (0.25, 0.89)
 
 # Every run steps at 2 ps, as the loop bench does, so Kvco, the lock point and Kss hold
@@ -543,7 +542,7 @@ def read_presets(path, corner, nratio=NRATIO):
     if not isinstance(entry, dict):
         raise BenchError(f"{Path(path).name} holds no presets for {key!r}")
     preset = {"band": entry.get("band"), "amp": entry.get("amp"),
-              "trim": entry.get("trim", TRIM_UNTIL_PRESET), "vctrl": entry.get("vctrl")}
+              "trim": entry.get("trim"), "vctrl": entry.get("vctrl")}
     for name, top in (("band", 15), ("amp", 7), ("trim", 15)):
         value = preset[name]
         if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top:

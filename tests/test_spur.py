@@ -355,14 +355,15 @@ class PresetTest(unittest.TestCase):
 
     def test_reads_the_corner(self):
         print("reading the corner's presets")
-        path = self.write('{"tt 27": {"band": 7, "amp": 0, "vctrl": 0.621},'
+        path = self.write('{"tt 27": {"band": 7, "amp": 0, "trim": 8, "vctrl": 0.621},'
                           ' "slow 27": {"band": 11, "amp": 1, "trim": 9, "vctrl": 0.6878}}')
         self.assertEqual(spur.read_presets(path, "tt"),
                          {"band": 7, "amp": 0, "trim": 8, "vctrl": 0.621})
         self.assertEqual(spur.read_presets(path, "slow")["trim"], 9)
 
     def test_missing_or_garbled_presets_fail(self):
-        cases = ['{"tt 27": {"band": 7, "amp": 0, "vctrl": 0.621}}',
+        cases = ['{"tt 27": {"band": 7, "amp": 0, "trim": 8, "vctrl": 0.621}}',
+                 '{"fast 27": {"band": 7, "amp": 0, "vctrl": 0.621}}',
                  '{"fast 27": {"band": 7, "amp": 0, "vctrl": 0.621',
                  '{"fast 27": {"band": "7", "amp": 0, "vctrl": 0.621}}',
                  '{"fast 27": {"band": 16, "amp": 0, "vctrl": 0.621}}',
@@ -397,7 +398,8 @@ class DeckTest(unittest.TestCase):
         text = bench.deck_text(runs)
         self.assertNotIn("@", text)
         lines = text.splitlines()
-        self.assertIn(".param band=7 ampcode=0 trimcode=8", lines)
+        preset = spur.read_presets(spur.PRESETS, "tt")
+        self.assertIn(f".param band={preset['band']} ampcode={preset['amp']} trimcode={preset['trim']}", lines)
         self.assertIn(".param fref=720000000 delay=0 edge=50p held=1 vtune=0.571", lines)
         self.assertIn("alterparam vtune = 0.671", lines)
         self.assertEqual(lines.count("reset"), 1)
