@@ -37,121 +37,120 @@ xczs zs vss cap_cmim w=1.15u l=1.15u
 
 * input gating
 * The pair sees the held sample only while ps is high and vz on both gates otherwise, so
-* the charge per cycle is gm * vs * Tp whatever the speed of the mirrors. Minimum
-* switches keep the charge taken from the 7.9 fF hold node small.
+* the charge per cycle is gm * vs * Tp. Minimum switches keep the charge taken from
+* the 7.9 fF hold node small.
 xmcp gp ps vs_p vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmcn gn ps vs_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmzp gp zs vz vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmzn gn zs vz vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+
 * bias from ibias_ss
-* 20u/2u diode, the unit of the bias cell's core
-xmdi ibias ibias vss vss sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* 5 uA into the PMOS line
-xmmi pl ibias vss vss sg13_lv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* PMOS line, 32 units of 1u/2u at 0.16 uA; the 16u cascode matches the unit drains
-* to the output sources
-xmpl plk pl vdd vdd sg13_lv_pmos w=1u l=2u m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmplc pl vcp plk vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* Every PMOS line device is built from 4u/4u fingers and every NMOS sink from 8u/14u
+* fingers, so the line ratios hold exactly. Single fingers wider than about 16u read
+* several percent low in this model.
+xmdi ibias ibias vss vss sg13_lv_nmos w=20u l=2u ng=4 as=3.8p ad=3.8p ps=21.52u pd=21.52u
+* about 4.5 uA into the PMOS line, 0.28 uA a finger
+xmmi pl ibias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpl plk pl vdd vdd sg13_lv_pmos w=64u l=4u ng=16 as=12.16p ad=12.16p ps=70.08u pd=70.08u
+xmplc pl vcp plk vdd sg13_lv_pmos w=16u l=0.5u ng=16 as=3.04p ad=3.04p ps=22.08u pd=22.08u
 
-* degenerated PMOS pair, 2 to 4 uA a side
-* A PMOS pair takes the 0.2 V hold level with 0.4 V left for its tail at 1.14 V.
-* 16 units a tail
-xmt1 t1 pl vdd vdd sg13_lv_pmos w=1u l=2u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmt2 t2 pl vdd vdd sg13_lv_pmos w=1u l=2u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* The tail cascodes hold the tail drains at the output sources' level, so the tails
-* carry exactly the current that the fixed output source expects. Uncascoded, their
-* extra 0.2 V of drain voltage put 1.5 % more current in the pair and 45 nA of offset.
-xmt1c s1 vcp t1 vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmt2c s2 vcp t2 vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* 2u/0.2u: 4.9 mV of offset against about 0.13 V of held signal, for 1.2 fF of gate.
-* The extra gm makes up the charge that the larger gate shares with the hold node.
-xmp1 d1 gp s1 vdd sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp2 d2 gn s2 vdd sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 49 kohm and the pair's own 1/gm, from the constant-gm bias, set the gain, so gm tracks R1;
-* it puts Kss near 0.75 uA/rad at trim code 8 on the oscillator's calibrated amplitude
-xrd s1 s2 vss rppd w=0.5u l=93u
-* cascoded diode loads, 16 units; d1 only balances the pair
-* The diode node sits inside the loop, and its pole scales as 1/L^2 at a fixed
-* inversion level. 0.3u/1u units put it near 63 MHz at typical and 51 MHz at slow
-* for a step held at the input, where 1.5 um units gave 35 and 28 MHz and cost the
-* loop 6 to 11 deg of margin.
-xmd1 d1k d1 vss vss sg13_lv_nmos w=0.3u l=1u m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmd1c d1 vcn d1k vss sg13_lv_nmos w=0.25u l=1u m=16 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xmd2 d2k d2 vss vss sg13_lv_nmos w=0.3u l=1u m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmd2c d2 vcn d2k vss sg13_lv_nmos w=0.25u l=1u m=16 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* pair slices
+* The pump's gain is split into degenerated slices whose drains fold into f2, the low
+* node of the output cascode. No mirror carries the signal, so the only node in its
+* path is f2, and the offset is set by the pair and by large DC sources.
+* fixed slice, 24.5 of the 25 units at code 8
+* 5u/0.2u: 3.1 mV of pair offset for about 5 fF on the hold nodes
+* 19 kohm with the pair's own 1/gm puts Kss near 0.88 uA/rad at code 8, and the
+* constant-gm bias keeps gm * R1 fixed.
+xmtfa tfa pl vdd vdd sg13_lv_pmos w=48u l=4u ng=12 as=9.12p ad=9.12p ps=52.56u pd=52.56u
+xmtfb tfb pl vdd vdd sg13_lv_pmos w=48u l=4u ng=12 as=9.12p ad=9.12p ps=52.56u pd=52.56u
+xmtfac sfa vcp tfa vdd sg13_lv_pmos w=12u l=0.5u ng=12 as=2.28p ad=2.28p ps=16.56u pd=16.56u
+xmtfbc sfb vcp tfb vdd sg13_lv_pmos w=12u l=0.5u ng=12 as=2.28p ad=2.28p ps=16.56u pd=16.56u
+xmpfa f1 gn sfa vdd sg13_lv_pmos w=5u l=0.2u ng=2 as=0.95p ad=0.95p ps=5.76u pd=5.76u
+xmpfb f2 gp sfb vdd sg13_lv_pmos w=5u l=0.2u ng=2 as=0.95p ad=0.95p ps=5.76u pd=5.76u
+xrf sfa sfb vss rppd w=0.5u l=36u
 
-* output, sink of I2 against a fixed source of It / 2
-* 17 units fixed and 1, 2, 4 and 8 on trim0 to trim3, so the gain runs as (17 + code) / 25:
-* 0.68 at code 0, 1.00 at code 8 and 1.28 at code 15, 4 % of the code-8 gain a step
-* Each NMOS group has its own cascode of one 0.25u/1u unit per mirror unit, as the
-* diode has, so every group's drains sit at the diode's own d2k whatever the code.
-xmkf kf d2 vss vss sg13_lv_nmos w=0.3u l=1u m=17 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmkfc o vcn kf vss sg13_lv_nmos w=0.25u l=1u m=17 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xmk0 k0 g0 vss vss sg13_lv_nmos w=0.3u l=1u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmk0c o c0 k0 vss sg13_lv_nmos w=0.25u l=1u m=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xmk1 k1 g1 vss vss sg13_lv_nmos w=0.3u l=1u m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmk1c o c1 k1 vss sg13_lv_nmos w=0.25u l=1u m=2 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xmk2 k2 g2 vss vss sg13_lv_nmos w=0.3u l=1u m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmk2c o c2 k2 vss sg13_lv_nmos w=0.25u l=1u m=4 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xmk3 k3 g3 vss vss sg13_lv_nmos w=0.3u l=1u m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmk3c o c3 k3 vss sg13_lv_nmos w=0.25u l=1u m=8 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xmqf kp pl vdd vdd sg13_lv_pmos w=1u l=2u m=17 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmq0 kp h0 vdd vdd sg13_lv_pmos w=1u l=2u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmq1 kp h1 vdd vdd sg13_lv_pmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmq2 kp h2 vdd vdd sg13_lv_pmos w=1u l=2u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmq3 kp h3 vdd vdd sg13_lv_pmos w=1u l=2u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* bit 3 slice, 4 units, a sixth of the fixed slice's current and six times its resistor
+xmt3a t3a pl vdd vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xmt3b t3b pl vdd vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xmt3ac s3a vcp t3a vdd sg13_lv_pmos w=2u l=0.5u ng=2 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xmt3bc s3b vcp t3b vdd sg13_lv_pmos w=2u l=0.5u ng=2 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xmp3a da3 gn s3a vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmp3b db3 gp s3b vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xr3 s3a s3b vss rppd w=0.5u l=232u
 
-* trim gate switches
-* The trimmed units are switched at the gate, which leaves no series drop in their
-* sources (a few mV there moves a weak-inversion unit by 10%) and parks the unused
-* units at zero gate drive, where the long units leak under a nA even fast and hot.
-* An unused NMOS group also has its cascode gate at vss and its drains held at vcn, so
-* the cascode sits below threshold instead of leaking from vctrl, and no node floats.
-* Minimum switches: they carry no current.
-xsg0 g0 trim0 d2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsc0 c0 trim0 vcn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsz0 g0 trim0_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsd0 c0 trim0_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsk0 k0 trim0_b vcn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsg1 g1 trim1 d2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsc1 c1 trim1 vcn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsz1 g1 trim1_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsd1 c1 trim1_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsk1 k1 trim1_b vcn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsg2 g2 trim2 d2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsc2 c2 trim2 vcn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsz2 g2 trim2_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsd2 c2 trim2_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsk2 k2 trim2_b vcn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsg3 g3 trim3 d2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsc3 c3 trim3 vcn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsz3 g3 trim3_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsd3 c3 trim3_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsk3 k3 trim3_b vcn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsh0 h0 trim0_b pl vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xsu0 h0 trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xsh1 h1 trim1_b pl vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xsu1 h1 trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xsh2 h2 trim2_b pl vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xsu2 h2 trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xsh3 h3 trim3_b pl vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xsu3 h3 trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* bits 2 to 0, 2, 1 and 0.5 units
+* These slices are undegenerated pairs on one tail, set by current alone. They compress
+* at large steps, but together they carry a seventh of the gain.
+xmt2 t2 pl vdd vdd sg13_lv_pmos w=3.6u l=4u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+xmt2c s2 vcp t2 vdd sg13_lv_pmos w=0.9u l=0.5u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xmp2a da2 gn s2 vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmp2b db2 gp s2 vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmt1 t1 pl vdd vdd sg13_lv_pmos w=1.8u l=4u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xmt1c s1 vcp t1 vdd sg13_lv_pmos w=0.45u l=0.5u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xmp1a da1 gn s1 vdd sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmp1b db1 gp s1 vdd sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmt0 t0 pl vdd vdd sg13_lv_pmos w=0.9u l=4u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xmt0c s0 vcp t0 vdd sg13_lv_pmos w=0.225u l=0.5u as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+xmp0a da0 gn s0 vdd sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmp0b db0 gp s0 vdd sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* output cascode, PMOS side
-* The cascodes hold the unit drains still while vctrl crosses the window, so the lock
-* point does not walk with vctrl. Sized for 5 uA, all 32 units at code 15.
-xmqc o vcp kp vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* trim swaps
+* A trimmed slice adds its units with its bit set and subtracts them with it clear, so
+* the gain runs as (17 + code) / 25 while the DC current into f2 and the load on the
+* hold nodes stay the same at every code. The swap is at the drains, where the
+* switches carry a few tens of nA and add nothing to the hold nodes.
+xsb02 db0 trim0 f2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa01 da0 trim0 f1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb01 db0 trim0_b f1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa02 da0 trim0_b f2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb12 db1 trim1 f2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa11 da1 trim1 f1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb11 db1 trim1_b f1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa12 da1 trim1_b f2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb22 db2 trim2 f2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa21 da2 trim2 f1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb21 db2 trim2_b f1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa22 da2 trim2_b f2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb32 db3 trim3 f2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa31 da3 trim3 f1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb31 db3 trim3_b f1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa32 da3 trim3_b f2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* low-voltage cascode bias
-* Long, starved 0.3u/8u diodes at 0.3 uA sit about 0.12 V above the cascodes' own
-* V_GS, which leaves the unit devices that much drain voltage and keeps 0.25 V
-* compliance. The NMOS units get 0.11 V, clear of the weak-inversion knee, so the
-* output cascode's lower V_GS at a high vctrl moves their current little.
-xmvn vcn pl vdd vdd sg13_lv_pmos w=1u l=2u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvnd vcn vcn vss vss sg13_lv_nmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* folds
+* The sinks take the pair's DC and the output's standing current of 3.3 uA. 560 um2
+* each holds their mismatch near 0.3 % in weak inversion. f1 is a copy of f2 that
+* dumps the other side, so both pair drains sit at the same voltage.
+xmsk2 f2 vsk vss vss sg13_lv_nmos w=40u l=14u ng=5 as=9.12p ad=9.12p ps=50.28u pd=50.28u
+xmsk1 f1 vsk vss vss sg13_lv_nmos w=40u l=14u ng=5 as=9.12p ad=9.12p ps=50.28u pd=50.28u
+xmcs2 o vcn f2 vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.52p ad=1.52p ps=9.52u pd=9.52u
+xmcs1 vdd vcn f1 vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.52p ad=1.52p ps=9.52u pd=9.52u
+
+* sink reference, one sink carrying the feed
+* A plain diode, not a cascoded one, because the sinks' gate is too low to leave a
+* cascode any drain voltage when hot. The cascode bias puts f2 near vsk instead.
+xmfd fdk pl vdd vdd sg13_lv_pmos w=108u l=4u ng=27 as=21.28p ad=21.28p ps=122.6u pd=122.6u
+xmfdc vsk vcp fdk vdd sg13_lv_pmos w=27u l=0.5u ng=27 as=5.32p ad=5.32p ps=38.64u pd=38.64u
+xmskr vsk vsk vss vss sg13_lv_nmos w=40u l=14u ng=5 as=9.12p ad=9.12p ps=50.28u pd=50.28u
+
+* output source, the feed less the DC into f2
+* xmqt sets the balance, the 0.8 finger of the undegenerated slices and the pulse
+* edges' own charge included, to within 20 nA at typical.
+xmqf kp pl vdd vdd sg13_lv_pmos w=44u l=4u ng=11 as=9.12p ad=9.12p ps=52.56u pd=52.56u
+xmqt kp pl vdd vdd sg13_lv_pmos w=3.25u l=4u as=1.105p ad=1.105p ps=7.18u pd=7.18u
+xmqc o vcp kp vdd sg13_lv_pmos w=11u l=0.5u ng=11 as=2.28p ad=2.28p ps=16.56u pd=16.56u
+
+* cascode bias
+* vcn is a stack of a sink-density diode under a cascode-density diode, so f2 follows
+* the sinks' own gate voltage with temperature. A lower f2 lets the long sinks'
+* channel charge slow f2 when hot (the pole fell to 45 MHz at 125 C with f2 20 mV
+* lower). vcp leaves the PMOS sources about 0.2 V at typical.
+xmvn vcn pl vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmvnc vcn vcn vnk vss sg13_lv_nmos w=5.6u l=0.5u as=1.904p ad=1.904p ps=11.88u pd=11.88u
+xmvnd vnk vnk vss vss sg13_lv_nmos w=1.2u l=14u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmvp vcp ibias vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmvpd vcp vcp vdd vdd sg13_lv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmvpd vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * guarded hold switch
 * In hold the pump side is parked at vg (vdd / 2), so both halves of the switch sit
