@@ -71,38 +71,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* held leakage at trim code 15, only when hot, since the row is judged at 125 C
-* One transient steps vctrl from the bottom of the window to its middle and top and
-* averages over one reference cycle at each level, a cycle after each step. The
-* leakage runs monotonic across the window, so an end is the worst.
-op
-if v(celsius) gt 100
-  echo "tb_sspump: held leakage, code 15"
-  alterparam held = 1
-  alterparam low_bits = 1
-  alterparam sweep = 1
-  reset
-  tran 2p 8.35n 0 2p
-  let leak1 = 1
-  let leak2 = 1
-  let leak3 = 1
-  meas tran leak1 avg i(vctrl) from=1.3889n to=2.7778n
-  meas tran leak2 avg i(vctrl) from=4.1667n to=5.5556n
-  meas tran leak3 avg i(vctrl) from=6.9444n to=8.3333n
-  if abs(leak1) lt 1 & abs(leak2) lt 1 & abs(leak3) lt 1
-    let na1 = 1e9*abs(leak1)
-    let na2 = 1e9*abs(leak2)
-    let na3 = 1e9*abs(leak3)
-    echo "tb_sspump: held at 0.25, 0.57 and 0.89 V: $&na1, $&na2 and $&na3 nA"
-    let worst = max(na1, max(na2, na3))
-    echo "leak_na = $&worst"
-  else
-    echo "tb_sspump: held current not measured at every level"
-  end
-  alterparam low_bits = 0
-  alterparam sweep = 0
-end
-
 * find the tank phase whose sample crosses zero, from samples at 0 and pi/2
 echo "tb_sspump: phase search"
 alterparam held = 0
@@ -132,6 +100,40 @@ if duty1 gt 0.2 & duty2 gt 0.2
   echo "tb_sspump: held $&sine V at 0 rad and $&cosine V at pi/2, zero at $&centre rad"
   set lower_v = "$&lower"
   set upper_v = "$&upper"
+
+* held leakage at trim code 15, only when hot, since the row is judged at 125 C
+* The die temperature is read from the phase search, because a bare op does not
+* converge in every mismatch sample where a transient's own start does. One transient
+* steps vctrl from the bottom of the window to its middle and top and averages one
+* reference cycle at each level, a cycle after each step. The leakage runs monotonic
+* across the window, so an end is the worst.
+  if v(celsius)[0] gt 100
+    echo "tb_sspump: held leakage, code 15"
+    alterparam held = 1
+    alterparam low_bits = 1
+    alterparam sweep = 1
+    reset
+    tran 2p 8.35n 0 2p
+    let leak1 = 1
+    let leak2 = 1
+    let leak3 = 1
+    meas tran leak1 avg i(vctrl) from=1.3889n to=2.7778n
+    meas tran leak2 avg i(vctrl) from=4.1667n to=5.5556n
+    meas tran leak3 avg i(vctrl) from=6.9444n to=8.3333n
+    if abs(leak1) lt 1 & abs(leak2) lt 1 & abs(leak3) lt 1
+      let na1 = 1e9*abs(leak1)
+      let na2 = 1e9*abs(leak2)
+      let na3 = 1e9*abs(leak3)
+      echo "tb_sspump: held at 0.25, 0.57 and 0.89 V: $&na1, $&na2 and $&na3 nA"
+      let worst = max(na1, max(na2, na3))
+      echo "leak_na = $&worst"
+    else
+      echo "tb_sspump: held current not measured at every level"
+    end
+    alterparam held = 0
+    alterparam low_bits = 0
+    alterparam sweep = 0
+  end
 
 * step the held sample from -0.25 to +0.25 rad about the zero and back
   echo "tb_sspump: step response, code 8"

@@ -120,7 +120,7 @@ xsa32 da3 trim3_b f2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 
 * folds
 * The sinks take the pair's DC and the output's standing current of 3.3 uA. 560 um2
-* each holds their mismatch near 0.3 % in weak inversion. f1 is a copy of f2 that
+* each holds their mismatch near 0.4 % in weak inversion. f1 is a copy of f2 that
 * dumps the other side, so both pair drains sit at the same voltage.
 xmsk2 f2 vsk vss vss sg13_lv_nmos w=40u l=14u ng=5 as=9.12p ad=9.12p ps=50.28u pd=50.28u
 xmsk1 f1 vsk vss vss sg13_lv_nmos w=40u l=14u ng=5 as=9.12p ad=9.12p ps=50.28u pd=50.28u

@@ -471,7 +471,7 @@ the DC offset fell to -31 nA at 27 C. The degeneration resistor went from 59 to
 49 kohm, which brings back the gain that the larger pair's gate takes from the hold
 node.
 
-**The offset is still too large against the 0.15 rule.** The mirror that carries the
+**First attempt at the offset: still too large against the 0.15 rule.** The mirror that carries the
 signal also carries the full bias current, so its mismatch sets the offset, and in
 weak inversion that offset grows as the square root of the pole times the bias
 current. Shorter units for the pole raise it. The pair was widened to 2u/0.2u (4.9 mV
@@ -485,3 +485,62 @@ applied to scaled pair slices) would leave only large DC current sources and the
 **The held-leakage DC sweep did not converge at 27 C** (tb_sspump), so each point fell
 back to a transient operating point and the run took over five CPU minutes. Fix: the
 leakage is read from three short transients, as before.
+
+**A bare single finger wider than about 16 um reads low in the kit's PMOS model** (a
+27u/0.5u finger carried 6 % of the current of four 6.75u fingers at the same bias).
+The first round's 16u cascodes read 13 % low. Fix: every line device is now built
+from equal fingers (4u/4u for the PMOS line, 8u/14u for the NMOS sinks), and the NMOS
+units are wide enough that the kit's width mismatch (4 nm a device, which was 1.3 % on
+the old 0.3u mirror units) no longer counts.
+
+**Second attempt at the offset: a folded output with no signal mirror.** The pair's
+signal drain now folds into the source of the NMOS output cascode (f2), the other
+drain into a copy of it (f1), and every current source is a large DC device outside
+the signal path. The trim swaps whole degenerated slices (24.5 fixed units and 4, 2,
+1 and 0.5 trimmed units) between the two folds, so the gain runs as (17 + code) / 25
+(0.683 and 1.278 at codes 0 and 15, DC) while the current into f2 stays fixed. The
+sinks' gate comes from one plain diode on a feed from the PMOS line, and the output
+source is the feed less the DC into f2. On the schematic (tb_sspump) the pole is 121.6,
+101.6 and 116.4 MHz at tt, slow and fast, Kss 0.876, 0.886 and 0.952 uA/rad, and the
+offset without mismatch 0.016, 0.022 and 0.025 of Kss x 1 rad. At 125 C it is 0.004 at
+tt and 0.040 at fast, where the first design gave 0.151 and 0.41, and the held leakage
+is at most 0.074 nA.
+
+Three slips were met on the way. Swap switches at the pair's gates loaded the hold
+nodes with 14 fF and cut the held sample by a quarter, so the swap was moved to the
+drains (8.7 fF on each hold node now). A cascoded replica diode had no drain voltage
+left for its cascode when hot and read 2.7 % low, so it became a plain diode with f2
+held near its gate by the cascode bias. With f2 at 0.21 V at 125 C the long sinks'
+channel charge slowed f2 and the pole fell to 45 MHz at tt, so the cascode bias was
+raised by about 20 mV.
+
+**The pair's own offset still weighs twice.** The pair's DC imbalance flows for the
+whole reference cycle, while the signal flows only during the pulse (Tp/Tref about
+0.45). The fixed slice's 3.1 mV (one sigma) against the 48 mV of held sample that one
+radian gives over a cycle is 0.064 of Kss x 1 rad by itself, and the sinks, feed and
+sources add about 0.03. The 20 mismatch samples at typical (tb_sspump, seeds 1 to 20)
+gave offset ratios from 0.013 to 0.209, with 0.153 at seed 16 and 0.209 at seed 19
+over the limit and 75 nA one sigma (0.085 of Kss), against 0.19 one sigma for the
+first design. The row is still missed after this attempt. A larger pair buys
+little, because its gate shares the held charge: by hand, the best size (the pair's
+gate equal to the hold node's capacitance) is only about 25 % better. Next: let the pair's signal drain
+reach f2 only during the pulse and put a DC copy of its current there for the rest
+of the cycle, so the pair's offset counts for the pulse alone.
+
+**The pump's offset moves with vctrl.** f2 follows vctrl by about 40 mV across the
+window, and the 0.2 um pair turns that into about 125 nA from 0.25 to 0.89 V at tt (DC
+operating points with the pulse off). The first design moved 50 nA at tt and 180 nA at
+fast and 125 C on the same test. The row is judged at mid-window. A regulated output
+cascode would hold f2 still.
+
+**tb_sspump took 2.7 CPU minutes a run.** Fix: the step run is 17 reference cycles
+(first window 3 cycles, each step 6), which the 100 MHz pole settles in 3, and the held
+leakage is read only when the die is above 100 C (the row is judged at 125 C), in one
+transient that steps vctrl through the three levels and averages one cycle at each.
+A run now takes about 1.6 CPU minutes (1.9 hot), which is still over the one minute
+aimed at. On the same block at tt the short run reads Kss 1.4 % lower, the pole 6 %
+higher, the held leakage 4 % lower and the offset 19 nA higher (0.016 against 0.005
+of Kss) than the former 23-cycle run, because a small slow tail from the cascode bias
+lines is fitted over 6 cycles instead of 8. A 3 ps step was not tried. The held-leakage run first started from a bare
+op, which did not converge at seeds 7 and 20, so the die temperature is now read from
+the phase search's own transient.
