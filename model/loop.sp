@@ -8,7 +8,7 @@ Jersamp behavioural loop
 * run knobs
 .param fshift_mhz=0 amp_scale=1 osc_stop=1 ss_fail=1 lock_offset_ps=0
 .param restart_phase=0.3 leak_na=0 leak_sign=1 temp_start=27 temp_end=27
-.param ramp_start=1 ramp_time=200u vctrl_start=0.6 theta_start=0
+.param ramp_start=1 ramp_time=200u theta_start=0
 .param phase_step_ps=0 phase_step_time=1
 
 * oscillator tuning, amplitude and the detector's threshold
@@ -16,6 +16,7 @@ Jersamp behavioural loop
 
 * control window and the fpump presets
 .param vmid=0.57 window_low=0.25 window_high=0.89 preset_step=0.15
+.param vctrl_start={vmid}
 
 .param amp_cal=0.5 amp_step=0.12 amp_tc=0 amp_target={amp_cal*(1-amp_step/2)}
 .param start_time=5n

@@ -110,7 +110,7 @@ name = "balanced_acquire"
 about = "started on frequency with div_out about 80 ps late at a lock point: fpump (10 ps beyond the dead zone) and sspump balance, steps end it"
 nratio = 27
 stop_us = 80
-params = { lock_offset_ps = -34, vctrl_start = 0.6345 }
+params = { lock_offset_ps = -34, vctrl_start = 0.6045 }
 program = [["channel", 11], ["codes", 5, 4, 9], ["resume"]]
 expect = { steps_in_state = ["S_ACQUIRE", 1], locked_by_us = 60, counts_right_locked = true, div_ppm = 20, perr_end_ps = 2 }
 
