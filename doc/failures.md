@@ -475,17 +475,40 @@ band 15 at mid-window fell from 21.55 to 20.57 GHz at tt and to 19.75 GHz at slo
 under the 20.16 GHz channel. Fix: the two outer segments use 0.25 um gates on 2.5 um
 fingers, which tune 2.8 times their minimum capacitance against 1.9 times for 0.13 um.
 
-**The top quarter of the window follows temperature.** With the top segment half
-used at 0.87 V, the chord from 0.72 to 0.89 V moves against the trim chord from
-about -14 % hot to +10 % cold, because the 0.25 um C-V curve's peak slope grows from
-10 to 17 fF/V from 125 to -40 C. With 6 fingers in the top segment the `osc` bench
-reads a flatness of 3.4 % at tt, -13.8 % at slow (top chord 1.055 GHz/V on band 0,
-under the 1.15 floor) and +9.4 % at fast, against +-6 %. Tried: the top segment at 5,
-3, 7 and 6 fingers, which moves every corner together; the strings' diodes at the
-varactors' own temperature slope; a short rhigh that holds the top segment's midpoint
-within 10 mV over temperature (kept, small effect). Still open. The top midpoint would
-have to fall about 0.6 mV/K against its threshold, and an rhigh share large enough
-for that moves it the other way with the resistor corner at slow and fast.
+**The top quarter of the window follows temperature and amplitude.** The chord from
+0.72 to 0.89 V falls against the trim chord when hot and rises when cold, because the
+top segment's transition is only half inside the window and broadens with temperature
+(the 0.25 um C-V curve's peak slope grows from 10 to 17 fF/V from 125 to -40 C). The
+`osc` bench reads a flatness of 3.4 % at tt, -13.8 % at slow and +9.4 % at fast against
++-6 %, and a top chord of 1.055 GHz/V on band 0 at slow against the 1.15 floor. Three
+attempts are recorded, and the row is still open with the first attempt's figures as
+the best.
+
+1. The top segment at 3, 5, 6 and 7 fingers, which moves every corner together, the
+   strings' diodes at the varactors' own temperature slope, and a short rhigh that
+   holds the top segment's midpoint within 10 mV over temperature. The rhigh is kept.
+2. A top segment whose centre falls with temperature, the fix that the first attempt
+   pointed to, was tried with ideal offsets on each tap (bands 0 and 15 at slow and
+   fast, the `osc` circuit run 1 ns from its operating point). Lowering the top tap
+   makes slow worse (-12 % becomes -18 % at -40 mV), and raising it by 40 mV helps
+   slow by 2.7 % while it costs fast 3.7 %, so no law on the top tap can fix it. The error also follows the calibrated amplitude.
+   At slow, bands 6 and 9 (code 3, 0.45 V) read -3 %, band 10 (code 5, 0.56 V) reads
+   -14 %, and band 10 at code 3 reads -5 %. A larger swing broadens the top segment's
+   large-signal curve as heat does, and pushes more of it past 0.89 V.
+3. The top segment on 8 fingers with a coupling cap twice its size, so its gate sees
+   less of the swing, segment 2 on 20 fingers, and the taps raised by 93, 15, 48 and
+   23 mV, chosen with a quasi-static model built from each segment's large-signal
+   capacitance at the corners. At tt the flatness grew to 8.2 % because the two middle
+   chords split (+8 % and -8 %), and the drift rose to 0.98 %, so slow and fast were
+   not run and the first attempt's ladder was restored.
+
+The model agrees with the bench within about 4 % of flatness, and its best ladder
+without a new bias law still reads about 7 % at its worst band. What limits it is the
+oxide. Pushing the top segment's transition clear of the window top needs its tap
+above about 1.33 V, where its gate would see more than 1.26 V at the window bottom.
+Tap laws that move segments 1 and 3 with temperature bring the model to about 6.3 %
+but raise the drift by up to 0.3 %, which the 1 % row cannot take at slow (0.91 %
+today).
 
 **The start-up run stopped with a time step too small** in oscbuf once the varactor
 well was drawn. Cause: the bench held vctrl at 0.57 V from the first picosecond while
