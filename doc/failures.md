@@ -482,7 +482,8 @@ top segment's transition is only half inside the window and broadens with temper
 `osc` bench reads a flatness of 3.4 % at tt, -13.8 % at slow and +9.4 % at fast against
 +-6 %, and a top chord of 1.055 GHz/V on band 0 at slow against the 1.15 floor. Three
 attempts are recorded, and the row is still open with the first attempt's figures as
-the best.
+the best. At the crossings the flatness reads +6.7 % at slow and -40 C (the two middle
+chords of band 9) and -12.0 % at fast, 125 C and low supplies (the top chord).
 
 1. The top segment at 3, 5, 6 and 7 fingers, which moves every corner together, the
    strings' diodes at the varactors' own temperature slope, and a short rhigh that
@@ -509,6 +510,19 @@ above about 1.33 V, where its gate would see more than 1.26 V at the window bott
 Tap laws that move segments 1 and 3 with temperature bring the model to about 6.3 %
 but raise the drift by up to 0.3 %, which the 1 % row cannot take at slow (0.91 %
 today).
+
+**The top segment's oxide reads 1.267 V at the slow, cold crossing** (`osc` bench at
+slow and -40 C, band 15 at the window bottom, schematic), 7 mV over 1.26 V. Cause: the
+top tap follows its 0.25 um diode up to 1.30 V on slow process when cold, and the gate
+swings about 0.2 V about it. Still open. A top tap about 10 mV lower, or a smaller
+share of the swing on segment 4's gate, would clear it, but either lowers the top
+chord at slow, which already misses its row.
+
+**The amplitude reads 12.9 % over its target at the fast, hot crossing** (`osc` bench
+at fast, 125 C, vdd 1.14 V and vcc 1.425 V, schematic). Every band stops at code 0,
+because the tail's base is set for band 15 at fast and -40 C, where the tank's loss is
+lowest. Still open. The ramp and relock rows take the amplitude through Kss, so the
+loop's gain at that crossing is about 13 % above its calibrated value.
 
 **The start-up run stopped with a time step too small** in oscbuf once the varactor
 well was drawn. Cause: the bench held vctrl at 0.57 V from the first picosecond while
