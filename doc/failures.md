@@ -520,8 +520,8 @@ chord at slow, which already misses its row.
 
 **The amplitude reads 12.9 % over its target at the fast, hot crossing** (`osc` bench
 at fast, 125 C, vdd 1.14 V and vcc 1.425 V, schematic). Every band stops at code 0,
-because the tail's base is set for band 15 at fast and -40 C, where the tank's loss is
-lowest. Still open. The ramp and relock rows take the amplitude through Kss, so the
+because the tail's PTAT half raises its current by more than the tank's loss rises from
+-40 to 125 C on fast process, and code 0 is the lowest. Still open. The ramp and relock rows take the amplitude through Kss, so the
 loop's gain at that crossing is about 13 % above its calibrated value.
 
 **The start-up run stopped with a time step too small** in oscbuf once the varactor
