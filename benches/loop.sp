@@ -96,7 +96,9 @@ load @RUN@_align.raw
 let delay_now = delay
 let fork_now = fork
 let release_now = release_end
+let next_now = next
 set delay_value = "$&delay_now"
+set next_value = "$&next_now"
 set fork_value = "$&fork_now"
 set release_value = "$&release_now"
 setplot $tranplot

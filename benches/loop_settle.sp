@@ -41,7 +41,8 @@ vstep_dir step_dir 0 0
 vosc_en osc_en 0 {vdd}
 vdiv_en div_en 0 {vdd}
 vdiv_rst div_rst 0 0
-* sspump live from the start; the loop closes later through the tuning input
+* sspump released once the tank amplitude has settled; the loop closes later
+* through the tuning input
 vss_hold ss_hold 0 pwl(0 {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
 vff_hold ff_hold 0 {vdd}
 vpreset0 preset0 0 0
@@ -53,6 +54,11 @@ vact_clr act_clr 0 0
 
 * pump current meter
 vmeter @PUMP_OUT@ @VCTRL_NET@ 0
+
+* Lock preset: just before the loop closes, charge pulses put C1 and the vctrl
+* node back at the lock voltage that the detector windows moved them from.
+ipreset_c1 0 @FILTER_NZ@ pwl(0 0 1 0)
+ipreset_vc 0 @VCTRL_NET@ pwl(0 0 1 0)
 
 * Excess-phase oscillator through the tank's source impedance. Until sel rises its
 * frequency follows fset, which holds f0 and steps the phase between the detector
@@ -113,7 +119,7 @@ pre_osdi @OSDI@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref_in) v(@TANK_P@) v(@TANK_N@) v(@VCTRL_NET@) v(theta) v(samp) v(pulse) i(vmeter) i(vvdd) i(vvcc)
+save v(ref_in) v(@TANK_P@) v(@TANK_N@) v(@VCTRL_NET@) v(@FILTER_NZ@) v(theta) v(samp) v(pulse) i(vmeter) i(vvdd) i(vvcc)
 
 * time a slice
 stop when time > @MARK@
@@ -125,7 +131,7 @@ shell python3 "@ROOT@/scripts/loop_bench.py" --hook mark --state @STATE@
 delete all
 stop when time > @SLICE@
 resume
-wrdata settle_part v(ref_in) v(@TANK_P@) v(@TANK_N@) v(theta) v(samp) v(pulse) i(vmeter)
+wrdata settle_part v(ref_in) v(@TANK_P@) v(@TANK_N@) v(theta) v(samp) v(pulse) i(vmeter) v(@VCTRL_NET@) v(@FILTER_NZ@)
 shell python3 "@ROOT@/scripts/loop_bench.py" --hook slice --state @STATE@
 load settle_slice.raw
 let ampl_now = ampl
@@ -133,11 +139,12 @@ set ampl_value = "$&ampl_now"
 setplot $tranplot
 alter @vampl[pwl] = [ 0 $ampl_value 1 $ampl_value ]
 
-* hold the phase in three detector windows, then step it off the lock point and close
+* hold the phase in three detector windows, then preset the filter, step the phase
+* off the lock point and close
 delete all
 stop when time > @DETECT@
 resume
-wrdata settle_part v(ref_in) v(@TANK_P@) v(@TANK_N@) v(theta) v(samp) v(pulse) i(vmeter)
+wrdata settle_part v(ref_in) v(@TANK_P@) v(@TANK_N@) v(theta) v(samp) v(pulse) i(vmeter) v(@VCTRL_NET@) v(@FILTER_NZ@)
 shell python3 "@ROOT@/scripts/loop_bench.py" --hook detect --state @STATE@
 load settle_detect.raw
 let close_now = close
@@ -146,13 +153,27 @@ let start_now = start
 let rise_now = rise
 let fall_now = fall
 let high_now = high
+let preset_now = preset
+let preset_rise_now = preset_rise
+let preset_fall_now = preset_fall
+let preset_end_now = preset_end
+let charge_c1_now = current_c1
+let charge_vc_now = current_vc
 set close_value = "$&close_now"
 set next_value = "$&next_now"
 set start_value = "$&start_now"
 set rise_value = "$&rise_now"
 set fall_value = "$&fall_now"
 set high_value = "$&high_now"
+set preset_value = "$&preset_now"
+set preset_rise_value = "$&preset_rise_now"
+set preset_fall_value = "$&preset_fall_now"
+set preset_end_value = "$&preset_end_now"
+set current_c1_value = "$&charge_c1_now"
+set current_vc_value = "$&charge_vc_now"
 setplot $tranplot
+alter @ipreset_c1[pwl] = [ 0 0 $preset_value 0 $preset_rise_value $current_c1_value $preset_fall_value $current_c1_value $preset_end_value 0 ]
+alter @ipreset_vc[pwl] = [ 0 0 $preset_value 0 $preset_rise_value $current_vc_value $preset_fall_value $current_vc_value $preset_end_value 0 ]
 alter @vfset[pwl] = [ @FSET@ $start_value @F0G@ $rise_value $high_value $fall_value $high_value $close_value @F0G@ ]
 alter @vsel[pulse] = [ 0 1 $close_value 1p 1p 1 2 ]
 
@@ -161,7 +182,7 @@ repeat @CHECKS@
  delete all
  stop when time > $next_value
  resume
- wrdata settle_part v(ref_in) v(@TANK_P@) v(@TANK_N@) v(theta) v(samp) v(pulse) i(vmeter)
+ wrdata settle_part v(ref_in) v(@TANK_P@) v(@TANK_N@) v(@FILTER_NZ@)
  shell python3 "@ROOT@/scripts/loop_bench.py" --hook check --state @STATE@
  load settle_check.raw
  let done_now = done
@@ -173,6 +194,6 @@ repeat @CHECKS@
   break
  end
 end
-wrdata settle v(ref_in) v(@TANK_P@) v(@TANK_N@) v(@VCTRL_NET@) v(theta) i(vmeter) i(vvdd) i(vvcc)
+wrdata settle v(ref_in) v(@TANK_P@) v(@TANK_N@) v(@VCTRL_NET@) v(@FILTER_NZ@) v(theta) i(vmeter) i(vvdd) i(vvcc)
 .endc
 .end

@@ -17,8 +17,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import loop_model  # noqa: E402
-from scripts import loop_measure, model_bench  # noqa: E402
+from model import blockfit, loop_model  # noqa: E402
+from scripts import loop_measure  # noqa: E402
 from scripts.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 FREF = 720e6
@@ -29,33 +29,47 @@ STEP = 2e-12
 PRESETS = ROOT / "benches" / "loop_presets.json"
 GENERATOR = "scripts/loop_bench.py --presets-only, through make presets CORNER=..."
 
+# Control window, and the controller's counts at mid-window +- 0.15 V
+WINDOW = (0.25, 0.89)
+MIDDLE = 0.57
+PRESET_STEP = 0.15
+FIT_LEVELS = (MIDDLE - PRESET_STEP, MIDDLE, MIDDLE + PRESET_STEP)
+
 # Oscillator fit
 OSC_STOP = 10e-9
 OSC_WINDOW = (7e-9, 10e-9)
-OSC_SPREAD = 0.08
 OSC_ATTEMPTS = 4
 PRESET_TOLERANCE = 0.01
+# The neighbouring bands are not run, so a band holds while the channel lies within
+# 0.6 of a nominal step of it at mid-window (steps run 170 to 200 MHz).
 BAND_STEP_HZ = 190e6
-BAND_SPAN = 0.12
-WINDOW_MARGIN = 0.25
+BAND_HOLD = 0.6
 
-# Settling run: a timed slice, then the detector read at three held phases a third
-# of a turn apart, each for six cycles. The pump takes several cycles to follow a
-# phase step, so each window's settled current comes from a fit of its approach.
+# Settling run: a timed slice, sspump released once the tank amplitude is matched,
+# then the detector read at three held phases a third of a turn apart, each for six
+# cycles. The pump takes several cycles to follow a phase step, so each window's
+# settled current comes from a fit of its approach.
 MARK = 0.2e-9
 SLICE = MARK + 5e-9
+SETTLE_RELEASE = SLICE + 0.5e-9
+DETECT_START = SLICE + TREF
 WINDOWS = 3
 WINDOW_CYCLES = 6
 AVERAGE_CYCLES = 3
 ADVANCE = 100e-12
 # cycle currents are cut this share of a cycle after each reference edge, between pulses
 CUT_SHARE = 0.55
-SETTLE_RELEASE = 0.1e-9
-START_ERROR = 6e-12
-SETTLE_TARGET_PS = 1.5
-SETTLE_CHECKS = 16
-CHECK_CYCLES = 5
-SETTLE_MAX = 130e-9
+START_ERROR = 5e-12
+PRESET_GAP = 0.1e-9
+PRESET_PULSE = 0.2e-9
+# Settled rule: a window of SETTLED_CYCLES whose mean phase moves less than PHASE_LIMIT
+# from the window before, and over which C1 moves less than C1_LIMIT.
+SETTLED_CYCLES = 20
+PHASE_LIMIT = 0.1e-12
+C1_LIMIT = 20e-6
+CHECK_CYCLES = 10
+SETTLE_LIMIT = 320
+WHOLE_LIMIT = 400
 RS = 150.0
 
 # Transistor runs: one warm-up from the operating point, saved at the fork, and three
@@ -83,6 +97,11 @@ RUN_CYCLES = 10
 RUN_TAIL = 0.2
 PHASE_STEP = 5e-12
 DRIFT_LIMIT = 3e6
+AMPLITUDE_AGREEMENT = 0.03
+
+# Block fit for the model's step response: what sets its gain, tuning, pump response
+# and delays at the corner
+MODEL_BLOCKS = ("window", "subsampling", "pump", "trim", "pulser", "filter", "vctrl_load")
 LOCK_POLLS = 150
 POLL_SECONDS = 10
 
@@ -282,26 +301,62 @@ def trim_checks(run, root, state):
 SAVED = "v(ref_in) v(xdut.tank_p) v(xdut.tank_n) v(xdut.vctrl) v(xdut.xfilter.nz) v(div_out) i(vvdd) i(vvcc)"
 
 
-def finish_lines(run, finish, vdd):
-    """End of the warm-up deck: save the state at the fork, or close the loop there."""
+def finish_lines(run, finish, vdd, state="", checks=0):
+    """End of the warm-up deck: save the state at the fork, or close the loop there and
+    run until a window has settled."""
     if finish == "fork":
         return "\n".join(["* save the state at the fork", "delete all", "stop when time > $fork_value",
                           "resume", f"wrdata {run} {SAVED}", f"snsave {run}.snap"])
     if finish == "close":
-        return "\n".join(["* release sspump at the fork and run on to the stop",
-                          f"alter @vss_hold[pwl] = [ 0 {vdd} $fork_value {vdd} $release_value 0 ]",
-                          "delete all", "resume", f"wrdata {run} {SAVED}"])
+        return "\n".join([
+            "* release sspump at the fork and run until a window has settled",
+            f"alter @vss_hold[pwl] = [ 0 {vdd} $fork_value {vdd} $release_value 0 ]",
+            f"repeat {checks}", " delete all", " stop when time > $next_value", " resume",
+            f" wrdata {run}_part v(ref_in) v(xdut.tank_p) v(xdut.tank_n) v(xdut.xfilter.nz)",
+            f' shell python3 "{ROOT}/scripts/loop_bench.py" --hook check --state {state}',
+            f" load {run}_check.raw", " let done_now = done", " let next_now = next",
+            ' set done_value = "$&done_now"', ' set next_value = "$&next_now"', " setplot $tranplot",
+            " if $done_value > 0.5", "  break", " end", "end", f"wrdata {run} {SAVED}"])
     raise RuntimeError(f"no finish {finish}")
 
 
 def preset_changes(preset, found):
-    """What the calibration moved away from the preset: the band, the amplitude code, or
-    the channel vctrl by more than PRESET_TOLERANCE."""
-    changes = [f"{name} {preset[name]} to {found[name]}" for name in ("band", "amp")
+    """What the calibration found away from the presets: the band, the amplitude code,
+    the trim, or the lock vctrl by more than PRESET_TOLERANCE."""
+    changes = [f"{name} {preset[name]} to {found[name]}" for name in ("band", "amp", "trim")
                if found[name] != preset[name]]
     if abs(found["vctrl"] - preset["vctrl"]) > PRESET_TOLERANCE:
         changes.append(f"vctrl {preset['vctrl']:.4f} to {found['vctrl']:.4f} V")
     return changes
+
+
+def preset_guess(path, corner, nratio):
+    """A start for the presets search: the file's entry where it has one."""
+    entry = {}
+    if Path(path).exists():
+        entry = json.loads(Path(path).read_text()).get(f"{corner} {nratio}", {})
+    return {"band": int(entry.get("band", 8)), "amp": int(entry.get("amp", 0)),
+            "trim": int(entry.get("trim", blockfit.TRIM_START)), "vctrl": float(entry.get("vctrl", MIDDLE))}
+
+
+def read_presets(path, corner, nratio):
+    """Band, amplitude code, trim and lock vctrl of one corner and channel from a
+    generated presets file."""
+    try:
+        presets = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise RuntimeError(f"cannot read the presets {path}: {error}") from error
+    key = f"{corner} {nratio}"
+    if not isinstance(presets, dict) or "generator" not in presets:
+        raise RuntimeError(f"{path} does not name its generator")
+    if key not in presets:
+        raise RuntimeError(f"{Path(path).name} holds no presets for {key}: run make presets CORNER={corner}")
+    entry = presets[key]
+    missing = [name for name in ("band", "amp", "trim", "vctrl") if name not in entry]
+    if missing:
+        raise RuntimeError(f"{Path(path).name} gives {key} no {', '.join(missing)}")
+    return {"band": int(entry["band"]), "amp": int(entry["amp"]), "trim": int(entry["trim"]),
+            "vctrl": float(entry["vctrl"])}
 
 
 def correction_sign(correction, charge):
@@ -312,13 +367,9 @@ def correction_sign(correction, charge):
     return 1 if correction > 0 and charge > 0 else -1
 
 
-def controller_trim(kvco, vctrl, vdd, nratio):
-    """Trim code that the controller sets from its two counts at mid-window +- vdd/8,
-    for an oscillator on the channel at vctrl with slope kvco."""
-    f0 = nratio * FREF
-    counts = [int(np.floor(model_bench.CHORD_WINDOW * (f0 + kvco * (vdd / 2 + side * vdd / 8 - vctrl))
-                           / f0)) for side in (-1, 1)]
-    return model_bench.rtl_trim(*counts, nratio)
+def chord_count(frequency, nratio):
+    """The controller's count of div_out / 8 over 4 W for an oscillator at frequency."""
+    return int(np.floor(blockfit.CHORD_WINDOW * frequency / (nratio * FREF)))
 
 
 # ---------------------------------------------------------------- hooks
@@ -380,7 +431,7 @@ def hook_slice(state):
 def window_ends():
     """End of each detector window; each phase step follows its window's end."""
     span = WINDOW_CYCLES * TREF
-    return [SLICE + span + index * (span + ADVANCE + 1e-12) for index in range(WINDOWS)]
+    return [DETECT_START + span + index * (span + ADVANCE + 1e-12) for index in range(WINDOWS)]
 
 
 def phase_steps(f0):
@@ -459,65 +510,94 @@ def hook_detect(state):
              "offset_ua": float(np.mean(currents) * 1e6), "memory": memory, **timing}
     write_json(Path(state["dir"]) / "lock_point.json", found)
 
-    # Step the phase to a lead of the start error on the lock point, then close
+    # Preset C1 and vctrl to the lock voltage, step the phase a start error off the
+    # lock point, then close
+    period_ref = float(np.median(np.diff(crossings(data["time"], data["v(ref_in)"], state["vdd"] / 2, "rise"))))
+    inside = data["time"] >= now - period_ref
+    vctrl_now = float(np.mean(data[state["vctrl_net"]][inside]))
+    nz_now = float(data[state["nz"]][-1])
+    c1, c2 = state["filter"]["c1"], state["filter"]["c2"]
+    preset = now + PRESET_GAP
+    charges = {"current_c1": c1 * (state["vlock"] - nz_now) / PRESET_PULSE,
+               "current_vc": c2 * (state["vlock"] - vctrl_now) / PRESET_PULSE}
     theta_now = float(data["v(theta)"][-1])
     target = lock + 2 * np.pi * f0 * START_ERROR
     turn = (target - theta_now) % (2 * np.pi)
-    start = now + 0.1e-9
+    start = preset + PRESET_PULSE + 2 * PRESET_GAP
     steps = {"start": start, "rise": start + 1e-12, "fall": start + ADVANCE,
-             "high": (f0 + turn / (2 * np.pi * ADVANCE)) * 1e-9, "close": start + ADVANCE + 1e-12}
+             "high": (f0 + turn / (2 * np.pi * ADVANCE)) * 1e-9, "close": start + ADVANCE + 1e-12,
+             "preset": preset, "preset_rise": preset + 10e-12, "preset_fall": preset + PRESET_PULSE,
+             "preset_end": preset + PRESET_PULSE + 10e-12, **charges}
     if state["detect_only"]:
-        steps["close"], following = 1.0, now + 1e-12
+        steps.update(close=1.0, current_c1=0.0, current_vc=0.0)
+        following = now + 1e-12
     else:
-        lags = loop_measure.loop_step(START_ERROR, kss, state["kvco"], f0, state["filter"],
-                                      timing, TREF, 280, points=100)
-        cycles = settle_cycles(lags, SETTLE_TARGET_PS * 1e-12)
-        following = steps["close"] + max(0.6 * cycles, 21) * TREF
+        following = steps["close"] + (2 * SETTLED_CYCLES + 1) * TREF
+        write_json(Path(state["dir"]) / "settle.close.json",
+                   {"close": steps["close"], "lock_delay": float(lock_delay)})
     record(state, "detect", {**found, "close": steps["close"], "first_check": following,
+                             "vctrl_before_preset": vctrl_now, "nz_before_preset": nz_now,
                              "phases": phases.tolist(), "currents": currents.tolist(),
                              "last_cycles": [row["current"] for row in rows],
                              "cycles": [row["cycles"] for row in rows]})
-    write_raw(Path(state["dir"]) / "settle_detect.raw",
-              {"close": steps["close"], "next": following, "start": steps["start"],
-               "rise": steps["rise"], "fall": steps["fall"], "high": steps["high"]})
+    write_raw(Path(state["dir"]) / "settle_detect.raw", {"close": steps["close"], "next": following,
+                                                         **{k: v for k, v in steps.items() if k != "close"}})
 
 
-def settle_cycles(lags, target, window=20):
-    """First cycle count after which the last window cycles of lags span less than
-    target; the whole length when none does."""
-    lags = np.asarray(lags, dtype=float)
-    for end in range(window + 1, lags.size + 1):
-        chunk = lags[end - window - 1:end]
-        if chunk.max() - chunk.min() < target:
-            return end
-    return lags.size
+def settle_series(data, state, close, lock_delay):
+    """Reference edges from the close on that have an oscillator edge after them, the
+    phase error at each against the lock point, and C1's voltage there."""
+    ref = crossings(data["time"], data["v(ref_in)"], state["vdd"] / 2, "rise")
+    osc = tank_edges(data, state)
+    if osc.size == 0:
+        raise WaveformError("the tank does not oscillate")
+    ref = ref[(ref >= close) & (ref < osc[-1] - 2 / state["f0"])]
+    if ref.size < 2:
+        return ref, osc, np.zeros(0), np.zeros(0)
+    lags = loop_measure.lag_per_cycle(ref, osc, lock_delay, 1 / state["f0"], ref[0], ref.size - 1)
+    c1 = np.interp(ref, data["time"], data[state["nz"]])
+    return ref, osc, lags, c1
 
 
 def hook_check(state):
     directory = Path(state["dir"])
     history_file = directory / f"{state['run']}.check.json"
     history = json.loads(history_file.read_text()) if history_file.exists() else []
-    data = hook_data(state, "settle_part")
+    data = hook_data(state, state["part"])
     now = float(data["time"][-1])
-    if state["detect_only"]:
-        done, wander = 1.0, None
-    else:
-        detect = json.loads((directory / f"{state['run']}.detect.json").read_text())
-        ref = crossings(data["time"], data["v(ref_in)"], state["vdd"] / 2, "rise")
-        ref = ref[ref >= detect["close"]]
-        osc = tank_edges(data, state)
-        cycles = min(20, ref.size - 2)
-        if cycles < 20:
-            wander = None
-            done = 0.0
-        else:
-            wander = loop_measure.wander(ref[:-1], osc, state["nratio"], 20) * 1e12
-            done = 1.0 if wander <= SETTLE_TARGET_PS else 0.0
-        if now >= detect["close"] + SETTLE_MAX:
-            done = 1.0
-    history.append({"time": now, "wander_ps": wander, "wall": time.time()})
+    close = json.loads((directory / f"{state['run']}.close.json").read_text())
+    ref, _, lags, c1 = settle_series(data, state, close["close"], close["lock_delay"])
+    end = loop_measure.settled_window(lags, c1, SETTLED_CYCLES, PHASE_LIMIT, C1_LIMIT)
+    cycles = max(ref.size - 1, 0)
+    done = 1.0 if end is not None or cycles >= state["limit"] else 0.0
+    entry = {"time": now, "cycles": cycles, "settled_edge": end, "wall": time.time()}
+    if lags.size > 2 * SETTLED_CYCLES:
+        w = SETTLED_CYCLES
+        entry["mean_move_ps"] = float((lags[-w:].mean() - lags[-2 * w:-w].mean()) * 1e12)
+        entry["c1_move_uv"] = float((c1[-1] - c1[-1 - w]) * 1e6)
+        entry["lag_ps"] = float(lags[-1] * 1e12)
+    history.append(entry)
     write_json(history_file, history)
-    write_raw(directory / "settle_check.raw", {"done": done, "next": now + CHECK_CYCLES * TREF})
+    write_raw(directory / f"{state['run']}_check.raw", {"done": done, "next": now + CHECK_CYCLES * TREF})
+
+
+def settled_figures(data, state, close, lock_delay, limit):
+    """Count and wander on the first settled window after the close; a run that
+    reaches none fails."""
+    ref, osc, lags, c1 = settle_series(data, state, close, lock_delay)
+    end = loop_measure.settled_window(lags, c1, SETTLED_CYCLES, PHASE_LIMIT, C1_LIMIT)
+    if end is None:
+        raise WaveformError(f"no {SETTLED_CYCLES}-cycle window settled in the {max(ref.size - 1, 0)} "
+                            f"cycles after the close (limit {limit})")
+    edges = ref[:end + 1]
+    w = SETTLED_CYCLES
+    return {"count": loop_measure.count_error(edges, osc, state["nratio"], w),
+            "wander": loop_measure.wander(edges, osc, state["nratio"], w) * 1e12,
+            "settled_cycles": int(end), "settled_ns": float(edges[-1] - close) * 1e9,
+            "start_ps": float(lags[0] - lags[end - w + 1:end + 1].mean()) * 1e12,
+            "mean_move_ps": float(lags[end - w + 1:end + 1].mean() - lags[end - 2 * w + 1:end - w + 1].mean())
+            * 1e12, "c1_move_uv": float(c1[end] - c1[end - w]) * 1e6,
+            "window": (float(edges[-w - 1]), float(edges[-1])), "cycles": int(ref.size - 1)}
 
 
 def wait_for(path, failed):
@@ -541,11 +621,11 @@ def trim_currents(history):
     return values
 
 
-def trim_step(error_hz, kvco, c1, c_vctrl, probe=0.0):
+def trim_step(error_hz, kvco, c1, c_vctrl, probe=0.0, tolerance=TRIM_TOLERANCE):
     """Charges into C1 and onto the vctrl node that move both by the vctrl step which
     cancels the frequency error, plus a probe step; none within the tolerance and
     without a probe."""
-    volts = probe - error_hz / kvco if abs(error_hz) > TRIM_TOLERANCE else probe
+    volts = probe - error_hz / kvco if abs(error_hz) > tolerance else probe
     return volts, c1 * volts, c_vctrl * volts
 
 
@@ -575,7 +655,9 @@ def hook_trim(state):
     kvco = chord_kvco(history, vctrl, frequency, fit["kvco"])
     # the first check adds a probe step toward mid-window for the chord
     probe = 0.0 if history else (TRIM_PROBE if vctrl < state["vdd"] / 2 else -TRIM_PROBE)
-    volts, c1_charge, vctrl_charge = trim_step(error, kvco, fit["c1"], fit["c_vctrl"], probe)
+    # The last check trims any error, so that C1 starts at its lock voltage.
+    tolerance = 0.0 if len(history) == len(TRIM_CHECKS) - 1 else TRIM_TOLERANCE
+    volts, c1_charge, vctrl_charge = trim_step(error, kvco, fit["c1"], fit["c_vctrl"], probe, tolerance)
     history.append({"time": now, "vctrl": vctrl, "frequency": frequency, "error_hz": error,
                     "kvco": kvco, "step_v": volts, "c1_charge": c1_charge,
                     "vctrl_charge": vctrl_charge})
@@ -610,8 +692,10 @@ def hook_align(state):
     record(state, "align", {"shift": shift, "frequency": frequency, "lock": lock, "edge": edge + shift,
                             "fork": fork, "cpu_min_per_ns": (time.time() - mark["wall"]) / 60
                             / ((now - MARK_WARM) * 1e9)})
+    write_json(directory / f"{state['run']}.close.json", {"close": fork, "lock_delay": lock["lock_delay"]})
     write_raw(directory / f"{state['run']}_align.raw",
-              {"delay": shift + REF_DELAY, "fork": fork, "release_end": fork + 50e-12})
+              {"delay": shift + REF_DELAY, "fork": fork, "release_end": fork + 50e-12,
+               "next": fork + (2 * SETTLED_CYCLES + 1) * TREF})
 
 
 HOOKS = {"mark": hook_mark, "slice": hook_slice, "detect": hook_detect, "check": hook_check,
@@ -629,8 +713,9 @@ def run_hook(name, state_file):
         (directory / f"{state['run']}.failed").write_text(f"{name}: {type(error).__name__}: {error}\n")
         stop = {"ampl": 0.0, "close": 1.0, "next": 0.0, "done": 1.0, "delay": 0.0,
                 "start": 1.0, "rise": 1.0, "fall": 1.0, "high": 0.0, "fork": 0.0,
-                "release_end": 1e-12, **trim_currents([])}
-        for raw in ("settle_slice", "settle_detect", "settle_check", f"{state['run']}_align",
+                "release_end": 1e-12, "preset": 1.0, "preset_rise": 1.0, "preset_fall": 1.0,
+                "preset_end": 1.0, "current_c1": 0.0, "current_vc": 0.0, **trim_currents([])}
+        for raw in ("settle_slice", "settle_detect", f"{state['run']}_check", f"{state['run']}_align",
                     f"{state['run']}_trim"):
             write_raw(directory / f"{raw}.raw", stop)
         print(f"hook {name} failed: {error}", file=sys.stderr)
@@ -646,19 +731,18 @@ class Bench:
         self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.vcc = float(os.environ["SIGNOFF_VCC"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.dir = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
         self.nratio = args.nratio
         self.f0 = self.nratio * FREF
-        presets = json.loads(PRESETS.read_text())
-        key = f"{self.corner} {self.nratio}"
-        if key not in presets:
-            raise RuntimeError(f"{PRESETS.name} holds no presets for {key}")
-        self.preset = dict(presets[key])
+        self.preset = preset_guess(PRESETS, self.corner, self.nratio) if args.presets_only \
+            else read_presets(PRESETS, self.corner, self.nratio)
         self.started = time.time()
         self.jobs = []
         self.fit_count = 0
+        self.settle_limit = args.settle_cycles
         freeze_levels(self.dir)
         self.top = self.dir / "jersamp.sp"
 
@@ -723,8 +807,10 @@ class Bench:
     # oscillator and filter fit
 
     def fit_oscillator(self, attempts=OSC_ATTEMPTS):
-        settings = dict(self.preset)
-        guess = settings.get("vctrl", self.vdd / 2)
+        """Band, lock vctrl, Kvco, amplitude and the controller's trim on the oscillator
+        with its real loads, from runs at the controller's three points. Stepping the band
+        takes another round; a stale band fails when attempts is 1."""
+        band = self.preset["band"]
         template = (ROOT / "benches" / "loop_osc.sp").read_text()
         top_text = self.top.read_text()
         body, pins = top_body(top_text, block_texts(), OSC_REMOVED)
@@ -733,21 +819,15 @@ class Bench:
                 "VCTRL_NET": pins["vco"]["vctrl"], "SS_IBIAS": pins["sspump"]["ibias"],
                 "FF_IBIAS": pins["fpump"]["ibias"], "DIV_IBIAS": pins["divider"]["ibias"],
                 "DIV_EN": pins["divider"]["en"], "OUTPUT_LOADS": output_loads(top_ports(top_text))}
-        middle = self.vdd / 2
+        self.osc_fields = (template, nets)
+        levels = list(FIT_LEVELS)
         for _ in range(attempts):
-            levels = [round(guess + OSC_SPREAD * k, 4) for k in (-1, 0, 1)]
             tag = f"osc{self.fit_count}"
             self.fit_count += 1
-            self.log(f"oscillator at band {settings['band']}, vctrl {levels} V")
-            jobs = []
-            for index, level in enumerate(levels):
-                name = f"{tag}_{index}"
-                fields = {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT, "DIR": self.dir,
-                          "VCTRL": level, "NAME": name, "LEVELS": level, "STEP": f"{STEP:.3e}",
-                          "TSTOP": f"{OSC_STOP:.3e}", **nets,
-                          **level_fields(settings, self.vdd, self.nratio)}
-                jobs.append(self.launch(name, fill(template, fields)))
-            frequencies, amplitudes, flags = [], [], []
+            self.log(f"oscillator at band {band}, vctrl {levels} V")
+            jobs = [self.launch_osc_run({**self.preset, "band": band}, level, f"{tag}_{index}")
+                    for index, level in enumerate(levels)]
+            frequencies, amplitudes, flags, loads = [], [], [], []
             for index, (job, level) in enumerate(zip(jobs, levels)):
                 self.finish(job)
                 data = read_wrdata(self.dir / f"{tag}_{index}_{level}")
@@ -757,62 +837,57 @@ class Bench:
                 inside = (data["time"] >= OSC_WINDOW[0]) & (data["time"] <= OSC_WINDOW[1])
                 amplitudes.append(float(np.ptp(swing[inside]) / 2))
                 flags.append(loop_measure.level_at_end(data["time"], data["v(amp_hi)"], self.vdd))
+                ac = read_wrdata(self.dir / f"{tag}_{index}_ac.txt")
+                loads.append(float(ac["yvc_im"][0] / (2 * np.pi * ac["frequency"][0])))
             self.log("  " + ", ".join(f"{f / 1e9:.5f} GHz at {a:.3f} V"
                                       for f, a in zip(frequencies, amplitudes)))
-            try:
-                tuning = loop_measure.fit_tuning(levels, frequencies, self.f0)
-                found, slope = tuning["vctrl"], tuning["kvco"]
-            except WaveformError:
-                tuning = None
-                slope = (frequencies[2] - frequencies[0]) / (levels[2] - levels[0])
-                found = levels[1] + (self.f0 - frequencies[1]) / slope
-            # step the band when the channel sits far from the window's middle
-            bands = int(round((found - middle) * slope / BAND_STEP_HZ))
-            if abs(found - middle) > BAND_SPAN and bands and 0 <= settings["band"] + bands <= 15:
-                settings["band"] += bands
-                guess = found - bands * BAND_STEP_HZ / slope
-                continue
-            if tuning and abs(found - levels[1]) <= OSC_SPREAD:
+            offset = frequencies[1] - self.f0
+            bands = int(round(-offset / BAND_STEP_HZ))
+            if abs(offset) <= BAND_HOLD * BAND_STEP_HZ or not 0 <= band + bands <= 15:
                 break
-            guess = found
+            self.log(f"band {band} runs {offset / 1e6:+.0f} MHz from the channel at mid-window")
+            band += bands
         else:
-            raise RuntimeError(f"the oscillator fit did not settle on a band and vctrl in {attempts} "
-                               f"round(s): the preset is stale, run make presets CORNER={self.corner}")
-        if not (tuning and WINDOW_MARGIN <= tuning["vctrl"] <= self.vdd - WINDOW_MARGIN):
-            raise RuntimeError("the oscillator did not reach the channel inside the control window")
-        name = f"{tag}_0"
+            raise RuntimeError(f"band {self.preset['band']} no longer holds: the channel lies "
+                               f"{offset / 1e6:+.0f} MHz from it at mid-window, more than "
+                               f"{BAND_HOLD:g} of a band step; run make presets CORNER={self.corner}")
+        if abs(offset) > BAND_HOLD * BAND_STEP_HZ:
+            raise RuntimeError(f"no band reaches the channel: band {band} runs {offset / 1e6:+.0f} MHz "
+                               "from it at mid-window")
+        tuning = loop_measure.fit_tuning(levels, frequencies, self.f0)
+        if not WINDOW[0] <= tuning["vctrl"] <= WINDOW[1]:
+            raise RuntimeError(f"the oscillator reaches the channel at {tuning['vctrl']:.3f} V, "
+                               f"outside the control window {WINDOW[0]} to {WINDOW[1]} V")
+        counts = [chord_count(frequency, self.nratio) for frequency in (frequencies[0], frequencies[2])]
+        trim = blockfit.rtl_trim(*counts, self.nratio)
         amplitude = float(np.interp(tuning["vctrl"], levels, amplitudes))
-        ac = read_wrdata(self.dir / f"{name}_ac.txt")
-        omega = 2 * np.pi * ac["frequency"]
-        cvar = float(ac["yvc_im"][0] / omega[0])
+        cvar = float(np.interp(tuning["vctrl"], levels, loads))
+        ac = read_wrdata(self.dir / f"{tag}_0_ac.txt")
         filter_values = loop_measure.fit_filter(ac["frequency"], ac["yf_re"] + 1j * ac["yf_im"])
-        self.preset["band"] = settings["band"]
-        self.preset["vctrl"] = round(tuning["vctrl"], 4)
-        self.osc = {"tuning": tuning, "amplitude": amplitude, "cvar": cvar,
-                    "filter": filter_values, "band": settings["band"], "amp_hi": flags[1]}
-        self.osc_fields = (template, nets)
+        self.found = {"band": band, "vctrl": round(tuning["vctrl"], 4), "trim": trim, "amp": self.preset["amp"]}
+        self.osc = {"tuning": tuning, "amplitude": amplitude, "cvar": cvar, "counts": counts,
+                    "filter": filter_values, "band": band, "amp_hi": flags[1], "mid_offset": offset}
         write_json(self.dir / "osc.json", {"kvco": tuning["kvco"], "vctrl": tuning["vctrl"],
                                            "c1": filter_values["c1"],
                                            "c_vctrl": filter_values["c2"] + cvar, "fit": self.osc})
         self.log(f"channel at vctrl {tuning['vctrl']:.4f} V, Kvco {tuning['kvco'] / 1e9:.3f} GHz/V, "
-                 f"amplitude {amplitude:.3f} V, vctrl load {cvar * 1e15:.0f} fF, "
-                 f"R1 {filter_values['r1']:.0f} ohm, C1 {filter_values['c1'] * 1e12:.2f} pF, "
-                 f"C2 {filter_values['c2'] * 1e12:.3f} pF (schematic)")
+                 f"amplitude {amplitude:.3f} V, vctrl load {cvar * 1e15:.0f} fF, chord counts "
+                 f"{counts[0]} and {counts[1]} (trim {trim}), R1 {filter_values['r1']:.0f} ohm, "
+                 f"C1 {filter_values['c1'] * 1e12:.2f} pF, C2 {filter_values['c2'] * 1e12:.3f} pF (schematic)")
 
-    def launch_amp_run(self, code, name):
-        """One oscillator run on the channel at an amplitude code."""
+    def launch_osc_run(self, settings, level, name):
         template, nets = self.osc_fields
-        settings = {**self.preset, "amp": code}
-        level = round(self.osc["tuning"]["vctrl"], 4)
         fields = {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT, "DIR": self.dir,
                   "VCTRL": level, "NAME": name, "LEVELS": level, "STEP": f"{STEP:.3e}",
                   "TSTOP": f"{OSC_STOP:.3e}", **nets, **level_fields(settings, self.vdd, self.nratio)}
-        return self.launch(name, fill(template, fields)), level
+        return self.launch(name, fill(template, fields))
 
     def amp_flag(self, code):
-        job, level = self.launch_amp_run(code, f"amp{code}")
+        """amp_hi at mid-window and an amplitude code, as the controller's step reads it."""
+        name = f"amp{code}"
+        job = self.launch_osc_run({**self.preset, "band": self.osc["band"], "amp": code}, MIDDLE, name)
         self.finish(job)
-        data = read_wrdata(self.dir / f"amp{code}_{level}")
+        data = read_wrdata(self.dir / f"{name}_{MIDDLE}")
         return loop_measure.level_at_end(data["time"], data["v(amp_hi)"], self.vdd)
 
     def find_amp_code(self):
@@ -843,8 +918,9 @@ class Bench:
         state = {"dir": str(self.dir), "run": "settle", "vdd": self.vdd, "nratio": self.nratio,
                  "f0": self.f0, "tank_p": vco["tank_p"], "tank_n": vco["tank_n"],
                  "ampl": self.osc["amplitude"], "amplitude": self.osc["amplitude"],
-                 "detect_only": detect_only,
-                 "kvco": tuning["kvco"],
+                 "detect_only": detect_only, "part": "settle_part", "limit": self.settle_limit,
+                 "kvco": tuning["kvco"], "vlock": tuning["vctrl"],
+                 "vctrl_net": f"v({vco['vctrl']})", "nz": f"v({pins['filter']['name']}.nz)",
                  "filter": {**self.osc["filter"],
                             "c2": self.osc["filter"]["c2"] + self.vctrl_load}}
         write_json(self.dir / "settle.json", state)
@@ -864,9 +940,9 @@ class Bench:
                   "VDD": self.vdd, "FILTER_NZ": f"{pins['filter']['name']}.nz",
                   "OUTPUT_LOADS": output_loads(top_ports(top_text)),
                   "OSDI": self.dir / "osc.osdi", "STATE": self.dir / "settle.json",
-                  "STEP": f"{STEP:.3e}", "TMAX": f"{run_stop + SETTLE_MAX + 40 * TREF:.4e}",
+                  "STEP": f"{STEP:.3e}", "TMAX": f"{run_stop + (self.settle_limit + 20) * TREF:.4e}",
                   "MARK": f"{MARK:.4e}", "SLICE": f"{SLICE:.4e}",
-                  "DETECT": f"{run_stop:.4e}", "CHECKS": SETTLE_CHECKS,
+                  "DETECT": f"{run_stop:.4e}", "CHECKS": self.settle_limit // CHECK_CYCLES + 2,
                   **level_fields(self.preset, self.vdd, self.nratio)}
         if divider["tank_p"] != vco["tank_p"] or divider["tank_n"] != vco["tank_n"]:
             raise RuntimeError("the divider and the oscillator sit on different tank nets")
@@ -884,10 +960,11 @@ class Bench:
 
     # transistor runs
 
-    def warm_deck(self, run, vctrl, lag, finish, stop):
+    def warm_deck(self, run, vctrl, lag, finish, stop, limit=0):
         """The warm-up deck: operating point, preset trim, alignment, then finish."""
         state = {"dir": str(self.dir), "run": run, "vdd": self.vdd, "f0": self.f0, "lag": lag,
-                 "vctrl": vctrl, "tank_p": "tank_p", "tank_n": "tank_n"}
+                 "vctrl": vctrl, "tank_p": "tank_p", "tank_n": "tank_n", "nratio": self.nratio,
+                 "part": f"{run}_part", "nz": "v(xfilter.nz)", "limit": limit}
         write_json(self.dir / f"{run}.json", state)
         ports = top_ports(self.top.read_text())
         dut = " ".join("0" if port == "vss" else port for port in ports)
@@ -902,18 +979,19 @@ class Bench:
                   "STATE": self.dir / f"{run}.json", "VDD": self.vdd,
                   "HALF": f"{TREF / 2 - 50e-12:.6e}", "TREF": f"{TREF:.6e}",
                   "TRIM_CHECKS": trim_checks(run, ROOT, self.dir / f"{run}.json"),
-                  "FINISH": finish_lines(run, finish, self.vdd),
+                  "FINISH": finish_lines(run, finish, self.vdd, self.dir / f"{run}.json",
+                                         limit // CHECK_CYCLES + 2),
                   **level_fields(self.preset, self.vdd, self.nratio)}
         text = fill((ROOT / "benches" / "loop.sp").read_text(), fields)
         head = text[:text.index(".control")]
         (self.dir / f"{run}_circuit.sp").write_text(head + ".end\n")
         return text
 
-    def fork_deck(self, run, align, step, release):
+    def fork_deck(self, run, align, step):
         """A run from the warm-up's saved state, the reference moved by -step (the
-        oscillator then lags by step) and sspump released or held."""
+        oscillator then lags by step) and sspump released."""
         delay = align["shift"] + REF_DELAY - step
-        released = align["fork"] if release else align["fork"] + 1e-6
+        released = align["fork"]
         fields = {"CIRCUIT": self.dir / "warm_circuit.sp", "SNAPSHOT": self.dir / "warm.snap",
                   "VDD": self.vdd, "REF_DELAY": f"{delay:.6e}", "HALF": f"{TREF / 2 - 50e-12:.6e}",
                   "TREF": f"{TREF:.6e}", "RELEASE": f"{released:.6e}",
@@ -940,23 +1018,24 @@ class Bench:
                 "nz": np.interp(edges, data["time"], data["v(xfilter.nz)"])}
 
     def calibrate(self, strict=False):
-        """Band and channel vctrl from the oscillator fit, then the amplitude code as the
+        """Band, lock vctrl and trim from the oscillator fit, then the amplitude code as the
         controller finds it, refitting when the code moves. With strict, a preset that
-        the calibration moves fails the bench instead of costing it more runs."""
+        no longer holds fails the bench instead of costing it more runs."""
         original = dict(self.preset)
         try:
             self.fit_oscillator(1 if strict else OSC_ATTEMPTS)
             code = self.find_amp_code()
-            changes = preset_changes(original, {**self.preset, "amp": code})
+            changes = preset_changes(original, {**self.found, "amp": code})
             if strict and changes:
-                raise RuntimeError(f"the preset for {self.corner} {self.nratio} is stale "
+                raise RuntimeError(f"the presets for {self.corner} {self.nratio} no longer hold "
                                    f"({', '.join(changes)}): run make presets CORNER={self.corner}")
             if code != self.preset["amp"]:
-                self.log(f"amplitude code {code} sets amp_hi, not the preset's {self.preset['amp']}: "
-                         f"refitting (make presets saves this time)")
+                self.log(f"amplitude code {code} sets amp_hi, not the preset's {self.preset['amp']}: refitting")
                 self.preset["amp"] = code
                 self.fit_oscillator()
-            self.log(f"amplitude code {code} is the lowest that sets amp_hi")
+            self.preset.update(self.found, amp=code)
+            self.log(f"presets hold: band {self.preset['band']}, amplitude code {code} (the lowest that "
+                     f"sets amp_hi), trim {self.preset['trim']}, lock vctrl {self.preset['vctrl']:.4f} V")
         except Exception:
             (self.dir / "fit.failed").touch()
             raise
@@ -965,15 +1044,15 @@ class Bench:
         self.compile_model()
         self.calibrate(strict=True)
 
-        # start the warm-up on the fitted channel, with the trim the controller would set
-        vctrl = self.osc["tuning"]["vctrl"]
-        self.preset["trim"] = controller_trim(self.osc["tuning"]["kvco"], vctrl, self.vdd, self.nratio)
+        # warm-up and settling run at once, then the forked runs and the block fit beside
+        # the settling run
+        vctrl = self.preset["vctrl"]
         stop = ALIGN + 4 * TREF + (RUN_CYCLES + 3) * TREF
         warm = self.launch("warm", self.warm_deck("warm", vctrl, 0.0, "fork", stop))
         self.log(f"warm-up started at band {self.preset['band']}, vctrl {vctrl:.4f} V, "
                  f"trim {self.preset['trim']}")
         settle = self.launch("settle", self.settle_deck(detect_only=False))
-        self.log("settling run started")
+        self.log(f"settling run started, at most {self.settle_limit} cycles after the close")
         try:
             self.finish(warm)
         except Exception:
@@ -984,162 +1063,140 @@ class Bench:
         self.log("warm-up done: " + ", ".join(f"{entry['error_hz'] / 1e6:+.2f} MHz at "
                                               f"{entry['time'] * 1e9:.1f} ns" for entry in trims)
                  + f"; fork at {align['fork'] * 1e9:.3f} ns")
-        self.whole = {"vctrl": vctrl + sum(entry["step_v"] for entry in trims),
-                      "kvco": trims[-1]["kvco"], "chord": len(trims) > 1}
+        self.whole = {"vctrl": vctrl + sum(entry["step_v"] for entry in trims), "kvco": trims[-1]["kvco"]}
         self.log(f"whole deck: channel near vctrl {self.whole['vctrl']:.4f} V, Kvco "
-                 f"{self.whole['kvco'] / 1e9:.3f} GHz/V from its own chord "
-                 f"(oscillator fit {self.osc['tuning']['vctrl']:.4f} V, "
-                 f"{self.osc['tuning']['kvco'] / 1e9:.3f} GHz/V)")
-        forks = {role: self.launch(role, self.fork_deck(role, align, step, role != "held"))
-                 for role, step in (("held", 0.0), ("plus", PHASE_STEP), ("minus", -PHASE_STEP))}
+                 f"{self.whole['kvco'] / 1e9:.3f} GHz/V from its own chord")
+        forks = [self.launch(role, self.fork_deck(role, align, step))
+                 for role, step in (("plus", PHASE_STEP), ("minus", -PHASE_STEP))]
         self.log(f"forked runs started, {RUN_CYCLES} cycles each")
+        for job in forks:
+            self.finish(job)
+        self.log("forked runs done")
+        fitted = self.block_fit()
+        lock = wait_for(self.dir / "lock_point.json", self.dir / "settle.failed")
+        runs = self.transistor_figures(lock, align, fitted)
         try:
             self.finish(settle)
         except Exception:
             (self.dir / "settle.failed").touch()
             raise
         self.log("settling run done")
-        settle_figures = self.settle_figures()
-        for job in forks.values():
-            self.finish(job)
-        self.log("forked runs done")
-        lock = json.loads((self.dir / "lock_point.json").read_text())
-        figures = self.transistor_figures(lock, align)
-        return self.report(settle_figures, figures)
+        return self.report(self.settle_figures(), runs)
+
+    def block_fit(self):
+        """The model's block measurements at the corner, on the lanes the settling run
+        leaves free."""
+        corner = blockfit.Corner(os.environ)
+        lanes = blockfit.Lanes(max(1, self.args.jobs - 1))
+        try:
+            fitted = blockfit.measure(corner, self.dir / "blockfit", lanes, MODEL_BLOCKS,
+                                      presets={self.nratio: self.preset}, channels=(self.nratio,),
+                                      log=lambda text, **_: self.log(text))
+        finally:
+            lanes.close()
+        if fitted["failures"]:
+            raise RuntimeError("block fit: " + "; ".join(fitted["failures"]))
+        # fpump is held and the divider's edge reaches nothing in the step response, so
+        # the frequency path keeps the model's defaults
+        defaults = loop_model.template_defaults()
+        for name in ("iup", "idn", "dz_up", "dz_dn", "min_up", "min_dn", "div_delay"):
+            fitted.setdefault(name, defaults[name])
+        blockfit.save_fit(fitted, self.dir / "blockfit" / "fitted.json")
+        return fitted
 
     def settle_figures(self):
         data = self.read_run("settle")
+        state = json.loads((self.dir / "settle.json").read_text())
+        close = json.loads((self.dir / "settle.close.json").read_text())
         detect = json.loads((self.dir / "settle.detect.json").read_text())
         slice_record = json.loads((self.dir / "settle.slice.json").read_text())
-        checks = json.loads((self.dir / "settle.check.json").read_text())
-        tank_p, tank_n = (f"v({self.osc_nets[0]})", f"v({self.osc_nets[1]})")
-        ref = crossings(data["time"], data["v(ref_in)"], self.vdd / 2, "rise")
-        osc = crossings(data["time"], data[tank_p] - data[tank_n], 0.0, "rise")
-        ref = ref[(ref >= detect["close"]) & (ref < osc[-1] - 2 / self.f0)]
-        cycles = ref.size - 1
-        if cycles < 20:
-            raise WaveformError(f"the settling run closed for only {cycles} reference cycles")
-        errors = loop_measure.phase_errors(ref, osc, self.nratio, cycles)
-        period = 1 / self.f0
-        start = (errors[0] - errors[-1] + period / 2) % period - period / 2
-        figures = {"count": loop_measure.count_error(ref, osc, self.nratio, 20),
-                   "wander": loop_measure.wander(ref, osc, self.nratio, 20) * 1e12,
-                   "start_ps": -start * 1e12, "settle_ns": (ref[-1] - detect["close"]) * 1e9,
-                   "kss": detect["kss"], "lock_delay": detect["lock_delay"],
-                   "cpu_min_per_ns": slice_record["cpu_min_per_ns"],
-                   "length_ns": float(data["time"][-1]) * 1e9,
-                   "amplitude": float(np.ptp((data[tank_p] - data[tank_n])[
-                       data["time"] >= data["time"][-1] - 2e-9]) / 2),
-                   "checks": len(checks)}
-        self.log(f"settling run: {figures['length_ns']:.0f} ns, closed at "
-                 f"{detect['close'] * 1e9:.2f} ns {figures['start_ps']:.2f} ps ahead of its "
-                 f"end phase, Kss {detect['kss'] * 1e6:.3f} uA/rad at "
-                 f"{figures['amplitude']:.3f} V, count {figures['count']}, "
-                 f"wander {figures['wander']:.3f} ps")
+        figures = settled_figures(data, state, close["close"], close["lock_delay"], self.settle_limit)
+        tank = data[f"v({state['tank_p']})"] - data[f"v({state['tank_n']})"]
+        figures.update(kss=detect["kss"], lock_delay=detect["lock_delay"],
+                       cpu_min_per_ns=slice_record["cpu_min_per_ns"],
+                       amplitude=float(np.ptp(tank[data["time"] >= data["time"][-1] - 2e-9]) / 2),
+                       c1_preset_mv=(state["vlock"] - detect["nz_before_preset"]) * 1e3)
+        self.log(f"settling run: closed at {close['close'] * 1e9:.2f} ns, {figures['start_ps']:+.2f} ps "
+                 f"off its settled phase, C1 preset by {figures['c1_preset_mv']:+.3f} mV; settled "
+                 f"after {figures['settled_cycles']} cycles ({figures['settled_ns']:.1f} ns after the "
+                 f"close), count {figures['count']}, wander {figures['wander']:.3f} ps")
         return figures
 
-    def model_fit(self, lock):
-        """The model's parameters from this bench's own transistor measurements: the
-        whole deck's tuning chord about its channel vctrl from the warm-up, and the
-        detector fit of the sampler, pulser and sspump from the settling run. The
-        frequency path is held, so it keeps its defaults."""
-        corner = model_bench.Corner(os.environ)
-        kvco = self.whole["kvco"]
-        row = {"c0": (self.f0 + kvco * (corner.vmid - self.whole["vctrl"])) / 1e9, "c1": kvco / 1e9,
-               "c2": 0.0, "c3": 0.0, "d1": 0.0, "d2": 0.0}
-        defaults = loop_model.template_defaults()
-        start = max(lock["pulse_start"], lock["sample"])
-        band, amplitude = self.osc["band"], self.osc["amplitude"]
-        fitted = {"channel_bands": {self.nratio: band}, "amp_codes": {self.nratio: self.preset["amp"]},
-                  "tuning": [dict(row) for _ in range(16)],
-                  "amplitude": {band: {corner.temp: amplitude}},
-                  "kss": lock["kss"], "kss_amplitude": amplitude, "iclip": 1.0,
-                  "tp_share": (lock["pulse_stop"] - start) / TREF, "pulser_delay": start - TREF / 2,
-                  "pulser_tc": 0.0, "div_delay": defaults["div_delay"], "div_tc": 0.0, "leak_na": 0.0,
-                  "trim_gains": [1.0] * 16, "r1": self.osc["filter"]["r1"], "c1": self.osc["filter"]["c1"],
-                  "c2": self.osc["filter"]["c2"] + self.osc["cvar"]}
-        for name in ("iup", "idn", "dz_up", "dz_dn", "min_up", "min_dn"):
-            fitted[name] = defaults[name]
-        return corner, fitted, defaults["tref0"]
+    def model_response(self, fitted, first, amplitude):
+        """The fitted model's phase lag at each reference edge after a step, at the
+        amplitude that the whole deck shows, scaled so that it starts from the
+        transistor runs' own first value."""
+        corner = blockfit.Corner(os.environ)
+        moments, lead = blockfit.phase_step_response(
+            fitted, corner, self.dir / "model", nratio=self.nratio, error_ps=first * 1e12,
+            stop=(RUN_CYCLES + 2) * TREF, step=STEP, amplitude=amplitude)
+        edges = loop_model.template_defaults()["tref0"] + TREF * np.arange(1, RUN_CYCLES + 2)
+        response = np.interp(edges, moments, lead) * 1e-12
+        if response[0] == 0 or not np.all(np.isfinite(response)):
+            raise WaveformError("the model's step response is empty")
+        return response * first / response[0]
 
-    def model_response(self, lock):
-        """The model's phase (lead, ps) at each reference edge after a lead of PHASE_STEP."""
-        corner, fitted, first_edge = self.model_fit(lock)
-        folder = self.dir / "model"
-        moments, lead = model_bench.phase_step_response(
-            fitted, corner, folder, nratio=self.nratio, error_ps=PHASE_STEP * 1e12,
-            stop=(RUN_CYCLES + 2) * TREF, step=STEP)
-        edges = first_edge + TREF * np.arange(1, RUN_CYCLES + 2)
-        return np.interp(edges, moments, lead) * 1e-12
-
-    def transistor_figures(self, lock, align):
-        runs = {role: self.cycles(role, lock["lock_delay"]) for role in ("held", "plus", "minus")}
+    def transistor_figures(self, lock, align, fitted):
+        runs = {role: self.cycles(role, lock["lock_delay"]) for role in ("plus", "minus")}
         for role in runs:
             if runs[role]["edges"][0] - align["fork"] > TREF:
                 raise WaveformError(f"the {role} run misses its first reference edge")
 
-        # count, divider and power over the forked cycles
-        counts, dividers, powers = [], [], []
-        for role, run in runs.items():
+        # count, divider, power and amplitude over the forked cycles
+        counts, dividers, powers, amplitudes = [], [], [], []
+        for run in runs.values():
             data, ref, osc, edges = run["data"], run["ref"], run["osc"], run["edges"]
             counts.append(loop_measure.count_error(edges, osc, self.nratio, RUN_CYCLES))
             divided = crossings(data["time"], data["v(div_out)"], self.vdd / 2, "rise")
-            dividers.append(loop_measure.divider_error(ref, divided, osc, self.nratio,
-                                                       edges[0], edges[-1]))
+            dividers.append(loop_measure.divider_error(ref, divided, osc, self.nratio, edges[0], edges[-1]))
             powers.append(loop_measure.mean_power(
-                data["time"], [data["i(vvdd)"], data["i(vvcc)"]], [self.vdd, self.vcc],
-                edges[0], edges[-1]))
-        drift = loop_measure.drift_hz(runs["held"]["edges"], runs["held"]["lags"], self.f0)
-        self.log(f"held run drifts {drift / 1e6:+.2f} MHz")
-        if abs(drift) > DRIFT_LIMIT:
-            raise RuntimeError(f"the held run drifts {drift / 1e6:.2f} MHz, over "
-                               f"{DRIFT_LIMIT / 1e6:.0f} MHz: the preset trim failed")
+                data["time"], [data["i(vvdd)"], data["i(vvcc)"]], [self.vdd, self.vcc], edges[0], edges[-1]))
+            inside = (data["time"] >= edges[0]) & (data["time"] <= edges[-1])
+            amplitudes.append(float(np.ptp((data["v(tank_p)"] - data["v(tank_n)"])[inside]) / 2))
 
-        # odd parts: the response to the step, in phase, vctrl and C1
+        # odd parts are the response to the step, even parts the preset's own drift
         response = (runs["plus"]["lags"] - runs["minus"]["lags"]) / 2
+        common = (runs["plus"]["lags"] + runs["minus"]["lags"]) / 2
         lift = (runs["plus"]["vctrl"] - runs["minus"]["vctrl"]) / 2
         charge = (runs["plus"]["nz"] - runs["minus"]["nz"]) / 2
         if abs(response[0] - PHASE_STEP) > 0.2e-12:
             raise WaveformError(f"the forked runs start {response[0] * 1e12:.3f} ps apart from "
                                 f"their common phase, not {PHASE_STEP * 1e12:.1f} ps")
-        kvco = self.whole["kvco"]
-        from_vctrl = loop_measure.phase_from_vctrl(PHASE_STEP, lift, kvco, self.f0, TREF)
-        edge_lift = (runs["plus"]["vctrl_edges"] - runs["minus"]["vctrl_edges"]) / 2
-        pump = loop_measure.pump_gain(self.osc["filter"]["c1"], self.osc["filter"]["c2"] + self.osc["cvar"],
-                                      charge, edge_lift, response, self.f0, TREF)
-        common = (runs["plus"]["lags"] + runs["minus"]["lags"]) / 2 - runs["held"]["lags"]
+        drift = loop_measure.drift_hz(runs["plus"]["edges"], common, self.f0)
+        self.log(f"the preset drifts {drift / 1e6:+.2f} MHz (even part of the forked runs)")
+        if abs(drift) > DRIFT_LIMIT:
+            raise RuntimeError(f"the preset drifts {drift / 1e6:.2f} MHz, over "
+                               f"{DRIFT_LIMIT / 1e6:.0f} MHz: the preset trim failed")
 
-        # model and loop equations on the same step
-        model = self.model_response(lock)
-        filter_values = {**self.osc["filter"], "c2": self.osc["filter"]["c2"] + self.osc["cvar"]}
-        timing = {name: lock[name] for name in ("sample", "pulse_start", "pulse_stop")}
-        memory = lock["memory"]
-        equations = loop_measure.loop_step(PHASE_STEP, lock["kss"], kvco, self.f0, filter_values,
-                                           timing, TREF, RUN_CYCLES, memory=memory)
+        # fitted model on the same step
+        amplitude = float(np.mean(amplitudes))
+        block_amplitude = blockfit.amplitude_at(fitted, fitted["channel_bands"][self.nratio], self.temp)
+        share = block_amplitude / amplitude - 1
+        self.log(f"tank amplitude {amplitude:.4f} V in the whole deck, {block_amplitude:.4f} V on the "
+                 f"block bench ({share * 100:+.1f} %)")
+        if abs(share) > AMPLITUDE_AGREEMENT:
+            self.log(f"the block bench's amplitude is {share * 100:+.1f} % from the whole deck's, over "
+                     f"{AMPLITUDE_AGREEMENT * 100:.0f} %: the block bench runs the oscillator without "
+                     "the loop's blocks on the tank, so the model takes the whole deck's amplitude")
+        model = self.model_response(fitted, response[0], amplitude)
         error = loop_measure.response_error_pct(response, model)
-        self.log("step response in ps (transistors, from vctrl alone, model, loop equations), "
-                 "vctrl and C1 in mV, pump gain in uA/rad:")
+        self.log("step response in ps (transistors, model), vctrl and C1 in mV, even part in ps:")
         for index in range(RUN_CYCLES + 1):
-            gain = f"{pump[index] * 1e6:6.3f}" if index < pump.size else "      "
-            volts = (f"{lift[index] * 1e3:7.3f}" if index < lift.size else "       ")
-            self.log(f"  {index + 1:2d} {runs['held']['edges'][index] * 1e9:7.3f} ns: "
-                     f"{response[index] * 1e12:6.3f} {from_vctrl[index] * 1e12:6.3f} "
-                     f"{model[index] * 1e12:6.3f} {equations[index] * 1e12:6.3f}  "
-                     f"{volts} {charge[index] * 1e3:7.3f}  {gain}  "
-                     f"common {common[index] * 1e12:+6.3f}")
-        correction = (response[0] - response[-1]) / response[0]
-        sign = correction_sign(correction, charge[-1])
-        align_record = json.loads((self.dir / "warm.align.json").read_text())
-        return {"count": max(counts, key=abs), "divider": max(dividers), "drift": drift,
-                "correction_pct": correction * 100, "charge_mv": charge[-1] * 1e3,
-                "lift_mv": float(np.mean(lift[-3:])) * 1e3, "sign": sign,
-                "model_error": error,
-                "equations_error": loop_measure.response_error_pct(response, equations),
-                "vctrl_error": loop_measure.response_error_pct(response, from_vctrl),
-                "pump_gain": float(np.median(pump)), "power": float(np.mean(powers)) * 1e3,
-                "memory": memory,
-                "common_ps": common[-1] * 1e12,
-                "cpu_min_per_ns": align_record["cpu_min_per_ns"]}
+            volts = f"{lift[index] * 1e3:7.3f}" if index < lift.size else "       "
+            self.log(f"  {index + 1:2d} {runs['plus']['edges'][index] * 1e9:7.3f} ns: "
+                     f"{response[index] * 1e12:6.3f} {model[index] * 1e12:6.3f}  {volts} "
+                     f"{charge[index] * 1e3:7.3f}  {common[index] * 1e12:+6.3f}")
+        largest = float(np.max(np.abs(response - response[0])))
+        sign = correction_sign((response[0] - response[-1]) / response[0], charge[-1])
+        return {"count": max(counts, key=abs), "divider": max(dividers), "drift": drift, "sign": sign,
+                "correction_pct": (response[0] - response[-1]) / response[0] * 100,
+                "largest_ps": largest * 1e12, "first_ps": response[0] * 1e12,
+                "model_correction_pct": (model[0] - model[-1]) / model[0] * 100,
+                "model_error": error, "power": float(np.mean(powers)) * 1e3, "amplitude": amplitude,
+                "block_amplitude": block_amplitude, "charge_mv": charge[-1] * 1e3,
+                "kss": blockfit.kss_at(fitted, fitted["channel_bands"][self.nratio], self.temp,
+                                       self.preset["trim"], amplitude),
+                "cpu_min_per_ns": align["cpu_min_per_ns"]}
 
     def run_times(self):
         """CPU and wall minutes of each ngspice run of this bench."""
@@ -1156,32 +1213,35 @@ class Bench:
         times = self.run_times()
         self.log("ngspice runs, CPU and wall minutes: " + ", ".join(
             f"{name} {cpu:.1f}/{wall:.1f}" for name, (cpu, wall) in times.items()))
-        cpu = sum(value[0] for value in times.values())
+        cpu = blockfit.cpu_minutes()
+        print("# settling run (schematic, behavioural oscillator and dividers), first settled window")
         print(f"count_error = {abs(settle['count'])}")
-        print(f"count_error = {abs(runs['count'])}")
         print(f"wander_ps = {settle['wander']:.4f}")
-        print(f"power_mw = {runs['power']:.3f}")
-        print(f"model_error_pct = {runs['model_error']:.2f}")
-        print(f"divider_error = {runs['divider']}")
+        print(f"settle_cycles = {settle['settled_cycles']}")
+        print(f"settle_start_ps = {settle['start_ps']:.3f}")
+        print(f"settle_mean_move_ps = {settle['mean_move_ps']:.4f}")
+        print(f"settle_c1_move_uv = {settle['c1_move_uv']:.3f}")
+        print(f"settle_kss_ua_rad = {settle['kss'] * 1e6:.4f}")
+        print("# transistor runs (schematic, whole deck, +e and -e from one preset)")
         print(f"correction_sign = {runs['sign']}")
-        print(f"correction_pct = {runs['correction_pct']:.2f}")
-        print(f"correction_c1_mv = {runs['charge_mv']:.4f}")
-        print(f"correction_vctrl_mv = {runs['lift_mv']:.4f}")
-        print(f"equations_error_pct = {runs['equations_error']:.2f}")
-        print(f"vctrl_error_pct = {runs['vctrl_error']:.2f}")
-        print(f"pump_gain_ua_rad = {runs['pump_gain'] * 1e6:.4f}")
-        print(f"pump_memory = {runs['memory']:.3f}")
-        print(f"common_mode_ps = {runs['common_ps']:.3f}")
-        print(f"held_drift_mhz = {runs['drift'] / 1e6:.3f}")
-        print(f"kss_ua_rad = {settle['kss'] * 1e6:.4f}")
-        print(f"kvco_ghz_v = {self.osc['tuning']['kvco'] / 1e9:.4f}")
-        print(f"whole_kvco_ghz_v = {self.whole['kvco'] / 1e9:.4f}")
-        print(f"whole_vctrl_v = {self.whole['vctrl']:.4f}")
-        print(f"start_error_ps = {settle['start_ps']:.2f}")
-        print(f"settle_ns = {settle['settle_ns']:.1f}")
+        print(f"divider_error = {runs['divider']}")
+        print(f"power_mw = {runs['power']:.3f}")
+        print(f"runs_count_error = {abs(runs['count'])}")
+        print(f"runs_first_ps = {runs['first_ps']:.4f}")
+        print(f"runs_correction_pct = {runs['correction_pct']:.2f}")
+        print(f"runs_largest_correction_ps = {runs['largest_ps']:.4f}")
+        print(f"runs_drift_mhz = {runs['drift'] / 1e6:.3f}")
+        print(f"runs_amplitude_v = {runs['amplitude']:.4f}")
+        print("# model fitted from the block benches, on the transistor runs' step")
+        print(f"model_error_pct = {runs['model_error']:.2f}")
+        print(f"model_correction_pct = {runs['model_correction_pct']:.2f}")
+        print(f"model_kss_ua_rad = {runs['kss'] * 1e6:.4f}")
+        print(f"model_block_amplitude_v = {runs['block_amplitude']:.4f}")
+        print("# run time")
         print(f"slice_cpu_min = {settle['cpu_min_per_ns'] * 5:.3f}")
         print(f"whole_cpu_min_per_ns = {runs['cpu_min_per_ns']:.3f}")
-        print(f"ngspice_cpu_min = {cpu:.2f}")
+        print(f"cpu_min = {cpu:.2f}")
+        print(f"settle_cpu_min = {times['settle'][0]:.2f}")
         print(f"runtime_min = {minutes:.2f}")
         return 0
 
@@ -1189,8 +1249,7 @@ class Bench:
         presets = json.loads(PRESETS.read_text())
         presets["generator"] = GENERATOR
         key = f"{self.corner} {self.nratio}"
-        presets[key] = {"band": self.preset["band"], "amp": self.preset["amp"],
-                        "vctrl": self.preset["vctrl"]}
+        presets[key] = {name: self.preset[name] for name in ("band", "amp", "trim", "vctrl")}
         write_json(PRESETS, presets)
         self.log(f"wrote {key} to {PRESETS}")
 
@@ -1201,12 +1260,13 @@ class Bench:
 
     def run_whole(self):
         self.compile_model()
-        self.calibrate()
-        vctrl = self.osc["tuning"]["vctrl"]
-        self.preset["trim"] = controller_trim(self.osc["tuning"]["kvco"], vctrl, self.vdd, self.nratio)
-        whole = self.launch("whole", self.warm_deck("whole", vctrl, -START_ERROR, "close",
-                                                    self.args.stop))
-        self.log(f"whole transistor run: vctrl {vctrl:.4f} V, {self.args.stop * 1e9:.0f} ns")
+        self.calibrate(strict=True)
+        vctrl = self.preset["vctrl"]
+        limit = self.args.whole_cycles
+        stop = ALIGN + 4 * TREF + (limit + 2 * SETTLED_CYCLES + 4) * TREF
+        whole = self.launch("whole", self.warm_deck("whole", vctrl, -START_ERROR, "close", stop, limit))
+        self.log(f"whole transistor run: vctrl {vctrl:.4f} V, trim {self.preset['trim']}, at most "
+                 f"{limit} cycles after the close")
         settle = self.launch("settle", self.settle_deck(detect_only=True))
         try:
             self.finish(settle)
@@ -1214,31 +1274,29 @@ class Bench:
             (self.dir / "settle.failed").touch()
             raise
         self.finish(whole)
-        return self.whole_figures(self.read_run("whole"))
+        return self.whole_figures(self.read_run("whole"), limit)
 
-    def whole_figures(self, data):
-        align = json.loads((self.dir / "whole.align.json").read_text())
-        ref = crossings(data["time"], data["v(ref_in)"], self.vdd / 2, "rise")
-        osc = crossings(data["time"], data["v(tank_p)"] - data["v(tank_n)"], 0.0, "rise")
-        ref = ref[(ref >= align["edge"]) & (ref < osc[-1] - 2 / self.f0)]
-        errors = loop_measure.phase_errors(ref, osc, self.nratio, ref.size - 1)
-        period = 1 / self.f0
-        start = (errors[0] - errors[-1] + period / 2) % period - period / 2
-        window = loop_measure.window_edges(ref, 20)
-        lock = json.loads((self.dir / "lock_point.json").read_text())
-        lags = loop_measure.lag_per_cycle(ref, osc, lock["lock_delay"], period, ref[0], ref.size - 1)
-        figures = {"count_error": loop_measure.count_error(ref, osc, self.nratio, 20),
-                   "wander_ps": loop_measure.wander(ref, osc, self.nratio, 20) * 1e12,
-                   "power_mw": loop_measure.mean_power(
-                       data["time"], [data["i(vvdd)"], data["i(vvcc)"]], [self.vdd, self.vcc],
-                       window[0], window[-1]) * 1e3}
-        self.log("phase against the settling run's lock point (ps), every 10 cycles: " + " ".join(
-            f"{ref[index] * 1e9:.0f}:{lags[index] * 1e12:+.2f}" for index in range(0, lags.size, 10)))
-        print(f"count_error = {abs(figures['count_error'])}")
-        print(f"wander_ps = {figures['wander_ps']:.4f}")
-        print(f"power_mw = {figures['power_mw']:.3f}")
-        print(f"start_error_ps = {-start * 1e12:.2f}")
-        print(f"end_lag_ps = {lags[-1] * 1e12:.3f}")
+    def whole_figures(self, data, limit):
+        state = json.loads((self.dir / "whole.json").read_text())
+        close = json.loads((self.dir / "whole.close.json").read_text())
+        figures = settled_figures(data, state, close["close"], close["lock_delay"], limit)
+        ref, _, lags, c1 = settle_series(data, state, close["close"], close["lock_delay"])
+        power = loop_measure.mean_power(data["time"], [data["i(vvdd)"], data["i(vvcc)"]],
+                                        [self.vdd, self.vcc], *figures["window"])
+        self.log("phase against the settling run's lock point (ps) and C1 (mV), every 10 cycles: "
+                 + " ".join(f"{ref[index] * 1e9:.0f}:{lags[index] * 1e12:+.2f}/{c1[index] * 1e3:.3f}"
+                            for index in range(0, lags.size, 10)))
+        self.log(f"whole run settled after {figures['settled_cycles']} cycles "
+                 f"({figures['settled_ns']:.1f} ns after the close): mean phase moved "
+                 f"{figures['mean_move_ps']:+.3f} ps, C1 {figures['c1_move_uv']:+.2f} uV")
+        print("# whole transistor run, first settled window")
+        print(f"count_error = {abs(figures['count'])}")
+        print(f"wander_ps = {figures['wander']:.4f}")
+        print(f"power_mw = {power * 1e3:.3f}")
+        print(f"whole_start_error_ps = {figures['start_ps']:.2f}")
+        print(f"whole_settled_cycles = {figures['settled_cycles']}")
+        print(f"whole_mean_move_ps = {figures['mean_move_ps']:.4f}")
+        print(f"whole_c1_move_uv = {figures['c1_move_uv']:.3f}")
         print(f"runtime_min = {(time.time() - self.started) / 60:.2f}")
         return 0
 
@@ -1247,8 +1305,11 @@ def parse(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--nratio", type=int, default=27)
     parser.add_argument("--whole", action="store_true",
-                        help="run the whole transistor deck closed for --stop from the start error")
-    parser.add_argument("--stop", type=float, default=250e-9, help="length of the whole run in s")
+                        help="close the whole transistor deck from the start error until it settles")
+    parser.add_argument("--whole-cycles", type=int, default=WHOLE_LIMIT,
+                        help="reference cycles after the close that the whole run may take")
+    parser.add_argument("--settle-cycles", type=int, default=SETTLE_LIMIT,
+                        help="reference cycles after the close that the settling run may take")
     parser.add_argument("--presets-only", action="store_true",
                         help="fit the oscillator, search the amplitude code and write band, code "
                              "and vctrl to benches/loop_presets.json")

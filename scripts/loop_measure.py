@@ -294,15 +294,38 @@ def loop_step(lag0, kss, kvco, fosc, filter_values, timing, ref_period, cycles, 
 
 
 def response_error_pct(measured, model):
-    """Largest difference of two step responses in percent of the step, their first
-    value."""
+    """Largest difference of two step responses in percent of the largest correction
+    that the measured one shows, its largest move from its first value."""
     measured = np.asarray(measured, dtype=float)
     model = np.asarray(model, dtype=float)
     if measured.size != model.size or measured.size < 2:
         raise WaveformError("the responses differ in length or are too short")
-    if measured[0] == 0:
-        raise WaveformError("the measured step is zero")
-    return float(np.max(np.abs(measured - model)) / abs(measured[0]) * 100)
+    correction = float(np.max(np.abs(measured - measured[0])))
+    if correction == 0 or not np.isfinite(correction):
+        raise WaveformError("the measured response shows no correction")
+    return float(np.max(np.abs(measured - model)) / correction * 100)
+
+
+def settled_window(lags, c1, cycles=20, phase_limit=0.1e-12, c1_limit=20e-6):
+    """Index of the last edge of the first settled window, or None.
+
+    lags and c1 hold the phase error (s) and C1's voltage at successive reference
+    edges. A window of cycles ends at edge k; it has settled when its mean phase
+    differs from the window before by less than phase_limit and C1 moves by less
+    than c1_limit between its first and last edge.
+    """
+    lags = np.asarray(lags, dtype=float)
+    c1 = np.asarray(c1, dtype=float)
+    if lags.size != c1.size:
+        raise WaveformError("the phase and C1 series differ in length")
+    if not (np.all(np.isfinite(lags)) and np.all(np.isfinite(c1))):
+        raise WaveformError("the phase or C1 series holds a value that is not a number")
+    for end in range(2 * cycles, lags.size):
+        now = lags[end - cycles + 1:end + 1].mean()
+        before = lags[end - 2 * cycles + 1:end - cycles + 1].mean()
+        if abs(now - before) < phase_limit and abs(c1[end] - c1[end - cycles]) < c1_limit:
+            return end
+    return None
 
 
 def phase_from_vctrl(lag0, lift, kvco, fosc, ref_period):

@@ -1,5 +1,6 @@
 """Loop bench netlist and hook tests"""
 
+import json
 import tempfile
 import unittest
 from pathlib import Path
@@ -140,17 +141,6 @@ class DeckTest(unittest.TestCase):
         self.assertEqual(lines[-1].split(), ["2.000000000000000e-08"])
 
 
-class SettleTest(unittest.TestCase):
-    def test_first_quiet_window(self):
-        lags = np.concatenate([np.linspace(6, 0.5, 40), np.full(40, 0.5)]) * 1e-12
-        # a ramp of 0.141 ps a cycle leaves the 21-edge window under 1 ps seven cycles early
-        self.assertEqual(loop_bench.settle_cycles(lags, 1e-12), 53)
-
-    def test_never_quiet_gives_the_length(self):
-        lags = np.linspace(6, 0, 50) * 1e-12
-        self.assertEqual(loop_bench.settle_cycles(lags, 1e-12), 50)
-
-
 class TrimTest(unittest.TestCase):
     def test_fast_oscillator_lowers_vctrl(self):
         print("trimming a preset 2 MHz fast")
@@ -199,16 +189,19 @@ class TrimTest(unittest.TestCase):
         self.assertIn("$qz3_value", words)
 
 
-class ControllerTrimTest(unittest.TestCase):
-    def test_nominal_slope_gets_code_8(self):
-        print("setting trim from the controller's two counts")
-        self.assertEqual(loop_bench.controller_trim(1.5e9, 0.6, 1.2, 27), 8)
+class ChordTest(unittest.TestCase):
+    def test_count_on_the_channel_is_the_window(self):
+        print("counting the controller's chord")
+        self.assertEqual(loop_bench.chord_count(27 * 720e6, 27), 8192)
+        self.assertEqual(loop_bench.chord_count(27 * 720e6 * (1 + 1e-3), 27), 8200)
+        self.assertEqual(loop_bench.chord_count(27 * 720e6 * (1 - 1e-3), 27), 8183)
 
     def test_steeper_tuning_gets_a_lower_code(self):
-        self.assertLess(loop_bench.controller_trim(1.7e9, 0.6, 1.2, 27),
-                        loop_bench.controller_trim(1.3e9, 0.6, 1.2, 27))
-        self.assertGreater(loop_bench.controller_trim(1.3e9, 0.6, 1.2, 27),
-                           loop_bench.controller_trim(1.7e9, 0.6, 1.2, 27))
+        def trim(kvco):
+            counts = [loop_bench.chord_count(27 * 720e6 + kvco * (volts - 0.62), 27) for volts in (0.42, 0.72)]
+            return loop_bench.blockfit.rtl_trim(*counts, 27)
+        self.assertLess(trim(1.7e9), trim(1.3e9))
+        self.assertGreater(trim(1.3e9), trim(1.7e9))
 
 
 class ForkTest(unittest.TestCase):
@@ -230,7 +223,11 @@ class ForkTest(unittest.TestCase):
 
     def test_finish_saves_or_closes(self):
         self.assertIn("snsave warm.snap", loop_bench.finish_lines("warm", "fork", 1.2))
-        self.assertIn("alter @vss_hold", loop_bench.finish_lines("whole", "close", 1.2))
+        lines = loop_bench.finish_lines("whole", "close", 1.2, "/run/whole.json", 42)
+        self.assertIn("alter @vss_hold", lines)
+        self.assertIn("repeat 42", lines)
+        self.assertIn("--hook check --state /run/whole.json", lines)
+        self.assertIn("load whole_check.raw", lines)
         with self.assertRaises(RuntimeError):
             loop_bench.finish_lines("warm", "hold", 1.2)
 
@@ -259,18 +256,18 @@ class CorrectionSignTest(unittest.TestCase):
 
 
 class PresetChangesTest(unittest.TestCase):
-    PRESET = {"band": 8, "amp": 2, "vctrl": 0.6884}
+    PRESET = {"band": 8, "amp": 2, "trim": 9, "vctrl": 0.6884}
 
     def test_fresh_preset_has_no_changes(self):
         print("passing a preset the calibration keeps")
         self.assertEqual(loop_bench.preset_changes(self.PRESET, {**self.PRESET, "vctrl": 0.6902}), [])
 
-    def test_band_and_code_moves_are_named(self):
-        print("naming a band and an amplitude code the calibration moved")
-        changes = loop_bench.preset_changes(self.PRESET, {**self.PRESET, "band": 7, "amp": 3})
-        self.assertEqual(changes, ["band 8 to 7", "amp 2 to 3"])
-        back = loop_bench.preset_changes({**self.PRESET, "band": 7, "amp": 3}, self.PRESET)
-        self.assertEqual(back, ["band 7 to 8", "amp 3 to 2"])
+    def test_band_code_and_trim_moves_are_named(self):
+        print("naming a band, an amplitude code and a trim the calibration moved")
+        changes = loop_bench.preset_changes(self.PRESET, {**self.PRESET, "band": 7, "amp": 3, "trim": 10})
+        self.assertEqual(changes, ["band 8 to 7", "amp 2 to 3", "trim 9 to 10"])
+        back = loop_bench.preset_changes({**self.PRESET, "band": 7, "amp": 3, "trim": 10}, self.PRESET)
+        self.assertEqual(back, ["band 7 to 8", "amp 3 to 2", "trim 10 to 9"])
 
     def test_vctrl_off_either_way_is_a_change(self):
         for vctrl in (0.6884 + 0.015, 0.6884 - 0.015):
@@ -280,4 +277,37 @@ class PresetChangesTest(unittest.TestCase):
 
     def test_missing_field_fails(self):
         with self.assertRaises(KeyError):
-            loop_bench.preset_changes({"band": 8, "vctrl": 0.6884}, self.PRESET)
+            loop_bench.preset_changes({"band": 8, "amp": 2, "vctrl": 0.6884}, self.PRESET)
+
+
+class PresetFileTest(unittest.TestCase):
+    ENTRY = {"band": 7, "amp": 1, "trim": 9, "vctrl": 0.621}
+
+    def write(self, folder, data):
+        path = Path(folder) / "presets.json"
+        path.write_text(json.dumps(data))
+        return path
+
+    def test_entry_is_read(self):
+        print("reading a corner's presets")
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.write(folder, {"generator": "make presets", "tt 27": self.ENTRY})
+            self.assertEqual(loop_bench.read_presets(path, "tt", 27), self.ENTRY)
+
+    def test_missing_entry_field_or_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.write(folder, {"generator": "make presets", "tt 27": self.ENTRY})
+            with self.assertRaises(RuntimeError):
+                loop_bench.read_presets(path, "slow", 27)
+            path = self.write(folder, {"generator": "make presets",
+                                       "tt 27": {k: v for k, v in self.ENTRY.items() if k != "trim"}})
+            with self.assertRaises(RuntimeError):
+                loop_bench.read_presets(path, "tt", 27)
+            path = self.write(folder, {"tt 27": self.ENTRY})
+            with self.assertRaises(RuntimeError):
+                loop_bench.read_presets(path, "tt", 27)
+            path.write_text("{ garbled")
+            with self.assertRaises(RuntimeError):
+                loop_bench.read_presets(path, "tt", 27)
+            with self.assertRaises(RuntimeError):
+                loop_bench.read_presets(Path(folder) / "none.json", "tt", 27)

@@ -300,13 +300,54 @@ class StepResponseTest(unittest.TestCase):
                                    {"sample": 0.0, "pulse_start": 0.1e-9, "pulse_stop": 2e-9},
                                    1 / FREF, 3)
 
-    def test_error_in_percent_of_step(self):
-        self.assertAlmostEqual(loop_measure.response_error_pct([3, 2.8, 2.5], [3, 2.7, 2.6]), 10 / 3,
+    def test_error_in_percent_of_correction(self):
+        print("judging the model against a 0.9 ps correction")
+        self.assertAlmostEqual(loop_measure.response_error_pct([5, 4.5, 4.1], [5, 4.6, 4.0]), 100 / 9,
                                places=6)
-        self.assertAlmostEqual(loop_measure.response_error_pct([3, 2.7, 2.6], [3, 2.8, 2.5]), 10 / 3,
+        self.assertAlmostEqual(loop_measure.response_error_pct([5, 4.5, 4.1], [5, 4.3, 4.1]), 200 / 9,
                                places=6)
+
+    def test_model_without_gain_or_with_twice_the_gain_fails(self):
+        measured = [5, 4.55, 4.1]
+        self.assertAlmostEqual(loop_measure.response_error_pct(measured, [5, 5, 5]), 100, places=6)
+        self.assertAlmostEqual(loop_measure.response_error_pct(measured, [5, 4.1, 3.2]), 100, places=6)
+
+    def test_negative_step_reads_the_same(self):
+        self.assertAlmostEqual(loop_measure.response_error_pct([-5, -4.5, -4.1], [-5, -4.6, -4.0]),
+                               100 / 9, places=6)
+
+    def test_no_correction_or_short_response_fails(self):
+        with self.assertRaises(WaveformError):
+            loop_measure.response_error_pct([3, 3, 3], [3, 2.9, 2.8])
         with self.assertRaises(WaveformError):
             loop_measure.response_error_pct([3, 2], [3])
+
+
+class SettledWindowTest(unittest.TestCase):
+    LAGS = np.where(np.arange(200) < 30, 1e-12, 0.0)
+
+    def test_phase_step_settles_when_the_means_agree(self):
+        print("finding the first settled window after a 1 ps phase step")
+        self.assertEqual(loop_measure.settled_window(self.LAGS, np.zeros(200)), 68)
+        self.assertEqual(loop_measure.settled_window(-self.LAGS, np.zeros(200)), 68)
+
+    def test_charging_c1_holds_the_window_open(self):
+        print("waiting for C1 to stop charging")
+        ramp = 3e-6 * np.minimum(np.arange(200), 100)
+        self.assertEqual(loop_measure.settled_window(self.LAGS, ramp), 114)
+        self.assertEqual(loop_measure.settled_window(self.LAGS, -ramp), 114)
+
+    def test_drift_never_settles(self):
+        lags = 0.02e-12 * np.arange(200) ** 1.5
+        self.assertIsNone(loop_measure.settled_window(lags, np.zeros(200)))
+        self.assertIsNone(loop_measure.settled_window(np.zeros(200), 2e-6 * np.arange(200)))
+
+    def test_short_or_garbled_series_fails(self):
+        self.assertIsNone(loop_measure.settled_window(np.zeros(39), np.zeros(39)))
+        with self.assertRaises(WaveformError):
+            loop_measure.settled_window(np.zeros(50), np.zeros(49))
+        with self.assertRaises(WaveformError):
+            loop_measure.settled_window(np.full(50, np.nan), np.zeros(50))
 
 
 class VctrlPhaseTest(unittest.TestCase):
