@@ -26,20 +26,23 @@ TREF = 1 / FREF
 # The reference starts halfway up its first edge, as in the settling run.
 REF_DELAY = -25e-12
 STEP = 2e-12
-PRESETS = ROOT / "benches" / "loop_presets.json"
-GENERATOR = "scripts/loop_bench.py --presets-only, through make presets CORNER=..."
+PRESETS = ROOT / "benches" / "presets.json"
 
 # Control window, and the controller's counts at mid-window +- 0.15 V
 WINDOW = (0.25, 0.89)
 MIDDLE = 0.57
 PRESET_STEP = 0.15
-FIT_LEVELS = (MIDDLE - PRESET_STEP, MIDDLE, MIDDLE + PRESET_STEP)
+FIT_LEVELS = tuple(round(MIDDLE + side * PRESET_STEP, 4) for side in (-1, 0, 1))
 
 # Oscillator fit
 OSC_STOP = 10e-9
 OSC_WINDOW = (7e-9, 10e-9)
-OSC_ATTEMPTS = 4
 PRESET_TOLERANCE = 0.01
+# The presets are picked on the oscillator bench at 1 ps and checked here on the loop's
+# own deck at 2 ps, where the chord reads about 0.5 % apart and the detector trips on a
+# slightly different swing. The check therefore allows the trim one code either way and
+# asks only that the preset amplitude code sets amp_hi; the code below it is logged.
+TRIM_SPREAD = 1
 # The neighbouring bands are not run, so a band holds while the channel lies within
 # 0.6 of a nominal step of it at mid-window (steps run 170 to 200 MHz).
 BAND_STEP_HZ = 190e6
@@ -321,42 +324,17 @@ def finish_lines(run, finish, vdd, state="", checks=0):
 
 
 def preset_changes(preset, found):
-    """What the calibration found away from the presets: the band, the amplitude code,
-    the trim, or the lock vctrl by more than PRESET_TOLERANCE."""
-    changes = [f"{name} {preset[name]} to {found[name]}" for name in ("band", "amp", "trim")
-               if found[name] != preset[name]]
+    """What no longer holds of the presets: the band, the amplitude code (which must set
+    amp_hi), the trim by more than TRIM_SPREAD codes, or the lock vctrl by more than
+    PRESET_TOLERANCE."""
+    changes = [f"band {preset['band']} to {found['band']}"] if found["band"] != preset["band"] else []
+    if not found["amp_hi"]:
+        changes.append(f"amplitude code {preset['amp']} does not set amp_hi")
+    if abs(found["trim"] - preset["trim"]) > TRIM_SPREAD:
+        changes.append(f"trim {preset['trim']} to {found['trim']}")
     if abs(found["vctrl"] - preset["vctrl"]) > PRESET_TOLERANCE:
         changes.append(f"vctrl {preset['vctrl']:.4f} to {found['vctrl']:.4f} V")
     return changes
-
-
-def preset_guess(path, corner, nratio):
-    """A start for the presets search: the file's entry where it has one."""
-    entry = {}
-    if Path(path).exists():
-        entry = json.loads(Path(path).read_text()).get(f"{corner} {nratio}", {})
-    return {"band": int(entry.get("band", 8)), "amp": int(entry.get("amp", 0)),
-            "trim": int(entry.get("trim", blockfit.TRIM_START)), "vctrl": float(entry.get("vctrl", MIDDLE))}
-
-
-def read_presets(path, corner, nratio):
-    """Band, amplitude code, trim and lock vctrl of one corner and channel from a
-    generated presets file."""
-    try:
-        presets = json.loads(Path(path).read_text())
-    except (OSError, ValueError) as error:
-        raise RuntimeError(f"cannot read the presets {path}: {error}") from error
-    key = f"{corner} {nratio}"
-    if not isinstance(presets, dict) or "generator" not in presets:
-        raise RuntimeError(f"{path} does not name its generator")
-    if key not in presets:
-        raise RuntimeError(f"{Path(path).name} holds no presets for {key}: run make presets CORNER={corner}")
-    entry = presets[key]
-    missing = [name for name in ("band", "amp", "trim", "vctrl") if name not in entry]
-    if missing:
-        raise RuntimeError(f"{Path(path).name} gives {key} no {', '.join(missing)}")
-    return {"band": int(entry["band"]), "amp": int(entry["amp"]), "trim": int(entry["trim"]),
-            "vctrl": float(entry["vctrl"])}
 
 
 def correction_sign(correction, charge):
@@ -737,11 +715,10 @@ class Bench:
         self.dir = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
         self.nratio = args.nratio
         self.f0 = self.nratio * FREF
-        self.preset = preset_guess(PRESETS, self.corner, self.nratio) if args.presets_only \
-            else read_presets(PRESETS, self.corner, self.nratio)
+        self.entry = blockfit.preset_for(blockfit.read_presets(PRESETS), self.corner, self.nratio)
+        self.preset = {name: self.entry[name] for name in ("band", "amp", "trim", "vctrl")}
         self.started = time.time()
         self.jobs = []
-        self.fit_count = 0
         self.settle_limit = args.settle_cycles
         freeze_levels(self.dir)
         self.top = self.dir / "jersamp.sp"
@@ -806,10 +783,9 @@ class Bench:
 
     # oscillator and filter fit
 
-    def fit_oscillator(self, attempts=OSC_ATTEMPTS):
-        """Band, lock vctrl, Kvco, amplitude and the controller's trim on the oscillator
-        with its real loads, from runs at the controller's three points. Stepping the band
-        takes another round; a stale band fails when attempts is 1."""
+    def fit_oscillator(self):
+        """Lock vctrl, Kvco, amplitude and the controller's trim on the oscillator with
+        its real loads, from runs at the controller's three points in the preset band."""
         band = self.preset["band"]
         template = (ROOT / "benches" / "loop_osc.sp").read_text()
         top_text = self.top.read_text()
@@ -821,39 +797,26 @@ class Bench:
                 "DIV_EN": pins["divider"]["en"], "OUTPUT_LOADS": output_loads(top_ports(top_text))}
         self.osc_fields = (template, nets)
         levels = list(FIT_LEVELS)
-        for _ in range(attempts):
-            tag = f"osc{self.fit_count}"
-            self.fit_count += 1
-            self.log(f"oscillator at band {band}, vctrl {levels} V")
-            jobs = [self.launch_osc_run({**self.preset, "band": band}, level, f"{tag}_{index}")
-                    for index, level in enumerate(levels)]
-            frequencies, amplitudes, flags, loads = [], [], [], []
-            for index, (job, level) in enumerate(zip(jobs, levels)):
-                self.finish(job)
-                data = read_wrdata(self.dir / f"{tag}_{index}_{level}")
-                swing = data[f"v({nets['TANK_P']})"] - data[f"v({nets['TANK_N']})"]
-                edges = crossings(data["time"], swing, 0.0, "rise")
-                frequencies.append(loop_measure.window_frequency(edges, *OSC_WINDOW))
-                inside = (data["time"] >= OSC_WINDOW[0]) & (data["time"] <= OSC_WINDOW[1])
-                amplitudes.append(float(np.ptp(swing[inside]) / 2))
-                flags.append(loop_measure.level_at_end(data["time"], data["v(amp_hi)"], self.vdd))
-                ac = read_wrdata(self.dir / f"{tag}_{index}_ac.txt")
-                loads.append(float(ac["yvc_im"][0] / (2 * np.pi * ac["frequency"][0])))
-            self.log("  " + ", ".join(f"{f / 1e9:.5f} GHz at {a:.3f} V"
-                                      for f, a in zip(frequencies, amplitudes)))
-            offset = frequencies[1] - self.f0
-            bands = int(round(-offset / BAND_STEP_HZ))
-            if abs(offset) <= BAND_HOLD * BAND_STEP_HZ or not 0 <= band + bands <= 15:
-                break
-            self.log(f"band {band} runs {offset / 1e6:+.0f} MHz from the channel at mid-window")
-            band += bands
-        else:
-            raise RuntimeError(f"band {self.preset['band']} no longer holds: the channel lies "
-                               f"{offset / 1e6:+.0f} MHz from it at mid-window, more than "
-                               f"{BAND_HOLD:g} of a band step; run make presets CORNER={self.corner}")
+        self.log(f"oscillator at band {band}, vctrl {levels} V")
+        jobs = [self.launch_osc_run(self.preset, level, f"osc_{index}") for index, level in enumerate(levels)]
+        frequencies, amplitudes, flags, loads = [], [], [], []
+        for index, (job, level) in enumerate(zip(jobs, levels)):
+            self.finish(job)
+            data = read_wrdata(self.dir / f"osc_{index}_{level}")
+            swing = data[f"v({nets['TANK_P']})"] - data[f"v({nets['TANK_N']})"]
+            edges = crossings(data["time"], swing, 0.0, "rise")
+            frequencies.append(loop_measure.window_frequency(edges, *OSC_WINDOW))
+            inside = (data["time"] >= OSC_WINDOW[0]) & (data["time"] <= OSC_WINDOW[1])
+            amplitudes.append(float(np.ptp(swing[inside]) / 2))
+            flags.append(loop_measure.level_at_end(data["time"], data["v(amp_hi)"], self.vdd))
+            ac = read_wrdata(self.dir / f"osc_{index}_ac.txt")
+            loads.append(float(ac["yvc_im"][0] / (2 * np.pi * ac["frequency"][0])))
+        self.log("  " + ", ".join(f"{f / 1e9:.5f} GHz at {a:.3f} V" for f, a in zip(frequencies, amplitudes)))
+        offset = frequencies[1] - self.f0
         if abs(offset) > BAND_HOLD * BAND_STEP_HZ:
-            raise RuntimeError(f"no band reaches the channel: band {band} runs {offset / 1e6:+.0f} MHz "
-                               "from it at mid-window")
+            raise RuntimeError(f"band {band} no longer holds: the channel lies {offset / 1e6:+.0f} MHz "
+                               f"from it at mid-window, more than {BAND_HOLD:g} of a band step; "
+                               f"run make presets CORNER={self.corner}")
         tuning = loop_measure.fit_tuning(levels, frequencies, self.f0)
         if not WINDOW[0] <= tuning["vctrl"] <= WINDOW[1]:
             raise RuntimeError(f"the oscillator reaches the channel at {tuning['vctrl']:.3f} V, "
@@ -862,9 +825,9 @@ class Bench:
         trim = blockfit.rtl_trim(*counts, self.nratio)
         amplitude = float(np.interp(tuning["vctrl"], levels, amplitudes))
         cvar = float(np.interp(tuning["vctrl"], levels, loads))
-        ac = read_wrdata(self.dir / f"{tag}_0_ac.txt")
+        ac = read_wrdata(self.dir / "osc_0_ac.txt")
         filter_values = loop_measure.fit_filter(ac["frequency"], ac["yf_re"] + 1j * ac["yf_im"])
-        self.found = {"band": band, "vctrl": round(tuning["vctrl"], 4), "trim": trim, "amp": self.preset["amp"]}
+        self.found = {"band": band, "vctrl": round(tuning["vctrl"], 4), "trim": trim}
         self.osc = {"tuning": tuning, "amplitude": amplitude, "cvar": cvar, "counts": counts,
                     "filter": filter_values, "band": band, "amp_hi": flags[1], "mid_offset": offset}
         write_json(self.dir / "osc.json", {"kvco": tuning["kvco"], "vctrl": tuning["vctrl"],
@@ -889,19 +852,6 @@ class Bench:
         self.finish(job)
         data = read_wrdata(self.dir / f"{name}_{MIDDLE}")
         return loop_measure.level_at_end(data["time"], data["v(amp_hi)"], self.vdd)
-
-    def find_amp_code(self):
-        """Lowest amplitude code that sets amp_hi on the channel, stepped from the
-        preset's code as the controller's search would end."""
-        code = self.preset["amp"]
-        if self.osc["amp_hi"]:
-            while code > 0 and self.amp_flag(code - 1):
-                code -= 1
-            return code
-        for higher in range(code + 1, 8):
-            if self.amp_flag(higher):
-                return higher
-        raise RuntimeError("amp_hi stays low at every amplitude code on the channel")
 
     # settling run
 
@@ -1017,32 +967,28 @@ class Bench:
                 "vctrl_edges": np.interp(edges, data["time"], data["v(vctrl)"]),
                 "nz": np.interp(edges, data["time"], data["v(xfilter.nz)"])}
 
-    def calibrate(self, strict=False):
-        """Band, lock vctrl and trim from the oscillator fit, then the amplitude code as the
-        controller finds it, refitting when the code moves. With strict, a preset that
-        no longer holds fails the bench instead of costing it more runs."""
-        original = dict(self.preset)
+    def check_presets(self):
+        """Band, lock vctrl, trim and amplitude code of the presets against runs on the
+        loop's deck; one that no longer holds fails the bench."""
         try:
-            self.fit_oscillator(1 if strict else OSC_ATTEMPTS)
-            code = self.find_amp_code()
-            changes = preset_changes(original, {**self.found, "amp": code})
-            if strict and changes:
+            self.fit_oscillator()
+            found = {**self.found, "amp_hi": self.osc["amp_hi"]}
+            if self.osc["amp_hi"] and self.preset["amp"] > 0 and self.amp_flag(self.preset["amp"] - 1):
+                self.log(f"note: amplitude code {self.preset['amp'] - 1} also sets amp_hi on this deck")
+            changes = preset_changes(self.preset, found)
+            if changes:
                 raise RuntimeError(f"the presets for {self.corner} {self.nratio} no longer hold "
                                    f"({', '.join(changes)}): run make presets CORNER={self.corner}")
-            if code != self.preset["amp"]:
-                self.log(f"amplitude code {code} sets amp_hi, not the preset's {self.preset['amp']}: refitting")
-                self.preset["amp"] = code
-                self.fit_oscillator()
-            self.preset.update(self.found, amp=code)
-            self.log(f"presets hold: band {self.preset['band']}, amplitude code {code} (the lowest that "
-                     f"sets amp_hi), trim {self.preset['trim']}, lock vctrl {self.preset['vctrl']:.4f} V")
+            self.log(f"presets hold: band {self.preset['band']}, amplitude code {self.preset['amp']}, "
+                     f"trim {self.preset['trim']} (the loop's deck reads {self.found['trim']}), lock vctrl "
+                     f"{self.preset['vctrl']:.4f} V (the loop's deck reads {self.found['vctrl']:.4f} V)")
         except Exception:
             (self.dir / "fit.failed").touch()
             raise
 
     def run(self):
         self.compile_model()
-        self.calibrate(strict=True)
+        self.check_presets()
 
         # warm-up and settling run at once, then the forked runs and the block fit beside
         # the settling run
@@ -1072,16 +1018,26 @@ class Bench:
         for job in forks:
             self.finish(job)
         self.log("forked runs done")
-        fitted = self.block_fit()
         lock = wait_for(self.dir / "lock_point.json", self.dir / "settle.failed")
-        runs = self.transistor_figures(lock, align, fitted)
+        runs = self.transistor_figures(lock, align)
+
+        # A failed block fit or settling run still lets the other figures print.
+        failures = []
+        try:
+            runs.update(self.model_figures(self.block_fit(), runs))
+        except Exception as error:  # noqa: BLE001
+            failures.append(f"model: {error}")
+        settle_figures = None
         try:
             self.finish(settle)
-        except Exception:
-            (self.dir / "settle.failed").touch()
-            raise
-        self.log("settling run done")
-        return self.report(self.settle_figures(), runs)
+            self.log("settling run done")
+            settle_figures = self.settle_figures()
+        except Exception as error:  # noqa: BLE001
+            failures.append(f"settling run: {error}")
+        self.report(settle_figures, runs)
+        for failure in failures:
+            print(f"loop: failed: {failure}", file=sys.stderr, flush=True)
+        return 1 if failures else 0
 
     def block_fit(self):
         """The model's block measurements at the corner, on the lanes the settling run
@@ -1090,7 +1046,7 @@ class Bench:
         lanes = blockfit.Lanes(max(1, self.args.jobs - 1))
         try:
             fitted = blockfit.measure(corner, self.dir / "blockfit", lanes, MODEL_BLOCKS,
-                                      presets={self.nratio: self.preset}, channels=(self.nratio,),
+                                      presets={self.nratio: self.entry}, channels=(self.nratio,),
                                       log=lambda text, **_: self.log(text))
         finally:
             lanes.close()
@@ -1136,7 +1092,7 @@ class Bench:
             raise WaveformError("the model's step response is empty")
         return response * first / response[0]
 
-    def transistor_figures(self, lock, align, fitted):
+    def transistor_figures(self, lock, align):
         runs = {role: self.cycles(role, lock["lock_delay"]) for role in ("plus", "minus")}
         for role in runs:
             if runs[role]["edges"][0] - align["fork"] > TREF:
@@ -1168,35 +1124,40 @@ class Bench:
             raise RuntimeError(f"the preset drifts {drift / 1e6:.2f} MHz, over "
                                f"{DRIFT_LIMIT / 1e6:.0f} MHz: the preset trim failed")
 
-        # fitted model on the same step
-        amplitude = float(np.mean(amplitudes))
-        block_amplitude = blockfit.amplitude_at(fitted, fitted["channel_bands"][self.nratio], self.temp)
+        largest = float(np.max(np.abs(response - response[0])))
+        sign = correction_sign((response[0] - response[-1]) / response[0], charge[-1])
+        self.log("step response in ps (transistors), vctrl and C1 in mV, even part in ps:")
+        for index in range(RUN_CYCLES + 1):
+            volts = f"{lift[index] * 1e3:7.3f}" if index < lift.size else "       "
+            self.log(f"  {index + 1:2d} {runs['plus']['edges'][index] * 1e9:7.3f} ns: "
+                     f"{response[index] * 1e12:6.3f}  {volts} {charge[index] * 1e3:7.3f}  "
+                     f"{common[index] * 1e12:+6.3f}")
+        return {"count": max(counts, key=abs), "divider": max(dividers), "drift": drift, "sign": sign,
+                "correction_pct": (response[0] - response[-1]) / response[0] * 100,
+                "largest_ps": largest * 1e12, "first_ps": response[0] * 1e12, "response": response,
+                "power": float(np.mean(powers)) * 1e3, "amplitude": float(np.mean(amplitudes)),
+                "charge_mv": charge[-1] * 1e3, "cpu_min_per_ns": align["cpu_min_per_ns"]}
+
+    def model_figures(self, fitted, runs):
+        """The fitted model on the transistor runs' step, at the whole deck's amplitude."""
+        response, amplitude = runs["response"], runs["amplitude"]
+        band = fitted["channel_bands"][self.nratio]
+        block_amplitude = blockfit.amplitude_at(fitted, band, self.temp)
         share = block_amplitude / amplitude - 1
         self.log(f"tank amplitude {amplitude:.4f} V in the whole deck, {block_amplitude:.4f} V on the "
                  f"block bench ({share * 100:+.1f} %)")
         if abs(share) > AMPLITUDE_AGREEMENT:
-            self.log(f"the block bench's amplitude is {share * 100:+.1f} % from the whole deck's, over "
-                     f"{AMPLITUDE_AGREEMENT * 100:.0f} %: the block bench runs the oscillator without "
-                     "the loop's blocks on the tank, so the model takes the whole deck's amplitude")
+            self.log(f"note: the block bench's amplitude is {share * 100:+.1f} % from the whole deck's, "
+                     f"over {AMPLITUDE_AGREEMENT * 100:.0f} %, so the model takes the whole deck's")
         model = self.model_response(fitted, response[0], amplitude)
-        error = loop_measure.response_error_pct(response, model)
-        self.log("step response in ps (transistors, model), vctrl and C1 in mV, even part in ps:")
-        for index in range(RUN_CYCLES + 1):
-            volts = f"{lift[index] * 1e3:7.3f}" if index < lift.size else "       "
-            self.log(f"  {index + 1:2d} {runs['plus']['edges'][index] * 1e9:7.3f} ns: "
-                     f"{response[index] * 1e12:6.3f} {model[index] * 1e12:6.3f}  {volts} "
-                     f"{charge[index] * 1e3:7.3f}  {common[index] * 1e12:+6.3f}")
-        largest = float(np.max(np.abs(response - response[0])))
-        sign = correction_sign((response[0] - response[-1]) / response[0], charge[-1])
-        return {"count": max(counts, key=abs), "divider": max(dividers), "drift": drift, "sign": sign,
-                "correction_pct": (response[0] - response[-1]) / response[0] * 100,
-                "largest_ps": largest * 1e12, "first_ps": response[0] * 1e12,
+        self.log("step response in ps (transistors, model): " + ", ".join(
+            f"{measured * 1e12:.3f}/{modelled * 1e12:.3f}" for measured, modelled in zip(response, model)))
+        return {"model_error": loop_measure.response_error_pct(response, model),
                 "model_correction_pct": (model[0] - model[-1]) / model[0] * 100,
-                "model_error": error, "power": float(np.mean(powers)) * 1e3, "amplitude": amplitude,
-                "block_amplitude": block_amplitude, "charge_mv": charge[-1] * 1e3,
-                "kss": blockfit.kss_at(fitted, fitted["channel_bands"][self.nratio], self.temp,
-                                       self.preset["trim"], amplitude),
-                "cpu_min_per_ns": align["cpu_min_per_ns"]}
+                "block_amplitude": block_amplitude,
+                "kss": blockfit.kss_at(fitted, band, self.temp, blockfit.trim_at(
+                    fitted, self.nratio, self.temp, blockfit.Corner(os.environ)), amplitude),
+                "model_trim": blockfit.trim_at(fitted, self.nratio, self.temp, blockfit.Corner(os.environ))}
 
     def run_times(self):
         """CPU and wall minutes of each ngspice run of this bench."""
@@ -1213,15 +1174,16 @@ class Bench:
         times = self.run_times()
         self.log("ngspice runs, CPU and wall minutes: " + ", ".join(
             f"{name} {cpu:.1f}/{wall:.1f}" for name, (cpu, wall) in times.items()))
-        cpu = blockfit.cpu_minutes()
-        print("# settling run (schematic, behavioural oscillator and dividers), first settled window")
-        print(f"count_error = {abs(settle['count'])}")
-        print(f"wander_ps = {settle['wander']:.4f}")
-        print(f"settle_cycles = {settle['settled_cycles']}")
-        print(f"settle_start_ps = {settle['start_ps']:.3f}")
-        print(f"settle_mean_move_ps = {settle['mean_move_ps']:.4f}")
-        print(f"settle_c1_move_uv = {settle['c1_move_uv']:.3f}")
-        print(f"settle_kss_ua_rad = {settle['kss'] * 1e6:.4f}")
+        if settle is not None:
+            print("# settling run (schematic, behavioural oscillator and dividers), first settled window")
+            print(f"count_error = {abs(settle['count'])}")
+            print(f"wander_ps = {settle['wander']:.4f}")
+            print(f"settle_cycles = {settle['settled_cycles']}")
+            print(f"settle_start_ps = {settle['start_ps']:.3f}")
+            print(f"settle_mean_move_ps = {settle['mean_move_ps']:.4f}")
+            print(f"settle_c1_move_uv = {settle['c1_move_uv']:.3f}")
+            print(f"settle_kss_ua_rad = {settle['kss'] * 1e6:.4f}")
+            print(f"slice_cpu_min = {settle['cpu_min_per_ns'] * 5:.3f}")
         print("# transistor runs (schematic, whole deck, +e and -e from one preset)")
         print(f"correction_sign = {runs['sign']}")
         print(f"divider_error = {runs['divider']}")
@@ -1232,35 +1194,23 @@ class Bench:
         print(f"runs_largest_correction_ps = {runs['largest_ps']:.4f}")
         print(f"runs_drift_mhz = {runs['drift'] / 1e6:.3f}")
         print(f"runs_amplitude_v = {runs['amplitude']:.4f}")
-        print("# model fitted from the block benches, on the transistor runs' step")
-        print(f"model_error_pct = {runs['model_error']:.2f}")
-        print(f"model_correction_pct = {runs['model_correction_pct']:.2f}")
-        print(f"model_kss_ua_rad = {runs['kss'] * 1e6:.4f}")
-        print(f"model_block_amplitude_v = {runs['block_amplitude']:.4f}")
-        print("# run time")
-        print(f"slice_cpu_min = {settle['cpu_min_per_ns'] * 5:.3f}")
         print(f"whole_cpu_min_per_ns = {runs['cpu_min_per_ns']:.3f}")
-        print(f"cpu_min = {cpu:.2f}")
-        print(f"settle_cpu_min = {times['settle'][0]:.2f}")
+        if "model_error" in runs:
+            print("# model fitted from the block benches, on the transistor runs' step")
+            print(f"model_error_pct = {runs['model_error']:.2f}")
+            print(f"model_correction_pct = {runs['model_correction_pct']:.2f}")
+            print(f"model_kss_ua_rad = {runs['kss'] * 1e6:.4f}")
+            print(f"model_trim = {runs['model_trim']}")
+            print(f"model_block_amplitude_v = {runs['block_amplitude']:.4f}")
+        print("# run time")
+        if "settle" in times:
+            print(f"settle_cpu_min = {times['settle'][0]:.2f}")
+        print(f"cpu_min = {blockfit.cpu_minutes():.2f}")
         print(f"runtime_min = {minutes:.2f}")
-        return 0
-
-    def save_presets(self):
-        presets = json.loads(PRESETS.read_text())
-        presets["generator"] = GENERATOR
-        key = f"{self.corner} {self.nratio}"
-        presets[key] = {name: self.preset[name] for name in ("band", "amp", "trim", "vctrl")}
-        write_json(PRESETS, presets)
-        self.log(f"wrote {key} to {PRESETS}")
-
-    def run_presets(self):
-        self.calibrate()
-        self.save_presets()
-        return 0
 
     def run_whole(self):
         self.compile_model()
-        self.calibrate(strict=True)
+        self.check_presets()
         vctrl = self.preset["vctrl"]
         limit = self.args.whole_cycles
         stop = ALIGN + 4 * TREF + (limit + 2 * SETTLED_CYCLES + 4) * TREF
@@ -1310,9 +1260,6 @@ def parse(argv):
                         help="reference cycles after the close that the whole run may take")
     parser.add_argument("--settle-cycles", type=int, default=SETTLE_LIMIT,
                         help="reference cycles after the close that the settling run may take")
-    parser.add_argument("--presets-only", action="store_true",
-                        help="fit the oscillator, search the amplitude code and write band, code "
-                             "and vctrl to benches/loop_presets.json")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOOP_BENCH_JOBS", "4")),
                         help="ngspice runs at once (default LOOP_BENCH_JOBS or 4)")
     parser.add_argument("--hook", choices=sorted(HOOKS), help=argparse.SUPPRESS)
@@ -1326,8 +1273,6 @@ def main(argv=None):
         return run_hook(args.hook, args.state)
     bench = Bench(args)
     try:
-        if args.presets_only:
-            return bench.run_presets()
         return bench.run_whole() if args.whole else bench.run()
     finally:
         bench.stop_all()

@@ -31,13 +31,17 @@ def lock_trace(data, nratio, vdd, start):
     return ref, (errors - errors[-1] + period / 2) % period - period / 2
 
 
-def close_time(data_path):
-    """Moment the settling run closed its loop, in ns, from the record beside its data."""
-    record = Path(data_path).with_name("settle.detect.json")
+def run_record(data_path):
+    """Close time and first settled window of the run, in ns, from the records beside its data."""
+    folder = Path(data_path).parent
+    run = Path(data_path).name
     try:
-        return float(json.loads(record.read_text())["close"]) * 1e9
+        close = float(json.loads((folder / f"{run}.close.json").read_text())["close"]) * 1e9
+        checks = json.loads((folder / f"{run}.check.json").read_text())
+        settled = [entry for entry in checks if entry.get("settled_edge") is not None]
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise WaveformError(f"cannot read the close time from {record}: {error}") from error
+        raise WaveformError(f"cannot read the close and checks of {data_path}: {error}") from error
+    return close, settled[0]["settled_edge"] if settled else None
 
 
 def main(argv=None):
@@ -46,31 +50,44 @@ def main(argv=None):
     parser.add_argument("png")
     parser.add_argument("--nratio", type=int, default=27)
     parser.add_argument("--vdd", type=float, default=1.2)
-    parser.add_argument("--start", type=float,
-                        help="first time to plot, in ns (default: the settling run's close)")
-    parser.add_argument("--title",
-                        default="settling run (schematic, behavioural oscillator), tt, N = 27")
+    parser.add_argument("--title", required=True, help="the run's name, printed above the plot")
     args = parser.parse_args(argv)
 
-    print(f"reading {args.data}")
-    if args.start is None:
-        args.start = close_time(args.data) + 0.01
-    data = {name.replace("xdut.", ""): vector for name, vector in read_wrdata(args.data).items()}
-    edges, relative = lock_trace(data, args.nratio, args.vdd, args.start * 1e-9)
-    time = data["time"]
-    shown = time >= args.start * 1e-9
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
 
-    # Draw phase error and vctrl
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5, 3.4), dpi=80)
+    # Read the run and its records
+    print(f"reading {args.data}")
+    close, settled = run_record(args.data)
+    data = {name.replace("xdut.", ""): vector for name, vector in read_wrdata(args.data).items()}
+    nz = next((name for name in data if name.endswith(".nz)")), None)
+    if nz is None:
+        raise WaveformError("the run holds no C1 node")
+    edges, relative = lock_trace(data, args.nratio, args.vdd, 0.0)
+    after = edges[edges >= close * 1e-9]
+    time = data["time"]
+
+    # Draw phase error, vctrl and C1 over the whole run
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=80)
     top.plot(edges * 1e9, relative * 1e12, lw=1)
     top.set_ylabel("phase error (ps)")
+    top.set_ylim(-12, 12)
     top.grid(alpha=0.3)
     top.set_title(args.title, fontsize=8)
-    step = max(1, np.count_nonzero(shown) // 3000)
-    bottom.plot(time[shown][::step] * 1e9, data["v(vctrl)"][shown][::step] * 1e3, lw=0.6)
-    bottom.set_ylabel("vctrl (mV)")
+    step = max(1, time.size // 4000)
+    bottom.plot(time[::step] * 1e9, data["v(vctrl)"][::step] * 1e3, lw=0.6, label="vctrl")
+    bottom.plot(time[::step] * 1e9, data[nz][::step] * 1e3, lw=1, label="C1")
+    bottom.set_ylabel("mV")
     bottom.set_xlabel("time (ns)")
+    bottom.legend(fontsize=7, loc="upper right")
     bottom.grid(alpha=0.3)
+    centre = float(np.median(data[nz][time >= close * 1e-9]))
+    bottom.set_ylim(centre * 1e3 - 3, centre * 1e3 + 3)
+    for axis in (top, bottom):
+        axis.axvline(close, color="k", lw=0.6, ls="--")
+        if settled is not None and settled < after.size:
+            axis.axvspan(after[settled - 20] * 1e9, after[settled] * 1e9, color="g", alpha=0.2)
     figure.tight_layout()
     figure.savefig(args.png)
     print(f"wrote {args.png}")

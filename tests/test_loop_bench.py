@@ -1,6 +1,5 @@
 """Loop bench netlist and hook tests"""
 
-import json
 import tempfile
 import unittest
 from pathlib import Path
@@ -257,57 +256,27 @@ class CorrectionSignTest(unittest.TestCase):
 
 class PresetChangesTest(unittest.TestCase):
     PRESET = {"band": 8, "amp": 2, "trim": 9, "vctrl": 0.6884}
+    FOUND = {"band": 8, "trim": 9, "vctrl": 0.6902, "amp_hi": True}
 
     def test_fresh_preset_has_no_changes(self):
-        print("passing a preset the calibration keeps")
-        self.assertEqual(loop_bench.preset_changes(self.PRESET, {**self.PRESET, "vctrl": 0.6902}), [])
+        print("passing a preset the loop's deck confirms")
+        self.assertEqual(loop_bench.preset_changes(self.PRESET, self.FOUND), [])
+        self.assertEqual(loop_bench.preset_changes(self.PRESET, {**self.FOUND, "trim": 10}), [])
+        self.assertEqual(loop_bench.preset_changes(self.PRESET, {**self.FOUND, "trim": 8}), [])
 
-    def test_band_code_and_trim_moves_are_named(self):
-        print("naming a band, an amplitude code and a trim the calibration moved")
-        changes = loop_bench.preset_changes(self.PRESET, {**self.PRESET, "band": 7, "amp": 3, "trim": 10})
-        self.assertEqual(changes, ["band 8 to 7", "amp 2 to 3", "trim 9 to 10"])
-        back = loop_bench.preset_changes({**self.PRESET, "band": 7, "amp": 3, "trim": 10}, self.PRESET)
-        self.assertEqual(back, ["band 7 to 8", "amp 3 to 2", "trim 10 to 9"])
+    def test_band_trim_and_amplitude_are_named(self):
+        print("naming a band, a trim and an amplitude code that no longer hold")
+        changes = loop_bench.preset_changes(self.PRESET, {**self.FOUND, "band": 7, "trim": 11, "amp_hi": False})
+        self.assertEqual(changes, ["band 8 to 7", "amplitude code 2 does not set amp_hi", "trim 9 to 11"])
+        changes = loop_bench.preset_changes({**self.PRESET, "band": 7, "trim": 11}, self.FOUND)
+        self.assertEqual(changes, ["band 7 to 8", "trim 11 to 9"])
 
     def test_vctrl_off_either_way_is_a_change(self):
         for vctrl in (0.6884 + 0.015, 0.6884 - 0.015):
-            changes = loop_bench.preset_changes(self.PRESET, {**self.PRESET, "vctrl": vctrl})
+            changes = loop_bench.preset_changes(self.PRESET, {**self.FOUND, "vctrl": vctrl})
             self.assertEqual(len(changes), 1)
             self.assertIn("vctrl", changes[0])
 
     def test_missing_field_fails(self):
         with self.assertRaises(KeyError):
-            loop_bench.preset_changes({"band": 8, "amp": 2, "vctrl": 0.6884}, self.PRESET)
-
-
-class PresetFileTest(unittest.TestCase):
-    ENTRY = {"band": 7, "amp": 1, "trim": 9, "vctrl": 0.621}
-
-    def write(self, folder, data):
-        path = Path(folder) / "presets.json"
-        path.write_text(json.dumps(data))
-        return path
-
-    def test_entry_is_read(self):
-        print("reading a corner's presets")
-        with tempfile.TemporaryDirectory() as folder:
-            path = self.write(folder, {"generator": "make presets", "tt 27": self.ENTRY})
-            self.assertEqual(loop_bench.read_presets(path, "tt", 27), self.ENTRY)
-
-    def test_missing_entry_field_or_file_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = self.write(folder, {"generator": "make presets", "tt 27": self.ENTRY})
-            with self.assertRaises(RuntimeError):
-                loop_bench.read_presets(path, "slow", 27)
-            path = self.write(folder, {"generator": "make presets",
-                                       "tt 27": {k: v for k, v in self.ENTRY.items() if k != "trim"}})
-            with self.assertRaises(RuntimeError):
-                loop_bench.read_presets(path, "tt", 27)
-            path = self.write(folder, {"tt 27": self.ENTRY})
-            with self.assertRaises(RuntimeError):
-                loop_bench.read_presets(path, "tt", 27)
-            path.write_text("{ garbled")
-            with self.assertRaises(RuntimeError):
-                loop_bench.read_presets(path, "tt", 27)
-            with self.assertRaises(RuntimeError):
-                loop_bench.read_presets(Path(folder) / "none.json", "tt", 27)
+            loop_bench.preset_changes(self.PRESET, {"band": 8, "vctrl": 0.6884, "amp_hi": True})

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from scripts.plot_lock import close_time, lock_trace
+from scripts.plot_lock import lock_trace, run_record
 from scripts.waveform import WaveformError
 
 FREF = 720e6
@@ -55,17 +55,28 @@ if __name__ == "__main__":
     unittest.main()
 
 
-class CloseTimeTest(unittest.TestCase):
-    def test_close_read_in_ns(self):
-        print("reading the settling run's close time")
+class RecordTest(unittest.TestCase):
+    def test_close_and_settled_window(self):
+        print("reading the settling run's close and first settled window")
         with tempfile.TemporaryDirectory() as folder:
-            (Path(folder) / "settle.detect.json").write_text(json.dumps({"close": 30.61e-9}))
-            self.assertAlmostEqual(close_time(Path(folder) / "settle"), 30.61)
+            (Path(folder) / "settle.close.json").write_text(json.dumps({"close": 30.61e-9, "lock_delay": 0}))
+            (Path(folder) / "settle.check.json").write_text(json.dumps(
+                [{"settled_edge": None}, {"settled_edge": 142}, {"settled_edge": 150}]))
+            close, settled = run_record(Path(folder) / "settle")
+        self.assertAlmostEqual(close, 30.61)
+        self.assertEqual(settled, 142)
+
+    def test_run_that_never_settled(self):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "whole.close.json").write_text(json.dumps({"close": 20e-9}))
+            (Path(folder) / "whole.check.json").write_text(json.dumps([{"settled_edge": None}]))
+            self.assertIsNone(run_record(Path(folder) / "whole")[1])
 
     def test_missing_or_garbled_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(WaveformError):
-                close_time(Path(folder) / "settle")
-            (Path(folder) / "settle.detect.json").write_text("{\"close\": \"soon\"}")
+                run_record(Path(folder) / "settle")
+            (Path(folder) / "settle.close.json").write_text("{\"close\": \"soon\"}")
+            (Path(folder) / "settle.check.json").write_text("[]")
             with self.assertRaises(WaveformError):
-                close_time(Path(folder) / "settle")
+                run_record(Path(folder) / "settle")
