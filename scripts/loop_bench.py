@@ -1045,9 +1045,13 @@ class Bench:
         corner = blockfit.Corner(os.environ)
         lanes = blockfit.Lanes(max(1, self.args.jobs - 1))
         try:
+            # The bank fit needs two bands measured across the window, so both channels go in,
+            # this one first.
+            presets = blockfit.read_presets(PRESETS)
+            channels = (self.nratio, *(n for n in blockfit.CHANNELS if n != self.nratio))
             fitted = blockfit.measure(corner, self.dir / "blockfit", lanes, MODEL_BLOCKS,
-                                      presets={self.nratio: self.entry}, channels=(self.nratio,),
-                                      log=lambda text, **_: self.log(text))
+                                      presets={n: blockfit.preset_for(presets, self.corner, n) for n in channels},
+                                      channels=channels, log=lambda text, **_: self.log(text))
         finally:
             lanes.close()
         if fitted["failures"]:
@@ -1147,8 +1151,12 @@ class Bench:
         self.log(f"tank amplitude {amplitude:.4f} V in the whole deck, {block_amplitude:.4f} V on the "
                  f"block bench ({share * 100:+.1f} %)")
         if abs(share) > AMPLITUDE_AGREEMENT:
-            self.log(f"note: the block bench's amplitude is {share * 100:+.1f} % from the whole deck's, "
-                     f"over {AMPLITUDE_AGREEMENT * 100:.0f} %, so the model takes the whole deck's")
+            own = self.osc["amplitude"] / amplitude - 1
+            self.log(f"note: the block bench's amplitude is {share * 100:+.1f} % from the whole deck's, over "
+                     f"{AMPLITUDE_AGREEMENT * 100:.0f} %, while this bench's own {OSC_STOP * 1e9:.0f} ns "
+                     f"oscillator runs at {STEP * 1e12:.0f} ps read {self.osc['amplitude']:.4f} V "
+                     f"({own * 100:+.1f} %); the block bench's oscillator points differ in step and run "
+                     "length, so the model takes the whole deck's amplitude")
         model = self.model_response(fitted, response[0], amplitude)
         self.log("step response in ps (transistors, model): " + ", ".join(
             f"{measured * 1e12:.3f}/{modelled * 1e12:.3f}" for measured, modelled in zip(response, model)))
