@@ -539,6 +539,9 @@ def settle_series(data, state, close, lock_delay):
 
 def hook_check(state):
     directory = Path(state["dir"])
+    if state.get("detect_only"):
+        write_raw(directory / f"{state['run']}_check.raw", {"done": 1.0, "next": 1.0})
+        return
     history_file = directory / f"{state['run']}.check.json"
     history = json.loads(history_file.read_text()) if history_file.exists() else []
     data = hook_data(state, state["part"])
