@@ -1240,13 +1240,13 @@ class Bench:
     def whole_figures(self, data, limit):
         state = json.loads((self.dir / "whole.json").read_text())
         close = json.loads((self.dir / "whole.close.json").read_text())
-        figures = settled_figures(data, state, close["close"], close["lock_delay"], limit)
         ref, _, lags, c1 = settle_series(data, state, close["close"], close["lock_delay"])
-        power = loop_measure.mean_power(data["time"], [data["i(vvdd)"], data["i(vvcc)"]],
-                                        [self.vdd, self.vcc], *figures["window"])
         self.log("phase against the settling run's lock point (ps) and C1 (mV), every 10 cycles: "
                  + " ".join(f"{ref[index] * 1e9:.0f}:{lags[index] * 1e12:+.2f}/{c1[index] * 1e3:.3f}"
                             for index in range(0, lags.size, 10)))
+        figures = settled_figures(data, state, close["close"], close["lock_delay"], limit)
+        power = loop_measure.mean_power(data["time"], [data["i(vvdd)"], data["i(vvcc)"]],
+                                        [self.vdd, self.vcc], *figures["window"])
         self.log(f"whole run settled after {figures['settled_cycles']} cycles "
                  f"({figures['settled_ns']:.1f} ns after the close): mean phase moved "
                  f"{figures['mean_move_ps']:+.3f} ps, C1 {figures['c1_move_uv']:+.2f} uV")
