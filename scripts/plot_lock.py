@@ -4,6 +4,7 @@
 import argparse
 import json
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -74,7 +75,7 @@ def main(argv=None):
     top.set_ylabel("phase error (ps)")
     top.set_ylim(-12, 12)
     top.grid(alpha=0.3)
-    top.set_title(args.title, fontsize=8)
+    top.set_title(textwrap.fill(args.title, 80), fontsize=8)
     step = max(1, time.size // 4000)
     bottom.plot(time[::step] * 1e9, data["v(vctrl)"][::step] * 1e3, lw=0.6, label="vctrl")
     bottom.plot(time[::step] * 1e9, data[nz][::step] * 1e3, lw=1, label="C1")

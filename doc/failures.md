@@ -458,3 +458,36 @@ reaches the vco tail through its mirror, and the tail's filter acts only above
 bypass stopped the bias from starting at slow (see the oscillator above), and it was
 removed. On the present blocks the estimate reads -96.8 dBc/Hz at tt, -93.6 at
 slow and -97.9 at fast (model bench in CI). Still open.
+
+## Loop bench, settled rule and block-fitted model
+
+**The settling run takes 230 cycles to settle from a 5 ps start** (`loop` bench, tt,
+schematic with a behavioural oscillator and dividers). C1 was preset to its lock
+voltage at the close (within 0.05 mV), and the phase mean moved less than 0.1 ps a
+window after about 120 cycles, but C1 kept moving more than 20 uV a window until
+cycle 230, 320 ns after the close. Cause: correcting a phase step charges C1 by
+the integral of the error, about 0.4 mV here, and that charge leaves only through
+the loop's slow pole near the filter zero (about 70 ns). The loop equations give 216
+to 260 cycles for Kss of 0.6 to 0.9 uA/rad from 5 ps. Presetting vctrl or C1 off
+their lock voltage to cancel the slow pole gave 105 to 165 cycles in the same
+equations, but it is fragile and the rule asks for C1 at its lock voltage, so it was
+not used. The settling run alone took 45.7 CPU minutes at tt on a loaded machine,
+and the bench about 73 with its transistor runs and block fit, against a target of
+about 30. Still open.
+
+**The block fit stopped inside the loop bench** with "the bank needs two or more
+measured bands", because the bench measured only its own channel's band across the
+window. Fix: both channels' bands are measured, the loop's own first.
+
+**The block bench's amplitude lies 7.3 % above the whole deck's** (0.535 V against
+0.499 V at tt, band 7, amplitude code 1), where 3 % was expected. The loop bench's
+own 10 ns oscillator runs at 2 ps read 0.496 V on the same band and code, and the
+amplitude calibration read 0.507 V, so the short oscillator points of the block fit
+read high. The bench passes the whole deck's amplitude to the model and says so.
+Still open in the block fit.
+
+**Amplitude code 0 already sets amp_hi on the loop's deck at tt**, while the presets,
+picked on the oscillator bench at 1 ps, give code 1. The detector trips within a
+few millivolts of the tank's swing at code 0 (0.456 V at mid-window), so the code
+that the controller picks depends on the deck and step. The bench logs it and
+checks only that the preset code sets amp_hi. Still open.
