@@ -29,10 +29,9 @@ STEP = 2e-12
 PRESETS = ROOT / "benches" / "presets.json"
 
 # Control window, and the controller's counts at mid-window +- 0.15 V
-WINDOW = (0.25, 0.89)
-MIDDLE = 0.57
-PRESET_STEP = 0.15
-FIT_LEVELS = tuple(round(MIDDLE + side * PRESET_STEP, 4) for side in (-1, 0, 1))
+WINDOW = blockfit.WINDOW
+MIDDLE = blockfit.MIDDLE
+FIT_LEVELS = tuple(round(MIDDLE + side * blockfit.PRESET_STEP, 4) for side in (-1, 0, 1))
 
 # Oscillator fit
 OSC_STOP = 10e-9
@@ -71,14 +70,15 @@ SETTLED_CYCLES = 20
 PHASE_LIMIT = 0.1e-12
 C1_LIMIT = 20e-6
 CHECK_CYCLES = 10
+# Cycles after the close that the settling run and the whole run may take
 SETTLE_LIMIT = 320
 WHOLE_LIMIT = 400
 RS = 150.0
 
-# Transistor runs: one warm-up from the operating point, saved at the fork, and three
-# runs from that state (sspump held, +e and -e). The warm-up trims vctrl from its own
-# frequency at each check, with the pumps held, then moves the reference once to put the
-# oscillator on the settling run's lock point.
+# Transistor runs: one warm-up from the operating point, saved at the fork, and two runs
+# from that state (+e and -e), read by their half-difference. The warm-up trims vctrl
+# from its own frequency at each check, with the pumps held, then moves the reference
+# once to put the oscillator on the settling run's lock point.
 DIV_ENABLE = 0.1e-9
 MARK_WARM = 1e-9
 DIV_RELEASE = 3e-9
@@ -105,6 +105,7 @@ AMPLITUDE_AGREEMENT = 0.03
 # Block fit for the model's step response: what sets its gain, tuning, pump response
 # and delays at the corner
 MODEL_BLOCKS = ("window", "subsampling", "pump", "trim", "pulser", "filter", "vctrl_load")
+
 LOCK_POLLS = 150
 POLL_SECONDS = 10
 
@@ -635,7 +636,7 @@ def hook_trim(state):
     error = frequency - state["f0"]
     kvco = chord_kvco(history, vctrl, frequency, fit["kvco"])
     # the first check adds a probe step toward mid-window for the chord
-    probe = 0.0 if history else (TRIM_PROBE if vctrl < state["vdd"] / 2 else -TRIM_PROBE)
+    probe = 0.0 if history else (TRIM_PROBE if vctrl < MIDDLE else -TRIM_PROBE)
     # The last check trims any error, so that C1 starts at its lock voltage.
     tolerance = 0.0 if len(history) == len(TRIM_CHECKS) - 1 else TRIM_TOLERANCE
     volts, c1_charge, vctrl_charge = trim_step(error, kvco, fit["c1"], fit["c_vctrl"], probe, tolerance)

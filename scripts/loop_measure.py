@@ -253,46 +253,6 @@ def drift_hz(times, lags, fosc):
     return float(-slope * fosc)
 
 
-def loop_step(lag0, kss, kvco, fosc, filter_values, timing, ref_period, cycles, points=400,
-              memory=0.0):
-    """Lag at each of cycles + 1 reference edges after a phase step lag0 (s), from
-    the loop equations.
-
-    Each cycle the pump samples the phase at timing["sample"] after the reference
-    edge and gives kss times it as a mean current, spread over its pulse from
-    timing["pulse_start"] to timing["pulse_stop"] (which may pass the next edge),
-    into R1-C1 beside C2; the oscillator moves by kvco per volt. With memory r, the
-    pump's current follows its input a share 1 - r each cycle, from zero before the step.
-    """
-    r1, c1, c2 = filter_values["r1"], filter_values["c1"], filter_values["c2"]
-    sample, start, stop = timing["sample"], timing["pulse_start"], timing["pulse_stop"]
-    # A pulse edge a gate delay ahead of the sample is taken to start at the sample,
-    # because the pump's input switches follow the pulse.
-    start = max(start, sample)
-    if not (0 <= sample < ref_period and start < stop and stop - start < ref_period):
-        raise WaveformError("the pulse must end after its sample and last less than a period")
-    step = ref_period / points
-    share = (stop - start) / ref_period
-    lag, vctrl, vzero = float(lag0), 0.0, 0.0
-    lags, held = [lag], {}
-    for index in range(cycles * points):
-        moment = (index + 0.5) * step
-        cycle = int(np.floor(moment / ref_period))
-        if cycle not in held and moment >= cycle * ref_period + sample:
-            held[cycle] = (1 - memory) * lag + memory * held.get(cycle - 1, 0.0)
-        current = 0.0
-        for owner in (cycle, cycle - 1):
-            if owner in held and owner * ref_period + start <= moment < owner * ref_period + stop:
-                current = kss * 2 * np.pi * fosc * held[owner] / share
-        through = (vctrl - vzero) / r1
-        vctrl += step * (current - through) / c2
-        vzero += step * through / c1
-        lag -= step * kvco * vctrl / fosc
-        if (index + 1) % points == 0:
-            lags.append(lag)
-    return np.array(lags)
-
-
 def response_error_pct(measured, model):
     """Largest difference of two step responses in percent of the largest correction
     that the measured one shows, its largest move from its first value."""
@@ -326,31 +286,6 @@ def settled_window(lags, c1, cycles=20, phase_limit=0.1e-12, c1_limit=20e-6):
         if abs(now - before) < phase_limit and abs(c1[end] - c1[end - cycles]) < c1_limit:
             return end
     return None
-
-
-def phase_from_vctrl(lag0, lift, kvco, fosc, ref_period):
-    """Lag at each reference edge if the oscillator moved with vctrl alone: lift holds
-    the mean vctrl step over each cycle (V), and a higher vctrl pulls the edges in."""
-    lift = np.asarray(lift, dtype=float)
-    if lift.size < 1:
-        raise WaveformError("no cycles of vctrl")
-    return float(lag0) - np.concatenate(([0.0], np.cumsum(kvco * lift * ref_period / fosc)))
-
-
-def pump_gain(c1, c2, held, vctrl, lags, fosc, ref_period):
-    """Pump gain (A/rad) each cycle: the charge that reached C1 and the vctrl node over
-    the cycle, per cycle, against the lag at its start. held and vctrl are C1's and
-    vctrl's voltage steps at each edge."""
-    held = np.asarray(held, dtype=float)
-    vctrl = np.asarray(vctrl, dtype=float)
-    lags = np.asarray(lags, dtype=float)
-    if held.size != vctrl.size or held.size < 2 or lags.size < held.size - 1:
-        raise WaveformError("the pump gain needs the voltages at two or more edges and a lag a cycle")
-    charge = c1 * np.diff(held) + c2 * np.diff(vctrl)
-    phase = 2 * np.pi * fosc * lags[:held.size - 1]
-    if np.any(phase == 0):
-        raise WaveformError("a zero lag leaves the pump gain undefined")
-    return charge / ref_period / phase
 
 
 def settled_currents(windows, ratios=np.linspace(0.0, 0.95, 96)):

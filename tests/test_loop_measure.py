@@ -262,44 +262,7 @@ class DividerTest(unittest.TestCase):
         self.assertEqual(loop_measure.divider_error(ref, div, osc, NRATIO, ref[2], ref[12]), 2)
 
 
-class StepResponseTest(unittest.TestCase):
-    FILTER = {"r1": 4e3, "c1": 33e-12, "c2": 2.5e-12}
-    TIMING = {"sample": 1.13e-9, "pulse_start": 1.12e-9 + 0.02e-9, "pulse_stop": 1.75e-9}
-
-    def test_correction_follows_the_pump_charge(self):
-        print("stepping the loop equations by 3 ps")
-        fosc = NRATIO * FREF
-        lags = loop_measure.loop_step(3e-12, 0.75e-6, 1.5e9, fosc, self.FILTER,
-                                      self.TIMING, 1 / FREF, 10)
-        self.assertEqual(lags.size, 11)
-        self.assertLess(lags[-1], lags[0])
-        self.assertGreater(lags[-1], 0.6 * lags[0])
-        # one cycle's charge on R1 alone gives the order of the first correction
-        charge = 0.75e-6 * 2 * np.pi * fosc * 3e-12 / FREF
-        self.assertGreater(lags[2], lags[0] - 5 * charge / 2.5e-12 * 1.5e9 / fosc / FREF)
-
-    def test_sign_follows_the_step(self):
-        fosc = NRATIO * FREF
-        up = loop_measure.loop_step(3e-12, 0.75e-6, 1.5e9, fosc, self.FILTER, self.TIMING,
-                                    1 / FREF, 10)
-        down = loop_measure.loop_step(-3e-12, 0.75e-6, 1.5e9, fosc, self.FILTER, self.TIMING,
-                                      1 / FREF, 10)
-        np.testing.assert_allclose(up, -down, rtol=1e-9)
-
-    def test_double_gain_corrects_twice_as_much_at_first(self):
-        fosc = NRATIO * FREF
-        low = loop_measure.loop_step(3e-12, 0.5e-6, 1.5e9, fosc, self.FILTER, self.TIMING,
-                                     1 / FREF, 3)
-        high = loop_measure.loop_step(3e-12, 1.0e-6, 1.5e9, fosc, self.FILTER, self.TIMING,
-                                      1 / FREF, 3)
-        self.assertAlmostEqual((3e-12 - high[2]) / (3e-12 - low[2]), 2.0, delta=0.05)
-
-    def test_window_longer_than_a_period_fails(self):
-        with self.assertRaises(WaveformError):
-            loop_measure.loop_step(3e-12, 0.75e-6, 1.5e9, 19.44e9, self.FILTER,
-                                   {"sample": 0.0, "pulse_start": 0.1e-9, "pulse_stop": 2e-9},
-                                   1 / FREF, 3)
-
+class AgreementTest(unittest.TestCase):
     def test_error_in_percent_of_correction(self):
         print("judging the model against a 0.9 ps correction")
         self.assertAlmostEqual(loop_measure.response_error_pct([5, 4.5, 4.1], [5, 4.6, 4.0]), 100 / 9,
@@ -350,50 +313,6 @@ class SettledWindowTest(unittest.TestCase):
             loop_measure.settled_window(np.full(50, np.nan), np.zeros(50))
 
 
-class VctrlPhaseTest(unittest.TestCase):
-    def test_steady_lift_pulls_the_phase_in(self):
-        print("integrating a vctrl step into phase")
-        period = 1 / FREF
-        lags = loop_measure.phase_from_vctrl(5e-12, [1e-3] * 4, 1.4e9, NRATIO * FREF, period)
-        # 1 mV at 1.4 GHz/V is 1.4 MHz, 0.100 ps a reference cycle at 19.44 GHz
-        step = 1.4e6 * period / (NRATIO * FREF)
-        self.assertAlmostEqual(step * 1e12, 0.1000, places=4)
-        np.testing.assert_allclose(lags, 5e-12 - step * np.arange(5), atol=1e-18)
-
-    def test_falling_vctrl_lets_the_lag_grow(self):
-        lags = loop_measure.phase_from_vctrl(0.0, [-2e-3], 1.4e9, NRATIO * FREF, 1 / FREF)
-        self.assertGreater(lags[1], 0)
-
-    def test_no_cycles_fail(self):
-        with self.assertRaises(WaveformError):
-            loop_measure.phase_from_vctrl(0.0, [], 1.4e9, NRATIO * FREF, 1 / FREF)
-
-
-class PumpGainTest(unittest.TestCase):
-    def test_known_gain(self):
-        print("reading a pump gain from the filter's charge")
-        period, fosc = 1 / FREF, NRATIO * FREF
-        lags = np.array([5e-12, 4.8e-12, 4.6e-12])
-        current = 0.75e-6 * 2 * np.pi * fosc * lags[:2]
-        c1, c2 = 33e-12, 2.8e-12
-        # charge split between C1 and C2 in any ratio
-        held = np.concatenate(([0.0], np.cumsum(0.9 * current * period / c1)))
-        vctrl = np.concatenate(([0.0], np.cumsum(0.1 * current * period / c2)))
-        gains = loop_measure.pump_gain(c1, c2, held, vctrl, lags, fosc, period)
-        np.testing.assert_allclose(gains, 0.75e-6, rtol=1e-9)
-
-    def test_charge_against_the_lag_reads_negative(self):
-        period, fosc = 1 / FREF, NRATIO * FREF
-        gains = loop_measure.pump_gain(33e-12, 2.8e-12, [0.0, -1e-4], [0.0, 0.0], [5e-12], fosc, period)
-        self.assertLess(gains[0], 0)
-
-    def test_mismatched_inputs_fail(self):
-        with self.assertRaises(WaveformError):
-            loop_measure.pump_gain(33e-12, 2.8e-12, [0.0, 1e-4], [0.0], [5e-12], NRATIO * FREF, 1 / FREF)
-        with self.assertRaises(WaveformError):
-            loop_measure.pump_gain(33e-12, 2.8e-12, [0.0, 1e-4], [0.0, 0.0], [0.0], NRATIO * FREF, 1 / FREF)
-
-
 class SettledCurrentTest(unittest.TestCase):
     def test_known_approach(self):
         print("fitting the pump's approach after phase steps")
@@ -414,22 +333,6 @@ class SettledCurrentTest(unittest.TestCase):
             loop_measure.settled_currents([[0.0, 0.5, 0.5]])
         with self.assertRaises(WaveformError):
             loop_measure.settled_currents([])
-
-class MemoryTest(unittest.TestCase):
-    def test_memory_slows_the_correction(self):
-        filter_values = {"r1": 4e3, "c1": 33e-12, "c2": 2.8e-12}
-        timing = {"sample": 1.13e-9, "pulse_start": 1.12e-9, "pulse_stop": 1.75e-9}
-        quick = loop_measure.loop_step(5e-12, 0.75e-6, 1.5e9, 19.44e9, filter_values, timing,
-                                       1 / FREF, 6)
-        slow = loop_measure.loop_step(5e-12, 0.75e-6, 1.5e9, 19.44e9, filter_values, timing,
-                                      1 / FREF, 6, memory=0.5)
-        self.assertLess(quick[-1], slow[-1])
-        self.assertLess(slow[-1], 5e-12)
-
-
-if __name__ == "__main__":
-    unittest.main()
-
 
 class LevelTest(unittest.TestCase):
     def setUp(self):
