@@ -1164,12 +1164,11 @@ class Bench:
         model = self.model_response(fitted, response[0], amplitude)
         self.log("step response in ps (transistors, model): " + ", ".join(
             f"{measured * 1e12:.3f}/{modelled * 1e12:.3f}" for measured, modelled in zip(response, model)))
+        trim = blockfit.trim_at(fitted, self.nratio, self.temp, blockfit.Corner(os.environ))
         return {"model_error": loop_measure.response_error_pct(response, model),
                 "model_correction_pct": (model[0] - model[-1]) / model[0] * 100,
-                "block_amplitude": block_amplitude,
-                "kss": blockfit.kss_at(fitted, band, self.temp, blockfit.trim_at(
-                    fitted, self.nratio, self.temp, blockfit.Corner(os.environ)), amplitude),
-                "model_trim": blockfit.trim_at(fitted, self.nratio, self.temp, blockfit.Corner(os.environ))}
+                "block_amplitude": block_amplitude, "model_trim": trim,
+                "kss": blockfit.kss_at(fitted, band, self.temp, trim, amplitude)}
 
     def run_times(self):
         """CPU and wall minutes of each ngspice run of this bench."""
