@@ -1271,8 +1271,8 @@ def parse(argv):
                         help="reference cycles after the close that the whole run may take")
     parser.add_argument("--settle-cycles", type=int, default=SETTLE_LIMIT,
                         help="reference cycles after the close that the settling run may take")
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOOP_BENCH_JOBS", "4")),
-                        help="ngspice runs at once (default LOOP_BENCH_JOBS or 4)")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOOP_BENCH_JOBS", "2")),
+                        help="ngspice runs at once (default LOOP_BENCH_JOBS or 2)")
     parser.add_argument("--hook", choices=sorted(HOOKS), help=argparse.SUPPRESS)
     parser.add_argument("--state", help=argparse.SUPPRESS)
     return parser.parse_args(argv)
