@@ -27,7 +27,8 @@ LIMITS = ROOT / "signoff" / "jersamp.limits.toml"
 RELOCK_TEMP = 125.0
 BLOCKS = ("window", "drift", "subsampling", "pump", "trim", "pfd", "leakage", "pulser", "divider",
           "filter", "vctrl_load")
-RELOCK_BLOCKS = tuple(block for block in BLOCKS if block != "drift")
+# The relock run measures one channel, so the bands either side give the bank its shape
+RELOCK_BLOCKS = tuple(block for block in BLOCKS if block != "drift") + ("neighbours",)
 
 
 def own_temperature(name, limits=LIMITS):
@@ -206,7 +207,8 @@ def run_relock(fitted, corner, folder, nratio):
     copy_spiceinit(sub)
     osdi = loop_model.compile_models(sub)
     band = fitted["channel_bands"][nratio]
-    trim = trim_at(fitted, nratio, corner.temp, corner)
+    # The held codes are the presets', set by a cold start at the corner's own temperature
+    trim = fitted["trims"][nratio]
     code = fitted["amp_codes"][nratio]
     wake = RELOCK_STANDBY + RELOCK_HELD
     stop = wake + RELOCK_AFTER
@@ -312,6 +314,11 @@ def ramp_figures(fitted, corner, folder, lanes):
               f"lost {result['unlocked']} times", flush=True)
         if not result["locked"]:
             failures.append(f"{result['name']}: the controller was not in Locked when the ramp began")
+        low, high = result["vctrl"]
+        if low < corner.window[0] or high > corner.window[1]:
+            print(f"# {result['name']}: vctrl leaves the control window ({corner.window[0]:g} to "
+                  f"{corner.window[1]:g} V), where the pumps lose their compliance, which the model "
+                  f"does not limit", flush=True)
         print(f"ramp_band_switches = {result['switches']}")
         print(f"ramp_phase_error_ps = {result['peak_ps']:.4f}", flush=True)
     return failures

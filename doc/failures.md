@@ -491,3 +491,42 @@ picked on the oscillator bench at 1 ps, give code 1. The detector trips within a
 few millivolts of the tank's swing at code 0 (0.456 V at mid-window), so the code
 that the controller picks depends on the deck and step. The bench logs it and
 checks only that the preset code sets amp_hi. Still open.
+## Block fit, budget and noise benches
+
+**sspump's step read from a DC step across the tank faded to nothing**: the held
+sample fell from 5.2 mV to 0.1 mV within six cycles, because the sampler's inputs
+are AC coupled. Fix: the step run drives a square wave at the reference rate whose
+high half spans the sampling edge, and steps its amplitude.
+
+**The fit of that step had two answers of equal residual** at typical, a delay of
+1.04 cycles with a 13 % fast part, or 0.32 cycles with a fast part of -13 %. Fix:
+both parts keep one sign, since a negative fast part describes no pump.
+
+**The budget bench took 11.4 CPU minutes at typical** against the 3 it should take,
+mostly in 26 oscillator points of about 10 s each. Each point now settles for 0.3 ns
+and times five cycles, which moved Kvco by 0.7 % and the amplitude by 1 % against
+0.8 ns and eight cycles. A 2 ps step was also tried and moved Kvco at the window
+bottom by 2.2 %, so it was not kept. The bench now takes 5.1 to 6.7 CPU minutes a
+corner on a loaded machine. Still over its target.
+
+**Phase margin misses at every corner on the present blocks**: 47.96 to 52.02 deg at
+tt, 43.09 to 51.35 at slow and 48.71 to 51.49 at fast (budget bench, schematic
+gains), with bandwidth met at 3.30 to 5.89 MHz. Cause: sspump's output starts about
+a reference cycle after the sample and follows with one pole at 41, 31 and 55 MHz,
+and the filter's C2 of 2.3 to 2.8 pF takes 0.21 to 0.41 pF more from the varactors
+and their well. The sspump and filter are being changed for it (a pole above
+40 MHz, the filter sized on C2 with the load). Still open.
+
+**The held leakage on vctrl is 2.43 nA at tt and 0.59 nA at slow** (125 C, worst at
+0.25 V, model bench), against the plan's 0.5 nA, once the leakage run holds the
+oscillator in standby on vctrl beside both held pumps. The pumps carry 0.09 and
+0.06 nA of it. Cause: the varactors' gate oxide, about 1 V across it at the window
+bottom, leaks into vctrl. Over 100 us of standby on 36 pF that is 6.7 mV at tt;
+relock still meets its row (0.322 us at tt, 0.356 us at slow). Still open on the
+oscillator's side.
+
+**The ramps at slow drive vctrl to 0.243 and 0.916 V**, outside the 0.25 to 0.89 V
+window, while the rows pass (no band switch, 0.42 to 0.46 ps). Cause: the channel
+bands drift about -105 ppm/C, 1.7 % over the ramp against the plan's 1 %, and the
+model's pumps have no compliance limit, so nothing in the model stops at the window
+edge. The bench now says so beside each ramp. Still open on the oscillator's side.
