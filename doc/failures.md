@@ -530,3 +530,15 @@ window, while the rows pass (no band switch, 0.42 to 0.46 ps). Cause: the channe
 bands drift about -105 ppm/C, 1.7 % over the ramp against the plan's 1 %, and the
 model's pumps have no compliance limit, so nothing in the model stops at the window
 edge. The bench now says so beside each ramp. Still open on the oscillator's side.
+
+**The whole-transistor run had not settled after 60 cycles** (`make loop-whole`, tt,
+every block on transistors). It started 4.95 ps ahead of the settling run's lock
+point with C1 at 621.27 mV, crossed the lock point near cycle 22 and was still
+moving away at cycle 60 (+6.76 ps, C1 at 621.01 mV after a dip to 620.86 mV), so its
+own lock point lies several picoseconds from the settling run's. The forked runs of
+the `loop` bench show the same offset as an even-part drift of -1.72 MHz once
+sspump is released, after a warm-up trim that had left 1.6 MHz. At 0.45 CPU minute
+a nanosecond on the loaded machine it would have needed about three more hours to
+reach the settling run's 230 cycles, so it was stopped. Still open: the whole run
+needs the lock point of its own deck, or a trim with sspump live, before its C1
+starts at the lock voltage.
