@@ -346,6 +346,11 @@ def correction_sign(correction, charge):
     return 1 if correction > 0 and charge > 0 else -1
 
 
+def zero_step(frequency, step):
+    """Frequency of a tank that the trapezoidal rule runs at frequency with a fixed step."""
+    return float(np.tan(np.pi * frequency * step) / (np.pi * step))
+
+
 def chord_count(frequency, nratio):
     """The controller's count of div_out / 8 over 4 W for an oscillator at frequency."""
     return int(np.floor(blockfit.CHORD_WINDOW * frequency / (nratio * FREF)))
@@ -816,7 +821,10 @@ class Bench:
             ac = read_wrdata(self.dir / f"osc_{index}_ac.txt")
             loads.append(float(ac["yvc_im"][0] / (2 * np.pi * ac["frequency"][0])))
         self.log("  " + ", ".join(f"{f / 1e9:.5f} GHz at {a:.3f} V" for f, a in zip(frequencies, amplitudes)))
-        offset = frequencies[1] - self.f0
+        # The controller picks on the real oscillator, so its band and chord are judged on
+        # the frequencies taken to a zero step; the lock vctrl stays at the loop's step.
+        picked = [zero_step(frequency, STEP) for frequency in frequencies]
+        offset = picked[1] - self.f0
         if abs(offset) > BAND_HOLD * BAND_STEP_HZ:
             raise RuntimeError(f"band {band} no longer holds: the channel lies {offset / 1e6:+.0f} MHz "
                                f"from it at mid-window, more than {BAND_HOLD:g} of a band step; "
@@ -825,7 +833,7 @@ class Bench:
         if not WINDOW[0] <= tuning["vctrl"] <= WINDOW[1]:
             raise RuntimeError(f"the oscillator reaches the channel at {tuning['vctrl']:.3f} V, "
                                f"outside the control window {WINDOW[0]} to {WINDOW[1]} V")
-        counts = [chord_count(frequency, self.nratio) for frequency in (frequencies[0], frequencies[2])]
+        counts = [chord_count(frequency, self.nratio) for frequency in (picked[0], picked[2])]
         trim = blockfit.rtl_trim(*counts, self.nratio)
         amplitude = float(np.interp(tuning["vctrl"], levels, amplitudes))
         cvar = float(np.interp(tuning["vctrl"], levels, loads))

@@ -188,6 +188,14 @@ class TrimTest(unittest.TestCase):
         self.assertIn("$qz3_value", words)
 
 
+class ZeroStepTest(unittest.TestCase):
+    def test_trapezoidal_slowing_is_undone(self):
+        print("taking a 2 ps frequency to a zero step")
+        self.assertAlmostEqual(loop_bench.zero_step(19.3e9, 2e-12) / 1e9, 19.3948, places=3)
+        self.assertAlmostEqual(loop_bench.zero_step(19.3e9, 1e-15) / 1e9, 19.3, places=6)
+        self.assertLess(loop_bench.zero_step(19.3e9, 1e-12), loop_bench.zero_step(19.3e9, 2e-12))
+
+
 class ChordTest(unittest.TestCase):
     def test_count_on_the_channel_is_the_window(self):
         print("counting the controller's chord")
