@@ -600,6 +600,38 @@ follower keeps at least 0.97 mA (slow, band 15 at the window top).
 tt) 4 ns after the kick. Cause: the chain's HBTs heat with time constants near 5 ns,
 so the mirror ratios settle about 20 ns after en. Fix: the swing is read from the
 operating point, and the ramp runs end 20 ns after en.
+## Loop bench, settled rule and block-fitted model
+
+**The settling run takes 230 cycles to settle from a 5 ps start** (`loop` bench, tt,
+schematic with a behavioural oscillator and dividers). C1 was preset to its lock
+voltage at the close (within 0.05 mV), and the phase mean moved less than 0.1 ps a
+window after about 120 cycles, but C1 kept moving more than 20 uV a window until
+cycle 230, 320 ns after the close. Cause: correcting a phase step charges C1 by
+the integral of the error, about 0.4 mV here, and that charge leaves only through
+the loop's slow pole near the filter zero (about 70 ns). The loop equations give 216
+to 260 cycles for Kss of 0.6 to 0.9 uA/rad from 5 ps. Presetting vctrl or C1 off
+their lock voltage to cancel the slow pole gave 105 to 165 cycles in the same
+equations, but it is fragile and the rule asks for C1 at its lock voltage, so it was
+not used. The settling run alone took 45.7 CPU minutes at tt on a loaded machine,
+and the bench about 73 with its transistor runs and block fit, against a target of
+about 30. Still open.
+
+**The block fit stopped inside the loop bench** with "the bank needs two or more
+measured bands", because the bench measured only its own channel's band across the
+window. Fix: both channels' bands are measured, the loop's own first.
+
+**The block bench's amplitude lies 7.3 % above the whole deck's** (0.535 V against
+0.499 V at tt, band 7, amplitude code 1), where 3 % was expected. The loop bench's
+own 10 ns oscillator runs at 2 ps read 0.496 V on the same band and code, and the
+amplitude calibration read 0.507 V, so the short oscillator points of the block fit
+read high. The bench passes the whole deck's amplitude to the model and says so.
+Still open in the block fit.
+
+**Amplitude code 0 already sets amp_hi on the loop's deck at tt**, while the presets,
+picked on the oscillator bench at 1 ps, give code 1. The detector trips within a
+few millivolts of the tank's swing at code 0 (0.456 V at mid-window), so the code
+that the controller picks depends on the deck and step. The bench logs it and
+checks only that the preset code sets amp_hi. Still open.
 ## Block fit, budget and noise benches
 
 **sspump's step read from a DC step across the tank faded to nothing**: the held
@@ -706,3 +738,14 @@ of Kss) than the former 23-cycle run, because a small slow tail from the cascode
 lines is fitted over 6 cycles instead of 8. A 3 ps step was not tried. The held-leakage run first started from a bare
 op, which did not converge at seeds 7 and 20, so the die temperature is now read from
 the phase search's own transient.
+**The whole-transistor run had not settled after 60 cycles** (`make loop-whole`, tt,
+every block on transistors). It started 4.95 ps ahead of the settling run's lock
+point with C1 at 621.27 mV, crossed the lock point near cycle 22 and was still
+moving away at cycle 60 (+6.76 ps, C1 at 621.01 mV after a dip to 620.86 mV), so its
+own lock point lies several picoseconds from the settling run's. The forked runs of
+the `loop` bench show the same offset as an even-part drift of -1.72 MHz once
+sspump is released, after a warm-up trim that had left 1.6 MHz. At 0.45 CPU minute
+a nanosecond on the loaded machine it would have needed about three more hours to
+reach the settling run's 230 cycles, so it was stopped. Still open: the whole run
+needs the lock point of its own deck, or a trim with sspump live, before its C1
+starts at the lock voltage.
