@@ -49,7 +49,7 @@ tb_pulser:
 tb_sspump:
 	signoff sim signoff/sspump.toml $@ --corner $(CORNER)
 
-# whole-transistor loop closed for 250 ns at typical, outside CI (about an hour on one core)
+# whole-transistor loop closed at typical until a window has settled, outside CI (three hours or more on one core)
 loop-whole:
 	signoff sim benches/loop_calibrate.toml whole --corner tt --out build/loop_whole
 
@@ -71,7 +71,7 @@ LOOP_RUN ?= build/loop_tt
 NOISE_RUN ?= build/noise_tt
 plots:
 	$(PYTHON) scripts/plot_tuning.py $(OSC_RUN)/spec/osc/tt/osc_points.txt --output doc/plots/tuning_curves.png --title "Bands 0 to 15, osc bench, tt, schematic, run $(OSC_RUN)"
-	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/spec/loop/tt/settle doc/plots/lock_transient.png --title "settling run (schematic, behavioural oscillator), tt, N = 27, run $(LOOP_RUN)"
+	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/spec/loop/tt/settle doc/plots/lock_transient.png --title "Loop bench settling run (schematic, behavioural oscillator and dividers), tt, N = 27, run $(LOOP_RUN); dashed: the loop closes, green: first settled window"
 	$(PYTHON) scripts/plot_noise.py $(NOISE_RUN)/spec/noise/tt doc/plots/phase_noise.png
 
 # the runs the plots are drawn from
