@@ -272,6 +272,12 @@ OSC_CYCLES = 5
 OSC_STEP = 1e-12
 LOCK_SPREAD = 0.03
 
+# The model is fitted at the loop's own step, so its tuning matches the transistor loop
+# it is compared with (a 2 ps step lowers the oscillator by about 0.5 %). The controller's
+# picks and the budget's gains use 1 ps.
+LOOP_STEP = 2e-12
+MODEL_BLOCKS = ("window", "neighbours", "drift")
+
 
 def osc_deck(corner, points, step=OSC_STEP):
     """Frequency and amplitude at each (band, vctrl, temp, code) point on the osc bench's
@@ -309,7 +315,7 @@ def run_osc(folder, corner, name, points, failures, step=OSC_STEP):
                             f" (see {name}.log)")
             continue
         results.append({"band": band, "vctrl": vctrl, "temp": temp, "code": code,
-                        "ghz": OSC_CYCLES / period / 1e9, "amp": peak})
+                        "ghz": OSC_CYCLES / period / 1e9, "amp": peak, "step_ps": round(step * 1e12, 3)})
     return results
 
 
@@ -495,7 +501,7 @@ def subsampling_gain(paths, settled_gain, fref=FREF):
 # zero, and their half-difference cancels the pump's own settling from the operating point.
 PUMP_STEP_V = 0.04
 PUMP_SETTLE_CYCLES = 2
-PUMP_CYCLES = 14
+PUMP_CYCLES = 8
 PUMP_COLUMNS = ("i(vmeter)", "v(vs_p)", "v(vs_n)", "v(samp)", "v(pulse)", "v(ref_in)")
 
 
@@ -555,35 +561,61 @@ def cycle_charges(time_axis, current, edges):
     return np.array(charges)
 
 
-def step_shares(cycles, ratio, lag):
-    """Mean of a unit step (fast) and of a unit first-order approach by ratio a cycle
-    (slow) over each cycle after a start delayed by lag cycles."""
-    fast, slow = [], []
-    pole = math.log(1 / ratio) if ratio > 0 else math.inf
-    for n in range(cycles):
-        start, stop = max(n, lag), n + 1
-        if stop <= start:
-            fast.append(0.0)
-            slow.append(0.0)
-            continue
-        fast.append(stop - start)
-        if math.isinf(pole):
-            slow.append(stop - start)
-        else:
-            slow.append(stop - start - (math.exp(-pole * (start - lag)) - math.exp(-pole * (stop - lag))) / pole)
-    return np.array(fast), np.array(slow)
+# The fit describes the pump exactly as model/loop.sp delivers it, so the model's
+# charge in each cycle after a step matches the transistors'. The detector current flows
+# in a gate of `gate` cycles from each sample, passes a first-order lag (pump_delay), and
+# a share of it then passes one pole of `ratio` a cycle.
+GATE_POINTS = 100
 
 
-def step_fit(charges, ratios=np.linspace(0.02, 0.98, 49), lags=np.linspace(0.0, 1.5, 76)):
-    """Settled charge q, slow share s, its ratio r a cycle and the delay d in cycles of
-    q ((1 - s) u(n - d) + s (1 - r^(n - d))), each cycle's mean, by least squares."""
+def gated_parts(cycles, ratios, lags, gate):
+    """Charge in each cycle after a unit step of the held sample, of the lagged gate
+    current (fast) and of the same through the pole (slow), for every ratio and lag.
+    Returns two arrays of shape (ratios, lags, cycles)."""
+    ratios = np.asarray(ratios, dtype=float)[:, None]
+    lags = np.asarray(lags, dtype=float)[None, :]
+    if not 0 < gate < 1:
+        raise BenchError(f"the pump's gate spans {gate:.3f} of a cycle")
+    dt = 1.0 / GATE_POINTS
+    lag_keep = np.where(lags > 0, np.exp(-dt / np.maximum(lags, 1e-12)), 0.0)
+    pole = np.log(1 / np.clip(ratios, 1e-9, 1 - 1e-9))
+    pole_keep = np.exp(-pole * dt)
+    shape = np.broadcast(ratios, lags).shape
+    lagged = np.zeros(shape)
+    slow = np.zeros(shape)
+    fast_charge = np.zeros(shape + (cycles,))
+    slow_charge = np.zeros(shape + (cycles,))
+    # each cycle's gate carries a charge of exactly one
+    open_points = sum(1 for within in range(GATE_POINTS) if (within + 0.5) * dt < gate)
+    for k in range(cycles * GATE_POINTS):
+        cycle, within = divmod(k, GATE_POINTS)
+        drive = 1 / (open_points * dt) if within < open_points else 0.0
+        before = lagged
+        lagged = drive + (lagged - drive) * lag_keep
+        middle = 0.5 * (before + lagged)
+        slow = middle + (slow - middle) * pole_keep
+        fast_charge[..., cycle] += middle * dt
+        slow_charge[..., cycle] += slow * dt
+    return fast_charge, slow_charge
+
+
+def step_shares(cycles, ratio, lag, gate=0.45):
+    """Charge in each cycle of the fast and the slow part, for one ratio and lag."""
+    fast, slow = gated_parts(cycles, [ratio], [lag], gate)
+    return fast[0, 0], slow[0, 0]
+
+
+def step_fit(charges, gate=0.45, ratios=np.linspace(0.02, 0.98, 49), lags=np.linspace(0.0, 1.5, 76)):
+    """Settled charge q, slow share s, its ratio r a cycle and the lag d in cycles that
+    make the model's charge in each cycle after a step match charges, by least squares."""
     charges = np.asarray(charges, dtype=float)
     if charges.size < 6 or not np.all(np.isfinite(charges)):
         raise BenchError("the pump step needs six or more finite cycles")
+    fast_parts, slow_parts = gated_parts(charges.size, ratios, lags, gate)
     best = None
-    for ratio in ratios:
-        for lag in lags:
-            basis = np.column_stack(step_shares(charges.size, ratio, lag))
+    for i, ratio in enumerate(ratios):
+        for j, lag in enumerate(lags):
+            basis = np.column_stack((fast_parts[i, j], slow_parts[i, j]))
             solution, *_ = np.linalg.lstsq(basis, charges, rcond=None)
 
             # Keep both parts of one sign: a fast part against the slow one fits the same
@@ -601,6 +633,21 @@ def step_fit(charges, ratios=np.linspace(0.02, 0.98, 49), lags=np.linspace(0.0, 
     if settled == 0:
         raise BenchError("the pump step settles to no charge")
     return float(settled), float(slow / settled), ratio, lag
+
+
+def gate_share(time_axis, pulse, vdd, falls, tref):
+    """Mean share of a cycle that pulse is high, over the cycles from the first to the
+    last sampling edge."""
+    rises = crossings(time_axis, pulse, vdd / 2, "rise")
+    ends = crossings(time_axis, pulse, vdd / 2, "fall")
+    widths = []
+    for rise in rises[(rises >= falls[0] - 0.1 * tref) & (rises < falls[-1])]:
+        later = ends[ends > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise BenchError("the pump step has no pump pulse after the step")
+    return float(np.mean(widths)) / tref
 
 
 def pump_response(path_up, path_down, vdd, fref=FREF):
@@ -628,9 +675,10 @@ def pump_response(path_up, path_down, vdd, fref=FREF):
     current = (up["i(vmeter)"] - np.interp(grid, down["time"], down["i(vmeter)"])) / 2
     held = (up["v(vs_p)"] - up["v(vs_n)"] - np.interp(grid, down["time"], down["v(vs_p)"] - down["v(vs_n)"])) / 2
     charges = cycle_charges(grid, current, falls)
+    gate = gate_share(up["time"], up["v(pulse)"], vdd, falls, tref)
 
     # The current leaves vctrl for a rising held difference, so the charge is negative
-    settled, slow_share, ratio, lag = step_fit(-charges)
+    settled, slow_share, ratio, lag = step_fit(-charges, gate)
     samples = np.interp(falls + 0.3 * tref, grid, held)
     step = float(np.median(samples[-4:]))
     if not step > 0:
@@ -639,7 +687,7 @@ def pump_response(path_up, path_down, vdd, fref=FREF):
     if not gain > 0:
         raise BenchError("the pump's settled current does not fall with the held difference")
     return {"pump_gain": gain, "pump_slow": min(max(slow_share, 0.0), 1.0), "pump_ratio": ratio,
-            "pump_delay": lag * tref, "pump_held_step": step,
+            "pump_delay": lag * tref, "pump_gate": gate, "pump_held_step": step,
             "pump_charges": [float(-value) for value in charges]}
 
 
@@ -994,12 +1042,14 @@ def distinct_temps(corner):
 
 
 def curves(points, vmid=MIDDLE):
-    """Tuning polynomial of every (band, temperature) measured at two or more voltages."""
+    """Tuning polynomial of every (band, temperature) measured at two or more voltages,
+    from the points of the finest step where both steps were run."""
     groups = {}
     for point in points:
-        groups.setdefault((point["band"], point["temp"]), {})[round(point["vctrl"], 6)] = point["ghz"]
+        key = (point["band"], point["temp"], point.get("step_ps", OSC_STEP * 1e12))
+        groups.setdefault(key, {})[round(point["vctrl"], 6)] = point["ghz"]
     table = {}
-    for (band, temp), group in groups.items():
+    for (band, temp, _), group in sorted(groups.items(), key=lambda item: -item[0][2]):
         if len(group) >= 2:
             table.setdefault(band, {})[temp] = fit.tuning_poly(list(group), list(group.values()), vmid)
     return table
@@ -1123,8 +1173,9 @@ def measure_blocks(corner, folder, fitted, lanes, blocks, presets, channels, log
     decks = {"pfd": pfd_deck, "leakage": leak_deck, "filter": filter_deck, "trim": gm_deck}
     jobs = {name: lanes.submit(3, run_deck, folder, name, make(corner))
             for name, make in decks.items() if name in blocks}
+    pulser_temps = temps if "drift" in blocks else [corner.temp]
     if "pulser" in blocks:
-        jobs["pulser"] = lanes.submit(3, run_deck, folder, "pulser", pulser_deck(corner, temps))
+        jobs["pulser"] = lanes.submit(3, run_deck, folder, "pulser", pulser_deck(corner, pulser_temps))
     if "pump" in blocks:
         jobs["pump"] = [lanes.submit(1, run_pump_step, folder, corner, trim, lock[first], sign)
                         for sign in (1, -1)]
@@ -1159,29 +1210,35 @@ def measure_blocks(corner, folder, fitted, lanes, blocks, presets, channels, log
         amplitudes = {n: presets[n].get("amplitude") for n in channels}
     fitted.update(amp_codes=codes, calibration=calibration, kss_trim=trim, trims=trims, lock_vctrl=lock)
 
+    # A bank fitted from one band needs the bands either side of it
+    if "window" in blocks and "neighbours" not in blocks and len(set(bands.values())) < 2:
+        blocks = blocks | {"neighbours"}
+        log("blockfit: one band across the window, so its neighbours are measured too", flush=True)
+
     # oscillator points, the first channel first
     osc_jobs = []
     for n in channels:
         band, code = bands[n], codes[n]
         groups = []
         if "window" in blocks:
-            groups.append((f"osc_band{band}", [(band, volts, corner.temp, code) for volts in window_points(corner)]))
+            groups.append(("window", f"osc_band{band}", [(band, volts, corner.temp, code) for volts in window_points(corner)]))
         if "neighbours" in blocks:
             near = sorted({min(max(band + step, 0), 15) for step in (-1, 1)} - {band})
-            groups.append((f"osc_band{band}_neighbours", [(other, corner.vmid, corner.temp, code) for other in near]))
+            groups.append(("neighbours", f"osc_band{band}_neighbours", [(other, corner.vmid, corner.temp, code) for other in near]))
         if "ends" in blocks:
             for temp in (COLD, HOT):
-                groups.append((f"osc_band{band}_{temp:g}C", [(band, volts, temp, code) for volts in end_points(corner)]))
+                groups.append(("ends", f"osc_band{band}_{temp:g}C", [(band, volts, temp, code) for volts in end_points(corner)]))
         if "chord" in blocks and not ("ends" in blocks and corner.temp in (COLD, HOT)):
-            groups.append((f"osc_band{band}_chord", [(band, volts, corner.temp, code) for volts in chord_points(corner)]))
+            groups.append(("chord", f"osc_band{band}_chord", [(band, volts, corner.temp, code) for volts in chord_points(corner)]))
         if "lock" in blocks:
-            groups.append((f"osc_band{band}_lock", [(band, round(lock[n] + side * LOCK_SPREAD, 4), corner.temp, code)
+            groups.append(("lock", f"osc_band{band}_lock", [(band, round(lock[n] + side * LOCK_SPREAD, 4), corner.temp, code)
                                                     for side in (-1, 1)]))
         if "drift" in blocks:
-            groups.append((f"osc_band{band}_drift", [(band, corner.vmid, temp, code) for temp in temps
+            groups.append(("drift", f"osc_band{band}_drift", [(band, corner.vmid, temp, code) for temp in temps
                                                      if temp != corner.temp]))
-        osc_jobs += [lanes.submit(0 if n == first else 2, run_osc, folder, corner, name, points, failures)
-                     for name, points in groups if points]
+        osc_jobs += [lanes.submit(0 if n == first else 2, run_osc, folder, corner, name, points, failures,
+                                  LOOP_STEP if kind in MODEL_BLOCKS else OSC_STEP)
+                     for kind, name, points in groups if points]
     load_points = []
     if "vctrl_load" in blocks:
         for n in channels:
@@ -1260,10 +1317,10 @@ def measure_blocks(corner, folder, fitted, lanes, blocks, presets, channels, log
     # delays against temperature
     if "pulser" in blocks:
         jobs["pulser"].result()
-        pulser = [pulser_delay(folder / f"pulser{index}.txt", corner.vdd) for index in range(len(temps))]
-        fitted["pulser_delay"] = float(np.interp(corner.temp, temps, pulser))
-        fitted["pulser_tc"] = fit.linear_tc(temps, pulser) if len(temps) > 1 else 0.0
-        fitted["pulser_delays"] = dict(zip(temps, pulser))
+        pulser = [pulser_delay(folder / f"pulser{index}.txt", corner.vdd) for index in range(len(pulser_temps))]
+        fitted["pulser_delay"] = float(np.interp(corner.temp, pulser_temps, pulser))
+        fitted["pulser_tc"] = fit.linear_tc(pulser_temps, pulser) if len(pulser_temps) > 1 else 0.0
+        fitted["pulser_delays"] = dict(zip(pulser_temps, pulser))
     if divider_jobs:
         period = 1 / (27 * FREF)
         divided = []
@@ -1287,15 +1344,51 @@ def measure_blocks(corner, folder, fitted, lanes, blocks, presets, channels, log
     # tuning and amplitude
     for job in osc_jobs:
         fitted["points"] += job.result()
+    settle_amplitudes(fitted, corner, bands, codes, amplitudes, log)
     fitted["curves"] = curves(fitted["points"], corner.vmid)
     if "window" in blocks:
-        survey = [point for point in fitted["points"] if point["band"] not in set(bands.values())]
-        own = [point for point in fitted["points"] if point["band"] in set(bands.values())]
+        model = [point for point in fitted["points"] if point.get("step_ps") == round(LOOP_STEP * 1e12, 3)]
+        survey = [point for point in model if point["band"] not in set(bands.values())]
+        own = [point for point in model if point["band"] in set(bands.values())]
         tuning, amplitude, full = fit_tuning(corner, survey + own)
         lacking = set(bands.values()) - set(full)
         if lacking:
             raise BenchError(f"band {', '.join(map(str, sorted(lacking)))} was not measured across the window")
         fitted.update(tuning=tuning, amplitude=amplitude)
+
+
+def settle_amplitudes(fitted, corner, bands, codes, amplitudes, log=print):
+    """Scale each band's short amplitude reads to the settled amplitude at its preset code.
+
+    A point is read 0.3 to 0.67 ns after its kick, while the swing still falls from the
+    kick by 4 to 8 %, and a settled read needs about 2 ns more. The calibration's settled
+    amplitude at mid-window and the corner's temperature (the presets' amplitude) sets a
+    factor for the band, taken against the short reads there. The raw read is kept as
+    amp_short."""
+    factors = {}
+    for n, band in bands.items():
+        reference = amplitudes.get(n)
+        own = [point for point in fitted["points"] if point["band"] == band and point["code"] == codes[n]
+               and point["temp"] == corner.temp and "amp_short" not in point]
+        levels = sorted({round(point["vctrl"], 6): point for point in own}.items())
+        if reference is None or not levels:
+            continue
+        volts = [level for level, _ in levels]
+        reads = [point["amp"] for _, point in levels]
+        if len(volts) == 1 and abs(volts[0] - corner.vmid) > 0.16:
+            continue
+        factors[band] = reference / float(np.interp(corner.vmid, volts, reads))
+    if not factors:
+        return
+    for point in fitted["points"]:
+        if "amp_short" in point:
+            continue
+        nearest = min(factors, key=lambda band: abs(band - point["band"]))
+        point["amp_short"] = point["amp"]
+        point["amp"] = point["amp"] * factors[nearest]
+    fitted["amplitude_factors"] = factors
+    log("blockfit: short amplitude reads scaled to the settled amplitude by "
+        + ", ".join(f"{factor:.3f} (band {band})" for band, factor in sorted(factors.items())), flush=True)
 
 
 # ---------------------------------------------------------------- model equations
@@ -1386,8 +1479,10 @@ def c2_effective(fitted):
 
 
 def pump_terms(fitted):
-    """Keywords of model/loop_budget.py for the pump's measured response and delay."""
-    return {"delay": fitted["pump_delay"], "slow_share": fitted["pump_slow"],
+    """Keywords of model/loop_budget.py for the pump's measured response and delay. The
+    delay runs from the sample to the middle of the pump's gate, plus the pump's lag."""
+    gate = fitted.get("pump_gate", fitted.get("tp_share", 0.0))
+    return {"delay": fitted["pump_delay"] + gate / FREF / 2, "slow_share": fitted["pump_slow"],
             "slow_ratio": fitted["pump_ratio"], "fref": FREF}
 
 

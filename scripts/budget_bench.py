@@ -22,20 +22,34 @@ BLOCKS = ("ends", "chord", "subsampling", "pump", "trim", "filter", "vctrl_load"
 
 # ---------------------------------------------------------------- preset checks
 
+# No band step of the bank is under 150 MHz at any corner, so a preset band within 60 MHz
+# of the channel is the nearest whatever its neighbours read, and they are run only
+# when it lies further off.
+BAND_CLEAR_GHZ = 0.06
+
+
 def band_check(folder, corner, nratio, preset, failures):
-    """One run of the preset band and its neighbours at mid-window and the search's code:
-    the controller's nearest-band pick must be the preset band."""
+    """The preset band at mid-window and the search's code, and its neighbours where it
+    is not clearly the nearest: the controller's pick must be the preset band."""
     band = int(preset["band"])
+    target = nratio * FREF / 1e9
+    first = blockfit.run_osc(folder, corner, f"check_band{nratio}", [(band, corner.vmid, corner.temp, SURVEY_CODE)],
+                             failures)
+    if not first:
+        return f"N = {nratio}: band {band} did not oscillate at mid-window"
+    if abs(first[0]["ghz"] - target) <= BAND_CLEAR_GHZ:
+        return None
     near = [min(max(band + step, 0), 15) for step in (-1, 0, 1)]
-    points = [(code, corner.vmid, corner.temp, SURVEY_CODE) for code in dict.fromkeys(near)]
-    results = blockfit.run_osc(folder, corner, f"check_band{nratio}", points, failures)
+    others = [code for code in dict.fromkeys(near) if code != band]
+    points = [(code, corner.vmid, corner.temp, SURVEY_CODE) for code in others]
+    results = first + blockfit.run_osc(folder, corner, f"check_band{nratio}_neighbours", points, failures)
     ghz = {point["band"]: point["ghz"] for point in results}
     if set(ghz) != set(near):
         return f"N = {nratio}: band {band} or a neighbour did not oscillate at mid-window"
-    picked = blockfit.nearest_band(near, ghz, nratio * FREF / 1e9, failures, nratio)
+    picked = blockfit.nearest_band(near, ghz, target, failures, nratio)
     if picked != band:
         return (f"N = {nratio}: the preset band {band} no longer holds, the search now picks band {picked} "
-                f"({ghz[band]:.4f} GHz against {ghz[picked]:.4f} GHz for {nratio * FREF / 1e9:.2f} GHz); "
+                f"({ghz[band]:.4f} GHz against {ghz[picked]:.4f} GHz for {target:.2f} GHz); "
                 f"run make presets CORNER={corner.name}")
     return None
 

@@ -56,7 +56,9 @@ def relock_rerun(corner, folder, limits=LIMITS):
         re.search(rf"_temp_{RELOCK_TEMP:g}(\.0+)?$", Path(folder).name) is not None
 
 
-RAMP_SETTLE = 30e-6
+# The controller locks 23 us after the resume, at the end of its first count window, so
+# the ramp starts 3 us after that.
+RAMP_SETTLE = 26e-6
 RAMP_TIME = 200e-6
 COSIM = ROOT / "model" / "ctrl_cosim.sp"
 
@@ -173,8 +175,9 @@ def run_ramp(fitted, corner, folder, nratio, start, end):
 
 
 # Resume, lock, 100 us of standby with the codes and vctrl held, then wake. The lock
-# after resume comes within two count windows (45.5 us), so standby starts at 60 us.
-RELOCK_STANDBY = 60e-6
+# after resume comes at the end of the first count window (23 us), so standby starts at
+# 36 us, and a run that has not locked by then fails.
+RELOCK_STANDBY = 36e-6
 RELOCK_HELD = 100e-6
 RELOCK_AFTER = 3e-6
 

@@ -342,36 +342,50 @@ class StepFitTest(unittest.TestCase):
 
 class PumpResponseTest(unittest.TestCase):
     """Two synthetic runs: sampling edges at 0.826 of each cycle, a held step of +-15 mV
-    and a pump current that follows it with one pole after a delay."""
+    and a pump current gated by pulse (0.4 of a cycle from each edge), lagged and then
+    passed through one pole, as the model delivers it."""
 
-    def runs(self, folder, gain=5e-6, ratio=0.7, lag=0.5, falls_at=0.826):
+    def runs(self, folder, gain=5e-6, ratio=0.7, lag=0.3, falls_at=0.826):
         tref = 1 / 720e6
         time_axis = np.linspace(0, (bench.PUMP_SETTLE_CYCLES + bench.PUMP_CYCLES + 0.9) * tref, 40001)
         first = (bench.PUMP_SETTLE_CYCLES + falls_at) * tref
         phase = (time_axis / tref) % 1
         samp = np.where((phase > falls_at - 0.6) & (phase < falls_at), 1.2, 0.0)
+        pulse = 1.2 - samp
+        drive = np.where((time_axis > first) & (pulse > 0.6), 1 / 0.4, 0.0)
+        lagged, response = np.zeros_like(time_axis), np.zeros_like(time_axis)
         pole = math.log(1 / ratio) / tref
-        start = first + lag * tref
-        response = np.where(time_axis > start, 1 - np.exp(-pole * np.clip(time_axis - start, 0, None)), 0.0)
+        for k in range(1, time_axis.size):
+            dt = time_axis[k] - time_axis[k - 1]
+            lagged[k] = drive[k] + (lagged[k - 1] - drive[k]) * math.exp(-dt / (lag * tref))
+            response[k] = lagged[k] + (response[k - 1] - lagged[k]) * math.exp(-pole * dt)
         paths = []
         for sign in (1, -1):
             held = np.where(time_axis > first, sign * 0.015, 0.0)
             current = 1e-9 - sign * gain * 0.015 * response
             path = Path(folder) / f"pump_{sign}.txt"
             write_columns(path, {"time": time_axis, "i(vmeter)": current, "v(vs_p)": 0.3 + held / 2,
-                                 "v(vs_n)": 0.3 - held / 2, "v(samp)": samp, "v(pulse)": 1.2 - samp,
+                                 "v(vs_n)": 0.3 - held / 2, "v(samp)": samp, "v(pulse)": pulse,
                                  "v(ref_in)": samp})
             paths.append(path)
         return paths
 
     def test_gain_ratio_and_delay(self):
-        print("pump step: 5 uA/V settled, ratio 0.7 a cycle, delay half a cycle, from the odd part")
+        print("pump step: 5 uA/V settled, ratio 0.7 a cycle, lag 0.3 of a cycle, from the odd part")
         with tempfile.TemporaryDirectory() as folder:
             result = bench.pump_response(*self.runs(folder), 1.2)
         self.assertAlmostEqual(result["pump_gain"] / 5e-6, 1, delta=0.03)
         self.assertAlmostEqual(result["pump_ratio"], 0.7, delta=0.021)
-        self.assertAlmostEqual(result["pump_delay"] * 720e6, 0.5, delta=0.04)
+        self.assertAlmostEqual(result["pump_delay"] * 720e6, 0.3, delta=0.04)
+        self.assertAlmostEqual(result["pump_gate"], 0.4, delta=0.01)
         self.assertGreater(result["pump_slow"], 0.95)
+
+    def test_later_pump_reads_a_longer_lag(self):
+        with tempfile.TemporaryDirectory() as folder:
+            early = bench.pump_response(*self.runs(folder, lag=0.2), 1.2)["pump_delay"]
+            late = bench.pump_response(*self.runs(folder, lag=0.9), 1.2)["pump_delay"]
+        self.assertAlmostEqual(late * 720e6, 0.9, delta=0.05)
+        self.assertLess(early, late)
 
     def test_runs_in_the_wrong_order_fail(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -456,6 +470,29 @@ class LoadTest(unittest.TestCase):
         with self.assertRaises(bench.BenchError):
             bench.vctrl_loads("vctrlload 0 3.1e-13\nvctrlload 1 -2e-13\n", points)
 
+
+
+class SettleAmplitudeTest(unittest.TestCase):
+    def test_reads_scaled_to_the_settled_amplitude(self):
+        print("amplitude: short reads scaled by the settled amplitude at mid-window, neighbours too")
+        corner = FakeCorner()
+        points = [{"band": 7, "code": 1, "temp": 27.0, "vctrl": 0.42, "amp": 0.50},
+                  {"band": 7, "code": 1, "temp": 27.0, "vctrl": 0.72, "amp": 0.56},
+                  {"band": 7, "code": 1, "temp": 125.0, "vctrl": 0.25, "amp": 0.60},
+                  {"band": 8, "code": 1, "temp": 27.0, "vctrl": 0.57, "amp": 0.52}]
+        fitted = {"points": [dict(point) for point in points]}
+        bench.settle_amplitudes(fitted, corner, {27: 7}, {27: 1}, {27: 0.477}, log=lambda *a, **k: None)
+        factor = 0.477 / 0.53
+        self.assertAlmostEqual(fitted["amplitude_factors"][7], factor)
+        for before, after in zip(points, fitted["points"]):
+            self.assertAlmostEqual(after["amp"], before["amp"] * factor)
+            self.assertEqual(after["amp_short"], before["amp"])
+
+    def test_no_settled_amplitude_leaves_the_reads(self):
+        fitted = {"points": [{"band": 7, "code": 1, "temp": 27.0, "vctrl": 0.57, "amp": 0.5}]}
+        bench.settle_amplitudes(fitted, FakeCorner(), {27: 7}, {27: 1}, {27: None}, log=lambda *a, **k: None)
+        self.assertEqual(fitted["points"][0]["amp"], 0.5)
+        self.assertNotIn("amplitude_factors", fitted)
 
 
 class ParamsTest(unittest.TestCase):

@@ -85,20 +85,35 @@ class DoneLanes:
 
 
 class CheckTest(unittest.TestCase):
-    def fake_osc(self, step_ghz):
+    def fake_osc(self, step_ghz, offset_ghz=0.0, runs=None):
         def run(folder, corner, name, points, failures):
+            if runs is not None:
+                runs.append(name)
             return [{"band": band, "vctrl": volts, "temp": temp, "code": code, "amp": 0.5,
-                     "ghz": 19.44 + step_ghz * (band - 7)} for band, volts, temp, code in points]
+                     "ghz": 19.44 + offset_ghz + step_ghz * (band - 7)} for band, volts, temp, code in points]
         return run
 
     def test_band_holds_or_not(self):
         print("band check: the preset band stands when it is the nearest of its neighbours")
         preset = {"band": 7, "amp": 1, "trim": 8, "vctrl": 0.6}
-        with mock.patch.object(bench.blockfit, "run_osc", self.fake_osc(0.19)):
+        runs = []
+        with mock.patch.object(bench.blockfit, "run_osc", self.fake_osc(0.19, runs=runs)):
             self.assertIsNone(bench.band_check(Path("."), FakeCorner(), 27, preset, []))
+            self.assertEqual(runs, ["check_band27"])
             message = bench.band_check(Path("."), FakeCorner(), 27, dict(preset, band=8), [])
         self.assertIn("preset band 8 no longer holds", message)
         self.assertIn("picks band 7", message)
+
+    def test_neighbours_run_when_the_band_lies_off_the_channel(self):
+        print("band check: a band 80 MHz off the channel is judged against its neighbours, either side")
+        preset = {"band": 7, "amp": 1, "trim": 8, "vctrl": 0.6}
+        for offset in (0.08, -0.08):
+            runs = []
+            with mock.patch.object(bench.blockfit, "run_osc", self.fake_osc(0.19, offset, runs)):
+                self.assertIsNone(bench.band_check(Path("."), FakeCorner(), 27, preset, []))
+            self.assertEqual(runs, ["check_band27", "check_band27_neighbours"])
+        with mock.patch.object(bench.blockfit, "run_osc", self.fake_osc(0.15, 0.1)):
+            self.assertIn("picks band 6", bench.band_check(Path("."), FakeCorner(), 27, preset, []))
 
     def test_dead_neighbour_fails(self):
         preset = {"band": 7, "amp": 1, "trim": 8, "vctrl": 0.6}
