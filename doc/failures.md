@@ -749,3 +749,35 @@ a nanosecond on the loaded machine it would have needed about three more hours t
 reach the settling run's 230 cycles, so it was stopped. Still open: the whole run
 needs the lock point of its own deck, or a trim with sspump live, before its C1
 starts at the lock voltage.
+
+## Model benches' run time and block fit
+
+**The pump's lag read a cycle long, and the budget left out half the gate.** The step
+fit took the pump's charge as spread evenly over each cycle from a delay, while the
+model puts it in the gate that follows each sample and then lags it, so a fitted
+delay near one cycle (1.42 to 1.44 ns in the loop bench's runs) became a model that
+delivered its charge in other cycles than the transistors did. The budget also used
+that delay alone, without the half cycle that an even spread implies. Fix: the step
+is fitted with the model's own response (the gate of the measured pulse width, a lag,
+then one pole), and the budget's delay is the lag plus half the gate. At typical
+(budget bench, `build/budget_tt`) the same block now reads a lag of 667 ps with the
+whole response through a pole of 264 MHz, and the budget's delay to the middle of the
+charge is 979 ps where it used 250 ps. Phase margin fell by 1.5 to 1.6 deg with it.
+
+**The short oscillator reads gave the amplitude 4 to 8 % high.** A point is read 0.3
+to 0.67 ns after its kick, while the swing still falls from it. At typical, band 7 at
+amplitude code 1 read 0.510 V at mid-window against 0.489 V from 1.6 to 2.2 ns, and
+0.422 V against 0.392 V at the window bottom and -40 C (runs at 1 ps, 2.4 ns each).
+The swing still falls by about 1 % in the next 0.4 ns. Fix: each band's reads are
+scaled by the presets' settled amplitude over the short read at mid-window (0.965 and
+0.961 at typical). Still open: about 3 % remains at the far ends of the window and
+temperature range, because the kick's excess does not scale with the swing.
+
+**The budget and noise benches stay over their CPU targets.** On the loaded machine
+the budget took 7.5 CPU minutes at typical (target about 4) after the pump step was
+shortened to 8 cycles and the band check runs a band's neighbours only when the band
+lies more than 60 MHz off its channel. The ngspice runs' own times sum to 472 s:
+the 20 oscillator points 188 s, the two amplitude checks 94 s (2.2 ns each code, as
+the calibration reads them), the three sub-sampling runs 97 s, the pump step 40 s,
+the load on vctrl and trim 33 s. Running the points at 2 ps would halve them, but it
+moved Kvco at the window bottom by 2.2 % before, so the budget keeps 1 ps. Still open.

@@ -175,11 +175,11 @@ first channel's figures first. No result is kept between benches.
 | chord | each channel band at 0.42 and 0.72 V at the corner's temperature | points |
 | lock | each channel band 30 mV either side of its lock vctrl | points |
 | subsampling | refbuf, pulser, sampler and sspump (live, at the preset trim) on a tank driven at the N = 27 band's amplitude through 150 ohm a side, at 27 x 720 MHz, three reference phases a third of a carrier period apart, read by scripts/spur.py over cycles 3 to 6 | kss at the tank's amplitude, iclip, tp_share |
-| pump | the same chain on a square wave across the tank at the reference rate whose amplitude steps up in one run and down in the other | pump_gain, pump_slow, pump_ratio, pump_delay |
+| pump | the same chain on a square wave across the tank at the reference rate whose amplitude steps up in one run and down in the other | pump_gain, pump_slow, pump_ratio, pump_delay, pump_gate |
 | trim | sspump's static gain at every trim code | trim_gains (against the preset trim) |
 | pfd | PFD and fpump with div slipping 10 ps a cycle | iup, idn, dz_up, dz_dn, min_up, min_dn |
 | leakage | the oscillator in standby (en low, codes kept) with both pumps held on vctrl at 125 C across the window | leak_table against vctrl, leak_na (worst point, signed), leak_pumps_na |
-| pulser | refbuf and pulser at -40 C, the corner's temperature and 125 C | pulser_delay, pulser_tc |
+| pulser | refbuf and pulser at the corner's temperature, and with drift at -40 and 125 C as well | pulser_delay, pulser_tc |
 | divider | divider on a driven tank, 14 ns at 4 ps, its edge extrapolated as it settles | div_delay, div_tc |
 | filter | loop filter's admittance at 1 kHz and 100 MHz | r1, c1, c2 |
 | vctrl_load | the osc bench's circuit at its operating point, AC on vctrl at 1 MHz, at each lock vctrl and, with ends, at both window ends at -40 and 125 C | vctrl_load, vctrl_loads |
@@ -187,7 +187,21 @@ first channel's figures first. No result is kept between benches.
 Each oscillator point is a run of its own on the osc bench's circuit, which settles
 for 0.3 ns after a 100 fC kick and times five cycles. Note that vctrl cannot be
 stepped within a run, because the varactor gates follow a step through their bias
-resistors for about 2 ns.
+resistors for about 2 ns. The window, neighbours and drift points run at the loop's
+2 ps step, so the model's tuning matches the transistor loop it is compared with
+(2 ps lowers the oscillator by about 0.5 %). The search, calibration, chord, ends and
+lock points run at 1 ps, as the controller's picks and the budget's gains need.
+A bench that measures one band across the window gets its neighbours as well,
+because the bank table needs two bands or more.
+
+The swing read 0.3 to 0.67 ns after the kick is still falling from it: at typical
+it reads 0.510 V where the calibration's settled read gives 0.489 V, and 0.422 V
+against 0.392 V at the window bottom and -40 C. Each band's reads are therefore
+scaled by the ratio of the presets' settled amplitude (the calibration at the
+preset code, mid-window, the corner's temperature) to the short read there,
+interpolated at mid-window. The raw read is kept as `amp_short`. The scaling
+leaves up to about 3 % at the far corners of the window and temperature range,
+because the kick's excess does not scale exactly with the swing.
 
 The sub-sampling runs drive the tank rather than run the oscillator, which takes
 a third of the time. They give the held sinusoid and the lock point, and Kss is
@@ -197,9 +211,13 @@ inputs are AC coupled, so a DC step across the tank decays from the held sample
 within a few cycles. The square wave's high half spans 0.55 to 1.05 of a cycle
 after the reference rise, and the bench fails if a sampling edge falls outside it.
 Their half-difference removes sspump's own settling from the operating point, and
-the charge of each cycle after the step is fitted to a fast part and a slow part
-with one delay. At typical sspump's output starts about a reference cycle after
-the sample and then follows with one pole near 41 MHz, with little fast part.
+the charge of each cycle after the step is fitted with the model's own response:
+the detector current in the gate that follows each sample (pulse's measured width,
+`pump_gate`), a first-order lag (`pump_delay`), and a share `pump_slow` through
+one pole of `pump_ratio` a cycle. The model then gives the transistors' charge in
+every cycle after a step. The budget's delay is the lag plus half the gate, the
+time from the sample to the middle of the charge. Eight cycles after the step
+are run, which the folded pump settles in three.
 
 The bias cell's operating point needs the osc bench's guess (`.nodeset`) in some
 decks and fails with it in others. A deck whose operating point fails is run once
@@ -265,9 +283,12 @@ trim, filter and vctrl_load. The checks are these:
 
 | Preset | Check |
 |---|---|
-| band | the band and its neighbours at mid-window and code 4: the nearest to the channel must be the preset band |
+| band | the band at mid-window and code 4, and its neighbours when it lies more than 60 MHz off the channel: the nearest to the channel must be the preset band |
 | amp | the preset code and the one below at mid-window: amp_hi high at the code and low below it |
 | trim | the chord counts at the corner's temperature give the preset trim by the controller's rule |
+
+No band step is under 150 MHz at any corner, so a band within 60 MHz of the
+channel is the nearest whatever its neighbours read.
 
 It then prints `bandwidth_mhz` and `phase_margin_deg` of G(s) = Kss H(s)
 exp(-s delay) Z(s) 2 pi Kvco / s for every case: each channel, trim as the
@@ -297,13 +318,14 @@ measures window, drift, subsampling, pump, trim, pfd, leakage, pulser, divider,
 filter and vctrl_load, and runs the four 200 us ramps with the controller's RTL in
 the loop: both channels, both directions, each shifted so that the channel sits at
 the band search's worst residual. Each writes the codes and resumes, and the ramp
-starts 30 us later, once the RTL has locked (23 us after resume in every run). It
+starts 26 us later, 3 us after the RTL has locked at the end of its first count
+window. It
 prints `ramp_band_switches` and `ramp_phase_error_ps`.
 
 The `relock_us` rows ask for a second run of the bench at 125 C at each corner.
 That run measures the blocks at 125 C for channel 27 and the bands either side of
 its band, with the corner's presets as the held codes. It then runs the model with the RTL: written codes and resume,
-standby at 60 us, wake 100 us later with the codes and vctrl held (vctrl droops by
+standby at 36 us, wake 100 us later with the codes and vctrl held (vctrl droops by
 the leakage of everything on vctrl, measured across the window and taken at the
 voltage vctrl is held at), and prints `relock_us`, the time from
 the clk90 edge that takes the wake to locked. The run ends 3 us after the wake, and
