@@ -781,3 +781,19 @@ the 20 oscillator points 188 s, the two amplitude checks 94 s (2.2 ns each code,
 the calibration reads them), the three sub-sampling runs 97 s, the pump step 40 s,
 the load on vctrl and trim 33 s. Running the points at 2 ps would halve them, but it
 moved Kvco at the window bottom by 2.2 % before, so the budget keeps 1 ps. Still open.
+
+**The divider's operating point fails at 125 C at typical** (model bench, `build/model_tt`,
+both the ramp run and the 125 C relock run): gmin and source stepping fail with the
+time step too small at the bias cell's xq1, with the osc bench's guess, without it and
+with its two base nodes guessed at 0.5 V. The model then keeps the template's divider
+delay (150 ps) and the bench fails, though the figures print: ramps 0 band switches
+and 0.179 to 0.187 ps, relock 0.322 us. The divider at -40 C runs (8.8 ps modulo the
+period). Still open on the divider's and bias cell's side.
+
+**The model bench stays over its CPU target.** At typical it took 18.2 CPU minutes
+(target about 12) and the 125 C relock run 6.5 (target about 5), one lane each. The
+four ramps take 148 to 170 s each with the controller's RTL in the loop, about two
+time points a reference cycle for 227 us, and the block fit about 7 minutes, of which
+the divider's two 14 ns runs take 4. The ramps start 26 us after the resume, 3 us
+after the controller locks at the end of its first count window, and cannot start
+sooner without a way into Locked in the RTL. Still open.
