@@ -781,6 +781,10 @@ the 20 oscillator points 188 s, the two amplitude checks 94 s (2.2 ns each code,
 the calibration reads them), the three sub-sampling runs 97 s, the pump step 40 s,
 the load on vctrl and trim 33 s. Running the points at 2 ps would halve them, but it
 moved Kvco at the window bottom by 2.2 % before, so the budget keeps 1 ps. Still open.
+The noise bench took 9.6 CPU minutes at typical (target about 5, `build/noise_tt`):
+the block fit 146 s of ngspice runs, and the jitter estimate's runs 433 s, of which
+the 20 kicks at 1 ps take 162 s and the reference chain's .noise points 124 s. Still
+open.
 
 **The divider's operating point fails at 125 C at typical** (model bench, `build/model_tt`,
 both the ramp run and the 125 C relock run): gmin and source stepping fail with the
