@@ -544,3 +544,62 @@ of Kss) than the former 23-cycle run, because a small slow tail from the cascode
 lines is fitted over 6 cycles instead of 8. A 3 ps step was not tried. The held-leakage run first started from a bare
 op, which did not converge at seeds 7 and 20, so the die temperature is now read from
 the phase search's own transient.
+
+**Third attempt at the offset: the pair's signal drains steered by a window.** The
+signal drains (sd) now reach f2 only inside a window that opens with ps, and go to a
+dump f3 (a copy of f2 with its own sink and cascode) for the rest of the cycle. A DC
+copy of their current takes the opposite switch each time, so f2 and f3 carry a
+constant current. PMOS cascodes with their gates at vss hold sd and the other drains
+(sa) still, so only two small nodes (sx and cx) move between f2 and f3. Their charge
+per cycle is their capacitance times the difference of f2 and f3, so the dump's
+cascode drain is held near mid-window by a PMOS diode, and f3 sits within 2 mV of f2
+at 0.57 V (DC operating point, tt).
+
+The first window was ps itself, and it lost over half of the signal. Kss fell from
+0.876 to 0.383 uA/rad (tb_sspump, tt), because the gates take about 0.15 ns to
+equalize after ps falls and the drains follow them. The window (st) now falls about
+0.4 ns after ps, through a weak pull-up, and is high for 0.95 ns of the 1.39 ns cycle
+at tt. It catches most of the signal charge, but in short fixed-phase transients at tt
+the pair's offset still counted for about three quarters of its former weight against
+the signal, not the 0.45 that the pulse alone would give. Shorter windows (0.86 and
+0.77 ns) lost signal in proportion and gave the same ratio.
+
+The degeneration went from 19 to 16.6 kohm (rppd 36u to 32u, bit 3 232u to 206u), so
+that Kss is 0.7525 uA/rad at code 8 with the window, 14 % under the former 0.876. The
+balance (xmqt) is 3.1u. Schematic figures (tb_sspump):
+
+| Corner | Run | Kss (uA/rad) | Pole (MHz) | Offset ratio | Held leakage at 125 C (nA) |
+|---|---|---|---|---|---|
+| tt, 27 C | build/r3_tt2 | 0.7525 | 138.7 | 0.019 | |
+| tt, 125 C | build/r3_tt2 | 0.894 | 102.2 | 0.011 | 0.058 |
+| slow, 125 C | build/r3_slow | 0.816 | 109.7 | 0.087 | 0.049 |
+| fast, -40 C | build/r3_fast | 0.815 | 141.9 | 0.051 | |
+| fast, 125 C | build/r3_fast | 1.000 | 83.6 | 0.071 | 0.080 |
+
+Slow fell only 8 % from its former 0.886, against 14 % at tt and fast, and its offset
+without mismatch rose from 0.022 to 0.087. Both are likely the window, whose weak
+pull-up sets its length and moves with corner, but the window was not measured at
+slow. Note that the window edges carry their own charge, so the balance is set at tt
+and the offset without mismatch moves with corner more than before.
+
+The 20 mismatch samples at tt (tb_sspump, build/r3_mc) gave offset ratios from 0.0016
+to 0.240, with seed 12 at 0.240 over the limit and seed 19 at 0.144 next. The offset
+current is 58 nA one sigma (0.077 of Kss) about a mean of 35 nA, against 75 nA for the
+second attempt, so the row is still missed after three attempts. The best figure is
+this one, 0.240 at seed 12 with Kss 0.69 uA/rad in that sample. Seed 6 found no
+operating point in that run. Its figure (0.075) comes from signoff's own seed-6 deck
+with a nodeset on the steering nodes (sd, sa, cp 0.48 V, sx, cx 0.27 V, f3 0.25 V, o3
+0.6 V), run by hand. The same nodeset in the bench moved the typical run to another
+start (Kss 0.814, pole 150 MHz, offset ratio 0.020, build/r3_tt3), so the pump has more
+than one state that the bench can start from, and the nodeset was not kept. This must
+be found before the design is used.
+
+What is left is shared about equally between the pair (now weighted by the window)
+and the output's DC devices. The sinks, the sink reference and its feed give about
+29 nA one sigma by themselves (DC sensitivities to each device's threshold, tt).
+Larger sinks would lower that term, but their drain capacitance sits on f2.
+
+The trim law moved a little with the lower degeneration. DC gains at codes 0, 8 and
+15 are 0.686, 1.000 and 1.260 of code 8 (DC operating points, tt), so code 15 is
+1.6 % under its 1.28. About 7 % more current in the undegenerated bits 2 to 0 (and
+in the copy) would restore it, which was not simulated.
