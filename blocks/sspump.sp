@@ -31,15 +31,6 @@ xmz2n zs ps vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 xmz1p nz1 pulse vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmz2p zs ps nz1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* steering window, st
-* st rises with ps and falls about 0.4 ns after it, through the weak 0.15u/0.7u
-* pull-up on st_b. The gates take about 0.15 ns to equalize after ps falls and the
-* drains follow them, so a window as short as ps lost over half of the signal charge.
-xmsbn st_b ps vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmsbp st_b ps vdd vdd sg13_lv_pmos w=0.15u l=0.7u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmstn st st_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmstp st st_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-
 * 2 fF loads damp the gate-drain kick on the two light switch lines
 xcps ps vss cap_cmim w=1.15u l=1.15u
 xczs zs vss cap_cmim w=1.15u l=1.15u
@@ -65,20 +56,20 @@ xmpl plk pl vdd vdd sg13_lv_pmos w=64u l=4u ng=16 as=12.16p ad=12.16p ps=70.08u 
 xmplc pl vcp plk vdd sg13_lv_pmos w=16u l=0.5u ng=16 as=3.04p ad=3.04p ps=22.08u pd=22.08u
 
 * pair slices
-* The pump's gain is split into degenerated slices. Their signal drains meet on sd and
-* their other drains on sa. No mirror carries the signal, so the offset is set by the
-* pair and by large DC sources.
+* The pump's gain is split into degenerated slices whose drains fold into f2, the low
+* node of the output cascode. No mirror carries the signal, so the only node in its
+* path is f2, and the offset is set by the pair and by large DC sources.
 * fixed slice, 24.5 of the 25 units at code 8
 * 5u/0.2u: 3.1 mV of pair offset for about 5 fF on the hold nodes
-* 16.6 kohm with the pair's own 1/gm puts Kss near 0.75 uA/rad at code 8 with the
-* steering window, and the constant-gm bias keeps gm * R1 fixed.
+* 26 kohm with the pair's own 1/gm puts Kss near 0.75 uA/rad at code 8, and the
+* constant-gm bias keeps gm * R1 fixed.
 xmtfa tfa pl vdd vdd sg13_lv_pmos w=48u l=4u ng=12 as=9.12p ad=9.12p ps=52.56u pd=52.56u
 xmtfb tfb pl vdd vdd sg13_lv_pmos w=48u l=4u ng=12 as=9.12p ad=9.12p ps=52.56u pd=52.56u
 xmtfac sfa vcp tfa vdd sg13_lv_pmos w=12u l=0.5u ng=12 as=2.28p ad=2.28p ps=16.56u pd=16.56u
 xmtfbc sfb vcp tfb vdd sg13_lv_pmos w=12u l=0.5u ng=12 as=2.28p ad=2.28p ps=16.56u pd=16.56u
-xmpfa sa gn sfa vdd sg13_lv_pmos w=5u l=0.2u ng=2 as=0.95p ad=0.95p ps=5.76u pd=5.76u
-xmpfb sd gp sfb vdd sg13_lv_pmos w=5u l=0.2u ng=2 as=0.95p ad=0.95p ps=5.76u pd=5.76u
-xrf sfa sfb vss rppd w=0.5u l=32u
+xmpfa f1 gn sfa vdd sg13_lv_pmos w=5u l=0.2u ng=2 as=0.95p ad=0.95p ps=5.76u pd=5.76u
+xmpfb f2 gp sfb vdd sg13_lv_pmos w=5u l=0.2u ng=2 as=0.95p ad=0.95p ps=5.76u pd=5.76u
+xrf sfa sfb vss rppd w=0.5u l=50u
 
 * bit 3 slice, 4 units, a sixth of the fixed slice's current and six times its resistor
 xmt3a t3a pl vdd vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
@@ -87,83 +78,56 @@ xmt3ac s3a vcp t3a vdd sg13_lv_pmos w=2u l=0.5u ng=2 as=0.38p ad=0.38p ps=2.76u 
 xmt3bc s3b vcp t3b vdd sg13_lv_pmos w=2u l=0.5u ng=2 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 xmp3a da3 gn s3a vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xmp3b db3 gp s3b vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xr3 s3a s3b vss rppd w=0.5u l=206u
+xr3 s3a s3b vss rppd w=0.5u l=319u
 
 * bits 2 to 0, 2, 1 and 0.5 units
 * These slices are undegenerated pairs on one tail, set by current alone. They compress
-* at large steps, but together they carry a seventh of the gain.
-xmt2 t2 pl vdd vdd sg13_lv_pmos w=3.6u l=4u as=1.224p ad=1.224p ps=7.88u pd=7.88u
-xmt2c s2 vcp t2 vdd sg13_lv_pmos w=0.9u l=0.5u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+* at large steps, but together they carry a seventh of the gain. Their tails are sized
+* for 2, 1 and 0.5 units at the degenerated slices' gain, so scale them with any change
+* of the degeneration to keep the trim law.
+xmt2 t2 pl vdd vdd sg13_lv_pmos w=3.06u l=4u as=1.0404p ad=1.0404p ps=6.8u pd=6.8u
+xmt2c s2 vcp t2 vdd sg13_lv_pmos w=0.765u l=0.5u as=0.2601p ad=0.2601p ps=2.21u pd=2.21u
 xmp2a da2 gn s2 vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xmp2b db2 gp s2 vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xmt1 t1 pl vdd vdd sg13_lv_pmos w=1.8u l=4u as=0.612p ad=0.612p ps=4.28u pd=4.28u
-xmt1c s1 vcp t1 vdd sg13_lv_pmos w=0.45u l=0.5u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xmt1 t1 pl vdd vdd sg13_lv_pmos w=1.53u l=4u as=0.5202p ad=0.5202p ps=3.74u pd=3.74u
+xmt1c s1 vcp t1 vdd sg13_lv_pmos w=0.385u l=0.5u as=0.1309p ad=0.1309p ps=1.45u pd=1.45u
 xmp1a da1 gn s1 vdd sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmp1b db1 gp s1 vdd sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmt0 t0 pl vdd vdd sg13_lv_pmos w=0.9u l=4u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xmt0c s0 vcp t0 vdd sg13_lv_pmos w=0.225u l=0.5u as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+xmt0 t0 pl vdd vdd sg13_lv_pmos w=0.765u l=4u as=0.2601p ad=0.2601p ps=2.21u pd=2.21u
+xmt0c s0 vcp t0 vdd sg13_lv_pmos w=0.19u l=0.5u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u
 xmp0a da0 gn s0 vdd sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmp0b db0 gp s0 vdd sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * trim swaps
 * A trimmed slice adds its units with its bit set and subtracts them with it clear, so
-* the gain runs as (17 + code) / 25 while the DC current into sd and the load on the
+* the gain runs as (17 + code) / 25 while the DC current into f2 and the load on the
 * hold nodes stay the same at every code. The swap is at the drains, where the
 * switches carry a few tens of nA and add nothing to the hold nodes.
-xsb02 db0 trim0 sd vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsa01 da0 trim0 sa vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsb01 db0 trim0_b sa vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsa02 da0 trim0_b sd vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsb12 db1 trim1 sd vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsa11 da1 trim1 sa vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsb11 db1 trim1_b sa vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsa12 da1 trim1_b sd vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsb22 db2 trim2 sd vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsa21 da2 trim2 sa vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsb21 db2 trim2_b sa vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsa22 da2 trim2_b sd vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsb32 db3 trim3 sd vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsa31 da3 trim3 sa vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsb31 db3 trim3_b sa vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsa32 da3 trim3_b sd vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb02 db0 trim0 f2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa01 da0 trim0 f1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb01 db0 trim0_b f1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa02 da0 trim0_b f2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb12 db1 trim1 f2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa11 da1 trim1 f1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb11 db1 trim1_b f1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa12 da1 trim1_b f2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb22 db2 trim2 f2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa21 da2 trim2 f1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb21 db2 trim2_b f1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa22 da2 trim2_b f2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb32 db3 trim3 f2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa31 da3 trim3 f1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb31 db3 trim3_b f1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsa32 da3 trim3_b f2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * folds
 * The sinks take the pair's DC and the output's standing current of 3.3 uA. 560 um2
-* each holds their mismatch near 0.4 % in weak inversion. f1 takes the pair's other
-* side.
+* each holds their mismatch near 0.4 % in weak inversion. f1 is a copy of f2 that
+* dumps the other side, so both pair drains sit at the same voltage.
 xmsk2 f2 vsk vss vss sg13_lv_nmos w=40u l=14u ng=5 as=9.12p ad=9.12p ps=50.28u pd=50.28u
 xmsk1 f1 vsk vss vss sg13_lv_nmos w=40u l=14u ng=5 as=9.12p ad=9.12p ps=50.28u pd=50.28u
 xmcs2 o vcn f2 vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.52p ad=1.52p ps=9.52u pd=9.52u
 xmcs1 vdd vcn f1 vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.52p ad=1.52p ps=9.52u pd=9.52u
-
-* signal steering
-* The pair's offset flows all cycle and its signal only in the window, so sd reaches
-* f2 only while st is high and goes to the dump f3 for the rest of the cycle. The copy
-* cp takes the other switch each time, so f2 and f3 carry a constant DC current. The
-* cascodes (gate at vss, body on source) hold sd and sa still and leave only sx and cx,
-* about 1.5 fF each, to move between f2 and f3. Their charge per cycle is that
-* capacitance times the difference of f2 and f3, so f3 must track f2.
-* 2u/0.13u leaves the pair about 0.2 V of drain voltage. Minimum switches keep sx
-* and cx small.
-xmxs sx vss sd sd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmxa f1 vss sa sa sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmys cx vss cp cp sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsx2 sx st f2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmsx3 sx st_b f3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmsy2 cx st_b f2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmsy3 cx st f3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* copy of the DC into sd, 14 fingers and half of the undegenerated tails
-xmcpf cpk pl vdd vdd sg13_lv_pmos w=56u l=4u ng=14 as=10.64p ad=10.64p ps=61.32u pd=61.32u
-xmcpt cpk pl vdd vdd sg13_lv_pmos w=3.15u l=4u as=1.071p ad=1.071p ps=6.98u pd=6.98u
-xmcpc cp vcp cpk vdd sg13_lv_pmos w=15u l=0.5u ng=15 as=2.85p ad=2.85p ps=20.7u pd=20.7u
-
-* dump f3, a copy of f2
-* xmo3 puts the dump cascode's drain near mid-window, where f3 is within 2 mV of f2.
-* f2 sinks about 30 mV at the bottom of the window as its cascode leaves saturation.
-xmsk3 f3 vsk vss vss sg13_lv_nmos w=40u l=14u ng=5 as=9.12p ad=9.12p ps=50.28u pd=50.28u
-xmcs3 o3 vcn f3 vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.52p ad=1.52p ps=9.52u pd=9.52u
-xmo3 o3 o3 vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * sink reference, one sink carrying the feed
 * A plain diode, not a cascoded one, because the sinks' gate is too low to leave a
@@ -173,10 +137,10 @@ xmfdc vsk vcp fdk vdd sg13_lv_pmos w=27u l=0.5u ng=27 as=5.32p ad=5.32p ps=38.64
 xmskr vsk vsk vss vss sg13_lv_nmos w=40u l=14u ng=5 as=9.12p ad=9.12p ps=50.28u pd=50.28u
 
 * output source, the feed less the DC into f2
-* xmqt sets the balance, the 0.8 finger of the undegenerated slices and the window
+* xmqt sets the balance, the 0.67 finger of the undegenerated slices and the pulse
 * edges' own charge included, to within 20 nA at typical.
 xmqf kp pl vdd vdd sg13_lv_pmos w=44u l=4u ng=11 as=9.12p ad=9.12p ps=52.56u pd=52.56u
-xmqt kp pl vdd vdd sg13_lv_pmos w=3.1u l=4u as=1.054p ad=1.054p ps=6.88u pd=6.88u
+xmqt kp pl vdd vdd sg13_lv_pmos w=3.75u l=4u as=1.275p ad=1.275p ps=8.18u pd=8.18u
 xmqc o vcp kp vdd sg13_lv_pmos w=11u l=0.5u ng=11 as=2.28p ad=2.28p ps=16.56u pd=16.56u
 
 * cascode bias

@@ -594,6 +594,11 @@ start (Kss 0.814, pole 150 MHz, offset ratio 0.020, build/r3_tt3), so the pump h
 than one state that the bench can start from, and the nodeset was not kept. This must
 be found before the design is used.
 
+The windowed pump was not kept. A product block must settle into one state, and at
+typical this one settled into two (Kss 0.7525 or 0.814 uA/rad, depending on the
+nodeset), while seed 6 found no operating point at all. The block went back to the
+folded pump of the second attempt.
+
 What is left is shared about equally between the pair (now weighted by the window)
 and the output's DC devices. The sinks, the sink reference and its feed give about
 29 nA one sigma by themselves (DC sensitivities to each device's threshold, tt).
