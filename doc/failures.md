@@ -608,3 +608,36 @@ The trim law moved a little with the lower degeneration. DC gains at codes 0, 8 
 15 are 0.686, 1.000 and 1.260 of code 8 (DC operating points, tt), so code 15 is
 1.6 % under its 1.28. About 7 % more current in the undegenerated bits 2 to 0 (and
 in the copy) would restore it, which was not simulated.
+
+**Kss was about 15 % too high in the loop.** With the second attempt's 0.876 uA/rad at
+code 8, the budget bench at typical on the merged blocks gave a bandwidth of 4.46 to
+6.36 MHz against the specification's 3 to 6 MHz. Fix: more degeneration in the
+degenerated slices (rppd 36u to 50u in the fixed slice, 18.4 to 25.6 kohm, and 232u to
+319u in bit 3) and 0.85 of the tail current in the undegenerated bits 2 to 0, whose gain
+is set by current alone. The smaller tails took 33 nA out of f2, so xmqt went from 3.25u
+to 3.75u to keep the balance. The gain at code 8 fell to 0.856, 0.860 and 0.848 of the
+second attempt at tt, slow and fast (DC operating points), and the trim law reads 0.684,
+1.000 and 1.281 at codes 0, 8 and 15 at tt. Code 15 reads 1.272 at slow and 1.308 at fast
+and -40 C, where the second attempt gave 1.267 and 1.294. Schematic figures (tb_sspump):
+
+| Corner | Run | Kss (uA/rad) | Pole (MHz) | Offset ratio | Held leakage at 125 C (nA) |
+|---|---|---|---|---|---|
+| tt, 27 C | build/r4_tt2 | 0.7435 | 113.9 | 0.021 | |
+| tt, 125 C | build/r4_tt2 | 0.858 | 91.0 | 0.006 | 0.055 |
+| slow, 125 C | build/r4_corners | 0.757 | 103.3 | 0.027 | 0.049 |
+| fast, -40 C | build/r4_corners | 0.802 | 101.1 | 0.031 | |
+| fast, 125 C | build/r4_corners | 0.956 | 75.8 | 0.048 | 0.074 |
+
+The block has one operating state. The typical run was repeated by hand on the same
+deck with a nodeset on the pump's internal nodes (f1, f2, o, the slice sources and every
+bias line), once near each rail, and both runs read the same Kss (0.7435 uA/rad), pole
+and offset (15.4 nA) as the run without it (build/r4_ns_low, build/r4_ns_high). The
+block alone, started from a 1 us supply ramp, settles at tt, slow and fast on the node
+voltages and output currents of its DC operating point to four digits.
+
+The 20 mismatch samples at typical (tb_sspump, build/r4_mc) gave offset ratios from
+0.004 to 0.208, with seed 19 at 0.208 and seed 16 at 0.162 over the limit, and 65 nA of
+offset current one sigma. Every sample found its operating point. This is the second
+attempt's spread again, because the pair's share of the offset falls with the gain while
+the share of the sinks, feed and output source now weighs 15 % more against it. The row
+pump_offset stays missed after three attempts, and its best figure is 0.208 (seed 19).
