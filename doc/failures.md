@@ -637,7 +637,8 @@ voltages and output currents of its DC operating point to four digits.
 
 The 20 mismatch samples at typical (tb_sspump, build/r4_mc) gave offset ratios from
 0.004 to 0.208, with seed 19 at 0.208 and seed 16 at 0.162 over the limit, and 65 nA of
-offset current one sigma. Every sample found its operating point. This is the second
-attempt's spread again, because the pair's share of the offset falls with the gain while
-the share of the sinks, feed and output source now weighs 15 % more against it. The row
+offset current one sigma. Every sample found its operating point. The spread is close to
+the second attempt's, because the pair's offset current falls with the gain and keeps its
+share of the ratio, while the sinks, feed and output source keep their current and now
+weigh about 18 % more against the signal. The row
 pump_offset stays missed after three attempts, and its best figure is 0.208 (seed 19).
