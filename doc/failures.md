@@ -640,5 +640,5 @@ The 20 mismatch samples at typical (tb_sspump, build/r4_mc) gave offset ratios f
 offset current one sigma. Every sample found its operating point. The spread is close to
 the second attempt's, because the pair's offset current falls with the gain and keeps its
 share of the ratio, while the sinks, feed and output source keep their current and now
-weigh about 18 % more against the signal. The row
-pump_offset stays missed after three attempts, and its best figure is 0.208 (seed 19).
+weigh about 18 % more against the signal. The row pump_offset stays missed after three
+attempts, and its best figure is 0.208 (seed 19).
