@@ -61,7 +61,7 @@ xmplc pl vcp plk vdd sg13_lv_pmos w=16u l=0.5u ng=16 as=3.04p ad=3.04p ps=22.08u
 * path is f2, and the offset is set by the pair and by large DC sources.
 * fixed slice, 24.5 of the 25 units at code 8
 * 5u/0.2u: 3.1 mV of pair offset for about 5 fF on the hold nodes
-* 19 kohm with the pair's own 1/gm puts Kss near 0.88 uA/rad at code 8, and the
+* 26 kohm with the pair's own 1/gm puts Kss near 0.75 uA/rad at code 8, and the
 * constant-gm bias keeps gm * R1 fixed.
 xmtfa tfa pl vdd vdd sg13_lv_pmos w=48u l=4u ng=12 as=9.12p ad=9.12p ps=52.56u pd=52.56u
 xmtfb tfb pl vdd vdd sg13_lv_pmos w=48u l=4u ng=12 as=9.12p ad=9.12p ps=52.56u pd=52.56u
@@ -69,7 +69,7 @@ xmtfac sfa vcp tfa vdd sg13_lv_pmos w=12u l=0.5u ng=12 as=2.28p ad=2.28p ps=16.5
 xmtfbc sfb vcp tfb vdd sg13_lv_pmos w=12u l=0.5u ng=12 as=2.28p ad=2.28p ps=16.56u pd=16.56u
 xmpfa f1 gn sfa vdd sg13_lv_pmos w=5u l=0.2u ng=2 as=0.95p ad=0.95p ps=5.76u pd=5.76u
 xmpfb f2 gp sfb vdd sg13_lv_pmos w=5u l=0.2u ng=2 as=0.95p ad=0.95p ps=5.76u pd=5.76u
-xrf sfa sfb vss rppd w=0.5u l=36u
+xrf sfa sfb vss rppd w=0.5u l=50u
 
 * bit 3 slice, 4 units, a sixth of the fixed slice's current and six times its resistor
 xmt3a t3a pl vdd vdd sg13_lv_pmos w=8u l=4u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
@@ -78,21 +78,23 @@ xmt3ac s3a vcp t3a vdd sg13_lv_pmos w=2u l=0.5u ng=2 as=0.38p ad=0.38p ps=2.76u 
 xmt3bc s3b vcp t3b vdd sg13_lv_pmos w=2u l=0.5u ng=2 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 xmp3a da3 gn s3a vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xmp3b db3 gp s3b vdd sg13_lv_pmos w=0.8u l=0.2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xr3 s3a s3b vss rppd w=0.5u l=232u
+xr3 s3a s3b vss rppd w=0.5u l=319u
 
 * bits 2 to 0, 2, 1 and 0.5 units
 * These slices are undegenerated pairs on one tail, set by current alone. They compress
-* at large steps, but together they carry a seventh of the gain.
-xmt2 t2 pl vdd vdd sg13_lv_pmos w=3.6u l=4u as=1.224p ad=1.224p ps=7.88u pd=7.88u
-xmt2c s2 vcp t2 vdd sg13_lv_pmos w=0.9u l=0.5u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+* at large steps, but together they carry a seventh of the gain. Their tails are sized
+* for 2, 1 and 0.5 units at the degenerated slices' gain, so scale them with any change
+* of the degeneration to keep the trim law.
+xmt2 t2 pl vdd vdd sg13_lv_pmos w=3.06u l=4u as=1.0404p ad=1.0404p ps=6.8u pd=6.8u
+xmt2c s2 vcp t2 vdd sg13_lv_pmos w=0.765u l=0.5u as=0.2601p ad=0.2601p ps=2.21u pd=2.21u
 xmp2a da2 gn s2 vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xmp2b db2 gp s2 vdd sg13_lv_pmos w=0.4u l=0.2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xmt1 t1 pl vdd vdd sg13_lv_pmos w=1.8u l=4u as=0.612p ad=0.612p ps=4.28u pd=4.28u
-xmt1c s1 vcp t1 vdd sg13_lv_pmos w=0.45u l=0.5u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xmt1 t1 pl vdd vdd sg13_lv_pmos w=1.53u l=4u as=0.5202p ad=0.5202p ps=3.74u pd=3.74u
+xmt1c s1 vcp t1 vdd sg13_lv_pmos w=0.385u l=0.5u as=0.1309p ad=0.1309p ps=1.45u pd=1.45u
 xmp1a da1 gn s1 vdd sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmp1b db1 gp s1 vdd sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmt0 t0 pl vdd vdd sg13_lv_pmos w=0.9u l=4u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xmt0c s0 vcp t0 vdd sg13_lv_pmos w=0.225u l=0.5u as=0.0765p ad=0.0765p ps=1.13u pd=1.13u
+xmt0 t0 pl vdd vdd sg13_lv_pmos w=0.765u l=4u as=0.2601p ad=0.2601p ps=2.21u pd=2.21u
+xmt0c s0 vcp t0 vdd sg13_lv_pmos w=0.19u l=0.5u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u
 xmp0a da0 gn s0 vdd sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmp0b db0 gp s0 vdd sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -135,10 +137,10 @@ xmfdc vsk vcp fdk vdd sg13_lv_pmos w=27u l=0.5u ng=27 as=5.32p ad=5.32p ps=38.64
 xmskr vsk vsk vss vss sg13_lv_nmos w=40u l=14u ng=5 as=9.12p ad=9.12p ps=50.28u pd=50.28u
 
 * output source, the feed less the DC into f2
-* xmqt sets the balance, the 0.8 finger of the undegenerated slices and the pulse
+* xmqt sets the balance, the 0.67 finger of the undegenerated slices and the pulse
 * edges' own charge included, to within 20 nA at typical.
 xmqf kp pl vdd vdd sg13_lv_pmos w=44u l=4u ng=11 as=9.12p ad=9.12p ps=52.56u pd=52.56u
-xmqt kp pl vdd vdd sg13_lv_pmos w=3.25u l=4u as=1.105p ad=1.105p ps=7.18u pd=7.18u
+xmqt kp pl vdd vdd sg13_lv_pmos w=3.75u l=4u as=1.275p ad=1.275p ps=8.18u pd=8.18u
 xmqc o vcp kp vdd sg13_lv_pmos w=11u l=0.5u ng=11 as=2.28p ad=2.28p ps=16.56u pd=16.56u
 
 * cascode bias

@@ -801,3 +801,101 @@ time points a reference cycle for 227 us, and the block fit about 7 minutes, of 
 the divider's two 14 ns runs take 4. The ramps start 26 us after the resume, 3 us
 after the controller locks at the end of its first count window, and cannot start
 sooner without a way into Locked in the RTL. Still open.
+
+**Third attempt at the offset: the pair's signal drains steered by a window.** The
+signal drains (sd) now reach f2 only inside a window that opens with ps, and go to a
+dump f3 (a copy of f2 with its own sink and cascode) for the rest of the cycle. A DC
+copy of their current takes the opposite switch each time, so f2 and f3 carry a
+constant current. PMOS cascodes with their gates at vss hold sd and the other drains
+(sa) still, so only two small nodes (sx and cx) move between f2 and f3. Their charge
+per cycle is their capacitance times the difference of f2 and f3, so the dump's
+cascode drain is held near mid-window by a PMOS diode, and f3 sits within 2 mV of f2
+at 0.57 V (DC operating point, tt).
+
+The first window was ps itself, and it lost over half of the signal. Kss fell from
+0.876 to 0.383 uA/rad (tb_sspump, tt), because the gates take about 0.15 ns to
+equalize after ps falls and the drains follow them. The window (st) now falls about
+0.4 ns after ps, through a weak pull-up, and is high for 0.95 ns of the 1.39 ns cycle
+at tt. It catches most of the signal charge, but in short fixed-phase transients at tt
+the pair's offset still counted for about three quarters of its former weight against
+the signal, not the 0.45 that the pulse alone would give. Shorter windows (0.86 and
+0.77 ns) lost signal in proportion and gave the same ratio.
+
+The degeneration went from 19 to 16.6 kohm (rppd 36u to 32u, bit 3 232u to 206u), so
+that Kss is 0.7525 uA/rad at code 8 with the window, 14 % under the former 0.876. The
+balance (xmqt) is 3.1u. Schematic figures (tb_sspump):
+
+| Corner | Run | Kss (uA/rad) | Pole (MHz) | Offset ratio | Held leakage at 125 C (nA) |
+|---|---|---|---|---|---|
+| tt, 27 C | build/r3_tt2 | 0.7525 | 138.7 | 0.019 | |
+| tt, 125 C | build/r3_tt2 | 0.894 | 102.2 | 0.011 | 0.058 |
+| slow, 125 C | build/r3_slow | 0.816 | 109.7 | 0.087 | 0.049 |
+| fast, -40 C | build/r3_fast | 0.815 | 141.9 | 0.051 | |
+| fast, 125 C | build/r3_fast | 1.000 | 83.6 | 0.071 | 0.080 |
+
+Slow fell only 8 % from its former 0.886, against 14 % at tt and fast, and its offset
+without mismatch rose from 0.022 to 0.087. Both are likely the window, whose weak
+pull-up sets its length and moves with corner, but the window was not measured at
+slow. Note that the window edges carry their own charge, so the balance is set at tt
+and the offset without mismatch moves with corner more than before.
+
+The 20 mismatch samples at tt (tb_sspump, build/r3_mc) gave offset ratios from 0.0016
+to 0.240, with seed 12 at 0.240 over the limit and seed 19 at 0.144 next. The offset
+current is 58 nA one sigma (0.077 of Kss) about a mean of 35 nA, against 75 nA for the
+second attempt, so the row is still missed after three attempts. The best figure is
+this one, 0.240 at seed 12 with Kss 0.69 uA/rad in that sample. Seed 6 found no
+operating point in that run. Its figure (0.075) comes from signoff's own seed-6 deck
+with a nodeset on the steering nodes (sd, sa, cp 0.48 V, sx, cx 0.27 V, f3 0.25 V, o3
+0.6 V), run by hand. The same nodeset in the bench moved the typical run to another
+start (Kss 0.814, pole 150 MHz, offset ratio 0.020, build/r3_tt3), so the pump has more
+than one state that the bench can start from, and the nodeset was not kept. This must
+be found before the design is used.
+
+The windowed pump was not kept. A product block must settle into one state, and at
+typical this one settled into two (Kss 0.7525 or 0.814 uA/rad, depending on the
+nodeset), while seed 6 found no operating point at all. The block went back to the
+folded pump of the second attempt.
+
+What is left is shared about equally between the pair (now weighted by the window)
+and the output's DC devices. The sinks, the sink reference and its feed give about
+29 nA one sigma by themselves (DC sensitivities to each device's threshold, tt).
+Larger sinks would lower that term, but their drain capacitance sits on f2.
+
+The trim law moved a little with the lower degeneration. DC gains at codes 0, 8 and
+15 are 0.686, 1.000 and 1.260 of code 8 (DC operating points, tt), so code 15 is
+1.6 % under its 1.28. About 7 % more current in the undegenerated bits 2 to 0 (and
+in the copy) would restore it, which was not simulated.
+
+**Kss was about 15 % too high in the loop.** With the second attempt's 0.876 uA/rad at
+code 8, the budget bench at typical on the merged blocks gave a bandwidth of 4.46 to
+6.36 MHz against the specification's 3 to 6 MHz. Fix: more degeneration in the
+degenerated slices (rppd 36u to 50u in the fixed slice, 18.4 to 25.6 kohm, and 232u to
+319u in bit 3) and 0.85 of the tail current in the undegenerated bits 2 to 0, whose gain
+is set by current alone. The smaller tails took 33 nA out of f2, so xmqt went from 3.25u
+to 3.75u to keep the balance. The gain at code 8 fell to 0.856, 0.860 and 0.848 of the
+second attempt at tt, slow and fast (DC operating points), and the trim law reads 0.684,
+1.000 and 1.281 at codes 0, 8 and 15 at tt. Code 15 reads 1.272 at slow and 1.308 at fast
+and -40 C, where the second attempt gave 1.267 and 1.294. Schematic figures (tb_sspump):
+
+| Corner | Run | Kss (uA/rad) | Pole (MHz) | Offset ratio | Held leakage at 125 C (nA) |
+|---|---|---|---|---|---|
+| tt, 27 C | build/r4_tt2 | 0.7435 | 113.9 | 0.021 | |
+| tt, 125 C | build/r4_tt2 | 0.858 | 91.0 | 0.006 | 0.055 |
+| slow, 125 C | build/r4_corners | 0.757 | 103.3 | 0.027 | 0.049 |
+| fast, -40 C | build/r4_corners | 0.802 | 101.1 | 0.031 | |
+| fast, 125 C | build/r4_corners | 0.956 | 75.8 | 0.048 | 0.074 |
+
+The block has one operating state. The typical run was repeated by hand on the same
+deck with a nodeset on the pump's internal nodes (f1, f2, o, the slice sources and every
+bias line), once near each rail, and both runs read the same Kss (0.7435 uA/rad), pole
+and offset (15.4 nA) as the run without it (build/r4_ns_low, build/r4_ns_high). The
+block alone, started from a 1 us supply ramp, settles at tt, slow and fast on the node
+voltages and output currents of its DC operating point to four digits.
+
+The 20 mismatch samples at typical (tb_sspump, build/r4_mc) gave offset ratios from
+0.004 to 0.208, with seed 19 at 0.208 and seed 16 at 0.162 over the limit, and 65 nA of
+offset current one sigma. Every sample found its operating point. The spread is close to
+the second attempt's, because the pair's offset current falls with the gain and keeps its
+share of the ratio, while the sinks, feed and output source keep their current and now
+weigh about 18 % more against the signal. The row pump_offset stays missed after three
+attempts, and its best figure is 0.208 (seed 19).
