@@ -9,7 +9,7 @@ Jersamp frequency path sign on transistors
 .param band = {lcoil > 1.015 ? 11 : (lcoil < 0.985 ? 1 : 6)}
 .param code = {nratio - 16}
 .param vctrl_start = 0.61
-.options method=trap klu
+.options method=trap klu rshunt=1e12
 
 * supplies ramped over 1 ns, because the operating point of the whole IP does not converge
 vvdd vdd 0 pwl(0 0 1n {vdd})

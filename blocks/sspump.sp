@@ -166,4 +166,14 @@ xmgp o hold_b vg vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd
 xrg1 vdd vg vss rppd w=0.5u l=384u
 xrg2 vg vz vss rppd w=0.5u l=256u
 xrg3 vz vss vss rppd w=0.5u l=128u
+
+* wire loads
+cw_gp gp vss 0.5f
+cw_gn gn vss 0.5f
+cw_f2 f2 vss 3f
+cw_f1 f1 vss 3f
+cw_o o vss 3f
+cw_vsk vsk vss 2f
+cw_vcn vcn vss 2f
+cw_vcp vcp vss 2f
 .ends sspump

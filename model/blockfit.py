@@ -128,6 +128,24 @@ def preset_for(presets, corner_name, nratio):
 # operating point fails runs once more with the guess taken out or put in.
 BIAS_GUESS = ".nodeset v(xbias.va)=0.65 v(xbias.vb)=0.65 v(xbias.pg)={vcc-0.65}"
 NO_GUESS = "* no operating-point guess"
+
+# The cell's loop node falls about 1.18 mV/K from 0.705 V at 27 C. At 125 C with the
+# flat copy that feeds fpump, neither the 27 C guess nor none converges, while a guess
+# at the deck's own temperature does.
+VA_27C = 0.705
+VA_SLOPE = -1.18e-3
+
+
+def bias_guess(celsius):
+    """The flat bias cell's guess at one temperature."""
+    va = VA_27C + VA_SLOPE * (celsius - 27.0)
+    return f".nodeset v(xbias.va)={va:.3f} v(xbias.vb)={va:.3f} v(xbias.pg)={{vcc-0.65}}"
+
+
+def deck_temperature(text):
+    """The temperature a deck sets with .temp, or None."""
+    match = re.search(r"^\.temp\s+([-+0-9.eE]+)\s*$", text, re.M)
+    return float(match.group(1)) if match else None
 OP_FAILED = "The operating point could not be simulated"
 COSIM_PRIORITY = ["nice", "-n", "-10"]
 
@@ -154,11 +172,16 @@ def run_deck(folder, name, text, tolerate=False, cosim=False):
     except BenchError as error:
         if OP_FAILED not in str(error) or (BIAS_GUESS not in text and NO_GUESS not in text):
             raise
-    if BIAS_GUESS in text:
-        print(f"  {name}: operating point failed with the bias guess, running without it", flush=True)
-        return run_once(folder, name, text.replace(BIAS_GUESS, NO_GUESS), tolerate)
-    print(f"  {name}: operating point failed without the bias guess, running with it", flush=True)
-    return run_once(folder, name, text.replace(NO_GUESS, BIAS_GUESS), tolerate)
+    present, other = (BIAS_GUESS, NO_GUESS) if BIAS_GUESS in text else (NO_GUESS, BIAS_GUESS)
+    print(f"  {name}: operating point failed, running with the guess changed", flush=True)
+    try:
+        return run_once(folder, name, text.replace(present, other), tolerate)
+    except BenchError as error:
+        celsius = deck_temperature(text)
+        if OP_FAILED not in str(error) or celsius is None:
+            raise
+    print(f"  {name}: operating point failed again, running with the guess at {celsius:g} C", flush=True)
+    return run_once(folder, name, text.replace(present, bias_guess(celsius)), tolerate)
 
 
 def run_once(folder, name, text, tolerate, prefix=()):

@@ -520,5 +520,43 @@ class ParamsTest(unittest.TestCase):
             bench.model_params({key: value for key, value in self.fitted().items() if key != "pump_slow"},
                                FakeCorner(), 27)
 
+
+class BiasGuessTest(unittest.TestCase):
+    def test_guess_follows_the_temperature(self):
+        print("guessing the bias cell at 27 and 125 C")
+        self.assertIn("v(xbias.va)=0.705", bench.bias_guess(27))
+        self.assertIn("v(xbias.va)=0.589", bench.bias_guess(125))
+        self.assertIn("v(xbias.vb)=0.784", bench.bias_guess(-40))
+
+    def test_deck_temperature(self):
+        self.assertEqual(bench.deck_temperature("title\n.temp 125.0\nv1 a 0 1\n"), 125.0)
+        self.assertEqual(bench.deck_temperature("title\n.temp -40\n"), -40.0)
+        self.assertIsNone(bench.deck_temperature("title\n* .temp 125\n"))
+
+    def test_third_try_at_the_deck_temperature(self):
+        print("running a deck whose operating point fails twice")
+        texts = []
+
+        def fake(folder, name, text, tolerate, prefix=()):
+            texts.append(text)
+            if len(texts) < 3:
+                raise bench.BenchError(bench.OP_FAILED)
+            return "done"
+
+        deck = f"title\n.temp 125.0\n{bench.BIAS_GUESS}\n.end\n"
+        with mock.patch.object(bench, "run_once", side_effect=fake):
+            self.assertEqual(bench.run_deck("/tmp", "divider", deck), "done")
+        self.assertIn(bench.NO_GUESS, texts[1])
+        self.assertIn(bench.bias_guess(125), texts[2])
+
+    def test_no_temperature_fails(self):
+        def fake(folder, name, text, tolerate, prefix=()):
+            raise bench.BenchError(bench.OP_FAILED)
+
+        with mock.patch.object(bench, "run_once", side_effect=fake):
+            with self.assertRaises(bench.BenchError):
+                bench.run_deck("/tmp", "divider", f"title\n{bench.BIAS_GUESS}\n.end\n")
+
+
 if __name__ == "__main__":
     unittest.main()
