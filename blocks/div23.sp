@@ -32,10 +32,13 @@ xrref2 vref vss vss rppd w=0.5u l=130u
 * ties vref to vcc at the clock rate, as the loads are
 xcref vref vcc cap_cmim w=6u l=6u
 
+* selft=0 on every HBT here: a latch device dissipates about 0.25 mW, about 1 K of
+* self-heating, and the devices' thermal nodes stopped the operating point converging
+* at ff and 125 C (NaN in the model's temperature limiting)
 * Convert p to a CML level, pl low while p is high
 * equal resistors, so pl falls by p less one V_BE
 xrpc vcc pl vss rppd w=0.5u l=4.4u
-xqpc pl p epc vss npn13G2 Nx=1
+xqpc pl p epc vss npn13G2 Nx=1 selft=0
 xrpe epc ns vss rppd w=0.5u l=4.4u
 
 * Latch P1, transparent while ck_p is high: o = not (p2 or e2)
@@ -44,11 +47,11 @@ xrpe epc ns vss rppd w=0.5u l=4.4u
 * clock steers its switches fully
 xrp1 vcc o_p vss rppd w={1u*mult} l=7.46u
 xrp1b vcc o_n vss rppd w={1u*mult} l=7.46u
-xqp1a o_p p2 ep1d vss npn13G2 Nx={nx}
-xqp1b o_p e2 ep1d vss npn13G2 Nx={nx}
-xqp1r o_n vref ep1d vss npn13G2 Nx={nx}
-xqp1h o_p o_n ep1h vss npn13G2 Nx={nx}
-xqp1hb o_n o_p ep1h vss npn13G2 Nx={nx}
+xqp1a o_p p2 ep1d vss npn13G2 Nx={nx} selft=0
+xqp1b o_p e2 ep1d vss npn13G2 Nx={nx} selft=0
+xqp1r o_n vref ep1d vss npn13G2 Nx={nx} selft=0
+xqp1h o_p o_n ep1h vss npn13G2 Nx={nx} selft=0
+xqp1hb o_n o_p ep1h vss npn13G2 Nx={nx} selft=0
 * switches at 42 uA/um steer 90 % of the tail on a 0.2 V clock
 xmp1d ep1d gp tp1 vss sg13_lv_nmos w={ws*mult} l=0.13u as={ws*mult*0.34u} ad={ws*mult*0.34u} ps={2*(ws*mult+0.34u)} pd={2*(ws*mult+0.34u)}
 xmp1h ep1h gn tp1 vss sg13_lv_nmos w={ws*mult} l=0.13u as={ws*mult*0.34u} ad={ws*mult*0.34u} ps={2*(ws*mult+0.34u)} pd={2*(ws*mult+0.34u)}
@@ -59,10 +62,10 @@ xmp1t tp1 g ns vss sg13_lv_nmos w={8u*mult} l=0.26u as={8u*mult*0.34u} ad={8u*mu
 * loads of 1.2 kohm / mult give a 0.3 V swing at 250 uA * mult
 xrp2 vcc p2 vss rppd w={1u*mult} l=4.4u
 xrp2b vcc p2b vss rppd w={1u*mult} l=4.4u
-xqp2a p2b o_p ep2d vss npn13G2 Nx={nx}
-xqp2b p2 o_n ep2d vss npn13G2 Nx={nx}
-xqp2h p2 p2b ep2h vss npn13G2 Nx={nx}
-xqp2hb p2b p2 ep2h vss npn13G2 Nx={nx}
+xqp2a p2b o_p ep2d vss npn13G2 Nx={nx} selft=0
+xqp2b p2 o_n ep2d vss npn13G2 Nx={nx} selft=0
+xqp2h p2 p2b ep2h vss npn13G2 Nx={nx} selft=0
+xqp2hb p2b p2 ep2h vss npn13G2 Nx={nx} selft=0
 xmp2d ep2d gn tp2 vss sg13_lv_nmos w={ws*mult} l=0.13u as={ws*mult*0.34u} ad={ws*mult*0.34u} ps={2*(ws*mult+0.34u)} pd={2*(ws*mult+0.34u)}
 xmp2h ep2h gp tp2 vss sg13_lv_nmos w={ws*mult} l=0.13u as={ws*mult*0.34u} ad={ws*mult*0.34u} ps={2*(ws*mult+0.34u)} pd={2*(ws*mult+0.34u)}
 xmp2t tp2 g ns vss sg13_lv_nmos w={8u*mult} l=0.26u as={8u*mult*0.34u} ad={8u*mult*0.34u} ps={2*(8u*mult+0.34u)} pd={2*(8u*mult+0.34u)}
@@ -71,11 +74,11 @@ xmp2t tp2 g ns vss sg13_lv_nmos w={8u*mult} l=0.26u as={8u*mult*0.34u} ad={8u*mu
 * mod_in and mod_out are active low
 xre1 vcc e1 vss rppd w={1u*mult} l=4.4u
 xre1b vcc mod_out vss rppd w={1u*mult} l=4.4u
-xqe1a e1 mod_in ee1d vss npn13G2 Nx={nx}
-xqe1b e1 p2b ee1d vss npn13G2 Nx={nx}
-xqe1r mod_out vref ee1d vss npn13G2 Nx={nx}
-xqe1h e1 mod_out ee1h vss npn13G2 Nx={nx}
-xqe1hb mod_out e1 ee1h vss npn13G2 Nx={nx}
+xqe1a e1 mod_in ee1d vss npn13G2 Nx={nx} selft=0
+xqe1b e1 p2b ee1d vss npn13G2 Nx={nx} selft=0
+xqe1r mod_out vref ee1d vss npn13G2 Nx={nx} selft=0
+xqe1h e1 mod_out ee1h vss npn13G2 Nx={nx} selft=0
+xqe1hb mod_out e1 ee1h vss npn13G2 Nx={nx} selft=0
 xme1d ee1d gp te1 vss sg13_lv_nmos w={ws*mult} l=0.13u as={ws*mult*0.34u} ad={ws*mult*0.34u} ps={2*(ws*mult+0.34u)} pd={2*(ws*mult+0.34u)}
 xme1h ee1h gn te1 vss sg13_lv_nmos w={ws*mult} l=0.13u as={ws*mult*0.34u} ad={ws*mult*0.34u} ps={2*(ws*mult+0.34u)} pd={2*(ws*mult+0.34u)}
 xme1t te1 g ns vss sg13_lv_nmos w={8u*mult} l=0.26u as={8u*mult*0.34u} ad={8u*mult*0.34u} ps={2*(8u*mult+0.34u)} pd={2*(8u*mult+0.34u)}
@@ -83,11 +86,11 @@ xme1t te1 g ns vss sg13_lv_nmos w={8u*mult} l=0.26u as={8u*mult*0.34u} ad={8u*mu
 * Latch E2, transparent while ck_n is high: e2 = e1 and p
 xre2 vcc e2 vss rppd w={1u*mult} l=4.4u
 xre2b vcc e2b vss rppd w={1u*mult} l=4.4u
-xqe2a e2 mod_out ee2d vss npn13G2 Nx={nx}
-xqe2b e2 pl ee2d vss npn13G2 Nx={nx}
-xqe2r e2b vref ee2d vss npn13G2 Nx={nx}
-xqe2h e2 e2b ee2h vss npn13G2 Nx={nx}
-xqe2hb e2b e2 ee2h vss npn13G2 Nx={nx}
+xqe2a e2 mod_out ee2d vss npn13G2 Nx={nx} selft=0
+xqe2b e2 pl ee2d vss npn13G2 Nx={nx} selft=0
+xqe2r e2b vref ee2d vss npn13G2 Nx={nx} selft=0
+xqe2h e2 e2b ee2h vss npn13G2 Nx={nx} selft=0
+xqe2hb e2b e2 ee2h vss npn13G2 Nx={nx} selft=0
 xme2d ee2d gn te2 vss sg13_lv_nmos w={ws*mult} l=0.13u as={ws*mult*0.34u} ad={ws*mult*0.34u} ps={2*(ws*mult+0.34u)} pd={2*(ws*mult+0.34u)}
 xme2h ee2h gp te2 vss sg13_lv_nmos w={ws*mult} l=0.13u as={ws*mult*0.34u} ad={ws*mult*0.34u} ps={2*(ws*mult+0.34u)} pd={2*(ws*mult+0.34u)}
 xme2t te2 g ns vss sg13_lv_nmos w={8u*mult} l=0.26u as={8u*mult*0.34u} ad={8u*mult*0.34u} ps={2*(8u*mult+0.34u)} pd={2*(8u*mult+0.34u)}

@@ -23,12 +23,18 @@ xmc2n ps hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 xmc1p nc1 hold vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmc2p ps pulse_b nc1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* equalize, zs = not pulse and not ps
+* equalize, zs = not ((pulse and not hold) or ps)
 * zs falls one gate after pulse rises and rises one gate after ps falls, so the
-* two never overlap. Same sizes as the connect NOR.
-xmz1n zs pulse vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* two never overlap. In hold zs stays high whatever pulse does, so the pair's gates
+* sit on vz and never float (with both lines low they had no DC path, and the whole
+* IP's operating point failed when it started with pulse high).
+* 0.6u: the two series devices pull down as the former single 0.3u one
+xmz1n zs pulse nzn vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmz3n nzn hold_b vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmz2n zs ps vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pull-up as the connect NOR, with hold's path beside pulse's
 xmz1p nz1 pulse vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmz3p nz1 hold_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmz2p zs ps nz1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * 2 fF loads damp the gate-drain kick on the two light switch lines

@@ -899,3 +899,24 @@ the second attempt's, because the pair's offset current falls with the gain and 
 share of the ratio, while the sinks, feed and output source keep their current and now
 weigh about 18 % more against the signal. The row pump_offset stays missed after three
 attempts, and its best figure is 0.208 (seed 19).
+
+## Corner repairs, last operating points
+
+**The divider's operating point failed at fast and 125 C** (CI, model bench at fast: the
+ramp runs and the 125 C relock run stopped at "The operating point could not be
+simulated"). The latch HBTs of div23 each dissipate about 0.25 mW, about 1 K of
+self-heating, and the kit model's thermal nodes drove its temperature limiting to NaN
+during gmin stepping at ff and 125 C. Fix: `selft=0` on the 20 HBTs of div23, as on the
+bias cell's. The divider deck at fast then finds its operating point at -40, 27, 90 and
+125 C (delays 18.1 ps at 125 C, 7.5 ps at 27 C, 13.3 ps at 90 C, modulo the period).
+
+**The whole deck's operating point failed at typical** (CI, loop bench at tt: "trouble
+with xdut.xbias.xq1", no warm run, so every loop row at tt gave no value). Removing
+sspump from the deck, or 1 Gohm from its zero gate's outputs to ground, let the operating
+point converge: with pulse high at time zero and hold high, zs's NOR had both inputs
+driving its output off and the pair's gates floated. Fix: zs = not((pulse and not hold)
+or ps), one series NMOS and one parallel PMOS on hold_b, so that in hold the pair's gates
+sit on vz. The warm run then converges at typical (`build/loop_tt`, 14.8 s for the
+operating point) and the loop bench meets every row there (wander 0.087 ps, model error
+4.17 %). The pump's figures at typical stand (`build/sspump_tt`: pole 114.6 MHz, held
+leakage 0.059 nA at 125 C).
