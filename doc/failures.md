@@ -920,3 +920,17 @@ sit on vz. The warm run then converges at typical (`build/loop_tt`, 14.8 s for t
 operating point) and the loop bench meets every row there (wander 0.087 ps, model error
 4.17 %). The pump's figures at typical stand (`build/sspump_tt`: pole 114.6 MHz, held
 leakage 0.059 nA at 125 C).
+
+**The bandwidth rose over 6 MHz at every corner** once sspump's gain was cut and its
+pole moved up (`budget` bench: 4.44 to 6.34 MHz at tt, 4.08 to 6.12 at slow, 4.76 to
+7.16 at fast; `build/budget_tt`, `build/budget_slow`, `build/budget_fast`). The cases
+that read high hold the trim set at 125 C and run at -40 C at the window top, where
+Kvco is 2.0 to 2.2 GHz/V against 1.5 to 1.6 hot. The spread over corners, temperature
+and trim is 1.75 to 1, inside the 2 to 1 of the row, so the filter was scaled rather
+than any gain: R1 from 3.9 to 3.1 kohm (14.9 to 11.7 squares), C1 from 34 to 43 pF and
+C2 from 1.0 to 1.4 pF, which keeps R1 C1, R1 C2 and C1 / C2_eff (22) and lowers the
+crossover by 0.785. The budget bench then read 3.58 to 5.09 MHz and 61.8 to 63.7 deg at
+tt, 3.28 to 4.90 MHz and 62.4 to 63.4 deg at slow, 3.87 to 5.76 MHz and 60.1 to 63.0 deg
+at fast (`build/budget2_tt`, `build/budget2_slow`, `build/budget2_fast`). The planted
+fault (R1 4 um long) reads 2.21 to 2.79 MHz and 30.4 to 36.1 deg at tt (`budget` bench
+on the patched copy), so the fault now stands in CI on the budget bench.
