@@ -265,3 +265,103 @@ architecture; each row names the run that now covers it.
      - ampdet and a 3-bit tail code calibrated in Search, kept through standby.
      - ``osc`` bench ``amp_error_pct``; ``logic`` bench case ``no_amplitude`` and the
        amplitude step of the cold starts.
+
+Review of the corners
+---------------------
+
+The loop signed at tt, slow and fast was reviewed by reading its netlists, benches and
+RTL, and the revision of its fixes by a second reading. Rows C9 to C12 (the controller
+and the model's wake) are taken up with the controller's repairs and are not yet
+covered. Where a W row changed a C fix, the W fix is the one built. "CI" below is the
+clean-clone CI run named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1, W5
+     - The ladder's copy current rose with temperature, so the taps moved and the
+       oscillator drifted 1.4 to 2.1 % at fixed code and vctrl; the top segment had
+       finished switching before the window top at fast.
+     - blocks bandwidth, window rule
+     - Ladder fed from the flat HBT current; window 0.25 to 0.89 V at every corner with
+       its middle and the fpump presets from the ladder; four segments about 0.18 V
+       apart, each gate length with its own diode; Kvco at least 1.15 GHz/V at both ends.
+     - ``osc`` bench rows drift, kvco_bottom, kvco_top, kvco_flatness, thin_oxide at
+       every corner in CI; kvco_top (slow) and kvco_flatness (slow, fast) are still
+       missed and listed with three attempts.
+   * - C2, W4
+     - oscbuf's followers cut off on each falling edge and passed under half of the
+       tank's swing to the tripler.
+     - blocks output drive
+     - About 6.5 mA a side at tt on sinks at a high current density, the emitter node's
+       capacitance stated beside them.
+     - ``osc`` bench row out_swing at every corner; ``loop`` bench row power at tt.
+   * - C3
+     - No isolbox junction under the varactors, so the well's capacitance and leakage
+       were missing from vctrl.
+     - spur, relock
+     - The kit's isolbox junction at the varactors' drawn size, its ring on a filtered
+       node; the oscillator in standby bias on vctrl in the leakage run.
+     - ``spur`` bench (real well on vctrl); ``model`` bench relock at 125 C.
+   * - C4
+     - The spur bench took only the vctrl ripple and missed the sampler's direct
+       modulation of the tank.
+     - spur row measured the wrong path
+     - The tank's zero crossings fitted to a line plus a tone at the reference rate;
+       ref_spur_dbc from both paths summed, each share printed.
+     - ``spur`` bench rows ref_spur and ref_spur_stretch at every corner in CI.
+   * - C5
+     - model_agreement divided by the step, so it could not fail, and the model came
+       from the settling run rather than the block benches.
+     - row could not fail
+     - Percent of the transistor runs' correction, the model fitted from the block
+       benches with the fitting code in ``model/``, started from the runs' first value.
+     - ``loop`` bench row model_agreement at every corner in CI (missed at slow,
+       listed).
+   * - C6
+     - correction_sign and divider_error were printed and judged by nothing.
+     - rows could not fail
+     - Row lock_sign; divider_error as the project row lock_divider; the held run
+       dropped, the correction read from the half-difference of the +-e runs.
+     - ``loop`` bench rows lock_sign, lock_divider, lock_runs_count at every corner.
+   * - C7, W3
+     - The model-moving fault targeted a failing row, and the model and logic benches
+       were too long to rerun for faults.
+     - faults outside CI
+     - ``budget`` (presets from a generated file, one check run each) for bandwidth and
+       phase margin, ``noise`` for jitter, ``model`` for ramps and relock; the fault
+       ``filter_short_r1`` targets bandwidth on the budget bench.
+     - Fault ``filter_short_r1`` in CI (``budget`` at tt on the patched copy: 2.21 to
+       2.79 MHz against 3.58 to 5.09 clean); the logic fault waits for the short
+       controller bench and is listed.
+   * - C8
+     - About 420 CPU minutes a CI run, 58 minutes at best on 8 cores.
+     - CI time
+     - The held run dropped, a short budget bench, jitter on a bench of its own, and the
+       settling run's presets putting C1 at its lock voltage.
+     - The README's table of CPU and wall minutes from the timed CI run.
+   * - C13, W1, W2
+     - sspump's output had a pole at 20 to 50 MHz that the budget and model left out,
+       and C2 left out the varactors' load, so phase margin was 49 to 54 deg.
+     - blocks phase margin
+     - Pump pole above 40 MHz set by the diode loads' length; filter sized on C2_eff with
+       C1 / C2_eff of 22; the pump's measured step response and delay in the budget; a
+       mismatch row on tb_sspump.
+     - ``tb_sspump`` rows pump_pole (105 to 135 MHz at tt over 20 samples) and
+       pump_offset (0.166 at seed 12, missed, listed); ``budget`` rows bandwidth and
+       phase_margin at both ends of the gain spread at every corner.
+   * - C14
+     - The settling run stopped while the loop was still moving.
+     - lock rows on an unsettled loop
+     - A 20-cycle window is settled when its mean phase moves under 0.1 ps from the one
+       before and C1's node under 20 uV over it; wander on the first settled window; a
+       run that reaches none fails; presets put C1 at its lock voltage.
+     - ``loop`` bench rows lock_count, lock_wander, lock_typical_count,
+       lock_typical_wander at every corner; ``make loop-whole`` is not yet rerun on the
+       rule (listed).

@@ -33,70 +33,69 @@ the kit.
 Every figure below comes from ngspice on the kit's models: the transistor benches
 simulate the schematics with junction areas and estimated wire loads (no block is
 drawn yet), and the model rows come from the behavioural loop fitted to those
-benches at the corner. The run column names the bench (`make BENCH CORNER=...`).
-Jitter is an estimate from simulated sensitivities and device noise. CI judges
-every row below at tt, slow and fast except where the row says otherwise; what is
-not met is listed with its reason in `signoff/pending`. Every figure of a row judged
-in CI comes from the clean-clone CI run of commit 71c489a (the benches have not
-changed since, only the model bench's number of runs at once); the fpath and
-loop-whole figures come from their make targets on the present blocks.
+benches at the corner. Jitter is an estimate from simulated sensitivities and device
+noise. Every figure judged in CI comes from one clean-clone CI run of commit f3df164
+(`.ci/run`, 44.3 minutes on 8 cores; the run is called "CI f3df164" below). CI judges
+every row at tt, slow and fast unless the row says otherwise; the worst value is given
+with its corner, then the range over the corners. What is not met is listed with its
+reason in `signoff/pending`.
 
-| Row | Limit | tt | slow | fast | Run |
-|---|---|---|---|---|---|
-| channel_low, band 0 at the window bottom | ≤ 19.44 GHz | 17.68 | 16.69 | 18.76 | `osc`, transistors |
-| channel_high, band 15 at the window top | ≥ 20.16 GHz | 22.24 | 21.07 | 23.44 | `osc`, transistors |
-| band_overlap | ≥ 30 % of a step | 367 | 244 | 486 | `osc`, transistors |
-| dead_zone_up, dead_zone_down, 20 mismatch samples | 40 to 150 ps | 73.9 to 88.6 (20 samples) | 112.6, 112.4 | 61.5, 61.5 | `pfd`, transistors |
-| ref_spur (stretch ≤ −45 dBc) | ≤ −40 dBc | −116.3 | −123.0 | −107.8 | `spur`, transistors with the oscillator's Kvco |
-| bandwidth, both channels, window ends, ramp ends | 3 to 6 MHz | 3.98 to 4.75 | 4.44 to 5.17 | 2.41 to 4.85 (1) | `model` |
-| phase_margin, same cases | ≥ 55° | 59.3 to 59.5 | 58.2 to 59.2 | 50.9 to 59.1 (1) | `model` |
-| jitter, 10 kHz to 100 MHz (estimate) | ≤ 1 ps rms | 0.157 | 0.212 | 0.129 | `model` |
-| ramp_band_switches, 200 µs ramps | 0 | 0 | 0 | 0 | `model` |
-| ramp_phase_error | ≤ 2 ps | 0.39 to 0.45 | 0.45 to 0.56 | 0.32 to 0.57 | `model` |
-| relock at 125 °C (stretch ≤ 0.5 µs) | ≤ 1 µs | 0.367 | 0.322 | 0.367 | `model` at 125 °C |
-| lock_typical_count, lock_count | 0 | 0 | 0 | 0 | `loop`, settling run |
-| lock_typical_wander, lock_wander | ≤ 2 ps | 1.153 | 1.152 | 1.207 | `loop`, settling run |
-| lock_typical_count, lock_typical_wander, every block on transistors (outside CI) | 0, ≤ 2 ps | 0, 0.730 | | | `make loop-whole`, 250 ns |
-| model_agreement | ≤ 20 % | 2.27 | 13.37 | 2.97 | `loop`, transistor runs against the model |
-| power, locked | ≤ 70 mW | 53.27 | (45.6) | (61.7) | `loop`, transistor runs |
-| logic_bench failures, logic_cases | 0, ≥ 6 | 0, 14 | | | `logic`, RTL around the model |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | `reset`, Icarus |
-| route, setup and hold slack | 0, ≥ 0 ns | not built | | | controller's flow |
-| divider_ratio, N = 27 and 28, one step each way | 0 | 0 | 0 | 0 | `divider`, transistors |
-| fpump_sign_lead, fpump_sign_lag, 200 ps offset | 1 to 100 fC, −100 to −1 fC | +9.63, −10.67 | +10.58, −12.06 | +9.87, −10.21 | `pfd`, transistors |
-| fpath_count_top, fpath_sign_top (outside CI) | 0, ≥ 5 mV | 0, 15.40 | 0, 12.94 | 0, 18.67 | `make fpath`, transistors |
-| load_step (sampler) | ≤ 0.15 fF | 0.073 | 0.068 | 0.069 | `tb_sampler`, transistors |
-| pump_window, sampling_edge (pulser) | 0.4 to 0.5, ≤ 25 ps | 0.451, 14.9 | 0.433, 21.1 | 0.463, 11.2 | `tb_pulser`, transistors |
-| hold_leak at 125 °C (sspump) | ≤ 0.5 nA | 0.060 | 0.049 | 0.080 | `tb_sspump`, transistors |
-
-(1) Missed at fast at the top of the window (vctrl 1.01 V), where Kvco falls to
-0.76 to 0.79 GHz/V against 1.34 to 1.46 at the bottom: the varactor ladder's top
-segment has finished switching there (`jersamp:spec:bandwidth` and `phase_margin` in
-`signoff/pending`, attempts in `doc/failures.md`). At the bottom of the window and
-at tt and slow every case is met.
-
-Power at slow and fast is printed but judged only at tt, as the specification
-gives it.
-
-The specification's other figures, from the same runs:
-
-| Figure | tt | slow | fast | Run |
+| Row | Limit | Worst (corner) | Range over corners | Bench |
 |---|---|---|---|---|
-| Kss at the oscillator's amplitude, trim 8 | 0.667 µA/rad | 0.751 | 0.934 | `spur` |
-| Kvco at the lock point | 1.42 GHz/V | 1.51 | 1.60 | `spur` |
-| Kvco across the window, every band | ±1.6 % | ±4.1 % | ±10.7 % (open) | `osc` |
-| Amplitude after calibration, from its target | −4.5 % | −5.8 % | +9.0 % (open) | `osc` |
-| Sampler track bandwidth | 88.4 GHz | 60.9 GHz (3.1 × carrier) | 112.4 GHz | `tb_sampler` |
-| Highest voltage on a thin-oxide device | 1.20 V | 1.22 V | 1.26 V | `osc` |
-| Bank at mid-window, band 0 to band 15 | 18.11 to 21.55 GHz | 17.02 to 20.53 | 19.34 to 22.71 | `osc` |
-| Kss in the model, trim 8, calibrated amplitude | 0.745 µA/rad | 0.639 | 0.897 | `model` |
+| channel_low, band 0 at the window bottom | ≤ 19.44 GHz | 18.63 (fast) | 16.69 to 18.63 | `osc`, schematic |
+| channel_high, band 15 at the window top | ≥ 20.16 GHz | 21.25 (slow) | 21.25 to 23.24 | `osc`, schematic |
+| band_overlap | ≥ 30 % of a step | 289 (slow) | 289 to 463 | `osc`, schematic |
+| out_swing, into the tripler's load | ≥ 0.35 V | 0.378 (slow) | 0.378 to 0.462 | `osc`, schematic |
+| kvco_bottom, kvco_top (project rows) | ≥ 1.15 GHz/V | 1.233, **1.065 (slow, missed)** | 1.23 to 2.66 | `osc`, schematic |
+| kvco_flatness (project row) | ±6 % | **−14.66 (slow), +9.35 (fast), missed** | | `osc`, schematic |
+| drift, −40 to 125 °C (project row) | ≤ 1 % | 0.950 (slow) | 0.638 to 0.950 | `osc`, schematic |
+| window_rule_bottom, window_rule_top | ≥ 0 MHz | 71.6, 42.1 (slow) | | `osc`, schematic |
+| bank_mid_low, bank_mid_high | ≤ 19.44, ≥ 20.16 GHz | 19.14 (fast), 20.61 (slow) | | `osc`, schematic |
+| thin_oxide | ≤ 1.26 V | 1.26 (fast) | 1.19 to 1.26 | `osc`, schematic |
+| dead_zone_up, dead_zone_down, 20 mismatch samples at tt | 40 to 150 ps | 73.7, 76.5 | 73.7 to 86.5 | `pfd`, schematic |
+| fpump_sign_lead, fpump_sign_lag (project rows) | 1 to 100, −100 to −1 fC | 8.64 (slow), −9.27 (fast) | | `pfd`, schematic |
+| divider_ratio (project row) | 0 | 0 | 0 | `divider`, schematic |
+| ref_spur, both paths summed (stretch ≤ −45 dBc) | ≤ −40 dBc | −51.5 (slow) | −57.6 to −51.5 | `spur`, schematic |
+| bandwidth, gain spread over both channels, window ends, temperature and trim | 3 to 6 MHz | 5.76 (fast) | 3.28 to 5.76 | `budget`, model on schematic gains |
+| phase_margin, same cases | ≥ 55° | 60.1 (fast) | 60.1 to 63.7 | `budget`, model on schematic gains |
+| jitter, 10 kHz to 100 MHz (estimate) | ≤ 1 ps rms | 0.217 (slow) | 0.145 to 0.217 | `noise`, model on schematic noise |
+| ramp_band_switches, 200 µs ramps | 0 | 0 | 0 | `model` |
+| ramp_phase_error | ≤ 2 ps | 0.333 (slow) | 0.145 to 0.333 | `model` |
+| relock at 125 °C (stretch ≤ 0.5 µs) | ≤ 1 µs | 0.322 | 0.322 | `model` at 125 °C, one start phase |
+| lock_count, lock_typical_count | 0 | 0 | 0 | `loop`, settling run |
+| lock_wander, lock_typical_wander (first settled window) | ≤ 2 ps | 0.092 (slow) | 0.083 to 0.092; 0.087 at tt | `loop`, settling run |
+| lock_sign | ≥ 1 | 1 | 1 | `loop`, half-difference of the ±e transistor runs |
+| lock_divider, lock_runs_count (project rows) | 0 | 0 | 0 | `loop`, ±e transistor runs |
+| model_agreement, % of the transistor runs' correction | ≤ 20 % | **38.1 (slow, missed)** | 3.6 to 38.1 | `loop`, ±e runs against the block-fitted model |
+| power, locked, tt only | ≤ 70 mW | 65.7 | | `loop`, ±e transistor runs |
+| logic_bench, logic_cases | 0, ≥ 6 | 0, 14 | | `logic`, RTL around the model |
+| logic_reset | 0 | 0 | | `reset`, Icarus |
+| route, setup and hold slack | 0, ≥ 0 ns | not built | | controller's flow |
+| load_step (sampler) | ≤ 0.15 fF | 0.073 | 0.068 to 0.073 | `tb_sampler`, schematic (layout row open) |
+| pump_window, sampling_edge (pulser) | 0.4 to 0.5, ≤ 25 ps | 0.433, 21.1 | | `tb_pulser`, schematic (layout rows open) |
+| hold_leak at 125 °C, pump_pole (sspump) | ≤ 0.5 nA, ≥ 40 MHz | 0.080, 105 | | `tb_sspump`, schematic (layout rows open) |
+| pump_offset, 20 mismatch samples at tt (sspump) | ≤ 0.15 | **0.166 (seed 12), missed** | 0.002 to 0.166 | `tb_sspump`, schematic |
 
-The block benches were also run once outside CI at the crossings (slow process at
-−40 °C, fast process at 125 °C at low supplies, passives against transistors both
-ways) with `make crossings`: every osc, divider, pfd, tb_sampler, tb_pulser and
-tb_sspump run met its rows (`doc/crossings.md`). The osc runs at slow_cold and at the
-two passive crossings ran before the start-up run's step limit went from 20 to 5 ps;
-the fast_hot_low run, where the 20 ps step had stopped the start-up run, ran after.
+Faults in CI (CI f3df164): `fpump_crossed_inputs` fails `fpump_sign_lead` on the `pfd`
+bench, and `filter_short_r1` (R1 a third of its length) fails `bandwidth` on the `budget`
+bench (2.21 to 2.79 MHz at tt on the patched copy, against 3.58 to 5.09 clean). Both
+were caught.
+
+Which loop figure is which: count, wander and the lock plot come from the settling run
+(every block on transistors but the oscillator and dividers, which are behavioural and
+fitted at the corner); lock_sign, the correction, divider and count errors, power and
+model_agreement come from the two whole-deck transistor runs (+e and −e from one
+preset, ten reference cycles each), read by their half-difference.
+
+The reference spur: at every corner the sampler's direct modulation of the tank's
+phase sets the larger share of `ref_spur_dbc` (the `spur` bench prints
+`spur_direct_dbc` and `spur_ripple_dbc` beside the sum), because the sampler's load
+step on the tank moves the oscillator for half of each reference cycle, while the
+720 MHz ripple on vctrl is filtered by C2 with the varactors' load: the direct
+path reads −51.5 to −57.9 dBc and the ripple −89 to −102 dBc (CI f3df164).
+
+Bandwidth, phase margin and jitter moved with the filter scaled in this revision
+(`doc/failures.md`); the earlier figures of the model bench no longer stand.
 
 ## Lock
 
@@ -108,63 +107,51 @@ trim as the controller does, starting from the guesses in
 `benches/loop_presets.json` (a generated file, `make presets CORNER=...`); a guess
 that no longer holds fails the bench with a plain message. The settling run then
 closes the loop on every block as transistors except the oscillator and the
-dividers, which are behavioural and fitted at that corner, from a start 5 to 8 ps
-off the lock point, and gives count_error and wander_ps. The transistor runs start
-the whole deck from one preset in lock and run three times for ten reference
-cycles: with sspump held, with +e and with −e of phase error. Their differences
-give the correction (its sign is `correction_sign`), the divider's ratio
-(`divider_error`), the power and, against the model's response to the same phase
-step, `model_error_pct`. Every loop run, the oscillator fit and the presets use one
+dividers, which are behavioural and fitted at that corner, from a start about 5 ps
+off the lock point with C1 preset to its lock voltage, and runs until a 20-cycle
+window has settled: its mean phase moves less than 0.1 ps from the window before and
+C1's node less than 20 µV over it. count_error and wander_ps are read on that first
+settled window, and a run that reaches none fails (CI f3df164: 212 to 247 cycles).
+The plot above shows the whole settling run at tt from CI f3df164. The transistor
+runs start the whole deck from one preset in lock and run twice for ten reference
+cycles, with +e and with −e of phase error. Their half-difference gives the
+correction (its sign is `correction_sign`, the row lock_sign), and the runs give the
+divider's ratio (`divider_error`) and the power. The model, fitted from the block
+benches at the corner with the fitting code in `model/`, is started from the runs'
+first value and gives `model_error_pct` in percent of the largest correction of the
+transistor runs. Every loop run, the oscillator fit and the presets use one
 2 ps time step. The `osc` bench also steps at 2 ps and takes every frequency to a
 zero step by the trapezoidal rule's known slowing of a tank, f = tan(π f₂ h)/(π h),
 which each run checks against a 1 ps run of one band in each half of the bank (within
 0.1 %, a third of the correction); the `model`
 bench's oscillator runs step at 1 ps.
 
-The whole-transistor settling run (`make loop-whole`, 250 ns at tt, outside CI)
-closes the loop with every block's schematic on transistors, the oscillator and dividers too,
-from 7.3 ps off the lock point. On the present blocks it gave count_error 0, a
-wander of 0.730 ps over the last 20 reference cycles (limit 2 ps), 53.49 mW, and
-ended 1.32 ps from the settling run's lock point; it took 126.8 minutes of wall
-time on one core while up to twelve other simulations shared the 8 cores (85
-minutes on a quieter machine in an earlier run, which on the blocks before review
-finding L1 gave a wander of 2.08 ps).
+The whole-transistor settling run (`make loop-whole`, every block on transistors,
+the oscillator and dividers too, outside CI) uses the same settled rule. It was last
+run on the blocks before the corner repairs (count 0, 0.730 ps over the last 20 cycles
+of 250 ns, while still drifting) and has not been rerun on the present blocks; it is
+listed as `loop_whole` in `signoff/pending`.
 
 ## Run time
 
-`.ci/run` runs the four sign-off configurations at once on 8 cores. signoff starts a
-configuration's runs in the order of its rows, eight at a time, and the command
-benches run up to four ngspice runs of their own, so the cores are oversubscribed
-for most of the hour. Wall minutes of each bench in the clean-clone CI run of commit
-d54de4c, which took 58.1 minutes in all:
+`.ci/run` runs the four sign-off configurations at once on 8 cores. The clean-clone CI
+run of commit f3df164 took 44.3 minutes of wall time and 290 CPU minutes (user and
+system time of every process, `/usr/bin/time`), the two faults included. CPU minutes
+below are the benches' own counts of their ngspice runs; wall minutes are read from
+each run folder's first and last file, so they include time waiting for a core.
 
-| Bench | tt | slow | fast |
-|---|---|---|---|
-| `osc` | 13.9 | 16.8 | 18.0 |
-| `spur` | 13.1 | 15.5 | 22.3 |
-| `model`, main run | 21.0 | 23.8 | 23.5 |
-| `model`, 125 °C relock run | 27.6 | 28.9 | 28.0 |
-| `loop` | 20.5 | 22.6 | 22.7 |
-| `divider` | 18.2 | 11.6 | 10.3 |
-| `pfd`, nominal | 1.4 | 1.4 | 1.2 |
-| `pfd`, 20 samples at tt | 0.9 to 3.3 each | | |
-| `logic` (14 cases, four at once) | 23.2 | | |
-| `fpath` (outside CI; twelve runs on 8 cores) | 31.4 | 32.6 | 34.1 |
-| `make loop-whole` (outside CI, one core on a loaded machine) | 126.8 | | |
+| Bench | CPU minutes, tt / slow / fast | Wall minutes, longest corner |
+|---|---|---|
+| `loop` | 34.6 / 32.3 / 39.2 | 24.2 |
+| `model`, ramps | 9.8 / 10.2 / 11.1 | 14.1 |
+| `model`, 125 °C relock | 3.2 / 3.6 / 3.3 | 13.4 |
+| `budget` | 3.5 / 3.6 / 3.9 | 7.4 |
+| `noise` | 4.7 / 4.1 / 4.3 | 7.1 |
+| `osc`, `spur`, `divider`, `pfd` (23 runs), `logic`, `reset`, `tb_sampler`, `tb_pulser`, `tb_sspump` (26 runs) and the two faults | 115 in all (the rest of the 290) | osc 16.1, divider 15.7, logic 10.0, spur 3.3, tb_sspump 4.5 a run |
 
-The loop bench used 46.09, 46.43, 54.78 CPU minutes of ngspice at tt, slow and fast, the
-divider bench 7.6, 8.5, 9.5. The block configurations (`tb_pulser`, `tb_sampler`,
-`tb_sspump`) take 2 to 7 minutes each beside jersamp's.
-
-Four changes brought CI from 74 minutes to this (`doc/failures.md`): the controller's
-co-simulation runs start at a raised priority, since each of their many hand-overs
-between ngspice and Icarus waited for a time slice on a loaded machine (30 us of a
-ramp: 305 s of wall, 14 s raised); the four configurations run at once instead of
-one after another; the osc bench steps at 2 ps with its frequencies taken to a zero
-step against a 1 ps reference; the PFD runs step at up to 20 ps. The loop, logic and
-divider benches start last, because their rows come last, so the model bench's main
-runs, which hold their slots until the loop's can start, run four ngspice runs at
-once.
+The loop bench starts last, because its rows come last, about 18 minutes into the run,
+and its settling run (19 to 25 CPU minutes on one core, 212 to 247 reference cycles
+from a 5 ps start) is the longest single run, so it sets the CI's wall time.
 
 ## Set-up and use
 

@@ -73,8 +73,8 @@ The controller that sequences these modes is described in `doc/controller.md`.
 | sspump | transconductor on the held sample, gated at its input by pulse, constant gm·R1 from the bias cell |
 | pfd | hand-sized flip-flops with a C-element reset, dead zone set by a delayed copy of the leading output, sticky act latch, early flip-flop |
 | fpump | 50 uA current-steering pump, guarded hold switch, rppd preset ladder |
-| filter | rppd R1 4 kohm in series with cap_cmim C1 33 pF, shunt cap_cmim C2 2.5 pF |
-| vco | npn13G2 cross-coupled pair, 4-bit binary cap_cmim bank on AC-coupled lv NMOS switches, AC-coupled lv NMOS varactors in three staggered segments |
+| filter | rppd R1 3.1 kohm in series with cap_cmim C1 43 pF, shunt cap_cmim C2 1.4 pF; with the varactors' load and well on vctrl, C1 is 22 times the shunt capacitance |
+| vco | npn13G2 cross-coupled pair, 4-bit binary cap_cmim bank on AC-coupled lv NMOS switches, AC-coupled lv NMOS varactors in four segments about 0.18 V apart, their taps fed from the flat HBT current, each gate length with a diode of its own, in an isolated well |
 | coil | pi model, 0.25 nH × lcoil, Q = 10 at 20 GHz, centre tap on vcc |
 | oscbuf | emitter followers, AC coupled into the tripler's input |
 | div23, divider | emitter followers from the tank, four HBT CML 2/3 cells over AC-coupled NMOS clock switches, CML-to-CMOS output, ref-timed restart and step logic |

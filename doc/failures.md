@@ -934,3 +934,16 @@ tt, 3.28 to 4.90 MHz and 62.4 to 63.4 deg at slow, 3.87 to 5.76 MHz and 60.1 to 
 at fast (`build/budget2_tt`, `build/budget2_slow`, `build/budget2_fast`). The planted
 fault (R1 4 um long) reads 2.21 to 2.79 MHz and 30.4 to 36.1 deg at tt (`budget` bench
 on the patched copy), so the fault now stands in CI on the budget bench.
+
+**The model corrects more than the whole deck at slow** (`loop` bench at slow, schematic:
+`build/loop_slow` on the 3.9 kohm filter, model error 36.1 % of the transistor runs'
+correction; `build/loop2_slow` on the present filter, 38.1 %: 11.7 % of the 5 ps step
+corrected in ten cycles by the transistors, 16.2 % by the model; limit 20 %). At tt and
+fast the model is within 4.2 and 7.9 % (`build/loop_tt`, `build/loop_fast`). The
+transistor runs' vctrl moves 0.017, 0.134 and 0.322 mV over the first three cycles at
+slow against 0.084, 0.314 and 0.536 at tt, so the whole deck's pump starts about a cycle
+later at slow, while the block benches' pump step at slow gives a delay of 1083 ps after
+the sample and a slow part at r = 0.30 a cycle, which the model takes. The cause is not
+found: the pump step deck drives the sampler from a square wave across the tank, while
+in the loop the sampler tracks the 20 GHz carrier through its switches, which are
+slowest at slow. Still open; no attempt at a fix is recorded yet.
