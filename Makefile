@@ -72,7 +72,7 @@ NOISE_RUN ?= build/noise_tt
 plots:
 	$(PYTHON) scripts/plot_tuning.py $(OSC_RUN)/spec/osc/tt/osc_points.txt --output doc/plots/tuning_curves.png --title "Bands 0 to 15, osc bench, tt, schematic, run $(OSC_RUN)"
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/spec/loop/tt/settle doc/plots/lock_transient.png --title "Loop bench settling run (schematic, behavioural oscillator and dividers), tt, N = 27, run $(LOOP_RUN); dashed: the loop closes, green: first settled window"
-	$(PYTHON) scripts/plot_noise.py $(NOISE_RUN)/spec/noise/tt doc/plots/phase_noise.png
+	$(PYTHON) scripts/plot_noise.py $(NOISE_RUN)/spec/noise/tt doc/plots/phase_noise.png --title "Phase noise by source, noise bench (model on schematic noise, estimate), tt, run $(NOISE_RUN)"
 
 # the runs the plots are drawn from
 plot-runs:

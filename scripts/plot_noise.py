@@ -47,6 +47,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the noise bench's run folder, for example build/signoff/.../noise/tt")
     parser.add_argument("png", nargs="?", default="doc/plots/phase_noise.png")
+    parser.add_argument("--title", help="the plot's title in place of the run's own label, naming the run")
     args = parser.parse_args(argv)
     print(f"reading {args.run}")
     try:
@@ -55,7 +56,7 @@ def main(argv=None):
         print(f"plot_noise: {error}", file=sys.stderr)
         return 1
     Path(args.png).parent.mkdir(parents=True, exist_ok=True)
-    jitter.plot(result, args.png, label)
+    jitter.plot(result, args.png, args.title or label)
     print(f"wrote {args.png}")
     return 0
 

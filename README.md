@@ -38,7 +38,10 @@ noise. Every figure judged in CI comes from one clean-clone CI run of commit f3d
 (`.ci/run`, 44.3 minutes on 8 cores; the run is called "CI f3df164" below). CI judges
 every row at tt, slow and fast unless the row says otherwise; the worst value is given
 with its corner, then the range over the corners. What is not met is listed with its
-reason in `signoff/pending`.
+reason in `signoff/pending`. The committed plots were rebuilt from that run's folder
+(`build/signoff/jersamp` of the clone, linked as `build/ci_f3df164`) with
+`make plots OSC_RUN=build/ci_f3df164 LOOP_RUN=build/ci_f3df164 NOISE_RUN=build/ci_f3df164`,
+and each names that run.
 
 | Row | Limit | Worst (corner) | Range over corners | Bench |
 |---|---|---|---|---|
