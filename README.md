@@ -139,7 +139,11 @@ listed as `loop_whole` in `signoff/pending`.
 
 `.ci/run` runs the four sign-off configurations at once on 8 cores. The clean-clone CI
 run of commit f3df164 took 44.3 minutes of wall time and 290 CPU minutes (user and
-system time of every process, `/usr/bin/time`), the two faults included. CPU minutes
+system time of every process, `/usr/bin/time`), the two faults included. A second
+clean-clone CI run of commit e697654 (changes in docs and plot titles only) took 45.6
+minutes and 310 CPU minutes, over the 45-minute limit by 36 s: the wall time sits at
+the limit and is not yet held with margin; the settling run of the loop bench, which
+starts last, is the part to cut. CPU minutes
 below are the benches' own counts of their ngspice runs; wall minutes are read from
 each run folder's first and last file, so they include time waiting for a core.
 
